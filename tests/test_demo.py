@@ -9,7 +9,7 @@ import pytest
 from zadiab import pipeline
 from zadiab.library import ROOT
 
-CELLS_V = ROOT / "views" / "zadiab_cssal.v"
+CELLS_V = [ROOT / "views" / "zadiab_cssal.v", ROOT / "views" / "zadiab_row.v"]
 T = 100.0        # ns
 
 
@@ -35,8 +35,8 @@ def make_testbench(design, stats, width, vectors):
                      f"1; #{T / 2}; vpc{k} = 0; #{T / 2}; end end")
     conn = [f".{p}({p}), .{p}_n(~{p})" for p in regs]
     conn += [f".{o}({o}), .{o}_n({o}_n)" for o in outs]
-    conn += [f".vpc{k}(vpc{k}), .dis{k}(1'b0), .ev{k}(1'b0)" for k in
-             range(4)]
+    conn += [f".vpc{k}(vpc{k}), .dis{k}(1'b0), .ev{k}(1'b0), .cx{k}(1'b0)"
+             for k in stats["phases"]]
     lines.append(f"  {design} dut ({', '.join(conn)});")
     lines.append("  integer errors = 0;")
     lines.append("  initial begin")
@@ -82,7 +82,7 @@ def test_pipelined_adder_adds(name, width, tmp_path):
              rnd.randrange(2)) for _ in range(24)]
     (tmp_path / "dut.v").write_text(text)
     (tmp_path / "tb.v").write_text(make_testbench(name, st, width, vecs))
-    subprocess.run(["iverilog", "-g2012", "-o", "sim", str(CELLS_V),
+    subprocess.run(["iverilog", "-g2012", "-o", "sim", *map(str, CELLS_V),
                     "dut.v", "tb.v"], cwd=tmp_path, check=True)
     out = subprocess.run(["vvp", "sim"], cwd=tmp_path, capture_output=True,
                          text=True).stdout
@@ -99,7 +99,7 @@ def test_a_wrong_netlist_is_caught(tmp_path):
             for _ in range(16)]
     (tmp_path / "dut.v").write_text(bad)
     (tmp_path / "tb.v").write_text(make_testbench("zadiab_rca4", st, 4, vecs))
-    subprocess.run(["iverilog", "-g2012", "-o", "sim", str(CELLS_V),
+    subprocess.run(["iverilog", "-g2012", "-o", "sim", *map(str, CELLS_V),
                     "dut.v", "tb.v"], cwd=tmp_path, check=True)
     out = subprocess.run(["vvp", "sim"], cwd=tmp_path, capture_output=True,
                          text=True).stdout

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 `celldefine
 // zadiab_cssal_and2_x1: Y = and2(A, B), Y_N = !Y; one stage on power clock VPC.
-// DISCHG, EVAL are ignored (generated with VPC).
+// DISCHG, EVAL, CX are ignored (generated with VPC).
 module zadiab_cssal_and2_x1 (
     input  wire A,
     input  wire A_N,
@@ -15,9 +15,10 @@ module zadiab_cssal_and2_x1 (
     output wire Y_N,
     input  wire VPC,
     input  wire DISCHG,
-    input  wire EVAL
+    input  wire EVAL,
+    input  wire CX
 );
-    parameter real tcq = 2.467;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -32,8 +33,8 @@ module zadiab_cssal_and2_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 12.500;
-        specparam thold = 12.500;
+        specparam tsetup = 0.200;
+        specparam thold = 0.200;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -52,7 +53,7 @@ endmodule
 
 `celldefine
 // zadiab_cssal_and2_x2: Y = and2(A, B), Y_N = !Y; one stage on power clock VPC.
-// DISCHG, EVAL are ignored (generated with VPC).
+// DISCHG, EVAL, CX are ignored (generated with VPC).
 module zadiab_cssal_and2_x2 (
     input  wire A,
     input  wire A_N,
@@ -62,9 +63,10 @@ module zadiab_cssal_and2_x2 (
     output wire Y_N,
     input  wire VPC,
     input  wire DISCHG,
-    input  wire EVAL
+    input  wire EVAL,
+    input  wire CX
 );
-    parameter real tcq = 1.910;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -79,8 +81,8 @@ module zadiab_cssal_and2_x2 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 12.500;
-        specparam thold = 12.500;
+        specparam tsetup = 0.200;
+        specparam thold = 0.200;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -99,7 +101,7 @@ endmodule
 
 `celldefine
 // zadiab_cssal_and3_x1: Y = and3(A, B, C), Y_N = !Y; one stage on power clock VPC.
-// DISCHG, EVAL are ignored (generated with VPC).
+// DISCHG, EVAL, CX are ignored (generated with VPC).
 module zadiab_cssal_and3_x1 (
     input  wire A,
     input  wire A_N,
@@ -111,9 +113,10 @@ module zadiab_cssal_and3_x1 (
     output wire Y_N,
     input  wire VPC,
     input  wire DISCHG,
-    input  wire EVAL
+    input  wire EVAL,
+    input  wire CX
 );
-    parameter real tcq = 2.500;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b10000000;
     // 1 only when every input pair is complementary
@@ -128,8 +131,8 @@ module zadiab_cssal_and3_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 12.500;
-        specparam thold = 12.500;
+        specparam tsetup = 0.200;
+        specparam thold = 0.200;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -152,7 +155,7 @@ endmodule
 
 `celldefine
 // zadiab_cssal_invbuf_nocx_x1: Y = invbuf(A), Y_N = !Y; one stage on power clock VPC.
-// DISCHG, EVAL are ignored (generated with VPC).
+// DISCHG, EVAL, CX are ignored (generated with VPC).
 module zadiab_cssal_invbuf_nocx_x1 (
     input  wire A,
     input  wire A_N,
@@ -160,9 +163,10 @@ module zadiab_cssal_invbuf_nocx_x1 (
     output wire Y_N,
     input  wire VPC,
     input  wire DISCHG,
-    input  wire EVAL
+    input  wire EVAL,
+    input  wire CX
 );
-    parameter real tcq = 1.889;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -177,8 +181,8 @@ module zadiab_cssal_invbuf_nocx_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 12.500;
-        specparam thold = 12.500;
+        specparam tsetup = 0.200;
+        specparam thold = 0.200;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -193,7 +197,7 @@ endmodule
 
 `celldefine
 // zadiab_cssal_invbuf_nocx_x2: Y = invbuf(A), Y_N = !Y; one stage on power clock VPC.
-// DISCHG, EVAL are ignored (generated with VPC).
+// DISCHG, EVAL, CX are ignored (generated with VPC).
 module zadiab_cssal_invbuf_nocx_x2 (
     input  wire A,
     input  wire A_N,
@@ -201,9 +205,10 @@ module zadiab_cssal_invbuf_nocx_x2 (
     output wire Y_N,
     input  wire VPC,
     input  wire DISCHG,
-    input  wire EVAL
+    input  wire EVAL,
+    input  wire CX
 );
-    parameter real tcq = 1.550;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -218,8 +223,8 @@ module zadiab_cssal_invbuf_nocx_x2 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 12.500;
-        specparam thold = 12.500;
+        specparam tsetup = 0.200;
+        specparam thold = 0.200;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -234,7 +239,7 @@ endmodule
 
 `celldefine
 // zadiab_cssal_invbuf_x1: Y = invbuf(A), Y_N = !Y; one stage on power clock VPC.
-// DISCHG, EVAL are ignored (generated with VPC).
+// DISCHG, EVAL, CX are ignored (generated with VPC).
 module zadiab_cssal_invbuf_x1 (
     input  wire A,
     input  wire A_N,
@@ -242,9 +247,10 @@ module zadiab_cssal_invbuf_x1 (
     output wire Y_N,
     input  wire VPC,
     input  wire DISCHG,
-    input  wire EVAL
+    input  wire EVAL,
+    input  wire CX
 );
-    parameter real tcq = 2.046;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -259,8 +265,8 @@ module zadiab_cssal_invbuf_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 12.500;
-        specparam thold = 12.500;
+        specparam tsetup = 0.200;
+        specparam thold = 0.200;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -275,7 +281,7 @@ endmodule
 
 `celldefine
 // zadiab_cssal_invbuf_x2: Y = invbuf(A), Y_N = !Y; one stage on power clock VPC.
-// DISCHG, EVAL are ignored (generated with VPC).
+// DISCHG, EVAL, CX are ignored (generated with VPC).
 module zadiab_cssal_invbuf_x2 (
     input  wire A,
     input  wire A_N,
@@ -283,9 +289,10 @@ module zadiab_cssal_invbuf_x2 (
     output wire Y_N,
     input  wire VPC,
     input  wire DISCHG,
-    input  wire EVAL
+    input  wire EVAL,
+    input  wire CX
 );
-    parameter real tcq = 1.700;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -300,8 +307,8 @@ module zadiab_cssal_invbuf_x2 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 12.500;
-        specparam thold = 12.500;
+        specparam tsetup = 0.200;
+        specparam thold = 0.200;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -316,7 +323,7 @@ endmodule
 
 `celldefine
 // zadiab_cssal_maj3_x1: Y = maj3(A, B, C), Y_N = !Y; one stage on power clock VPC.
-// DISCHG, EVAL are ignored (generated with VPC).
+// DISCHG, EVAL, CX are ignored (generated with VPC).
 module zadiab_cssal_maj3_x1 (
     input  wire A,
     input  wire A_N,
@@ -328,9 +335,10 @@ module zadiab_cssal_maj3_x1 (
     output wire Y_N,
     input  wire VPC,
     input  wire DISCHG,
-    input  wire EVAL
+    input  wire EVAL,
+    input  wire CX
 );
-    parameter real tcq = 2.623;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b11101000;
     // 1 only when every input pair is complementary
@@ -345,8 +353,8 @@ module zadiab_cssal_maj3_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 12.500;
-        specparam thold = 12.500;
+        specparam tsetup = 0.200;
+        specparam thold = 0.200;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -369,7 +377,7 @@ endmodule
 
 `celldefine
 // zadiab_cssal_or2_x1: Y = or2(A, B), Y_N = !Y; one stage on power clock VPC.
-// DISCHG, EVAL are ignored (generated with VPC).
+// DISCHG, EVAL, CX are ignored (generated with VPC).
 module zadiab_cssal_or2_x1 (
     input  wire A,
     input  wire A_N,
@@ -379,9 +387,10 @@ module zadiab_cssal_or2_x1 (
     output wire Y_N,
     input  wire VPC,
     input  wire DISCHG,
-    input  wire EVAL
+    input  wire EVAL,
+    input  wire CX
 );
-    parameter real tcq = 2.409;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1110;
     // 1 only when every input pair is complementary
@@ -396,8 +405,8 @@ module zadiab_cssal_or2_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 12.500;
-        specparam thold = 12.500;
+        specparam tsetup = 0.200;
+        specparam thold = 0.200;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -416,7 +425,7 @@ endmodule
 
 `celldefine
 // zadiab_cssal_xor2_x1: Y = xor2(A, B), Y_N = !Y; one stage on power clock VPC.
-// DISCHG, EVAL are ignored (generated with VPC).
+// DISCHG, EVAL, CX are ignored (generated with VPC).
 module zadiab_cssal_xor2_x1 (
     input  wire A,
     input  wire A_N,
@@ -426,9 +435,10 @@ module zadiab_cssal_xor2_x1 (
     output wire Y_N,
     input  wire VPC,
     input  wire DISCHG,
-    input  wire EVAL
+    input  wire EVAL,
+    input  wire CX
 );
-    parameter real tcq = 2.946;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary
@@ -443,8 +453,8 @@ module zadiab_cssal_xor2_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 12.500;
-        specparam thold = 12.500;
+        specparam tsetup = 0.200;
+        specparam thold = 0.200;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -463,7 +473,7 @@ endmodule
 
 `celldefine
 // zadiab_cssal_xor2_x2: Y = xor2(A, B), Y_N = !Y; one stage on power clock VPC.
-// DISCHG, EVAL are ignored (generated with VPC).
+// DISCHG, EVAL, CX are ignored (generated with VPC).
 module zadiab_cssal_xor2_x2 (
     input  wire A,
     input  wire A_N,
@@ -473,9 +483,10 @@ module zadiab_cssal_xor2_x2 (
     output wire Y_N,
     input  wire VPC,
     input  wire DISCHG,
-    input  wire EVAL
+    input  wire EVAL,
+    input  wire CX
 );
-    parameter real tcq = 2.571;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary
@@ -490,8 +501,8 @@ module zadiab_cssal_xor2_x2 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 12.500;
-        specparam thold = 12.500;
+        specparam tsetup = 0.200;
+        specparam thold = 0.200;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -510,7 +521,7 @@ endmodule
 
 `celldefine
 // zadiab_cssal_xor3_x1: Y = xor3(A, B, C), Y_N = !Y; one stage on power clock VPC.
-// DISCHG, EVAL are ignored (generated with VPC).
+// DISCHG, EVAL, CX are ignored (generated with VPC).
 module zadiab_cssal_xor3_x1 (
     input  wire A,
     input  wire A_N,
@@ -522,9 +533,10 @@ module zadiab_cssal_xor3_x1 (
     output wire Y_N,
     input  wire VPC,
     input  wire DISCHG,
-    input  wire EVAL
+    input  wire EVAL,
+    input  wire CX
 );
-    parameter real tcq = 3.645;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b10010110;
     // 1 only when every input pair is complementary
@@ -539,8 +551,8 @@ module zadiab_cssal_xor3_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 12.500;
-        specparam thold = 12.500;
+        specparam tsetup = 0.200;
+        specparam thold = 0.200;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;

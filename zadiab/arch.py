@@ -26,6 +26,7 @@ the row edges, so rows flipped about their rails share them too.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from functools import lru_cache
 
@@ -40,26 +41,96 @@ TRACK = 0.48
 SITE_W = TRACK
 #: Row height in Metal2 tracks.  The smallest height that holds two guard
 #: rings, the NWell/PWell gaps of NW.e1/NW.f1 and 1.0 um fingers is about
-#: 6.4 um; 16 tracks leave eleven Metal2 routing tracks inside the cell.
-ROW_TRACKS = 16
+#: 6.4 um; 17 tracks hold the four clock rails (five tracks) and leave
+#: eleven Metal2 routing tracks inside the cell (16 left ten: XOR3 and
+#: MAJ3 no longer routed).
+ROW_TRACKS = 17
 #: Largest finger width drawn (NMOS / PMOS).  Wider devices use fingers.
 WN_MAX = 1.0
 WP_MAX = 1.0
 #: Rails are Metal1 as wide as the ring they sit on.
 #: (Ring width and ring-to-gate distance are derived below.)
-#: Metal2 track index of each clocked pin (track k is at y = k * TRACK).
-#: EVAL and DISCHG take the two lowest tracks, under and over the lower half
-#: of the NMOS strip (their NMOS gates reach down over the gate itself), so
-#: that no full-width track cuts the routing band between the blocks; the
-#: PMOS supply switch reaches DISCHG through a Metal2 jog.  VPC feeds only
-#: PMOS sources: a track over the PMOS strip.
-CLOCK_TRACKS = {"EVAL": 1, "DISCHG": 2, "VPC": 13}
+#: The power-clock rails (row architecture v2).  A row belongs to one
+#: power-clock phase, and each of the phase's four clock nets runs as a
+#: horizontal Metal2 rail from edge to edge through every cell, so that the
+#: cells of a row abut into continuous rails (as VSS and VNW do in Metal1).
+#: Every cell carries all four rails, whether or not its devices use them.
+#: name -> (lowest track, highest track) the rail covers; a rail is one
+#: wire from the lower edge of a wire on its lowest track to the upper edge
+#: of a wire on its highest track.  The tracks over each diffusion strip
+#: that the rails leave free (3 over the NMOS, 16 over the PMOS strip) are
+#: where the strips' sources and drains reach Metal2 without crossing a
+#: gate-contact row: taking them made the larger cells unroutable.
+#:   EVAL, DISCHG - tracks 1 and 2, under and over the lower half of the
+#:     NMOS strip: they drive NMOS gates only (a Metal1 stub down over the
+#:     gate reaches them), so minimum width, and no full-width rail cuts
+#:     the routing band between the blocks.  The PMOS supply switch (gate
+#:     DISCHG) reaches DISCHG through Metal2.
+#:   CX - the control of the equalising transistor Cx, track 13 (the PMOS
+#:     gate-contact row, whose gates reach lower tracks): reachable in
+#:     Metal2 from both blocks without crossing another rail.  Reserved:
+#:     drawn and carried through every row, but no device uses it yet
+#:     (MCX's gate is DISCHG, as in the seed); the CSSAL balancing work will
+#:     drive Cx from it.  Minimum width.
+#:   VPC - the power clock, the only rail that carries the cells' charge:
+#:     over the PMOS strip, tracks 14 and 15 as one wire, TRACK + M2.a wide.
+#:     Its IR drop and the energy lost in it are in docs/architecture.md
+#:     (python -m zadiab.docs computes them).
+CLOCK_RAILS = {"EVAL": (1, 1), "DISCHG": (2, 2), "CX": (ROW_TRACKS - 4,) * 2,
+               "VPC": (ROW_TRACKS - 3, ROW_TRACKS - 2)}
+#: The four clock nets of a phase, in the order cells list them.
+CLOCK_NETS = ("VPC", "DISCHG", "EVAL", "CX")
+#: Power-clock phases, 90 degrees apart (zadiab.char.clocks draws them).  A
+#: stage on phase k reads stages of phase k-1: output valid one phase later.
+PHASES = 4
+
+# ---------------------------------------------------------------- row cells
+#: Widths (sites) of the row cells that hold no devices.  Every cell closes
+#: its own rings, so a row needs no well-tap cells; what the row cells add:
+#:   fill     - empty sites (rings, wells, ThickGateOx and every rail
+#:              continuous); x1 is one solid tap column, too narrow for a
+#:              ring with a hole (Act.b).
+#:   endcap   - the cell at each row end: a solid tap column, so the ring
+#:              ladder of the row ends in a closed tap, with the rails.
+#:   feedthrough - joins a row's rails to the vertical straps of the block
+#:              (Metal4, drawn by the block flow over a column of these
+#:              cells): a Metal3 bar over each rail (VSS, VNW and the four
+#:              clock rails), tied to the rail by vias, that the straps
+#:              drop Via3 on.  Straps of every phase cross every row, so a
+#:              phase's clock reaches its rows across rows of other phases.
+FILL_SITES = (1, 2, 4, 8)
+ENDCAP_SITES = 1
+#: The straps over a feedthrough column, left to right: Metal4 tracks (at
+#: the site pitch, track i at x = i * SITE_W from the cell's left edge)
+#: taken by each.  VSS, VNW and each phase's VPC carry the cells' charge:
+#: two tracks as one wire, like the VPC rail; the gate-only clocks one.
+STRAP_TRACKS = {"VSS": 2, "VNW": 2, "VPC": 2, "DISCHG": 1, "EVAL": 1,
+                "CX": 1}
 #: Margin kept below the latch-up reach LU.d/LU.d1 (tie Activ beyond its
 #: Cont) when spacing contacted pads along a bare ring segment.
 TAP_REACH_MARGIN = 0.3
 #: Minimum length of a signal pin on its Metal2 track (two routing pitches,
 #: so a router can drop a Via2 on it from two Metal3 tracks).
 PIN_MIN_LEN = 2 * TRACK
+
+
+def straps() -> list:
+    """The feedthrough column's straps: [(net, phase or None, lo, hi)]
+    with lo..hi the Metal4 tracks (site units from the column's left edge)
+    the strap covers.  Supplies first, then phase 0..3, each VPC, DISCHG,
+    EVAL, CX; one free track at each side of the column."""
+    out, i = [], 1
+    plan = [(n, None) for n in ("VSS", "VNW")] + \
+        [(n, k) for k in range(PHASES) for n in CLOCK_NETS]
+    for net, k in plan:
+        n = STRAP_TRACKS[net]
+        out.append((net, k, i, i + n - 1))
+        i += n
+    return out
+
+
+def feedthrough_sites() -> int:
+    return straps()[-1][3] + 2
 
 
 @dataclass(frozen=True)
@@ -97,6 +168,13 @@ class Arch:
 
     def track_y(self, k: int) -> float:
         return round(k * TRACK, 6)
+
+    def clock_rail(self, net: str) -> tuple:
+        """(y0, y1) of a clock net's Metal2 rail (it spans the cell)."""
+        lo, hi = CLOCK_RAILS[net]
+        hw = rules().m2_w / 2
+        return (round(self.track_y(lo) - hw, 6),
+                round(self.track_y(hi) + hw, 6))
 
     @property
     def tracks(self) -> range:
@@ -147,7 +225,9 @@ def arch() -> Arch:
     # Metal1 stubs: NMOS terminals reach the tracks up to the one nearest the
     # middle between the two gate-contact rows, PMOS terminals the tracks
     # above it; the stub ends (Via1 pads) of the two sides then keep M1.b.
-    stub_split = int(round((n_poly_hi + p_poly_lo) / 2 / TRACK))
+    # (a middle exactly between two tracks goes to the NMOS block, where
+    # the input networks are)
+    stub_split = int(math.floor((n_poly_hi + p_poly_lo) / 2 / TRACK + 0.5))
     v1_end = r.via1_w / 2 + r.m1_via1_end
     if TRACK - 2 * v1_end < r.m1_s - 1e-9:
         raise ValueError("zadiab.arch: TRACK too small for opposing stubs")
@@ -176,6 +256,6 @@ def describe() -> dict:
     a = arch()
     d = {k: getattr(a, k) for k in a.__dataclass_fields__}
     d.update(site_name=SITE_NAME, row_tracks=ROW_TRACKS, track=TRACK,
-             wn_max=WN_MAX, wp_max=WP_MAX, clock_tracks=dict(CLOCK_TRACKS),
+             wn_max=WN_MAX, wp_max=WP_MAX, clock_rails=dict(CLOCK_RAILS),
              pin_min_len=PIN_MIN_LEN)
     return d

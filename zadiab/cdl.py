@@ -17,10 +17,16 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .arch import CLOCK_NETS
 from .template import MODELS, Size, Template
 
-#: Supply and clock pins every zadiab cell carries.
+#: Supply pins every zadiab cell carries (its Metal1 rails) ...
 POWER_PINS = ("VSS", "VNW")
+#: ... and the four power-clock rails of its phase (Metal2, zadiab.arch).
+CLOCK_PINS = CLOCK_NETS
+#: Pins that are rails: a cell carries them through whether or not a device
+#: of its own uses them (CX is reserved; fill cells use none).
+RAIL_PINS = POWER_PINS + CLOCK_PINS
 CELL_RE = re.compile(r"^zadiab_([a-z0-9]+)_([a-z0-9]+)(_nocx)?_x([1-9])$")
 
 
@@ -180,11 +186,13 @@ def read(path: Path | str) -> Cell:
         raise CDLError(f"{path}: no .SUBCKT found")
     if not ended:
         raise CDLError(f"{path}: .SUBCKT {name} has no .ENDS")
-    if not devices:
-        raise CDLError(f"{path}: .SUBCKT {name} has no devices")
-    for p in POWER_PINS:
+    if not devices and any(p not in RAIL_PINS for p in ports):
+        raise CDLError(f"{path}: .SUBCKT {name} has signal ports but no "
+                       "devices")
+    for p in RAIL_PINS:
         if p not in ports:
-            raise CDLError(f"{path}: missing pin {p} in .SUBCKT {name}")
+            raise CDLError(f"{path}: missing pin {p} in .SUBCKT {name} "
+                           f"(every cell carries {' '.join(RAIL_PINS)})")
     missing = [p for p in ports if p not in pininfo]
     if missing:
         raise CDLError(f"{path}: no *.PININFO direction for "
@@ -201,7 +209,7 @@ def read(path: Path | str) -> Cell:
             raise CDLError(f"{path}:{dv.line}: device {dv.name}: bulk must be "
                            f"{want_b} (the {'ptap' if dv.kind == 'n' else 'ntap'}"
                            " ring), not {dv.b}")
-    unused = [p for p in ports if p not in used]
+    unused = [p for p in ports if p not in used and p not in RAIL_PINS]
     if unused:
         raise CDLError(f"{path}: port(s) {', '.join(unused)} connect to no "
                        "device")

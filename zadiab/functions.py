@@ -21,7 +21,12 @@ FUNCTIONS = {
     "and3": (("A", "B", "C"), lambda a, b, c: a & b & c),
     "maj3": (("A", "B", "C"), lambda a, b, c: (a & b) | (a & c) | (b & c)),
     "xor3": (("A", "B", "C"), lambda a, b, c: a ^ b ^ c),
+    # row cells: the balancing buffer and the dual-rail constant 1
+    "buf": (("A",), lambda a: a),
+    "tie": ((), lambda: 1),
 }
+#: row cells without logic (no devices: nothing to evaluate)
+NO_LOGIC = ("fill", "endcap", "feedthrough")
 
 
 class FunctionError(ValueError):
@@ -63,6 +68,9 @@ def evaluate(cell: Cell, values: dict) -> dict:
 def check(cell: Cell) -> list:
     """Every input pattern where the network does not compute the function:
     [(pattern, what happened)]."""
+    if cell.function in NO_LOGIC:
+        return [] if not cell.devices else [({}, "a row cell without "
+                                              "logic holds devices")]
     ins, f = spec(cell)
     bad = []
     for bits in itertools.product((0, 1), repeat=len(ins)):

@@ -2,13 +2,21 @@
 from __future__ import annotations
 
 from .arch import SITE_NAME, arch
-from .rules import rules
 from .synth.route import R
 from .synth.layout import CellGeometry
 
-USE = {"VSS": "GROUND", "VNW": "POWER", "VPC": "CLOCK", "DISCHG": "CLOCK",
-       "EVAL": "CLOCK"}
+#: LEF USE of the rails.  VPC carries the cells' charge (a power net of its
+#: phase); DISCHG, EVAL and CX drive gates only (clock nets); all four are
+#: abutting rails, routed by the block flow as special nets.
+USE = {"VSS": "GROUND", "VNW": "POWER", "VPC": "POWER", "DISCHG": "CLOCK",
+       "EVAL": "CLOCK", "CX": "CLOCK"}
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+#: LEF CLASS of the row cells that are not logic (zadiab_row_<function>).
+ROW_CLASS = {"fill": "CORE SPACER", "endcap": "ENDCAP PRE",
+             "feedthrough": "CORE WELLTAP"}
+#: kit layer -> the synthesiser's layer key
+KEY = {"Metal1": "m1", "Metal2": "m2", "Metal3": "m3", "Via1": "v1",
+       "Via2": "v2"}
 
 
 def _f(v: float) -> str:
@@ -20,37 +28,19 @@ def _rect(r) -> str:
     return f"RECT {_f(r.x0)} {_f(r.y0)} {_f(r.x1)} {_f(r.y1)} ;"
 
 
-def _minus(box, holes, space) -> list:
-    """box minus the holes grown by space, as disjoint rectangles."""
+def _merged(rects, minus=()) -> list:
+    """Rectangles (less the ``minus`` ones) as few disjoint rectangles
+    covering their union (a router reads every one of them)."""
     import klayout.db as kdb
-    from .synth.route import R
     dbu = 0.001
 
-    def kbox(q, g=0.0):
-        return kdb.Box(round((q.x0 - g) / dbu), round((q.y0 - g) / dbu),
-                       round((q.x1 + g) / dbu), round((q.y1 + g) / dbu))
-    reg = kdb.Region(kbox(box))
-    for h in holes:
-        reg -= kdb.Region(kbox(h, space))
-    out = []
-    for p in reg.merged().decompose_trapezoids_to_region(
-            kdb.Polygon.TD_htrapezoids).each():
-        b = p.bbox()
-        out.append(R(b.left * dbu, b.bottom * dbu, b.right * dbu,
-                     b.top * dbu))
-    return sorted(out)
-
-
-def _merged(rects) -> list:
-    """Overlapping obstruction rectangles as few disjoint rectangles (a
-    router reads every one of them)."""
-    import klayout.db as kdb
-    from .synth.route import R
-    dbu = 0.001
-    reg = kdb.Region()
-    for r in rects:
-        reg.insert(kdb.Box(round(r.x0 / dbu), round(r.y0 / dbu),
-                           round(r.x1 / dbu), round(r.y1 / dbu)))
+    def region(rs):
+        reg = kdb.Region()
+        for r in rs:
+            reg.insert(kdb.Box(round(r.x0 / dbu), round(r.y0 / dbu),
+                               round(r.x1 / dbu), round(r.y1 / dbu)))
+        return reg
+    reg = region(rects) - region(minus)
     out = []
     # Manhattan shapes cut into horizontal trapezoids are rectangles
     for p in reg.merged().decompose_trapezoids_to_region(
@@ -67,61 +57,69 @@ def site() -> str:
             f"  SIZE {_f(a.site_w)} BY {_f(a.height)} ;\nEND {SITE_NAME}\n")
 
 
+def pin_shapes(geo: CellGeometry) -> dict:
+    """net -> [(layer, [Rect])]: every shape of the pin's net on each of the
+    pin's layers (rail, drops, stubs, Via1 landings, a feedthrough's bars),
+    merged; the pin's main shape (a rail, or the signal pin's track
+    segment) comes first, whole."""
+    out = {}
+    for net, (layer, main) in geo.pins.items():
+        own = [q for n, q in geo.routed.shapes[KEY[layer]] if n == net]
+        out[net] = [(layer, [main] + _merged(own, [main]))]
+        for extra in geo.pin_layers.get(net, ()):
+            own = [q for n, q in geo.routed.shapes[KEY[extra]] if n == net]
+            out[net].append((extra, _merged(own)))
+    return out
+
+
+def obstructions(geo: CellGeometry) -> dict:
+    """layer -> [Rect]: every routing or cut shape that is not part of a
+    pin (the rest of each pin's net included: its metal on other layers)."""
+    pinned = {(n, lay) for n, (lay, _) in geo.pins.items()}
+    pinned |= {(n, lay) for n, lays in geo.pin_layers.items() for lay in lays}
+    out = {}
+    for layer in ("Metal1", "Metal2", "Metal3", "Via1", "Via2"):
+        rects = [q for n, q in geo.routed.shapes[KEY[layer]]
+                 if (n, layer) not in pinned]
+        if rects:
+            out[layer] = _merged(rects)
+    return out
+
+
+def cell_class(name: str) -> str:
+    parts = name.split("_")
+    if parts[1] == "row" and parts[2] in ROW_CLASS:
+        return ROW_CLASS[parts[2]]
+    return "CORE"
+
+
 def macro(geo: CellGeometry, pininfo: dict) -> str:
+    """One MACRO that tells the truth: each pin is every shape of its net on
+    its layer, every other shape of the cell on a routing or cut layer is an
+    obstruction, and nothing else is blocked."""
     out = [f"MACRO {geo.name}",
-           "  CLASS CORE ;",
+           f"  CLASS {cell_class(geo.name)} ;",
            "  ORIGIN 0 0 ;",
            f"  FOREIGN {geo.name} 0 0 ;",
            f"  SIZE {_f(geo.width)} BY {_f(geo.height)} ;",
            "  SYMMETRY X Y ;",
            f"  SITE {SITE_NAME} ;"]
-    for net in sorted(geo.pins):
-        layer, rect = geo.pins[net]
+    for net, layers in sorted(pin_shapes(geo).items()):
         use = USE.get(net, "SIGNAL")
         out += [f"  PIN {net}",
                 f"    DIRECTION {DIRECTION[pininfo.get(net, 'B')]} ;",
                 f"    USE {use} ;"]
-        if use in ("POWER", "GROUND"):
+        if net in USE:          # rails: they abut the neighbours' rails
             out.append("    SHAPE ABUTMENT ;")
-        out += ["    PORT", f"      LAYER {layer} ;", f"        {_rect(rect)}",
-                "    END", f"  END {net}"]
-    # Obstructions.  Metal1 and Metal3: every shape except the metal of a
-    # pin (a pin's own net may touch its pin without blocking it).  Metal2:
-    # the whole cell except its pins and a space around them, so a router
-    # reaches a pin from Metal3 through a Via2 and never runs Metal2 through
-    # a cell across the clock tracks.
+        out.append("    PORT")
+        for layer, rects in layers:
+            out.append(f"      LAYER {layer} ;")
+            out += [f"        {_rect(q)}" for q in rects]
+        out += ["    END", f"  END {net}"]
     out.append("  OBS")
-    routed = {"Metal1": geo.routed.shapes["m1"],
-              "Metal3": geo.routed.shapes["m3"]}
-    r = rules()
-    for layer in ("Metal1", "Metal2", "Metal3"):
-        if layer == "Metal2":
-            keep = [p for lay, p in geo.pins.values() if lay == "Metal2"]
-            # room for a Via2's Metal2 end enclosure past the pin, then
-            # space; the rail bands stay open (no Metal2 of ours there) so
-            # that a power grid can drop its vias onto the rails
-            a = arch()
-            edge = a.track_y(1) - r.m2_w / 2 - r.m2_s
-            rects = _minus(R(0, edge, geo.width, geo.height - edge), keep,
-                           r.m2_s + r.m2_via2_end)
-            # and the real Metal2 that comes closer to a pin than that
-            real = [q for net, q in geo.routed.shapes["m2"]
-                    if not (geo.pins.get(net) and geo.pins[net][0] ==
-                            "Metal2" and q.gap(geo.pins[net][1]) <= 0)]
-            rects = _merged(rects + real)
-            if rects:
-                out.append(f"    LAYER {layer} ;")
-                out += [f"      {_rect(q)}" for q in rects]
-            continue
-        rects = []
-        for net, q in routed[layer]:
-            pin = geo.pins.get(net)
-            if pin and pin[0] == layer and q.gap(pin[1]) <= 0:
-                continue
-            rects.append(q)
-        if rects:
-            out.append(f"    LAYER {layer} ;")
-            out += [f"      {_rect(q)}" for q in _merged(rects)]
+    for layer, rects in obstructions(geo).items():
+        out.append(f"    LAYER {layer} ;")
+        out += [f"      {_rect(q)}" for q in rects]
     out += ["  END", f"END {geo.name}"]
     return "\n".join(out) + "\n"
 
@@ -136,7 +134,8 @@ def library(geos: list, pininfos: dict) -> str:
 def parse(text: str) -> dict:
     """A small LEF reader for our own views: SITEs and MACROs with their
     SIZE, SITE and pin rectangles.  {'sites': {name: (w, h)}, 'macros':
-    {name: {'size': (w, h), 'site': s, 'pins': {pin: [(layer, rect)]}}}}"""
+    {name: {'size': (w, h), 'site': s, 'class': c, 'pins': {pin: [(layer,
+    rect)]}, 'obs': [(layer, rect)]}}}"""
     from .synth.route import R
     out = {"sites": {}, "macros": {}}
     site = macro = pin = layer = None
@@ -155,8 +154,11 @@ def parse(text: str) -> dict:
         elif k == "END" and len(tok) > 1 and tok[1] == site:
             site = None
         elif k == "MACRO":
-            macro = {"size": None, "site": None, "pins": {}}
+            macro = {"size": None, "site": None, "pins": {}, "obs": [],
+                     "class": None}
             out["macros"][tok[1]] = macro
+        elif macro is not None and k == "CLASS":
+            macro["class"] = " ".join(tok[1:])
         elif macro is not None and k == "SIZE":
             macro["size"] = (float(tok[1]), float(tok[3]))
         elif macro is not None and k == "PIN":
@@ -169,6 +171,9 @@ def parse(text: str) -> dict:
         elif macro is not None and k == "RECT" and pin and not in_obs:
             x0, y0, x1, y1 = map(float, tok[1:5])
             macro["pins"][pin].append((layer, R(x0, y0, x1, y1)))
+        elif macro is not None and k == "RECT" and in_obs:
+            x0, y0, x1, y1 = map(float, tok[1:5])
+            macro["obs"].append((layer, R(x0, y0, x1, y1)))
         elif k == "END" and len(tok) > 1:
             if pin and tok[1] == pin:
                 pin = None
@@ -182,9 +187,10 @@ def parse(text: str) -> dict:
 def check(text: str) -> list:
     """Our LEF rules: the SITE as the architecture fixes it; every MACRO on
     it, a whole number of sites wide; VSS on the bottom rail and VNW on the
-    top one (Metal1); VPC, DISCHG and EVAL on their own Metal2 tracks; no
-    other pin on a rail.  Returns [(macro, message)]."""
-    from .arch import CLOCK_TRACKS, SITE_NAME, TRACK
+    top one (Metal1); VPC, DISCHG, EVAL and CX each a Metal2 rail from edge
+    to edge on its own tracks, with SHAPE ABUTMENT; no other pin on a rail.
+    Returns [(macro, message)]."""
+    from .arch import CLOCK_NETS
     a = arch()
     lib = parse(text)
     bad = []
@@ -211,12 +217,14 @@ def check(text: str) -> list:
                     if r.y0 < y1 and r.y1 > y0:
                         bad.append((name, f"pin {pin} lies on the {rail} "
                                     "rail"))
-        for clk, k in CLOCK_TRACKS.items():
+        for clk in CLOCK_NETS:
+            y0, y1 = a.clock_rail(clk)
             if clk not in m["pins"]:
+                bad.append((name, f"no {clk} rail"))
                 continue
-            y = k * TRACK
-            if not any(lay == "Metal2" and r.y0 < y < r.y1 and
-                       r.x1 - r.x0 > w - 2 * a.edge_m2 - 1e-6
-                       for lay, r in m["pins"][clk]):
-                bad.append((name, f"{clk} is not on its Metal2 track {k}"))
+            if not any(lay == "Metal2" and abs(r.y0 - y0) < 1e-6 and
+                       abs(r.y1 - y1) < 1e-6 and r.x0 < 1e-6 and
+                       r.x1 > w - 1e-6 for lay, r in m["pins"][clk]):
+                bad.append((name, f"{clk} is not a Metal2 rail on its "
+                            "tracks from edge to edge"))
     return bad

@@ -48,7 +48,9 @@ def verdict(text: str) -> tuple:
 
 
 def run(gds: Path | str, cdl: Path | str, cell: str,
-        run_dir: Path | str) -> LVSResult:
+        run_dir: Path | str, mode: str = "flat") -> LVSResult:
+    """mode: 'flat' for a cell, 'deep' (hierarchical) for a block of our
+    cells, so that each cell's own labels stay inside it."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         # the deck summarises every log in its run directory: start empty
@@ -56,7 +58,7 @@ def run(gds: Path | str, cdl: Path | str, cell: str,
     run_dir.mkdir(parents=True)
     cmd = [KIT_PYTHON, str(RUN_LVS), f"--layout={Path(gds).resolve()}",
            f"--netlist={Path(cdl).resolve()}", f"--topcell={cell}",
-           f"--run_dir={run_dir.resolve()}", "--run_mode=flat"]
+           f"--run_dir={run_dir.resolve()}", f"--run_mode={mode}"]
     p = subprocess.run(cmd, capture_output=True, text=True)
     log = run_dir / "run_lvs.out"
     log.write_text(p.stdout + p.stderr)
@@ -65,6 +67,74 @@ def run(gds: Path | str, cdl: Path | str, cell: str,
                        f"see {log}")
     ok, summary = verdict(p.stdout + p.stderr)
     return LVSResult(cell, ok, log, summary)
+
+
+#: The logic cell that flanks a row cell without devices in its LVS context.
+CONTEXT_CELL = "zadiab_row_tie_x1"
+
+
+def row_context(cell: str, build_dir: Path, run_dir: Path) -> tuple:
+    """A cell without devices (fill, end-cap, feedthrough) has nothing of
+    its own for LVS to compare, so it is checked where it works: abutted
+    between two logic cells (CONTEXT_CELL) in a row.  Top-level labels name
+    the six rails on the row cell; the schematic is the two logic cells on
+    shared rails.  A row cell that shorts two rails, or breaks one, fails.
+    Returns (gds, cdl, top cell name)."""
+    import klayout.db as kdb
+    from .arch import CLOCK_NETS, arch
+    from .synth.layout import layer_map
+    a = arch()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    top_name = f"ctx_{cell}"
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    for n in (CONTEXT_CELL, cell):
+        ly.read(str(build_dir / "gds" / f"{n}.gds"))
+    top = ly.create_cell(top_name)
+    wl = ly.cell(CONTEXT_CELL).dbbox().width()
+    logic = ly.cell(CONTEXT_CELL)
+    row = ly.cell(cell)
+    lw = round(_width(logic, ly) / ly.dbu)
+    rw = round(_width(row, ly) / ly.dbu)
+    _ = wl
+    top.insert(kdb.CellInstArray(logic.cell_index(), kdb.Trans(0, 0)))
+    top.insert(kdb.CellInstArray(row.cell_index(), kdb.Trans(lw, 0)))
+    top.insert(kdb.CellInstArray(logic.cell_index(),
+                                 kdb.Trans(lw + rw, 0)))
+    lm = layer_map()
+    xc = lw + rw // 2
+    for net in ("VSS", "VNW") + tuple(CLOCK_NETS):
+        if net in ("VSS", "VNW"):
+            layer, y = "Metal1.text", 0.0 if net == "VSS" else a.height
+        else:
+            y0, y1 = a.clock_rail(net)
+            layer, y = "Metal2.text", (y0 + y1) / 2
+        top.shapes(ly.layer(*lm[layer])).insert(
+            kdb.Text(net, kdb.Trans(xc, round(y / ly.dbu))))
+    gds = run_dir / f"{top_name}.gds"
+    opt = kdb.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    ly.write(str(gds), opt)
+    rails = ["VPC", "DISCHG", "EVAL", "CX", "VSS", "VNW"]
+    sub = (build_dir / "cdl" / f"{CONTEXT_CELL}.cdl").read_text()
+    order = next(line.split()[2:] for line in sub.splitlines()
+                 if line.upper().startswith(".SUBCKT"))
+    inst = []
+    for i in (1, 2):
+        conn = {"Y": f"Y{i}", "Y_N": f"Y{i}_N"}
+        inst.append(f"X{i} " + " ".join(conn.get(p, p) for p in order) +
+                    f" {CONTEXT_CELL}")
+    cdl = run_dir / f"{top_name}.cdl"
+    cdl.write_text(sub + f".SUBCKT {top_name} {' '.join(rails)}\n" +
+                   "\n".join(inst) + "\n.ENDS\n")
+    return gds, cdl, top_name
+
+
+def _width(cell, ly) -> float:
+    """prBoundary width of a cell (um)."""
+    from .synth.layout import layer_map
+    li = ly.layer(*layer_map()["prBoundary"])
+    return cell.dbbox_per_layer(li).width()
 
 
 def check_library(cells=None, build_dir: Path | None = None) -> dict:
@@ -78,8 +148,13 @@ def check_library(cells=None, build_dir: Path | None = None) -> dict:
     names = cells or sorted(p.stem for p in (build_dir / "cdl").glob("*.cdl"))
     res = {}
     for n in names:
-        r = run(build_dir / "gds" / f"{n}.gds", build_dir / "cdl" / f"{n}.cdl",
-                n, build_dir / "lvs" / n)
+        if not _has_devices(build_dir / "cdl" / f"{n}.cdl"):
+            gds, cdl, top = row_context(n, build_dir,
+                                        build_dir / "lvs" / f"ctx_{n}")
+            r = run(gds, cdl, top, build_dir / "lvs" / n, mode="deep")
+        else:
+            r = run(build_dir / "gds" / f"{n}.gds",
+                    build_dir / "cdl" / f"{n}.cdl", n, build_dir / "lvs" / n)
         res[n] = "match" if r.match else "MISMATCH"
         print(f"{n:36s} LVS {res[n]}", flush=True)
     out = build_dir / "lvs" / "results.json"
@@ -87,6 +162,10 @@ def check_library(cells=None, build_dir: Path | None = None) -> dict:
     old.update(res)
     out.write_text(json.dumps(old, indent=1, sort_keys=True) + "\n")
     return res
+
+
+def _has_devices(cdl: Path) -> bool:
+    return any(line[:1] in "Mm" for line in cdl.read_text().splitlines())
 
 
 def main() -> int:

@@ -2,10 +2,12 @@
 
 Every zadiab cell is a pipeline stage: a gate at level L (one more than its
 latest input) runs on power-clock phase (L - 1) mod 4 and reads inputs of
-level L - 1 only.  Inputs that are older are carried forward by buffer
-stages (``invbuf``), one per missing level, shared by every reader; all
-outputs are brought to the same, last level.  A complement is free: the
-gate reads the other rail.
+level L - 1 only.  Inputs that are older are carried forward by the row's
+dual-rail buffer stages (``zadiab_row_buf``), one per missing level, shared
+by every reader (x4 where it has FANOUT_X4 readers or more); all outputs
+are brought to the same, last level.  A complement is free: the gate reads
+the other rail.  Each phase k has four clock ports: vpc<k>, dis<k>, ev<k>
+and cx<k> (CX is reserved: drive it low).
 
     python -m zadiab.pipeline     # writes build/demo/<design>.v
 """
@@ -15,11 +17,16 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .char.clocks import PHASES
+from .arch import PHASES
 
-BUF = "zadiab_cssal_invbuf_x1"
+BUF = "zadiab_row_buf_x1"
+BUF_X4 = "zadiab_row_buf_x4"
+#: A balancing buffer with this many readers or more is the x4 one.
+FANOUT_X4 = 4
+#: Clock port prefixes of a phase, by cell pin.
+CLOCK_PORTS = {"VPC": "vpc", "DISCHG": "dis", "EVAL": "ev", "CX": "cx"}
 #: cell -> its true input pins, in order
-PINS = {"invbuf": ("A",), "and2": ("A", "B"), "or2": ("A", "B"),
+PINS = {"invbuf": ("A",), "buf": ("A",), "and2": ("A", "B"), "or2": ("A", "B"),
         "xor2": ("A", "B"), "and3": ("A", "B", "C"), "maj3": ("A", "B", "C"),
         "xor3": ("A", "B", "C")}
 
@@ -113,7 +120,17 @@ def verilog(d: Design) -> tuple:
         ports += [s, f"{s}_n"]
     for o in d.outputs:
         ports += [f"{o}_q", f"{o}_q_n"]
-    clk = [f"{k}{p}" for p in range(PHASES) for k in ("vpc", "dis", "ev")]
+    # buffers read by many stages drive with x4
+    readers = {}
+    for _, _, _, ins, _ in insts:
+        for sig in ins:
+            readers[_base(sig)] = readers.get(_base(sig), 0) + 1
+    for o in outs.values():
+        readers[_base(o)] = readers.get(_base(o), 0) + 1
+    insts = [(BUF_X4 if c == BUF and readers.get(out, 0) >= FANOUT_X4
+              else c, n, L, ins, out) for c, n, L, ins, out in insts]
+    used = sorted({(L - 1) % PHASES for _, _, L, _, _ in insts})
+    clk = [f"{k}{p}" for p in used for k in CLOCK_PORTS.values()]
     lines = [f"// {d.name}: pipelined CSSAL netlist by zadiab.pipeline; "
              f"{last} stages, outputs valid {last} phases after the inputs.",
              f"module {d.name} ({', '.join(ports + clk)});"]
@@ -131,12 +148,13 @@ def verilog(d: Design) -> tuple:
             t, c = rails(sig)
             conn += [f".{pin}({t})", f".{pin}_N({c})"]
         yt, yc = rename.get(out, (out, f"{out}_n"))
-        conn += [f".Y({yt})", f".Y_N({yc})", f".VPC(vpc{ph})",
-                 f".DISCHG(dis{ph})", f".EVAL(ev{ph})"]
+        conn += [f".Y({yt})", f".Y_N({yc})"]
+        conn += [f".{pin}({pre}{ph})" for pin, pre in CLOCK_PORTS.items()]
         lines.append(f"  {cell} {name} ({', '.join(conn)});")
     lines.append("endmodule")
     stats = {"stages": last, "cells": len(insts),
-             "buffers": sum(1 for i in insts if i[1].startswith("ub_"))}
+             "buffers": sum(1 for i in insts if i[1].startswith("ub_")),
+             "phases": used}
     return "\n".join(lines) + "\n", stats
 
 

@@ -13,8 +13,9 @@ internal data.  Rules:
   complement (right) halves are mirror images about the cell's axis: the
   mirrored left half XOR the right half is empty once shrunk by one grid step.
 * ``gate.rect``            - every GatPoly shape and every gate is a rectangle.
-* ``track.clock``          - VPC, DISCHG and EVAL each have a Metal2 wire of
-  their own spanning the cell on their architecture track.
+* ``track.clock``          - VPC, DISCHG, EVAL and CX each have a Metal2 rail
+  of their own from edge to edge of the cell on their architecture tracks
+  (so that the cells of a row abut into continuous rails).
 * ``rail.net``             - the rails carry only VSS (bottom) and VNW (top):
   no other label sits on a rail's Metal1, and no other pin reaches a rail.
 
@@ -25,7 +26,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .arch import CLOCK_TRACKS, TRACK, arch
+from .arch import CLOCK_NETS, arch
 from .rules import rules
 
 RULES = ("ring.n", "ring.p", "ring.width", "ring.gate", "sym.gate",
@@ -102,8 +103,11 @@ def check(gds: Path | str, cell: str | None = None) -> list:
         if well is not None and not (inner - well).is_empty():
             out.append((rule, "ntap ring interior leaves the NWell"))
 
-    # ---- ring width and ring-to-gate distance
-    for ring in (ptap, ntap):
+    # ---- ring width (of a ring around devices: a row cell without gates
+    # may have a solid tap column) and ring-to-gate distance
+    for ring, gg in ((ptap, ngates), (ntap, pgates)):
+        if gg.is_empty():
+            continue
         thin = ring.width_check(um(a.ring_w))
         wide = ring.sized(-um(a.ring_w / 2 + r.grid))
         if not thin.is_empty() or not wide.is_empty():
@@ -150,20 +154,20 @@ def check(gds: Path | str, cell: str | None = None) -> list:
         probe = kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))
         return region.interacting(probe)
 
-    # ---- clock tracks: own wire spanning the cell on the right track
-    for net, k in CLOCK_TRACKS.items():
+    # ---- clock rails: own wire from edge to edge on the right tracks
+    for net in CLOCK_NETS:
         lab = [t for t in texts.get("Metal2.text", []) if t[0] == net]
+        y0, y1 = a.clock_rail(net)
         if not lab:
-            continue            # a cell without that clock
-        y = um(k * TRACK)
-        line = kdb.Region(kdb.Box(box.left + um(a.edge_m2), y - 1,
-                                  box.right - um(a.edge_m2), y + 1))
-        owners = m2.interacting(line)
+            out.append(("track.clock", f"no {net} rail label"))
+            continue
+        band = kdb.Region(kdb.Box(box.left, um(y0), box.right, um(y1)))
+        owners = m2.interacting(band.sized(-1))
         mine = polygon_at(m2, lab[0][1], lab[0][2])
-        if mine.is_empty() or (line - mine).area() > 0 or \
+        if mine.is_empty() or not (band - mine).is_empty() or \
                 owners.count() != 1:
-            out.append(("track.clock", f"{net} does not own Metal2 track {k}"
-                        f" (y = {k * TRACK:.2f} um) across the cell"))
+            out.append(("track.clock", f"{net} does not own a Metal2 rail "
+                        f"at y = {y0:.3f}..{y1:.3f} um across the cell"))
 
     # ---- rails: only VSS / VNW
     rails = {"VSS": kdb.Region(kdb.Box(box.left, um(-a.rail_w / 2),

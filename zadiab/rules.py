@@ -124,6 +124,18 @@ class Rules:
     m3_via2_enc: float  # M3.c (Mn.c)
     m3_via2_end: float  # M3.c1 (Mn.c1)
     m3_area: float      # M3.d (Mn.d)
+    # Via3 / Metal4 (the block's straps) and wide Metal2..Metal5
+    via3_w: float       # V3.a (Vn.a)
+    via3_s: float       # V3.b (Vn.b)
+    m3_via3_enc: float  # V3.c (Vn.c), Metal3 below
+    m3_via3_end: float  # V3.c1 (Vn.c1)
+    m4_w: float         # M4.a (Mn.a)
+    m4_s: float         # M4.b (Mn.b)
+    m4_via3_enc: float  # V3.c (Vn.c), Metal4 above
+    m4_via3_end: float  # V3.c1 (Vn.c1)
+    mn_wide_w: float    # Mn.e: a wire at least this wide ...
+    mn_wide_prl: float  # ... running parallel longer than this ...
+    mn_wide_s: float    # ... keeps this space (Metal2..Metal5)
 
 
 # The DRM name of each field, for the cross-check against the kit's deck.
@@ -153,6 +165,10 @@ DRM_NAME = {
     "via2_w": "Vn_a", "via2_s": "Vn_b", "m2_via2_enc": "Vn_c",
     "m2_via2_end": "Vn_c1", "m3_w": "Mn_a", "m3_s": "Mn_b",
     "m3_via2_enc": "Vn_c", "m3_via2_end": "Vn_c1", "m3_area": "Mn_d",
+    "via3_w": "Vn_a", "via3_s": "Vn_b", "m3_via3_enc": "Vn_c",
+    "m3_via3_end": "Vn_c1", "m4_w": "Mn_a", "m4_s": "Mn_b",
+    "m4_via3_enc": "Vn_c", "m4_via3_end": "Vn_c1",
+    "mn_wide_w": "Mn_e_w", "mn_wide_prl": "Mn_e_cr", "mn_wide_s": "Mn_e",
     # w_min has no DRM twin in the json (it is PDKMaster's MOSFET min_w).
 }
 
@@ -165,6 +181,8 @@ def rules() -> Rules:
     tgo, cont, m1, m2, v1 = (P["ThickGateOx"], P["Cont"], P["Metal1"],
                              P["Metal2"], P["Via1"])
     v2, m3 = P["Via2"], P["Metal3"]
+    v3, m4 = P["Via3"], P["Metal4"]
+    (wide_w, wide_prl), wide_s = m2.space_table[0]
     gate = P["hvmosgate"]
     nmos, pmos = P["sg13g2_hv_nmos"], P["sg13g2_hv_pmos"]
     return Rules(
@@ -217,6 +235,14 @@ def rules() -> Rules:
         m3_via2_enc=_enc(v2.min_top_enclosure, 0),
         m3_via2_end=_enc(v2.min_top_enclosure, 1),
         m3_area=float(m3.min_area),
+        via3_w=float(v3.width), via3_s=float(v3.min_space),
+        m3_via3_enc=_enc(v3.min_bottom_enclosure, 0),
+        m3_via3_end=_enc(v3.min_bottom_enclosure, 1),
+        m4_w=float(m4.min_width), m4_s=float(m4.min_space),
+        m4_via3_enc=_enc(v3.min_top_enclosure, 0),
+        m4_via3_end=_enc(v3.min_top_enclosure, 1),
+        mn_wide_w=float(wide_w), mn_wide_prl=float(wide_prl),
+        mn_wide_s=float(wide_s),
     )
 
 

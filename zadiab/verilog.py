@@ -41,7 +41,7 @@ DEFAULT_TCQ_NS = 1.0
 DEFAULT_SETUP_NS = 0.2
 DEFAULT_HOLD_NS = 0.2
 #: Pins that the clock generator drives together with VPC (ignored).
-CLOCK_SIDE_PINS = ("DISCHG", "EVAL")
+CLOCK_SIDE_PINS = ("DISCHG", "EVAL", "CX")
 #: Delays are in ns; a file holding a module() alone needs this line first.
 TIMESCALE = "`timescale 1ns/1ps"
 INDENT = "    "
@@ -68,16 +68,29 @@ def truth_table(cell: cdl.Cell) -> str:
 def module(cell: cdl.Cell, tcq_ns: float = DEFAULT_TCQ_NS,
            setup_ns: float = DEFAULT_SETUP_NS,
            hold_ns: float = DEFAULT_HOLD_NS) -> str:
-    """One cell as a behavioural Verilog module with a specify block."""
-    ins, _ = functions.spec(cell)
+    """One cell as a behavioural Verilog module with a specify block (a
+    row cell without logic: a module of its rail inputs, nothing else)."""
     pins = ports(cell)
+    direction = {"I": "input ", "O": "output", "B": "inout "}
+    if cell.function in functions.NO_LOGIC:
+        decl = [f"{INDENT}{direction[cell.pininfo[p]]} wire {p}"
+                for p in pins]
+        return "\n".join(["`celldefine",
+                          f"// {cell.name}: no logic (a row cell: its rails "
+                          "only).",
+                          f"module {cell.name} (", ",\n".join(decl), ");",
+                          "endmodule", "`endcelldefine"]) + "\n"
+    ins, _ = functions.spec(cell)
     rails = [r for x in ins for r in (x, x + "_N")]
     for p in rails + ["Y", "Y_N", "VPC"]:
         if p not in pins:
             raise functions.FunctionError(f"{cell.path}: no pin {p}")
-    direction = {"I": "input ", "O": "output", "B": "inout "}
     decl = [f"{INDENT}{direction[cell.pininfo[p]]} wire {p}" for p in pins]
     i = INDENT
+    # a cell without inputs (the tie) is always valid, its Y a constant
+    valid = "&{" + ", ".join(f"{x} ^ {x}_N" for x in ins) + "}" if ins \
+        else "1'b1"
+    index = "{" + ", ".join(ins) + "}" if ins else "0"
     width = 2 ** len(ins)
     out = ["`celldefine",
            f"// {cell.name}: Y = {cell.function}({', '.join(ins)}), "
@@ -91,8 +104,8 @@ def module(cell: cdl.Cell, tcq_ns: float = DEFAULT_TCQ_NS,
            f"{i}// Y for input vector {{{', '.join(ins)}}} = index",
            f"{i}localparam [{width - 1}:0] TRUTH = {truth_table(cell)};",
            f"{i}// 1 only when every input pair is complementary",
-           f"{i}wire valid = &{{{', '.join(f'{x} ^ {x}_N' for x in ins)}}};",
-           f"{i}wire f = TRUTH[{{{', '.join(ins)}}}];",
+           f"{i}wire valid = {valid};",
+           f"{i}wire f = TRUTH[{index}];",
            f"{i}reg y, y_n;",
            f"{i}always @(posedge VPC)",
            f"{i}{i}{{y, y_n}} <= #(tcq) (valid === 1'b1) ? {{f, ~f}} : 2'bxx;",

@@ -8,8 +8,10 @@
 * and the high output returns its charge through MP2 or MP3 (recovery).
 * Net P: common source of MP2/MP3 behind the supply switch MP1.
 * Net E: foot of the input cells, switched to VSS by Eval.
-.SUBCKT zadiab_cssal_invbuf_x1 A A_N Y Y_N VPC DISCHG EVAL VSS VNW
-*.PININFO A:I A_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I VSS:B VNW:B
+.SUBCKT zadiab_cssal_invbuf_x1 A A_N Y Y_N VPC DISCHG EVAL CX VSS VNW
+* CX: the phase's Cx control rail, carried through the cell; reserved (no
+* device uses it yet: MCX's gate is DISCHG).
+*.PININFO A:I A_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
 * MP1: supply switch from the power clock, gate Dischg
 MP1 P DISCHG VPC VNW sg13_hv_pmos role=supply
 * MP2: charges Y from Vpc when Y_N is low; recovers Y's charge to Vpc

@@ -7,8 +7,10 @@
 * outputs and on every internal node of the input network, the equalising
 * transistor Cx, and the Eval switch MN5 at the foot of the input network.
 * Y_N is pulled low when the function is 1 (Y rises), Y when it is 0.
-.SUBCKT zadiab_cssal_maj3_x1 A A_N B B_N C C_N Y Y_N VPC DISCHG EVAL VSS VNW
-*.PININFO A:I A_N:I B:I B_N:I C:I C_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I VSS:B VNW:B
+.SUBCKT zadiab_cssal_maj3_x1 A A_N B B_N C C_N Y Y_N VPC DISCHG EVAL CX VSS VNW
+* CX: the phase's Cx control rail, carried through the cell; reserved (no
+* device uses it yet: MCX's gate is DISCHG).
+*.PININFO A:I A_N:I B:I B_N:I C:I C_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
 * MP1: supply switch from the power clock, gate Dischg
 MP1 P DISCHG VPC VNW sg13_hv_pmos role=supply
 * MP2: charges Y from Vpc when Y_N is low; recovers Y's charge to Vpc

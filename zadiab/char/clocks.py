@@ -17,7 +17,7 @@ is valid one phase after its inputs.
 """
 from __future__ import annotations
 
-PHASES = 4
+from ..arch import PHASES  # noqa: F401  (one home: zadiab.arch)
 
 
 def _quarter(T):

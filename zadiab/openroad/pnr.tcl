@@ -18,12 +18,13 @@ add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 add_global_connection -net VNW -pin_pattern {^VNW$} -power
 global_connect
 set_voltage_domain -name CORE -power VNW -ground VSS
-define_pdn_grid -name grid -voltage_domains CORE
+define_pdn_grid -name grid -voltage_domains CORE -pins {Metal4}
 add_pdn_stripe -grid grid -layer Metal1 -width 0.3 -followpins
 add_pdn_stripe -grid grid -layer Metal4 -width 1.0 -pitch 12.0 -offset 3.0
 add_pdn_connect -grid grid -layers {Metal1 Metal4}
 pdngen
-place_pins -hor_layers Metal3 -ver_layers Metal2
+# block pins on Metal3/Metal4, clear of the cells' Metal2
+place_pins -hor_layers Metal3 -ver_layers Metal4
 global_placement -skip_initial_place -density 0.55
 detailed_placement
 check_placement

@@ -4,11 +4,11 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import cdl, template
-from .layout import CellGeometry, LayoutError, build, to_klayout
+from .layout import CellGeometry, LayoutError, build, build_row, to_klayout
 from .place import PlaceError, fingers_of, placements
 from .route import RouteError
 
-CLOCK_PINS = ("VPC", "DISCHG", "EVAL")
+from ..arch import CLOCK_NETS as CLOCK_PINS
 
 
 class SynthError(RuntimeError):
@@ -17,10 +17,31 @@ class SynthError(RuntimeError):
 
 def synthesize(cell: cdl.Cell, tpl: template.Template,
                tries: int = 24) -> CellGeometry:
-    """Place and route one cell; the first placement that routes wins."""
+    """Place and route one cell; the first placement that routes wins.
+    Row cells without devices (fill, end-cap, feedthrough) are drawn to
+    the width the architecture gives them."""
+    if not cell.devices:
+        from ..arch import ENDCAP_SITES, FILL_SITES, feedthrough_sites
+        f = cell.function
+        if f == "fill" and cell.drive in FILL_SITES:
+            sites = cell.drive
+        elif f == "endcap":
+            sites = ENDCAP_SITES
+        elif f == "feedthrough":
+            sites = feedthrough_sites()
+        else:
+            raise SynthError(f"{cell.path}: {cell.name} has no devices and "
+                             "is not a fill (x" + "/x".join(
+                                 map(str, FILL_SITES)) + "), endcap or "
+                             "feedthrough cell")
+        try:
+            return build_row(cell.name, sites, cell.ports,
+                             feedthrough=f == "feedthrough")
+        except LayoutError as e:
+            raise SynthError(f"{cell.path}: {e}") from None
     sizes = cdl.sizes(cell, tpl)
     fingers = fingers_of(cell, sizes)
-    clock = {p for p in CLOCK_PINS if p in cell.ports}
+    clock = set(CLOCK_PINS)          # every cell carries every rail
     last = None
     for i, (ns, ps) in enumerate(placements(cell, fingers)):
         if i >= tries:

@@ -2,10 +2,10 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ..arch import SITE_W, arch
-from ..rules import rules
+from ..rules import rules, snap_up
 from .place import Strip
 from .route import CellRouter, R, Rect, Routed, Terminal
 
@@ -30,6 +30,9 @@ class CellGeometry:
     nstrip: Strip
     pstrip: Strip
     routed: Routed
+    #: net -> further layers that are part of its LEF pin (a feedthrough's
+    #: Metal3 bars); the pin's main layer is always part of it
+    pin_layers: dict = field(default_factory=dict)
 
 
 class LayoutError(RuntimeError):
@@ -59,6 +62,72 @@ def cell_width(nstrip: Strip, pstrip: Strip) -> float:
             half = max(half, edge + a.ring_gate + a.ring_w / 2)
     n = math.ceil(round(2 * half / SITE_W, 6))
     return round(max(n, 2) * SITE_W, 6)
+
+
+def _rails(W: float) -> list:
+    a = arch()
+    return [("VSS", R(0, -a.rail_w / 2, W, a.rail_w / 2)),
+            ("VNW", R(0, a.height - a.rail_w / 2, W,
+                      a.height + a.rail_w / 2))]
+
+
+def _frame(W: float, add, pstrip=None, ax=0.0) -> list:
+    """What every cell has: the closed ptap and ntap rings (with their
+    contacts), NWell, ThickGateOx and the prBoundary.  Returns the Metal1
+    drops (net, Rect) of the ring contacts.  A cell narrower than a ring
+    with a hole (Act.b, pSD.b between its side segments) gets solid tap
+    columns instead."""
+    a, r = arch(), rules()
+    H = a.height
+    hc = r.cont_w / 2
+    drops = []
+    rw = a.ring_w
+    h = rw / 2
+    solid = W - rw < max(r.act_s, r.psd_s + 2 * r.psd_enc_pact_pw) - 1e-9
+    ptap = [R(-h, -h, W + h, h),                              # bottom (rail)
+            R(-h, a.ptap_top_lo, W + h, a.ptap_top_lo + rw),  # top
+            R(-h, -h, h, a.ptap_top_lo + rw),                 # left
+            R(W - h, -h, W + h, a.ptap_top_lo + rw)]          # right
+    ntap = [R(-h, a.ntap_bot_lo, W + h, a.ntap_bot_lo + rw),  # bottom
+            R(-h, H - h, W + h, H + h),                       # top (rail)
+            R(-h, a.ntap_bot_lo, h, H + h),                   # left
+            R(W - h, a.ntap_bot_lo, W + h, H + h)]            # right
+    if solid:
+        ptap = [R(-h, -h, W + h, a.ptap_top_lo + rw)]
+        ntap = [R(-h, a.ntap_bot_lo, W + h, H + h)]
+    for q in ptap + ntap:
+        add("Activ", q)
+    e = r.psd_enc_pact_pw
+    for q in ptap:
+        add("pSD", R(q.x0 - e, q.y0 - e, q.x1 + e, q.y1 + e))
+    # ring contacts only under the rails, one per site (same in every cell,
+    # so abutted cells keep Cnt.b)
+    for k in range(int(round(W / SITE_W))):
+        x = (k + 0.5) * SITE_W
+        for y in (0.0, H):
+            add("Cont", R(x - hc, y - hc, x + hc, y + hc))
+    # The bare ring segments need a contact within LU.d/LU.d1 of every
+    # point: one contacted Metal1 pad at each corner, centred on the cell
+    # edge so that neighbours share it, and more along the segment when the
+    # cell is wider than two such reaches.
+    for net, yc in (("VSS", a.ptap_top_lo + h), ("VNW", a.ntap_bot_lo + h)):
+        n_extra = max(0, math.ceil(W / (2 * a.tap_reach)) - 1)
+        xs = {0.0, W}
+        for i in range(n_extra):      # evenly, and mirror-symmetric
+            x = round(W * (i + 1) / (n_extra + 1) / r.grid) * r.grid
+            xs |= {round(x, 6), round(W - x, 6)}
+        xs = sorted(xs)
+        for x in xs:
+            add("Cont", R(x - hc, yc - hc, x + hc, yc + hc))
+            drops.append((net, R(x - a.tap_pad / 2, yc - h, x + a.tap_pad / 2,
+                                 yc + h)))
+    add("NWell", R(-a.nw_overhang, a.nw_lo, W + a.nw_overhang,
+                   H + a.nw_overhang))
+    t = h + a.tgo_overhang
+    add("ThickGateOx", R(-t, -t, W + t, H + t))
+    add("prBoundary", R(0, 0, W, H))
+    return drops
+
 
 
 def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
@@ -128,57 +197,17 @@ def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
                 terms.append(Terminal(d.net, x, ylo, yhi, "sd",
                                       "n" if is_n else "p"))
 
-    # ---------------------------------------------------------- rings
-    h = rw / 2
-    ptap = [R(-h, -h, W + h, h),                              # bottom (rail)
-            R(-h, a.ptap_top_lo, W + h, a.ptap_top_lo + rw),  # top
-            R(-h, -h, h, a.ptap_top_lo + rw),                 # left
-            R(W - h, -h, W + h, a.ptap_top_lo + rw)]          # right
-    ntap = [R(-h, a.ntap_bot_lo, W + h, a.ntap_bot_lo + rw),  # bottom
-            R(-h, H - h, W + h, H + h),                       # top (rail)
-            R(-h, a.ntap_bot_lo, h, H + h),                   # left
-            R(W - h, a.ntap_bot_lo, W + h, H + h)]            # right
-    for q in ptap + ntap:
-        add("Activ", q)
-    e = r.psd_enc_pact_pw
-    for q in ptap:
-        add("pSD", R(q.x0 - e, q.y0 - e, q.x1 + e, q.y1 + e))
+    # ---------------------------------------------------------- frame
+    drops += _frame(W, add, pstrip, ax)
     if pstrip.actives:
         wmax = max(w for _, _, w in pstrip.actives)
         ey = max(r.psd_enc_pact_nw, r.psd_enc_pgate_tgo)
         add("pSD", R(ax + pstrip.x0 - r.psd_enc_pact_nw,
                      a.p_act_hi - wmax - ey,
                      ax + pstrip.x1 + r.psd_enc_pact_nw, a.p_act_hi + ey))
-    # ring contacts only under the rails, one per site (same in every cell,
-    # so abutted cells keep Cnt.b)
-    for k in range(int(round(W / SITE_W))):
-        x = (k + 0.5) * SITE_W
-        for y in (0.0, H):
-            add("Cont", R(x - hc, y - hc, x + hc, y + hc))
-    # The bare ring segments need a contact within LU.d/LU.d1 of every
-    # point: one contacted Metal1 pad at each corner, centred on the cell
-    # edge so that neighbours share it, and more along the segment when the
-    # cell is wider than two such reaches.
-    for net, yc in (("VSS", a.ptap_top_lo + h), ("VNW", a.ntap_bot_lo + h)):
-        n_extra = max(0, math.ceil(W / (2 * a.tap_reach)) - 1)
-        xs = {0.0, W}
-        for i in range(n_extra):      # evenly, and mirror-symmetric
-            x = round(W * (i + 1) / (n_extra + 1) / r.grid) * r.grid
-            xs |= {round(x, 6), round(W - x, 6)}
-        xs = sorted(xs)
-        for x in xs:
-            add("Cont", R(x - hc, yc - hc, x + hc, yc + hc))
-            drops.append((net, R(x - a.tap_pad / 2, yc - h, x + a.tap_pad / 2,
-                                 yc + h)))
-    add("NWell", R(-a.nw_overhang, a.nw_lo, W + a.nw_overhang,
-                   H + a.nw_overhang))
-    t = h + a.tgo_overhang
-    add("ThickGateOx", R(-t, -t, W + t, H + t))
-    add("prBoundary", R(0, 0, W, H))
 
     # ---------------------------------------------------------- routing
-    rails = [("VSS", R(0, -a.rail_w / 2, W, a.rail_w / 2)),
-             ("VNW", R(0, H - a.rail_w / 2, W, H + a.rail_w / 2))]
+    rails = _rails(W)
     fixed = [("m1", n, q) for n, q in rails + drops]
     router = CellRouter(W, terms, fixed, set(ports), clock_nets)
     routed = router.route()
@@ -203,6 +232,95 @@ def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
         raise LayoutError(f"{name}: no pin drawn for {', '.join(missing)}")
     return CellGeometry(name, W, H, shapes, labels, pins, nstrip, pstrip,
                         routed)
+
+
+def _cuts(rect: Rect, w: float, s: float, ex: float, ey: float) -> list:
+    """An array of square cuts (side w, space s) inside rect, ex/ey in from
+    its sides; at least one, centred, when rect is just big enough."""
+    g = rules().grid
+    out = []
+
+    def axis(lo, hi, e):
+        n = max(1, int(math.floor((hi - lo - 2 * e + s) / (w + s) + 1e-9)))
+        used = n * w + (n - 1) * s
+        c0 = lo + (hi - lo - used) / 2
+        c0 = round(math.floor(c0 / g + 1e-9) * g, 6)
+        return [round(c0 + i * (w + s), 6) for i in range(n)]
+    for x in axis(rect.x0, rect.x1, ex):
+        for y in axis(rect.y0, rect.y1, ey):
+            out.append(R(x, y, x + w, y + w))
+    return out
+
+
+def build_row(name: str, sites: int, ports: list,
+              feedthrough: bool = False) -> CellGeometry:
+    """A row cell without devices (fill, end-cap, feedthrough): the frame,
+    the rails and, in a feedthrough, the Metal3 bars the straps land on."""
+    from .place import Strip
+    from ..arch import CLOCK_NETS
+    a, r = arch(), rules()
+    W, H = round(sites * SITE_W, 6), a.height
+    shapes = {k: [] for k in ("Activ", "GatPoly", "Cont", "pSD", "NWell",
+                              "ThickGateOx", "Metal1", "Metal2", "Metal3",
+                              "Via1", "Via2", "prBoundary")}
+    add = lambda layer, rect: shapes[layer].append(rect)  # noqa: E731
+    drops = _frame(W, add)
+    routed = Routed()
+    put = lambda lay, net, q: routed.shapes[lay].append((net, q))  # noqa
+    rails = _rails(W)
+    for net, q in rails + drops:
+        put("m1", net, q)
+    clock = {}
+    for net in CLOCK_NETS:
+        y0, y1 = a.clock_rail(net)
+        # a rail too short for M2.d on its own (a one-site cell) reaches
+        # past both sides, over the rail every neighbour draws there
+        over = max(0.0, snap_up((r.m2_area / (y1 - y0) - W) / 2))
+        clock[net] = R(-over, y0, W + over, y1)
+        put("m2", net, clock[net])
+    pin_layers = {}
+    if feedthrough:
+        # Metal3 bars over every rail, tied down by vias, kept M3.b/2 and
+        # M2.b/2 from the cell sides (neighbouring feedthroughs are apart)
+        e2, e3 = a.edge_m2, round(r.m3_s / 2, 6)
+        bars = [(net, q.y0, q.y1) for net, q in rails] + \
+            [(net, q.y0, q.y1) for net, q in clock.items()]
+        for net, y0, y1 in bars:
+            bar = R(e3, y0, W - e3, y1)
+            put("m3", net, bar)
+            ex = max(r.m2_via2_end, r.m3_via2_end)
+            ey = max(r.m2_via2_enc, r.m3_via2_enc)
+            for c in _cuts(bar, r.via2_w, r.via2_s, ex, ey):
+                put("v2", net, c)
+            if net in ("VSS", "VNW"):
+                # Metal2 in the rail band (kept free by every other cell),
+                # on Via1s down to the Metal1 rail
+                pad = R(e2, y0, W - e2, y1)
+                put("m2", net, pad)
+                ex = max(r.m1_via1_end, r.m2_via1_end)
+                ey = max(r.m1_via1_enc, r.m2_via1_enc)
+                for c in _cuts(pad, r.via1_w, r.via1_s, ex, ey):
+                    put("v1", net, c)
+            pin_layers[net] = ("Metal3",)
+    for layer, kit in (("m1", "Metal1"), ("m2", "Metal2"), ("m3", "Metal3"),
+                       ("v1", "Via1"), ("v2", "Via2")):
+        for net, q in routed.shapes[layer]:
+            add(kit, q)
+    pins, labels = {}, []
+    for net, q in rails:
+        pins[net] = ("Metal1", q)
+        labels.append(("Metal1", net, W / 2, 0.0 if net == "VSS" else H))
+    for net, q in clock.items():
+        pins[net] = ("Metal2", q)
+        labels.append(("Metal2", net, round(W / 2, 3),
+                       round((q.y0 + q.y1) / 2, 3)))
+    missing = set(ports) ^ set(pins)
+    if missing:
+        raise LayoutError(f"{name}: ports and rails differ "
+                          f"({', '.join(sorted(missing))})")
+    empty = Strip("n", [], [], [], 0.0, 0.0)
+    return CellGeometry(name, W, H, shapes, labels, pins, empty,
+                        Strip("p", [], [], [], 0.0, 0.0), routed, pin_layers)
 
 
 def to_klayout(geo: CellGeometry, layout):

@@ -18,8 +18,8 @@ complement networks differ.  Symmetry is therefore kept on geometry:
 Nets are routed one at a time by a maze search over the grid of columns x
 tracks; every step is checked against the shapes already drawn, so what the
 router returns is clean by construction (the kit's DRC then confirms it).
-VSS diffusions drop straight onto the VSS rail; the clocked nets (VPC,
-DISCHG, EVAL) own a full-width Metal2 track each.
+VSS diffusions drop straight onto the VSS rail; the clock nets (VPC,
+DISCHG, EVAL, CX) are Metal2 rails from edge to edge (zadiab.arch).
 """
 from __future__ import annotations
 
@@ -27,7 +27,7 @@ import heapq
 import itertools
 from dataclasses import dataclass, field
 
-from ..arch import CLOCK_TRACKS, PIN_MIN_LEN, TRACK, arch
+from ..arch import PIN_MIN_LEN, TRACK, arch
 from ..rules import rules, snap_up
 
 LAYERS = ("m1", "m2", "m3", "v1", "v2")
@@ -599,9 +599,9 @@ class CellRouter:
     def _run(self, order, by):
         clock = {}
         for net in sorted(self.clock_nets):
-            y = self.ys[CLOCK_TRACKS[net]]
-            e = self.a.edge_m2
-            clock[net] = R(e, y - self.m2_hw, self.W - e, y + self.m2_hw)
+            # the rail crosses the cell edges: it abuts the neighbour's
+            y0, y1 = self.a.clock_rail(net)
+            clock[net] = R(0, y0, self.W, y1)
             self._put("m2", net, clock[net])
             self.out.pins[net] = clock[net]
         for net in order:

@@ -1,0 +1,45 @@
+# Place and route a netlist of zadiab cells with OpenROAD.
+# Inputs from the environment: TECH_LEF, ZADIAB_LEF, LIBERTY (optional,
+# space separated), NETLIST, TOP, PLAN_TCL (written by zadiab.block.pnr:
+# die, core, rows and their phases, end-caps, feedthrough columns, straps),
+# OUT_DEF, FILLERS.
+#
+# Flow: floorplan on the zadiab SITE; the plan (fixed end-caps and
+# feedthroughs, one fence region per phase, the supplies and every
+# phase's clocks as special nets on Metal4 straps with block pins);
+# signal pins on the left and right edges; global placement inside the
+# phase regions, detailed placement, fill; global and detailed routing of
+# the signal nets on Metal2..Metal5 (the special nets are not routed).
+proc stamp {what} {
+    puts "ZADIAB_STEP $what [clock milliseconds]"
+}
+stamp start
+read_lef $::env(TECH_LEF)
+read_lef $::env(ZADIAB_LEF)
+if {[info exists ::env(LIBERTY)]} {
+    foreach lib $::env(LIBERTY) { read_liberty $lib }
+}
+read_verilog $::env(NETLIST)
+link_design $::env(TOP)
+source $::env(PLAN_TCL)
+initialize_floorplan -site zadiab_hv -die_area $die_area \
+    -core_area $core_area
+make_tracks
+zadiab_plan
+stamp floorplan
+place_pins -hor_layers Metal3 -ver_layers Metal4 \
+    -exclude top:* -exclude bottom:*
+global_placement -density $density -skip_io
+detailed_placement
+check_placement
+filler_placement $::env(FILLERS)
+check_placement
+stamp placement
+set_routing_layers -signal Metal2-Metal5
+global_route
+stamp global_route
+detailed_route -output_drc drc.rpt -droute_end_iter 20 -verbose 0
+stamp detailed_route
+write_def $::env(OUT_DEF)
+puts "PNR_OK"
+exit
