@@ -5,11 +5,13 @@ from .arch import SITE_NAME, arch
 from .synth.route import R
 from .synth.layout import CellGeometry
 
-#: LEF USE of the rails.  VPC carries the cells' charge (a power net of its
-#: phase); DISCHG, EVAL and CX drive gates only (clock nets); all four are
-#: abutting rails, routed by the block flow as special nets.
-USE = {"VSS": "GROUND", "VNW": "POWER", "VPC": "POWER", "DISCHG": "CLOCK",
-       "EVAL": "CLOCK", "CX": "CLOCK"}
+#: LEF USE of the rails.  Power clocks are power nets: VPC carries the
+#: cells' charge and DISCHG, EVAL and CX are swung by the same clock
+#: generator; all four are abutting rails that the block flow joins to its
+#: straps as special nets, never routed as signals (a router analysing
+#: access to rail-long signal pins spent a minute per design on them).
+USE = {"VSS": "GROUND", "VNW": "POWER", "VPC": "POWER", "DISCHG": "POWER",
+       "EVAL": "POWER", "CX": "POWER"}
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 #: LEF CLASS of the row cells that are not logic (zadiab_row_<function>).
 ROW_CLASS = {"fill": "CORE SPACER", "endcap": "ENDCAP PRE",
@@ -58,13 +60,22 @@ def site() -> str:
 
 
 def pin_shapes(geo: CellGeometry) -> dict:
-    """net -> [(layer, [Rect])]: every shape of the pin's net on each of the
-    pin's layers (rail, drops, stubs, Via1 landings, a feedthrough's bars),
-    merged; the pin's main shape (a rail, or the signal pin's track
-    segment) comes first, whole."""
+    """net -> [(layer, [Rect])].  A rail's pin is every shape of its net on
+    each of its layers (rail, drops, a feedthrough's bars), merged, the
+    rail itself first and whole.  A signal pin is its track segment (at
+    least PIN_MIN_LEN long, kept free of our Metal3 so a router's Via2
+    lands anywhere on it) with the net's Metal2 that a via pad on the
+    segment could come within a space of; the rest of the net's Metal2 is
+    an obstruction: a router that weighs access points on every stub and
+    landing of every pin spends minutes on one cell's pin patterns."""
+    from .rules import rules
+    r = rules()
+    near = r.m2_s + r.m2_via2_end + r.grid
     out = {}
     for net, (layer, main) in geo.pins.items():
         own = [q for n, q in geo.routed.shapes[KEY[layer]] if n == net]
+        if net not in USE:
+            own = [q for q in own if q.gap(main) <= near]
         out[net] = [(layer, [main] + _merged(own, [main]))]
         for extra in geo.pin_layers.get(net, ()):
             own = [q for n, q in geo.routed.shapes[KEY[extra]] if n == net]
@@ -74,15 +85,59 @@ def pin_shapes(geo: CellGeometry) -> dict:
 
 def obstructions(geo: CellGeometry) -> dict:
     """layer -> [Rect]: every routing or cut shape that is not part of a
-    pin (the rest of each pin's net included: its metal on other layers)."""
-    pinned = {(n, lay) for n, (lay, _) in geo.pins.items()}
+    pin (the rest of each pin's net included: its metal on other layers).
+
+    On the metal layers, gaps between obstructions too narrow for a wire
+    and its two spaces are closed as well: they hide no routing resource,
+    and a router checks every access point against every obstruction
+    rectangle (fragments by the hundred cost it seconds per cell).  The
+    closing stays a space away from every pin, where only real metal
+    remains."""
+    import klayout.db as kdb
+    from .rules import rules
+    r = rules()
+    pinned = {(n, lay) for n, (lay, _) in geo.pins.items() if n in USE}
     pinned |= {(n, lay) for n, lays in geo.pin_layers.items() for lay in lays}
+    pin_rects = {}
+    for n, layers in pin_shapes(geo).items():
+        for lay, rects in layers:
+            pin_rects.setdefault(lay, []).extend(rects)
+    dbu = 0.001
+
+    def region(rs, grow=0.0):
+        reg = kdb.Region()
+        for q in rs:
+            reg.insert(kdb.Box(round((q.x0 - grow) / dbu),
+                               round((q.y0 - grow) / dbu),
+                               round((q.x1 + grow) / dbu),
+                               round((q.y1 + grow) / dbu)))
+        return reg.merged()
+    width = {"Metal1": (r.m1_w, r.m1_s), "Metal2": (r.m2_w, r.m2_s),
+             "Metal3": (r.m3_w, r.m3_s)}
     out = {}
     for layer in ("Metal1", "Metal2", "Metal3", "Via1", "Via2"):
         rects = [q for n, q in geo.routed.shapes[KEY[layer]]
                  if (n, layer) not in pinned]
-        if rects:
-            out[layer] = _merged(rects)
+        if not rects:
+            continue
+        real = region(rects)
+        pins = region(pin_rects.get(layer, []))
+        if layer in width:
+            w, sp = width[layer]
+            d = round((w + 2 * sp) / 2 / dbu) - 1
+            closed = real.sized(d).sized(-d)
+            keep_out = region(pin_rects.get(layer, []), sp + r.m2_via2_end)
+            obs = ((closed - keep_out) + real).merged() - pins
+        else:
+            obs = real - pins
+        boxes = []
+        for poly in obs.merged().decompose_trapezoids_to_region(
+                kdb.Polygon.TD_htrapezoids).each():
+            b = poly.bbox()
+            boxes.append(R(b.left * dbu, b.bottom * dbu, b.right * dbu,
+                           b.top * dbu))
+        if boxes:
+            out[layer] = sorted(boxes)
     return out
 
 

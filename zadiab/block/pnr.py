@@ -18,7 +18,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from ..arch import (CLOCK_NETS, ENDCAP_SITES, SITE_W, arch,
+from ..arch import (CLOCK_NETS, ENDCAP_SITES, SITE_W, TRACK, arch,
                     feedthrough_sites)
 from ..rules import rules
 from .floorplan import Plan, strap_rects
@@ -120,7 +120,7 @@ def plan_tcl(p: Plan, nl: Netlist) -> str:
             "  global_connect"]
     for ph in nl.phases:
         for pin, net in ph.items():
-            t = "POWER" if pin == "VPC" else "CLOCK"
+            t = "POWER"         # power clocks are power nets
             out += [f"  set n [$block findNet {net}]",
                     "  $n setSpecial", f"  $n setSigType {t}",
                     f"  [$block findBTerm {net}] setSigType {t}"]
@@ -196,6 +196,17 @@ def plan_tcl(p: Plan, nl: Netlist) -> str:
                             f"{_d(x0)} {_d(y0)} {_d(x1)} {_d(y1)}")
     i = out.index("  set rows [$block getRows]")
     out[i:i] = head
+    out.append("}")
+    # ---- routing tracks on the cells' own grid: every horizontal layer
+    # at y = k TRACK (where the cells' pins and rails lie, in R0 and MX
+    # rows alike: the rows start on a multiple of the row height), every
+    # vertical one at the site centres (the straps sit on site edges)
+    out.append("proc zadiab_tracks {} {")
+    for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        out.append(f"  make_tracks {layer} -x_offset {TRACK / 2} -x_pitch "
+                   f"{TRACK} -y_offset 0 -y_pitch {TRACK}")
+    out.append("  make_tracks TopMetal1")
+    out.append("  make_tracks TopMetal2")
     out.append("}")
     # ---- the rails of the cells the flow adds (end-caps, feedthroughs,
     # fill) join their row's clocks in the DEF

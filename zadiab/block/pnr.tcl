@@ -9,7 +9,7 @@
 # phase's clocks as special nets on Metal4 straps with block pins);
 # signal pins on the left and right edges; global placement inside the
 # phase regions, detailed placement, fill; global and detailed routing of
-# the signal nets on Metal2..Metal5 (the special nets are not routed).
+# the signal nets on Metal3..Metal5 (the special nets are not routed).
 proc stamp {what} {
     puts "ZADIAB_STEP $what [clock milliseconds]"
 }
@@ -24,7 +24,7 @@ link_design $::env(TOP)
 source $::env(PLAN_TCL)
 initialize_floorplan -site zadiab_hv -die_area $die_area \
     -core_area $core_area
-make_tracks
+zadiab_tracks
 zadiab_plan
 stamp floorplan
 place_pins -hor_layers Metal3 -ver_layers Metal4 \
@@ -33,12 +33,16 @@ global_placement -density $density -skip_io
 detailed_placement
 check_placement
 filler_placement $::env(FILLERS)
+zadiab_connect_rows
 check_placement
 stamp placement
-set_routing_layers -signal Metal2-Metal5
+# Metal2 is the cells' own layer: every row is crossed by its clock rails,
+# so block wires run on Metal3..Metal5 and reach the pins through Via2
+set_routing_layers -signal Metal3-Metal5
 global_route
 stamp global_route
-detailed_route -output_drc drc.rpt -droute_end_iter 20 -verbose 0
+if {[info exists ::env(SAVE_ODB)]} { write_db $::env(SAVE_ODB) }
+detailed_route -output_drc drc.rpt -droute_end_iter 20 -verbose 1
 stamp detailed_route
 write_def $::env(OUT_DEF)
 puts "PNR_OK"
