@@ -11,7 +11,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all venv build views char security datasheets drc lvs qa gallery test report docs clean
+.PHONY: all venv build views char security datasheets drc lvs qa gallery test report docs clean block demo shuttle
 all: build
 
 $(STAMP): requirements.txt
@@ -54,6 +54,21 @@ drc: build
 
 lvs: build
 	$(PY) -m zadiab.lvs
+
+# place and route a structural Verilog netlist of zadiab cells:
+#   make block NETLIST=my.v TOP=name      -> build/blocks/<name>/
+block: build
+	@test -n "$(NETLIST)" || { echo "usage: make block NETLIST=file.v TOP=module"; exit 2; }
+	$(PY) -m zadiab.block $(NETLIST) $(TOP)
+
+# the demonstrators (FA, RCA4, CLA4): P&R, kit DRC and LVS, reports/demo.md
+demo: build
+	$(PY) -m zadiab.block.demo
+
+# the shuttle die: the demonstrators in the kit's seal ring, the kit's fill,
+# the kit's full DRC deck (density included), reports/shuttle.md
+shuttle: demo
+	$(PY) -m zadiab.block.shuttle
 
 # zadiab's own QA deck (rings, symmetry, straight gates, tracks, rails)
 qa: build

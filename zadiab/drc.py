@@ -1,8 +1,9 @@
 """The kit's DRC (run_drc.py, as shipped) and its report database.
 
-Only the chip-level density rules are left out (``--no_density``): fill is
-drawn at the block level, where the full deck runs.  Pass or fail is read
-from the ``.lyrdb`` the deck writes, never from the exit code alone.
+The chip-level density rules are left out (``--no_density``) unless asked
+for: fill and density belong to the chip (see zadiab.block.shuttle), where
+the full deck runs.  Pass or fail is read from the ``.lyrdb`` the deck
+writes, never from the exit code alone.
 """
 from __future__ import annotations
 
@@ -68,13 +69,13 @@ def by_cell(items: list, boxes: dict) -> dict:
 
 
 def run(gds: Path | str, topcell: str, run_dir: Path | str,
-        mp: int = 1) -> list:
-    """Run the kit deck on one top cell; returns the violations as
-    (rule, point) items (see read_items)."""
+        mp: int = 1, density: bool = False) -> list:
+    """Run the kit deck on one top cell (with its density rules if density);
+    returns the violations as (rule, point) items (see read_items)."""
     run_dir = Path(run_dir)
     cmd = [KIT_PYTHON, str(RUN_DRC), f"--path={Path(gds).resolve()}",
            f"--topcell={topcell}", f"--run_dir={run_dir.resolve()}",
-           "--no_density", f"--mp={mp}"]
+           f"--mp={mp}"] + ([] if density else ["--no_density"])
     for attempt in range(CRASH_RETRIES + 1):
         if run_dir.exists():
             shutil.rmtree(run_dir)

@@ -65,12 +65,14 @@ def pin_shapes(geo: CellGeometry) -> dict:
     rail itself first and whole.  A signal pin is its track segment (at
     least PIN_MIN_LEN long, kept free of our Metal3 so a router's Via2
     lands anywhere on it) with the net's Metal2 that a via pad on the
-    segment could come within a space of; the rest of the net's Metal2 is
-    an obstruction: a router that weighs access points on every stub and
-    landing of every pin spends minutes on one cell's pin patterns."""
+    segment could come within a space of (twice that reach: so that what
+    stays an obstruction, cut pieces included, is out of reach too); the
+    rest of the net's Metal2 is an obstruction: a router that weighs access
+    points on every stub and landing of every pin spends minutes on one
+    cell's pin patterns."""
     from .rules import rules
     r = rules()
-    near = r.m2_s + r.m2_via2_end + r.grid
+    near = 2 * (r.m2_s + r.m2_via2_end) + r.grid
     out = {}
     for net, (layer, main) in geo.pins.items():
         own = [q for n, q in geo.routed.shapes[KEY[layer]] if n == net]
@@ -85,59 +87,21 @@ def pin_shapes(geo: CellGeometry) -> dict:
 
 def obstructions(geo: CellGeometry) -> dict:
     """layer -> [Rect]: every routing or cut shape that is not part of a
-    pin (the rest of each pin's net included: its metal on other layers).
-
-    On the metal layers, gaps between obstructions too narrow for a wire
-    and its two spaces are closed as well: they hide no routing resource,
-    and a router checks every access point against every obstruction
-    rectangle (fragments by the hundred cost it seconds per cell).  The
-    closing stays a space away from every pin, where only real metal
-    remains."""
-    import klayout.db as kdb
-    from .rules import rules
-    r = rules()
+    pin (the rest of each pin's net included: its metal on other layers),
+    merged into disjoint rectangles."""
     pinned = {(n, lay) for n, (lay, _) in geo.pins.items() if n in USE}
     pinned |= {(n, lay) for n, lays in geo.pin_layers.items() for lay in lays}
     pin_rects = {}
     for n, layers in pin_shapes(geo).items():
         for lay, rects in layers:
             pin_rects.setdefault(lay, []).extend(rects)
-    dbu = 0.001
-
-    def region(rs, grow=0.0):
-        reg = kdb.Region()
-        for q in rs:
-            reg.insert(kdb.Box(round((q.x0 - grow) / dbu),
-                               round((q.y0 - grow) / dbu),
-                               round((q.x1 + grow) / dbu),
-                               round((q.y1 + grow) / dbu)))
-        return reg.merged()
-    width = {"Metal1": (r.m1_w, r.m1_s), "Metal2": (r.m2_w, r.m2_s),
-             "Metal3": (r.m3_w, r.m3_s)}
     out = {}
     for layer in ("Metal1", "Metal2", "Metal3", "Via1", "Via2"):
         rects = [q for n, q in geo.routed.shapes[KEY[layer]]
                  if (n, layer) not in pinned]
-        if not rects:
-            continue
-        real = region(rects)
-        pins = region(pin_rects.get(layer, []))
-        if layer in width:
-            w, sp = width[layer]
-            d = round((w + 2 * sp) / 2 / dbu) - 1
-            closed = real.sized(d).sized(-d)
-            keep_out = region(pin_rects.get(layer, []), sp + r.m2_via2_end)
-            obs = ((closed - keep_out) + real).merged() - pins
-        else:
-            obs = real - pins
-        boxes = []
-        for poly in obs.merged().decompose_trapezoids_to_region(
-                kdb.Polygon.TD_htrapezoids).each():
-            b = poly.bbox()
-            boxes.append(R(b.left * dbu, b.bottom * dbu, b.right * dbu,
-                           b.top * dbu))
-        if boxes:
-            out[layer] = sorted(boxes)
+        merged = _merged(rects, pin_rects.get(layer, ()))
+        if merged:
+            out[layer] = merged
     return out
 
 

@@ -42,7 +42,8 @@ set_routing_layers -signal Metal3-Metal5
 global_route
 stamp global_route
 if {[info exists ::env(SAVE_ODB)]} { write_db $::env(SAVE_ODB) }
-detailed_route -output_drc drc.rpt -droute_end_iter 20 -verbose 1
+set iters [expr {[info exists ::env(DROUTE_ITERS)] ? $::env(DROUTE_ITERS) : 20}]
+detailed_route -output_drc drc.rpt -droute_end_iter $iters -verbose 1
 stamp detailed_route
 write_def $::env(OUT_DEF)
 puts "PNR_OK"

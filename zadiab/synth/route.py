@@ -547,18 +547,28 @@ class CellRouter:
                 w = R(lo, c.y0, max(hi, lo + min_len), c.y1)
                 ext = max(0.0, c.x0 - w.x0) + max(0.0, w.x1 - c.x1)
                 cands.append((ext, -(c.x1 - c.x0), w, c))
+        # A Via2 pad on the pin may stand across it (the via's Metal2 end
+        # enclosure along y): other nets' Metal2 keeps a space from that.
+        pad = self.pad("m2", 0.0, 0.0)
+        over = round((pad.y1 - pad.y0 - (2 * self.m2_hw)) / 2, 6)
         for ext, _, w, c in sorted(cands):
             if any(w.gap(q) < reach - 1e-9
                    for _, q in self.board.near("m3", w)):
+                continue
+            room = R(w.x0, w.y0 - over, w.x1, w.y1 + over)
+            if any(n != net and room.gap(q) < self.r.m2_s - 1e-9
+                   for n, q in self.board.near("m2", room)):
                 continue
             if ext > 0 and not self._ok("m2", net, w):
                 continue
             if ext > 0:
                 self._put("m2", net, w)
             self.out.pins[net] = w
-            # keep later Metal3 off the pin
+            # keep later Metal3 off the pin, and later Metal2 of other nets
+            # a space from a Via2 pad on it
             self.board.add("m3", "__pin__", R(w.x0, w.y0 - reach + self.r.m3_s,
                                               w.x1, w.y1 + reach - self.r.m3_s))
+            self.board.add("m2", net, room)
             return True
         return False
 
