@@ -22,8 +22,17 @@ $(STAMP): requirements.txt
 
 venv: $(STAMP)
 
-build: $(STAMP)
+# the library is rebuilt when what draws it changes
+LIB_SRC := $(wildcard netlists/*/*.cdl) templates/devices.toml \
+	$(wildcard zadiab/synth/*.py) zadiab/arch.py zadiab/rules.py \
+	zadiab/cdl.py zadiab/template.py zadiab/library.py zadiab/lef.py
+LIB_STAMP := build/.library
+
+build: $(LIB_STAMP)
+
+$(LIB_STAMP): $(STAMP) $(LIB_SRC)
 	$(PY) -m zadiab.library
+	touch $@
 
 # characterisation: Magic extraction, one ngspice session per corner (typ,
 # slow), every cell at 1 and 10 MHz, on extracted netlists

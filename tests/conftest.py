@@ -20,3 +20,32 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     cells = library.build(out=out, quiet=True)
     return out, cells
+
+
+def _block(built, tmp_path_factory, name, text, checks=True):
+    from zadiab.block import flow
+    out, _ = built
+    d = tmp_path_factory.mktemp(name)
+    src = d / f"{name}.v"
+    src.write_text(text)
+    res = flow.run(src, name, out=d / name, build_dir=out, checks=checks,
+                   log=lambda *a: None)
+    return d / name, res
+
+
+@pytest.fixture(scope="session")
+def fa_block(built, tmp_path_factory):
+    """The pipelined full adder through the block flow, kit DRC and LVS
+    included: (directory, result)."""
+    from zadiab import pipeline
+    text, _ = pipeline.verilog(pipeline.DESIGNS["zadiab_fa"]())
+    return _block(built, tmp_path_factory, "zadiab_fa", text)
+
+
+@pytest.fixture(scope="session")
+def every_cell_block(built, tmp_path_factory):
+    """A block with every cell of the library, through the block flow."""
+    from zadiab.block import allcells
+    paths = sorted((ROOT / "netlists").glob("*/*.cdl"))
+    return _block(built, tmp_path_factory, allcells.TOP,
+                  allcells.verilog(paths))

@@ -100,10 +100,10 @@ def ring_thick(geo):
 
 
 def eval_track_cut(geo):
-    """The EVAL wire cut short: the clock no longer spans its track."""
-    from zadiab.arch import CLOCK_TRACKS, TRACK
+    """The EVAL rail cut short: the clock no longer spans the cell."""
     g = renamed(geo, "dmg_evalcut")
-    y = CLOCK_TRACKS["EVAL"] * TRACK
+    y0, y1 = arch().clock_rail("EVAL")
+    y = (y0 + y1) / 2
     wire = next(r for r in g.shapes["Metal2"] if r.y0 < y < r.y1 and
                 r.x1 - r.x0 > g.width - 1)
     g.shapes["Metal2"].remove(wire)

@@ -1,33 +1,25 @@
 """The routed full adder works in ngspice after extraction: the block flow
-(place and route, merge; DRC and LVS are test_demo's) on the session's
-library, the merged GDS extracted whole with Magic, all eight input
+on the session's library (conftest's fa_block; its DRC and LVS are
+test_block's), the merged GDS extracted whole with Magic, all eight input
 vectors simulated on four-phase clocks, and a damaged bench (a and a_n
 crossed at the block) that must fail the same check."""
 import pytest
 
-from zadiab import pipeline
-from zadiab.block import flow, sim
+from zadiab.block import sim
 from zadiab.char import bench
 from zadiab.library import LIB_TOP
 
 
-@pytest.fixture(scope="session")
-def fa_block(built, tmp_path_factory):
-    out, _ = built
-    d = tmp_path_factory.mktemp("fa_block")
-    text, _ = pipeline.verilog(pipeline.DESIGNS[sim.TOP]())
-    src = d / f"{sim.TOP}.v"
-    src.write_text(text)
-    res = flow.run(src, sim.TOP, out=d / sim.TOP, build_dir=out,
-                   checks=False, log=lambda *a: None)
-    assert res["ok"], res
-    return d / sim.TOP / f"{sim.TOP}.gds", out / "gds" / f"{LIB_TOP}.gds"
-
-
 @pytest.fixture(scope="module")
-def results(fa_block, tmp_path_factory):
-    gds, lib = fa_block
-    return sim.simulate(gds, sim.TOP, tmp_path_factory.mktemp("fa_sim"), lib)
+def results(built, fa_block, tmp_path_factory):
+    """The FA of conftest's fa_block (the same run that test_block checks
+    in the kit's DRC and LVS), extracted and simulated."""
+    out, _ = built
+    d, res = fa_block
+    assert res["ok"], res
+    return sim.simulate(d / f"{sim.TOP}.gds", sim.TOP,
+                        tmp_path_factory.mktemp("fa_sim"),
+                        out / "gds" / f"{LIB_TOP}.gds")
 
 
 @pytest.mark.parametrize("vec", sim.vectors(), ids=lambda v: "".join(

@@ -6,8 +6,8 @@ from zadiab.cdl import CDLError
 from zadiab.library import netlist_paths
 
 GOOD = """* test
-.SUBCKT zadiab_cssal_t_x1 A A_N Y Y_N VSS VNW
-*.PININFO A:I A_N:I Y:O Y_N:O VSS:B VNW:B
+.SUBCKT zadiab_cssal_t_x1 A A_N Y Y_N VPC DISCHG EVAL CX VSS VNW
+*.PININFO A:I A_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
 MN1 Y A VSS VSS sg13_hv_nmos role=latch
 MN2 Y_N A_N VSS VSS sg13_hv_nmos role=latch
 MP1 Y Y_N VNW VNW sg13_hv_pmos role=recovery
@@ -56,6 +56,7 @@ def test_errors_name_file_and_line(tmp_path, edit, line, words):
 
 @pytest.mark.parametrize("edit, words", [
     ((" VSS VNW\n*.PININFO", " VNW\n*.PININFO"), "missing pin VSS"),
+    ((" CX VSS VNW\n*.PININFO", " VSS VNW\n*.PININFO"), "missing pin CX"),
     (("Y_N:O VSS:B", "VSS:B"), "no *.PININFO direction for Y_N"),
     ((".ENDS\n", ""), "has no .ENDS"),
     ((".SUBCKT zadiab_cssal_t_x1", ".SUBCKT zadiab_cssal_u_x1"),
@@ -73,3 +74,15 @@ def test_unused_port(tmp_path):
         .replace("VSS:B VNW:B", "B:I VSS:B VNW:B")
     with pytest.raises(CDLError, match="connect to no device"):
         cdl.read(write(tmp_path, text))
+
+
+def test_a_cell_without_devices_carries_rails_only(tmp_path):
+    """A row cell without devices may have only rail ports."""
+    body = "\n".join(line for line in GOOD.splitlines()
+                     if not line.startswith("M")) + "\n"
+    with pytest.raises(CDLError, match="signal ports but no devices"):
+        cdl.read(write(tmp_path, body))
+    rails = body.replace("A A_N Y Y_N ", "").replace(
+        "A:I A_N:I Y:O Y_N:O ", "")
+    c = cdl.read(write(tmp_path, rails))
+    assert c.devices == [] and "CX" in c.ports

@@ -1,5 +1,8 @@
-"""The library LEF: committed, current, on our SITE, accepted by OpenROAD;
-a Dischg pin moved onto the VSS rail fails both the LEF check and LVS."""
+"""The library LEF: committed, current, on our SITE, accepted by OpenROAD,
+and true to the GDS (every Metal1..Metal3 shape of a cell is in a pin or an
+obstruction, and nothing else is); a Dischg pin moved onto the VSS rail
+fails both the LEF check and LVS; a LEF that drops a shape fails the
+truth test."""
 from pathlib import Path
 
 import pytest
@@ -27,9 +30,9 @@ def test_lef_follows_our_rules(built):
 
 
 def _dischg_on_rail_lef(text, macro):
-    """The DISCHG pin of one macro redrawn on the VSS rail."""
+    """The DISCHG rail of one macro redrawn on the VSS rail."""
     m = lef.parse(text)["macros"][macro]
-    (lay, r), = m["pins"]["DISCHG"]
+    lay, r = m["pins"]["DISCHG"][0]         # the rail comes first
     old = f"RECT {lef._f(r.x0)} {lef._f(r.y0)} {lef._f(r.x1)} {lef._f(r.y1)}"
     a = arch()
     new = f"RECT 1 {lef._f(-a.rail_w / 2)} 2 {lef._f(a.rail_w / 2)}"
@@ -43,7 +46,42 @@ def test_dischg_on_vss_rail_fails_lef_check(built):
     bad = _dischg_on_rail_lef(text, "zadiab_cssal_and2_x1")
     msgs = [m for c, m in lef.check(bad) if c == "zadiab_cssal_and2_x1"]
     assert any("DISCHG lies on the VSS rail" in m for m in msgs), msgs
-    assert any("DISCHG is not on its Metal2 track" in m for m in msgs), msgs
+    assert any("DISCHG is not a Metal2 rail" in m for m in msgs), msgs
+
+
+def test_lef_tells_the_truth_about_every_cell(built):
+    out, cells = built
+    text = (out / "lef" / "zadiab.lef").read_text()
+    bad = {b.name: lef.against_gds(text, out / "gds" / f"{b.name}.gds",
+                                   b.name) for b in cells}
+    assert not {k: v for k, v in bad.items() if v}
+
+
+def test_clock_rails_are_abutting_power_pins(built):
+    out, _ = built
+    text = (out / "lef" / "zadiab.lef").read_text()
+    for name in ("zadiab_cssal_xor3_x1", "zadiab_row_fill_x1"):
+        body = text.split(f"MACRO {name}\n", 1)[1].split(f"END {name}", 1)[0]
+        for pin in ("VPC", "DISCHG", "EVAL", "CX"):
+            block = body.split(f"PIN {pin}\n", 1)[1].split(f"END {pin}")[0]
+            assert "USE POWER ;" in block and "SHAPE ABUTMENT ;" in block
+
+
+def test_a_hidden_shape_fails_the_truth_test(built):
+    """The same LEF with one Metal2 obstruction of a cell left out."""
+    out, _ = built
+    text = (out / "lef" / "zadiab.lef").read_text()
+    name = "zadiab_cssal_and2_x1"
+    head, body = text.split(f"MACRO {name}\n", 1)
+    body, tail = body.split(f"END {name}\n", 1)
+    obs = body.split("  OBS\n", 1)[1]
+    m2 = obs.split("    LAYER Metal2 ;\n", 1)[1]
+    first = m2.splitlines()[0]
+    assert first.strip().startswith("RECT")
+    bad = head + f"MACRO {name}\n" + body.replace(first + "\n", "", 1) + \
+        f"END {name}\n" + tail
+    msgs = lef.against_gds(bad, out / "gds" / f"{name}.gds", name)
+    assert ("Metal2", "metal outside the LEF") in [m[:2] for m in msgs]
 
 
 def test_dischg_on_vss_rail_fails_lvs(built, tmp_path):

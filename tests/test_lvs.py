@@ -12,9 +12,33 @@ CELLS = [p.stem for p in netlist_paths()]
 @pytest.mark.parametrize("cell", CELLS)
 def test_cell_matches_its_netlist(built, cell, tmp_path):
     out, _ = built
-    r = lvs.run(out / "gds" / f"{cell}.gds", out / "cdl" / f"{cell}.cdl",
-                cell, tmp_path / "lvs")
+    r = lvs.check_cell(cell, out, tmp_path / "lvs")
     assert r.match, f"{cell}: {r.summary} (see {r.log})"
+
+
+def test_a_fill_that_shorts_two_rails_fails(built, tmp_path):
+    """A fill cell with a Metal2 bridge from EVAL to DISCHG, checked in its
+    row context, does not match."""
+    import shutil
+
+    import klayout.db as kdb
+    from zadiab.arch import arch
+    from zadiab.synth.layout import layer_map
+    out, _ = built
+    cell = "zadiab_row_fill_x2"
+    for sub in ("gds", "cdl"):
+        (tmp_path / sub).mkdir()
+        for n in (cell, lvs.CONTEXT_CELL):
+            shutil.copy(out / sub / f"{n}.{sub}", tmp_path / sub)
+    ly = kdb.Layout()
+    ly.read(str(tmp_path / "gds" / f"{cell}.gds"))
+    a = arch()
+    y0, y1 = a.clock_rail("EVAL")[0], a.clock_rail("DISCHG")[1]
+    ly.cell(cell).shapes(ly.layer(*layer_map()["Metal2"])).insert(
+        kdb.DBox(0.3, y0, 0.6, y1))
+    ly.write(str(tmp_path / "gds" / f"{cell}.gds"))
+    r = lvs.check_cell(cell, tmp_path, tmp_path / "lvs")
+    assert not r.match, r.summary
 
 
 def test_wrong_w_in_cdl_fails(built, tmp_path):

@@ -18,7 +18,7 @@ module zadiab_cssal_and2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.682;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -33,8 +33,8 @@ module zadiab_cssal_and2_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -66,7 +66,7 @@ module zadiab_cssal_and2_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.035;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -81,8 +81,8 @@ module zadiab_cssal_and2_x2 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -116,7 +116,7 @@ module zadiab_cssal_and3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.722;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b10000000;
     // 1 only when every input pair is complementary
@@ -131,8 +131,8 @@ module zadiab_cssal_and3_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -166,7 +166,7 @@ module zadiab_cssal_invbuf_nocx_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.006;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -181,8 +181,8 @@ module zadiab_cssal_invbuf_nocx_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -208,7 +208,7 @@ module zadiab_cssal_invbuf_nocx_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.718;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -223,8 +223,8 @@ module zadiab_cssal_invbuf_nocx_x2 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -250,7 +250,7 @@ module zadiab_cssal_invbuf_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.258;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -265,8 +265,8 @@ module zadiab_cssal_invbuf_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -292,7 +292,7 @@ module zadiab_cssal_invbuf_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.939;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -307,8 +307,8 @@ module zadiab_cssal_invbuf_x2 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -338,7 +338,7 @@ module zadiab_cssal_maj3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.777;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b11101000;
     // 1 only when every input pair is complementary
@@ -353,8 +353,8 @@ module zadiab_cssal_maj3_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -390,7 +390,7 @@ module zadiab_cssal_or2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.602;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1110;
     // 1 only when every input pair is complementary
@@ -405,8 +405,8 @@ module zadiab_cssal_or2_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -438,7 +438,7 @@ module zadiab_cssal_xor2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.140;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary
@@ -453,8 +453,8 @@ module zadiab_cssal_xor2_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -486,7 +486,7 @@ module zadiab_cssal_xor2_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.690;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary
@@ -501,8 +501,8 @@ module zadiab_cssal_xor2_x2 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -536,7 +536,7 @@ module zadiab_cssal_xor3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.780;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b10010110;
     // 1 only when every input pair is complementary
@@ -551,8 +551,8 @@ module zadiab_cssal_xor3_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;

@@ -16,7 +16,7 @@ module zadiab_row_buf_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.258;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -31,8 +31,8 @@ module zadiab_row_buf_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -58,7 +58,7 @@ module zadiab_row_buf_x4 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.666;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -73,8 +73,8 @@ module zadiab_row_buf_x4 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;
@@ -164,7 +164,7 @@ module zadiab_row_tie_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.000;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.330;  // clock to Y, Y_N (ns)
     // Y for input vector {} = index
     localparam [0:0] TRUTH = 1'b1;
     // 1 only when every input pair is complementary
@@ -179,8 +179,8 @@ module zadiab_row_tie_x1 (
     assign Y = y;
     assign Y_N = y_n;
     specify
-        specparam tsetup = 0.200;
-        specparam thold = 0.200;
+        specparam tsetup = 12.500;
+        specparam thold = 12.500;
         (posedge VPC => (Y +: f)) = tcq;
         (posedge VPC => (Y_N -: f)) = tcq;
         (negedge VPC => (Y +: 1'b0)) = tcq;

@@ -29,6 +29,7 @@ def build(cell_gds: dict, out: Path) -> dict:
     """cell_gds: name -> GDS path.  Writes the gallery GDS; returns stats."""
     import klayout.db as kdb
     from .arch import arch
+    from .synth.layout import KIT_CELL_BOUNDARY
     H = arch().height
     ly = kdb.Layout()
     ly.dbu = 0.001
@@ -50,7 +51,7 @@ def build(cell_gds: dict, out: Path) -> dict:
         x = 0.0
         for j, name in enumerate(order):
             c = cells[name]
-            w = c.dbbox_per_layer(ly.layer(189, 0)).width()
+            w = c.dbbox_per_layer(ly.layer(*KIT_CELL_BOUNDARY)).width()
             mirror_x = j % 2 == 1
             # MY about the cell's own axis, MX about the shared rail
             if flip_row and mirror_x:

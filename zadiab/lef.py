@@ -247,3 +247,37 @@ def check(text: str) -> list:
                 bad.append((name, f"{clk} is not a Metal2 rail on its "
                             "tracks from edge to edge"))
     return bad
+
+
+def against_gds(lef_text: str, gds, cell: str) -> list:
+    """Where a MACRO does not tell the truth about its cell's GDS, per
+    routing layer: [(layer, what, um2)] for Metal1..Metal3 shapes of the
+    cell outside the macro's pins and obstructions, and pin or obstruction
+    area where the cell has no metal."""
+    import klayout.db as kdb
+    from .synth.layout import layer_map
+    m = parse(lef_text)["macros"].get(cell)
+    if m is None:
+        return [("MACRO", f"{cell} missing", 0.0)]
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    lm = layer_map()
+    dbu = ly.dbu
+    out = []
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        gds_reg = kdb.Region(top.begin_shapes_rec(
+            ly.layer(*lm[layer]))).merged()
+        lef_reg = kdb.Region()
+        shapes = [r for lay, r in m["obs"] if lay == layer]
+        shapes += [r for pins in m["pins"].values() for lay, r in pins
+                   if lay == layer]
+        for r in shapes:
+            lef_reg.insert(kdb.Box(round(r.x0 / dbu), round(r.y0 / dbu),
+                                   round(r.x1 / dbu), round(r.y1 / dbu)))
+        lef_reg.merge()
+        for what, reg in (("metal outside the LEF", gds_reg - lef_reg),
+                          ("LEF shape without metal", lef_reg - gds_reg)):
+            if not reg.is_empty():
+                out.append((layer, what, round(reg.area() * dbu * dbu, 4)))
+    return out

@@ -137,6 +137,17 @@ def _width(cell, ly) -> float:
     return cell.dbbox_per_layer(li).width()
 
 
+def check_cell(name: str, build_dir: Path, run_dir: Path) -> LVSResult:
+    """Kit LVS of one built cell against its sized CDL (a cell without
+    devices in its row context)."""
+    build_dir, run_dir = Path(build_dir), Path(run_dir)
+    if not _has_devices(build_dir / "cdl" / f"{name}.cdl"):
+        gds, cdl, top = row_context(name, build_dir, run_dir / "context")
+        return run(gds, cdl, top, run_dir / "lvs", mode="deep")
+    return run(build_dir / "gds" / f"{name}.gds",
+               build_dir / "cdl" / f"{name}.cdl", name, run_dir)
+
+
 def check_library(cells=None, build_dir: Path | None = None) -> dict:
     """Kit LVS of every built cell against its sized CDL.
 
@@ -148,13 +159,7 @@ def check_library(cells=None, build_dir: Path | None = None) -> dict:
     names = cells or sorted(p.stem for p in (build_dir / "cdl").glob("*.cdl"))
     res = {}
     for n in names:
-        if not _has_devices(build_dir / "cdl" / f"{n}.cdl"):
-            gds, cdl, top = row_context(n, build_dir,
-                                        build_dir / "lvs" / f"ctx_{n}")
-            r = run(gds, cdl, top, build_dir / "lvs" / n, mode="deep")
-        else:
-            r = run(build_dir / "gds" / f"{n}.gds",
-                    build_dir / "cdl" / f"{n}.cdl", n, build_dir / "lvs" / n)
+        r = check_cell(n, build_dir, build_dir / "lvs" / n)
         res[n] = "match" if r.match else "MISMATCH"
         print(f"{n:36s} LVS {res[n]}", flush=True)
     out = build_dir / "lvs" / "results.json"

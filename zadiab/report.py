@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import cdl, template
 from .library import BUILD, ROOT, netlist_paths
+from .synth.layout import KIT_CELL_BOUNDARY
 
 OUT = ROOT / "reports" / "cells.md"
 
@@ -66,7 +67,7 @@ def render(build_dir: Path = BUILD) -> str:
         if gds.exists():
             ly = kdb.Layout()
             ly.read(str(gds))
-            bb = ly.top_cell().dbbox(ly.layer(189, 0))
+            bb = ly.top_cell().dbbox(ly.layer(*KIT_CELL_BOUNDARY))
             w, h = bb.width(), bb.height()
             size, area = f"{w:.2f} x {h:.2f}", f"{w * h:.1f}"
             per = f"{w * h / fingers:.2f}"

@@ -208,6 +208,20 @@ def plan_tcl(p: Plan, nl: Netlist) -> str:
     out.append("  make_tracks TopMetal1")
     out.append("  make_tracks TopMetal2")
     out.append("}")
+    # ---- a start for the detailed placer when global placement fails:
+    # every cell of a phase at the lower left of its region
+    out += ["proc zadiab_place_in_regions {} {",
+            "  set block [ord::get_db_block]",
+            "  foreach reg [$block getRegions] {",
+            "    set box [lindex [$reg getBoundaries] 0]",
+            "    foreach grp [$reg getGroups] {",
+            "      foreach inst [$grp getInsts] {",
+            "        $inst setLocation [$box xMin] [$box yMin]",
+            "        $inst setPlacementStatus PLACED",
+            "      }",
+            "    }",
+            "  }",
+            "}"]
     # ---- the rails of the cells the flow adds (end-caps, feedthroughs,
     # fill) join their row's clocks in the DEF
     out.append("proc zadiab_connect_rows {} {")

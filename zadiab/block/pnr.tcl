@@ -29,7 +29,12 @@ zadiab_plan
 stamp floorplan
 place_pins -hor_layers Metal3 -ver_layers Metal4 \
     -exclude top:* -exclude bottom:*
-global_placement -density $density -skip_io
+# RePlAce can diverge on a phase region that holds one or two cells: the
+# detailed placer then legalises from the regions' corners instead
+if {[catch {global_placement -density $density} err]} {
+    puts "zadiab: global placement failed ($err); placing from the regions"
+    zadiab_place_in_regions
+}
 detailed_placement
 check_placement
 filler_placement $::env(FILLERS)

@@ -36,7 +36,7 @@ from ..char.analyze import HIGH, LOW, load
 from ..library import BUILD, LIB_TOP
 
 TOP = "zadiab_fa"
-GDS = BUILD / "blocks" / TOP / f"{TOP}.gds"
+GDS = BUILD / "demo" / TOP / f"{TOP}.gds"          # make demo writes it
 OUT = BUILD / "blocksim"
 FREQ = 10e6
 CORNER = "typ"
@@ -94,7 +94,7 @@ def bench_text(tag: str, block: Path, top: str, driver: Path, T: float,
 
     def clk(k):
         return {"VPC": f"{p}VPC{k}", "DISCHG": f"{p}DISCHG{k}",
-                "EVAL": f"{p}EVAL{k}", "CX": "0", "VSS": "0",
+                "EVAL": f"{p}EVAL{k}", "CX": bench.CX_NODE, "VSS": "0",
                 "VNW": f"{p}VNW"}
     for i, name in enumerate(INPUTS):
         t, f = clocks.data([v[i] for v in seq], T, vdd, k=DATA_PHASE)
@@ -109,7 +109,7 @@ def bench_text(tag: str, block: Path, top: str, driver: Path, T: float,
     conn = {"VSS": "0", "VNW": f"{p}VNW", f"vpc{BLOCK_PHASE}":
             f"{p}VPC{BLOCK_PHASE}", f"dis{BLOCK_PHASE}":
             f"{p}DISCHG{BLOCK_PHASE}", f"ev{BLOCK_PHASE}":
-            f"{p}EVAL{BLOCK_PHASE}", f"cx{BLOCK_PHASE}": "0"}
+            f"{p}EVAL{BLOCK_PHASE}", f"cx{BLOCK_PHASE}": bench.CX_NODE}
     for name in list(INPUTS) + [f"{o}_q" for o in OUTPUTS]:
         for r in _rails(name):
             conn[r] = f"{p}{r}"

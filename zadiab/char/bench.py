@@ -35,6 +35,8 @@ CUT_PHASE, DRIVER_PHASE, LOAD_PHASE = 1, 0, 2
 #: (T/8 up, T/8 down) gets 25 steps a ramp.
 STEPS_PER_PERIOD = 200
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+#: CX, the reserved Cx control rail: no device uses it yet; held at 0 V.
+CX_NODE = "0"
 
 
 @dataclass(frozen=True)
@@ -75,6 +77,8 @@ def de_bruijn_pairs(n_inputs: int) -> list:
     """Input vectors such that consecutive vectors cover every ordered pair
     of the 2**n vectors once (a de Bruijn sequence of order 2), with the
     first vector repeated at the end to close the last pair."""
+    if n_inputs == 0:            # a constant (the tie): its one vector
+        return [(), ()]
     k = 2 ** n_inputs
     seq, a = [], [0] * (2 * k)
 
@@ -123,7 +127,8 @@ def bench_text(b: Bench, pex: dict, T: float, vdd: float, fanout: int,
         conn = {"A": f"{p}D{name}", "A_N": f"{p}D{name}_N",
                 "Y": f"{p}drv{name}", "Y_N": f"{p}drv{name}_N",
                 "VPC": f"{p}VPC{k}", "DISCHG": f"{p}DISCHG{k}",
-                "EVAL": f"{p}EVAL{k}", "VSS": "0", "VNW": f"{p}VNW"}
+                "EVAL": f"{p}EVAL{k}", "CX": CX_NODE, "VSS": "0",
+                "VNW": f"{p}VNW"}
         lines.append(_sub(f"{p}drv{name}", DRIVER, pex[DRIVER], conn))
         # 0 V sources: the current into the CUT's input pins
         t_pin, c_pin = (f"{p}{name}_N", f"{p}{name}") if name in b.swap \
@@ -132,8 +137,8 @@ def bench_text(b: Bench, pex: dict, T: float, vdd: float, fanout: int,
         lines.append(f"V{p}I{name}_N {p}drv{name}_N {c_pin} 0")
     k = CUT_PHASE
     conn = {"VPC": f"{p}VPC{k}", "DISCHG": f"{p}DISCHG{k}",
-            "EVAL": f"{p}EVAL{k}", "VSS": "0", "VNW": f"{p}VNW",
-            "Y": f"{p}Y", "Y_N": f"{p}Y_N"}
+            "EVAL": f"{p}EVAL{k}", "CX": CX_NODE, "VSS": "0",
+            "VNW": f"{p}VNW", "Y": f"{p}Y", "Y_N": f"{p}Y_N"}
     for name in b.inputs:
         conn[name], conn[name + "_N"] = f"{p}{name}", f"{p}{name}_N"
     lines.append(_sub(f"{p}cut", c, pex[c], conn))
@@ -141,8 +146,8 @@ def bench_text(b: Bench, pex: dict, T: float, vdd: float, fanout: int,
     for j in range(fanout):
         conn = {"A": f"{p}Y", "A_N": f"{p}Y_N", "Y": f"{p}ld{j}",
                 "Y_N": f"{p}ld{j}_N", "VPC": f"{p}VPC{k}",
-                "DISCHG": f"{p}DISCHG{k}", "EVAL": f"{p}EVAL{k}", "VSS": "0",
-                "VNW": f"{p}VNW"}
+                "DISCHG": f"{p}DISCHG{k}", "EVAL": f"{p}EVAL{k}",
+                "CX": CX_NODE, "VSS": "0", "VNW": f"{p}VNW"}
         lines.append(_sub(f"{p}ld{j}", DRIVER, pex[DRIVER], conn))
     if b.aggressor:
         # a step late in the CUT's hold phase (Eval and the inputs are

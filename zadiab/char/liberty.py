@@ -25,10 +25,12 @@ from pathlib import Path
 
 from .. import cdl, functions
 from ..library import BUILD, ROOT, netlist_paths
-from ..arch import arch
+from ..arch import CLOCK_NETS, arch
 
 NOMINAL_FREQ = 10e6
-CLOCK_PINS = ("VPC", "DISCHG", "EVAL")
+#: every power-clock rail is a clock pin of the cell's phase (CX is
+#: reserved: no device uses it yet, so its capacitance is its rail's)
+CLOCK_PINS = CLOCK_NETS
 LIB_NAME = {"typ": "zadiab_cssal_typ_3p30V_25C",
             "slow": "zadiab_cssal_slow_3p00V_125C"}
 VIEWS = ROOT / "views"
@@ -42,6 +44,8 @@ def _expr(cell) -> str:
     """The cell's function of its true inputs as a Liberty expression."""
     ins, f = functions.spec(cell)
     import itertools
+    if not ins:                       # a constant (the tie)
+        return "1" if f() else "0"
     terms = []
     for bits in itertools.product((0, 1), repeat=len(ins)):
         if f(*bits):

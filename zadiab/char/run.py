@@ -105,7 +105,9 @@ def _corner_job(args):
 
 def characterise(cells=None, corners=("typ", "slow"), freqs=FREQS,
                  out=BUILD / "char") -> dict:
-    cells = cells or sorted(lib_boxes())
+    # every cell with logic (row cells without devices have nothing to time)
+    cells = cells or sorted(c for c in lib_boxes() if c.split("_")[2] not in
+                            functions.NO_LOGIC)
     pexd = pex.extract(BUILD / "gds" / f"{LIB_TOP}.gds",
                        sorted(set(cells) | {bench.DRIVER}), BUILD / "pex")
     out.mkdir(parents=True, exist_ok=True)

@@ -16,7 +16,14 @@ def layer_map() -> dict:
     lm = dict(ihpsg13g2.gds_layers)
     for k, v in ihpsg13g2.textgds_layers.items():
         lm[k.replace(".pin", ".text")] = v
+    # the cell boundary on the layer the kit's own cells use for it
+    # (sg13g2_stdcell: prBoundary.boundary, 189/4), not PDKMaster's 189/0
+    lm["prBoundary"] = KIT_CELL_BOUNDARY
     return lm
+
+
+#: GDS layer of a cell's boundary in the kit's standard cells.
+KIT_CELL_BOUNDARY = (189, 4)
 
 
 @dataclass

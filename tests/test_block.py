@@ -1,0 +1,126 @@
+"""The block flow: a block with every cell of the library and the full
+adder placed and routed by OpenROAD, kit DRC 0 and kit LVS match (read
+from the kit's report and log); damaged copies of a block fail the kit's
+LVS and DRC; bad netlists stop with file:line; the floorplan keeps every
+row to one phase."""
+import re
+
+import pytest
+
+from zadiab import drc, lvs
+from zadiab.block import floorplan, netlist
+from zadiab.library import ROOT
+
+
+def _components(def_path):
+    return set(re.findall(r"^\s*- \S+ (zadiab_\w+)", def_path.read_text(),
+                          re.M))
+
+
+@pytest.mark.parametrize("fixture", ["every_cell_block", "fa_block"])
+def test_block_is_clean_in_kit_drc_and_lvs(fixture, request):
+    d, res = request.getfixturevalue(fixture)
+    assert res["ok"], res
+    assert res["router_violations"] == 0
+    assert res["kit_drc"] == {}, res["kit_drc"]
+    assert res["kit_lvs"] == "match", res
+
+
+def test_every_cell_is_in_the_block(built, every_cell_block):
+    out, cells = built
+    d, res = every_cell_block
+    used = _components(d / f"{res['design']}.def")
+    assert {b.name for b in cells} <= used, {b.name for b in cells} - used
+
+
+def test_a_miswired_block_fails_lvs(every_cell_block, tmp_path):
+    """The schematic with one instance's A rails crossed."""
+    d, res = every_cell_block
+    top = res["design"]
+    text = (d / f"{top}.cdl").read_text()
+    lines = text.splitlines()
+    i = next(k for k, line in enumerate(lines)
+             if line.startswith("Xu1_") and " s0 s0_n " in line)
+    lines[i] = lines[i].replace(" s0 s0_n ", " s0_n s0 ", 1)
+    bad = tmp_path / f"{top}.cdl"
+    bad.write_text("\n".join(lines) + "\n")
+    r = lvs.run(d / f"{top}.gds", bad, top, tmp_path / "lvs", mode="deep")
+    assert not r.match, r.summary
+
+
+def test_a_damaged_block_fails_drc(fa_block, tmp_path):
+    """A Metal3 strip laid across the routed block shorts and crowds its
+    wires."""
+    import klayout.db as kdb
+    from zadiab.synth.layout import layer_map
+    d, res = fa_block
+    top = res["design"]
+    ly = kdb.Layout()
+    ly.read(str(d / f"{top}.gds"))
+    w, h = res["die"]
+    ly.cell(top).shapes(ly.layer(*layer_map()["Metal3"])).insert(
+        kdb.DBox(0, h / 2, w, h / 2 + 0.1))
+    bad = tmp_path / f"{top}.gds"
+    ly.write(str(bad))
+    assert drc.run(bad, top, tmp_path / "drc") != []
+
+
+# ------------------------------------------------------------ netlists
+GOOD = """module t (a, a_n, y, y_n, vpc0, dis0, ev0, cx0);
+  input a, a_n, vpc0, dis0, ev0, cx0;
+  output y, y_n;
+  zadiab_cssal_invbuf_x1 u0 (.A(a), .A_N(a_n), .Y(y), .Y_N(y_n),
+    .VPC(vpc0), .DISCHG(dis0), .EVAL(ev0), .CX(cx0));
+endmodule
+"""
+PINS = {"zadiab_cssal_invbuf_x1": {"A", "A_N", "Y", "Y_N", "VPC", "DISCHG",
+                                   "EVAL", "CX", "VSS", "VNW"}}
+
+
+def test_good_netlist_has_one_phase(tmp_path):
+    p = tmp_path / "t.v"
+    p.write_text(GOOD)
+    nl = netlist.read(p, pins=PINS)
+    assert nl.phases == [{"VPC": "vpc0", "DISCHG": "dis0", "EVAL": "ev0",
+                          "CX": "cx0"}]
+
+
+@pytest.mark.parametrize("edit, line, words", [
+    (("zadiab_cssal_invbuf_x1 u0", "zadiab_cssal_nand9_x1 u0"), 4,
+     "unknown cell"),
+    ((", .CX(cx0)", ""), 4, "clock pin(s) CX not connected"),
+    ((".A(a)", ".A(vpc0)"), 4, "clock net vpc0 on signal pin A"),
+    ((".Y(y)", ".Z(y)"), 4, "has no pin(s) Z"),
+    ((".EVAL(ev0)", ".EVAL(dis0)"), 4, "serves another clock"),
+    (("  output y, y_n;\n", "  output y, y_n;\n  assign y = a;\n"), 4,
+     "assign statements are not supported"),
+])
+def test_bad_netlists_name_file_and_line(tmp_path, edit, line, words):
+    p = tmp_path / "t.v"
+    p.write_text(GOOD.replace(*edit))
+    assert p.read_text() != GOOD
+    with pytest.raises(netlist.NetlistError) as e:
+        netlist.read(p, pins=PINS)
+    assert f"{p}:{line}:" in str(e.value) and words in str(e.value), e.value
+
+
+def test_missing_netlist_file_is_a_clear_error(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="cannot read"):
+        netlist.read(tmp_path / "nope.v")
+
+
+# ------------------------------------------------------------ floorplan
+def test_rows_hold_one_phase_each_and_interleave():
+    p = floorplan.plan({0: [10.0] * 12, 1: [10.0] * 6, 2: [24.96] * 2})
+    phases = [r.phase for r in p.rows]
+    assert set(phases) == {0, 1, 2}
+    assert phases[:3] == [0, 1, 2]        # interleaved from the bottom
+    assert [r.orient for r in p.rows[:2]] == ["R0", "MX"]
+    # the widest cell fits between the end-caps and the feedthrough
+    assert p.columns and all(p.core[0] < x < p.core[2] for x in p.columns)
+
+
+def test_demo_report_is_current_for_its_designs():
+    text = (ROOT / "reports" / "demo.md").read_text()
+    for d in ("zadiab_fa", "zadiab_rca4", "zadiab_cla4"):
+        assert f"`{d}`" in text

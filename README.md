@@ -21,11 +21,22 @@ with klayout for the kit's own scripts (`/opt/eda/bin/python`, or set
 `ZADIAB_KIT_PYTHON`).  The Makefile sets `PDK=ihp-sg13g2`.
 
 Other targets: `make drc` (kit DRC on the library GDS), `make lvs` (kit LVS
-per cell), `make qa` (zadiab's own KLayout QA deck: rings, symmetry, straight
-gates, clock tracks, rails), `make gallery` (rows of every cell in every
-orientation, kit DRC), `make views` (refreshes the committed `views/zadiab.lef`),
-`make report` (regenerates `reports/cells.md`), `make docs` (the generated
-parts of `docs/architecture.md`), `make clean`.
+per cell; a row cell without devices is checked abutted between two logic
+cells), `make qa` (zadiab's own KLayout QA deck: rings, symmetry, straight
+gates, clock rails, supply rails), `make gallery` (rows of every cell in
+every orientation, kit DRC), `make views` (refreshes the committed
+`views/zadiab.lef`), `make report` (regenerates `reports/cells.md`),
+`make docs` (the generated parts of `docs/architecture.md`), `make clean`.
+
+Blocks: `make block NETLIST=my.v TOP=name` places and routes a structural
+Verilog netlist of zadiab cells (each cell's phase from its clock
+connections; every cell lists `.VPC .DISCHG .EVAL .CX` of its phase, and
+the clock nets are ports) into `build/blocks/<name>/` (GDS, DEF, CDL, kit
+DRC and LVS, `result.json`).  `make demo` does the same for the
+demonstrator adders (FA, 4-bit RCA and CLA) into `build/demo/` and
+`reports/demo.md`; `make shuttle` puts them on a die inside the kit's seal
+ring, draws the kit's metal and active fill and runs the kit's full DRC
+deck, density included (`reports/shuttle.md`).
 
 Characterisation (not part of `make test`, which runs a subset): `make char`
 (Magic extraction, one ngspice session per corner, every cell at 1 and
@@ -51,6 +62,8 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | `zadiab/functions.py` | each cell's Boolean function; switch-level check of the netlists |
 | `zadiab/qa.py` | our QA deck on polygons (klayout.db) |
 | `zadiab/gallery.py`, `zadiab/rows.py` | abutment gallery; OpenROAD rows on our SITE (`zadiab/openroad/place_rows.tcl`) |
+| `zadiab/pipeline.py` | pipelined dual-rail adders (FA, RCA4, CLA4) as structural Verilog |
+| `zadiab/block/` | the block flow: `netlist` (reader, phases), `floorplan` (rows per phase, feedthrough columns), `pnr` (+ `pnr.tcl`: OpenROAD with fence regions, straps, fill), `merge` (GDS and CDL), `flow` (`make block`), `demo`, `shuttle`, `sim` (the routed FA in ngspice), `allcells` (the every-cell test block) |
 | `zadiab/char/` | characterisation: `pex` (Magic), `clocks` (four phases), `bench` (ngspice decks), `analyze`, `run`, `liberty`, `security`, `stdcell` (context), `datasheet` |
 | `zadiab/metrics.py`, `tests/cases/` | energy/peak per cycle, NED, NSD; hand-worked traces |
 | `zadiab/verilog.py` | behavioural Verilog with `specify` (timing from the Liberty) |
@@ -59,4 +72,7 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | `build/` | everything generated (GDS, sized CDL, LEF, check runs); never committed |
 
 Cell names: `zadiab_<style>_<function>[_nocx]_x<drive>`; the CDL file stem,
-the subckt and the GDS top cell all carry that name.
+the subckt and the GDS top cell all carry that name.  Row cells (fill,
+end-cap, feedthrough, tie, the balancing buffer) are
+`zadiab_row_<function>_x<n>` (`netlists/row/`).  Figures of the mission not
+yet met are listed in `reports/shortfalls.md`.

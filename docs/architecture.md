@@ -15,19 +15,33 @@ prBoundary.*
 
 ## The row, bottom to top
 
+A row belongs to one power-clock **phase**.  Besides the Metal1 supply
+rails, every cell carries the four clock nets of its phase as **Metal2
+rails from edge to edge**, so the cells of a row abut into continuous
+rails; a cell whose devices use fewer clocks (the row cells, CX today)
+still carries all four.
+
 | band | what is there | why |
 | --- | --- | --- |
-| y = 0 | **VSS rail** (Metal1, `rail_w` wide, centred on the row edge) over the **contacted bottom segment of the ptap ring** | the rail carries only VSS, the substrate tie; rows flipped about it share it |
+| y = 0 | **VSS rail** (Metal1, `rail_w` wide, centred on the row edge) over the **contacted bottom segment of the ptap ring** | the rail carries only VSS, the substrate tie; rows flipped about it share it.  No Metal2 of ours in this band: a strap's via stack lands here |
+| track 1 | **EVAL rail** (Metal2, minimum width) | drives NMOS gates only (the Eval switch): a Metal1 stub down over the gate reaches it |
 | NMOS block | NMOS fingers, bottom-aligned `ring_gate` above the ring; gate contacts in one row above the widest finger | one gate-contact row keeps every gate a straight rectangle from end cap to contact |
+| track 2 | **DISCHG rail** (Metal2, minimum width), over the lower half of the NMOS strip | NMOS pull-downs and Cx reach it over their gates; the PMOS supply switch through Metal2 |
+| track 3 | free over the NMOS diffusion | where the NMOS sources and drains reach Metal2 without crossing the gate-contact row (taking it for a rail left XOR3 and MAJ3 unroutable) |
 | top ptap segment | bare Activ + pSD (no Metal1), so signal Metal1 crosses it | the ring is closed; contacted pads sit only at the cell corners (see LU.d) |
-| PWell gap | free; Metal2 tracks run over it | NW.f1 (0.62 um NWell to a ptap in ThickGateOx) plus spare height for routing |
+| PWell gap | free; Metal2 routing tracks run over it | NW.f1 (0.62 um NWell to a ptap in ThickGateOx) plus spare height for routing |
 | NWell edge | `nw_lo` | NW.e1 (0.62 um NWell around the ntap in ThickGateOx) below the ntap ring |
 | bottom ntap segment | bare Activ in NWell | closes the PMOS ring; Metal1 crosses it |
+| track 13 | **CX rail** (Metal2, minimum width), at the PMOS gate-contact row | the control of the equalising transistor Cx: **reserved** (no device uses it yet, MCX's gate is DISCHG as in the seed; hold it at 0 V).  The PMOS gates reach lower tracks, and both blocks reach this one in Metal2 without crossing another rail, ready for the Cx balancing work |
 | PMOS block | gate contacts in one row below the widest finger; PMOS fingers top-aligned `ring_gate` below the ring; pSD around them | mirror image of the NMOS block |
+| tracks 14-15 | **VPC rail** (Metal2, two tracks as one wire: TRACK + M2.a = 0.68 um) over the PMOS diffusion | the power clock: the only rail that carries the cells' charge (its IR drop and loss below) |
+| track 16 | free over the PMOS diffusion | the PMOS sources and drains reach Metal2 here without crossing the gate-contact row |
 | y = H | **VNW rail** (Metal1) over the **contacted top segment of the ntap ring** | the NWell tie; rows flipped about it share it |
 
 The whole cell (and `tgo_overhang` beyond its outermost Activ) is covered by
 **ThickGateOx**: every device is a 3.3 V `sg13_hv_nmos`/`sg13_hv_pmos`.
+The cell boundary is drawn on the kit's cell-boundary layer
+(prBoundary.boundary, 189/4), as the kit's own `sg13g2_stdcell` cells do.
 
 ### Rings
 
@@ -53,12 +67,14 @@ more to the other.
 Cells abut on the site grid (`site_w`).  The left and right ring segments
 (ptap and ntap) are **centred on the cell edges**, so neighbours draw the same
 segment on top of each other and their rings merge into one ladder; a lone
-cell still has a closed ring.  The rails, the contacted ring segments under
-them, NWell (`nw_overhang` beyond the ntap ring) and ThickGateOx cross the
-cell boundary by the same amount in every cell, so they merge with the
-neighbour's identical shapes.  Nothing else crosses: signal Metal1 keeps
-`edge_m1` and Metal2 `edge_m2` from the sides, so two cells' wires are at
-least one space apart.  Rows flip about their rails (`SYMMETRY Y` on the
+cell still has a closed ring.  The rails (Metal1 supplies and Metal2
+clocks), the contacted ring segments under them, NWell (`nw_overhang`
+beyond the ntap ring) and ThickGateOx reach the cell boundary (or cross it
+by the same amount) in every cell, so they merge with the neighbour's
+identical shapes.  Nothing else crosses: signal Metal1 keeps `edge_m1` and
+Metal2 `edge_m2` from the sides, so two cells' wires are at least one space
+apart.  (A one-site cell's thin clock rails would be below M2.d alone:
+they reach past both sides, over the rails every neighbour draws there.)  Rows flip about their rails (`SYMMETRY Y` on the
 SITE; cells are `SYMMETRY X Y`), sharing VSS with the row below or VNW with
 the row above.
 
@@ -66,22 +82,60 @@ the row above.
 
 Metal2 runs **horizontally** in the cell on tracks `track` apart, track k at
 y = k x `track`; the row is `row_tracks` tracks high, so rows keep the tracks
-of the kit's 0.48 um grid.  Tracks 1 .. `row_tracks`-1 are inside the cell.
-The clocked pins own full-width tracks (`clock_tracks`):
+of the kit's 0.48 um grid.  Tracks 1 .. `row_tracks`-1 are inside the cell;
+the clock rails take theirs (`clock_rails`), the rest are the cell router's.
+Signal pins (A, A_N, Y, Y_N, ...) are Metal2 pieces at least `pin_min_len`
+long on whichever inner track the cell's router chose, kept free of our
+Metal3 and a space plus a Via2 pad from other nets' Metal2, so a router
+lands a Via2 anywhere on them; a true pin and its complement are mirror
+images.
 
-* **EVAL** (track 1) and **DISCHG** (track 2) take the two lowest tracks,
-  under the NMOS strip and over its lower half: their NMOS gates reach them
-  by a Metal1 stub down over the gate itself, and no full-width track cuts
-  the routing band between the blocks.  The PMOS supply switch (gate
-  DISCHG) joins the DISCHG track through Metal2.
-* **VPC**, the power clock (track 13), feeds only PMOS sources: over the
-  PMOS strip.
+In the LEF the rails are pins with `USE POWER` (VSS `GROUND`) and `SHAPE
+ABUTMENT`: power clocks are power nets, and a block joins them to its
+straps, never routes them as signals.  Every Metal1, Metal2 and Metal3
+shape of a cell is in a pin or an obstruction, and nothing else is
+(`tests/test_lef.py` compares every macro with its GDS): a signal pin is
+its track piece with the net's Metal2 within reach of a via on it, the
+rest of its net is an obstruction.
 
-They stop `edge_m2` short of the cell sides, so neighbours on different
-power-clock phases do not short; the router joins them.  Signal pins (A, A_N,
-Y, Y_N, ...) are Metal2 pieces at least `pin_min_len` long on whichever inner
-track the cell's router chose (listed per cell in the LEF); a true pin and its
-complement are mirror images.  The rails are the only Metal1 pins.
+### Row cells
+
+Named `zadiab_row_<function>_x<n>`:
+
+| cell | what |
+| --- | --- |
+| `fill_x1`, `_x2`, `_x4`, `_x8` | empty sites: rings, wells, ThickGateOx and all six rails continuous (x1 is one solid tap column: a ring with a hole does not fit one site, Act.b) |
+| `endcap_x1` | the cell at both ends of every row: the row's ring ladder ends in a solid tap column, with the rails and the NWell and ThickGateOx margins of the row's end inside the block.  (Every cell closes its own rings, so rows need no well-tap cells.) |
+| `feedthrough_x1` | **joins a row's rails to the block's straps**: a Metal3 bar over each of the six rails (VSS, VNW, VPC, DISCHG, EVAL, CX), tied to it by vias, 26 sites wide.  The block flow places one in every row at the same x (a column) and draws over the column the Metal4 straps of VSS, VNW and of every phase's four clocks; a strap drops Via3 only on the bars of its own net, in the rows of its own phase, so each phase's clocks cross the rows of the other phases on Metal4 |
+| `tie_x1` | dual-rail constant as an adiabatic signal of its row's phase: Y = 1 (rises and falls with VPC), Y_N = 0; a 0 is the same cell read the other way round |
+| `buf_x1`, `buf_x4` | the dual-rail buffer (a CSSAL stage with Cx) that the pipeline generator inserts to balance paths; x4 (four times every finger) where a delayed signal has four readers or more |
+
+### Blocks: rows, straps, pins
+
+`zadiab/block/` places and routes a structural netlist (`make block`):
+each cell's phase comes from its clock connections, each phase gets whole
+rows (interleaved 0, 1, 2, 3, 0, ...) and an OpenROAD fence region over
+them; end-caps close every row, a feedthrough column (one per 150 um of
+row) carries the straps (Metal4, VSS/VNW/VPC two tracks wide, the others
+one), each strap has a block pin at the die's top edge, fill closes the
+gaps, and signals route on Metal3..Metal5 over tracks on the cells' own
+0.48 um grid.
+
+### The VPC rail: IR drop and energy lost
+
+Generated from the committed characterisation (`reports/security.md`),
+the kit's technology LEF (sheet and via resistance) and the architecture:
+
+<!-- GENERATED: zadiab.docs rails -->
+| figure | value |
+| --- | --- |
+| budget row | 150 um of row between two feedthrough columns, packed with `zadiab_cssal_invbuf_nocx_x1` (7.68 um, the most VPC current per um): 19.5 cells |
+| VPC rail | Metal2, 0.68 um wide, 0.103 ohm/sq (kit LEF): 22.7 ohm over the row |
+| peak VPC current | 13.1 uA a cell (typical, 10 MHz, reports/security.md), 0.256 mA for the row, all cells peaking together (one phase) |
+| feed | both ends, each through 5.33 ohm of Via2 and Via3 cuts in the feedthrough |
+| IR drop (worst, mid-row) | 1.41 mV (0.73 rail + 0.68 vias) of 3.3 V |
+| energy lost in rail and vias | at most 14.93 fJ a cycle at 10 MHz, 2.14 % of the row's cells' 697 fJ |
+<!-- END GENERATED -->
 
 ### Symmetry
 
@@ -104,8 +158,8 @@ full-width clock track is in the way, hop in Metal3; these are not mirrored.
 | --- | --- | --- |
 | `site_name` | zadiab_hv | SITE of zadiab rows |
 | `site_w` | 0.480 um | site width = Metal2 track pitch |
-| `height` | 7.680 um | row height |
-| `row_tracks` | 16 | row height in Metal2 tracks |
+| `height` | 8.160 um | row height |
+| `row_tracks` | 17 | row height in Metal2 tracks |
 | `track` | 0.480 um | Metal2 track pitch (horizontal in the cell) |
 | `ring_w` | 0.300 um | tap-ring Activ width (Cont + 2 x Cnt.c) |
 | `rail_w` | 0.300 um | VSS / VNW rail width (Metal1, centred on the row edge) |
@@ -117,16 +171,16 @@ full-width clock track is in the way, hop in Metal3; these are not mirrored.
 | `n_pad_cont_lo` | 1.840 um | NMOS gate-contact row (Cnt.e above the strip) |
 | `n_poly_hi` | 2.070 um | top of NMOS gates |
 | `ptap_top_lo` | 2.250 um | top ptap ring segment, lower edge |
-| `pwell_gap` | 1.960 um | free PWell between ptap ring and NWell (>= NW.f1) |
-| `nw_lo` | 4.510 um | NWell lower edge |
-| `ntap_bot_lo` | 5.130 um | bottom ntap ring segment, lower edge (NWell + NW.e1) |
-| `p_poly_lo` | 5.610 um | bottom of PMOS gates |
-| `p_pad_cont_lo` | 5.680 um | PMOS gate-contact row |
-| `p_act_lo` | 5.980 um | bottom of the widest PMOS finger |
-| `p_act_hi` | 6.980 um | PMOS Activ top (height - ring_w/2 - ring_gate) |
+| `pwell_gap` | 2.440 um | free PWell between ptap ring and NWell (>= NW.f1) |
+| `nw_lo` | 4.990 um | NWell lower edge |
+| `ntap_bot_lo` | 5.610 um | bottom ntap ring segment, lower edge (NWell + NW.e1) |
+| `p_poly_lo` | 6.090 um | bottom of PMOS gates |
+| `p_pad_cont_lo` | 6.160 um | PMOS gate-contact row |
+| `p_act_lo` | 6.460 um | bottom of the widest PMOS finger |
+| `p_act_hi` | 7.460 um | PMOS Activ top (height - ring_w/2 - ring_gate) |
 | `nw_overhang` | 0.770 um | NWell beyond the ntap ring centre (cell edges, top) |
 | `tgo_overhang` | 0.270 um | ThickGateOx beyond the outer ring edge (TGO.a) |
-| `stub_split` | 8 | NMOS Metal1 stubs reach tracks up to this one, PMOS stubs the tracks above |
+| `stub_split` | 9 | NMOS Metal1 stubs reach tracks up to this one, PMOS stubs the tracks above |
 | `tap_pad` | 0.300 um | Metal1 pad on a bare ring corner (M1.d area) |
 | `tap_reach` | 5.700 um | largest ring distance to a ring contact (LU.d - margin) |
 | `edge_m1` | 0.090 um | Metal1 keep-out from a cell's side (M1.b / 2) |
@@ -134,6 +188,7 @@ full-width clock track is in the way, hop in Metal3; these are not mirrored.
 | `sd_end` | 0.340 um | contacted end diffusion (Cnt.f + Cnt.a + Cnt.c) |
 | `sd_contacted` | 0.380 um | gate-to-gate over a contacted diffusion |
 | `sd_plain` | 0.250 um | gate-to-gate over an uncontacted diffusion (Gat.b1) |
-| `clock_tracks` | EVAL 1 (y = 0.48 um), DISCHG 2 (y = 0.96 um), VPC 13 (y = 6.24 um) | Metal2 track index of VPC / DISCHG / EVAL |
+| `clock_rails` | EVAL 1 (y = 0.38..0.58 um), DISCHG 2 (y = 0.86..1.06 um), CX 13 (y = 6.14..6.34 um), VPC 14-15 (y = 6.62..7.30 um) | Metal2 tracks (lowest, highest) of each power-clock rail; a rail spans them as one wire, edge to edge |
 | `pin_min_len` | 0.960 um | shortest signal pin on its Metal2 track |
 <!-- END GENERATED -->
+
