@@ -27,7 +27,8 @@ def test_library_netlists_read_and_size(path):
     c = cdl.read(path)
     assert c.name == path.stem
     sized = cdl.sized_text(c, template.load())
-    assert f".SUBCKT {c.name} " in sized and "w=" in sized
+    assert f".SUBCKT {c.name} " in sized
+    assert ("w=" in sized) == bool(c.devices)
 
 
 def test_good(tmp_path):
@@ -57,7 +58,7 @@ def test_errors_name_file_and_line(tmp_path, edit, line, words):
 @pytest.mark.parametrize("edit, words", [
     ((" VSS VNW\n*.PININFO", " VNW\n*.PININFO"), "missing pin VSS"),
     ((" CX VSS VNW\n*.PININFO", " VSS VNW\n*.PININFO"), "missing pin CX"),
-    (("Y_N:O VSS:B", "VSS:B"), "no *.PININFO direction for Y_N"),
+    (("Y_N:O VPC:I", "VPC:I"), "no *.PININFO direction for Y_N"),
     ((".ENDS\n", ""), "has no .ENDS"),
     ((".SUBCKT zadiab_cssal_t_x1", ".SUBCKT zadiab_cssal_u_x1"),
      "must be named like its file"),

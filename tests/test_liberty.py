@@ -38,8 +38,12 @@ def test_sta_reads_library_and_times_the_pipeline(corner, tmp_path):
 
 
 def test_every_cell_is_in_both_libraries():
+    """Every cell with logic (the row cells without devices are physical
+    only: LEF and GDS)."""
+    from zadiab import cdl, functions
     from zadiab.library import netlist_paths
-    cells = {p.stem for p in netlist_paths()}
+    cells = {p.stem for p in netlist_paths()
+             if cdl.read(p).function not in functions.NO_LOGIC}
     for corner in ("typ", "slow"):
         text = (liberty.VIEWS / f"{liberty.LIB_NAME[corner]}.lib").read_text()
         assert set(re.findall(r"cell \((\w+)\)", text)) == cells
@@ -51,4 +55,5 @@ def test_liberty_latency_is_one_phase():
     t = liberty.timing(liberty.typ_path())
     quarter = 1e9 / liberty.NOMINAL_FREQ / 4
     for cell, v in t.items():
-        assert 0 < v["tcq"] + v["setup"] <= quarter, cell
+        # (a cell without inputs, the tie, has no setup)
+        assert 0 < v["tcq"] + (v["setup"] or 0.0) <= quarter, cell

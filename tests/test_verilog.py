@@ -17,7 +17,9 @@ pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None,
                                 reason="Icarus Verilog not installed")
 
 VIEWS = ROOT / "views" / "zadiab_cssal.v"
-PATHS = [p for p in netlist_paths() if cdl.read(p).style == "cssal"]
+#: every cell with logic (CSSAL and the row's tie and buffers)
+PATHS = [p for p in netlist_paths()
+         if cdl.read(p).function not in functions.NO_LOGIC]
 TCQ = verilog.DEFAULT_TCQ_NS
 #: Power-clock period of the testbenches (ns); T/4 leaves room for tcq.
 PERIOD = 20.0
@@ -224,6 +226,8 @@ def test_pipeline_four_phases(tmp_path, specify):
     assert len({y for _, y in want}) == 2          # both values streamed
 
 
-def test_views_verilog_is_current():
-    assert VIEWS.read_text() == verilog.from_liberty("cssal"), \
-        "views/zadiab_cssal.v is stale: run make views"
+@pytest.mark.parametrize("style", ["cssal", "row"])
+def test_views_verilog_is_current(style):
+    path = ROOT / "views" / f"zadiab_{style}.v"
+    assert path.read_text() == verilog.from_liberty(style), \
+        f"{path.name} is stale: run make views"

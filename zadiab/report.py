@@ -70,7 +70,7 @@ def render(build_dir: Path = BUILD) -> str:
             bb = ly.top_cell().dbbox(ly.layer(*KIT_CELL_BOUNDARY))
             w, h = bb.width(), bb.height()
             size, area = f"{w:.2f} x {h:.2f}", f"{w * h:.1f}"
-            per = f"{w * h / fingers:.2f}"
+            per = f"{w * h / fingers:.2f}" if fingers else "-"
         else:
             size = area = per = "not built"
         near = NEAREST.get((c.function, c.drive), [])

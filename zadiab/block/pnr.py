@@ -42,12 +42,9 @@ def _d(v: float) -> int:
 
 def bar_band(net: str, row_y: float, orient: str) -> tuple:
     """(y0, y1) in the block of a feedthrough's bar of ``net`` in a row."""
+    from ..synth.layout import bar_y
     a = arch()
-    if net in ("VSS", "VNW"):
-        yc = 0.0 if net == "VSS" else a.height
-        y0, y1 = yc - a.rail_w / 2, yc + a.rail_w / 2
-    else:
-        y0, y1 = a.clock_rail(net)
+    y0, y1 = bar_y(net)
     if orient == "MX":
         y0, y1 = a.height - y1, a.height - y0
     return round(row_y + y0, 6), round(row_y + y1, 6)

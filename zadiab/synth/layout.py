@@ -169,6 +169,19 @@ def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
                                  a.p_act_hi + r.poly_endcap))
                 cy = a.p_pad_cont_lo + hc
             add("Cont", R(x - hc, cy - hc, x + hc, cy + hc))
+            if is_n and g.finger.g == "VSS":
+                # a dummy's gate (zadiab.balance): straight up in Metal1
+                # onto a contact of the ptap ring above it, no routing
+                yr = a.ptap_top_lo + rw / 2
+                add("Cont", R(x - hc, yr - hc, x + hc, yr + hc))
+                drops.append(("VSS", R(x - r.m1_w / 2,
+                                       cy - hc - r.m1_cont_end,
+                                       x + r.m1_w / 2,
+                                       yr + hc + r.m1_cont_end)))
+                continue
+            elif g.finger.g in ("VSS", "VNW"):
+                raise LayoutError(f"{name}: {g.finger.g} on a "
+                                  f"{'N' if is_n else 'P'}MOS gate")
             terms.append(Terminal(g.finger.g, x, cy - hc - r.m1_cont_end,
                                   cy + hc + r.m1_cont_end, "gate",
                                   "n" if is_n else "p"))
@@ -259,6 +272,19 @@ def _cuts(rect: Rect, w: float, s: float, ex: float, ey: float) -> list:
     return out
 
 
+def bar_y(net: str) -> tuple:
+    """(y0, y1) of a feedthrough's Metal3 bar over a rail, in the cell: on
+    a clock rail, the rail's own band; on VSS and VNW, one wire wide on the
+    row edge, so that a neighbour's via pad on the nearest track keeps the
+    metal space (M2.b, M3.b) from it and from the Metal2 under it."""
+    from ..arch import CLOCK_NETS
+    a = arch()
+    if net in CLOCK_NETS:
+        return a.clock_rail(net)
+    yc, hw = (0.0 if net == "VSS" else a.height), rules().m3_w / 2
+    return (round(yc - hw, 6), round(yc + hw, 6))
+
+
 def build_row(name: str, sites: int, ports: list,
               feedthrough: bool = False) -> CellGeometry:
     """A row cell without devices (fill, end-cap, feedthrough): the frame,
@@ -290,9 +316,8 @@ def build_row(name: str, sites: int, ports: list,
         # Metal3 bars over every rail, tied down by vias, kept M3.b/2 and
         # M2.b/2 from the cell sides (neighbouring feedthroughs are apart)
         e2, e3 = a.edge_m2, round(r.m3_s / 2, 6)
-        bars = [(net, q.y0, q.y1) for net, q in rails] + \
-            [(net, q.y0, q.y1) for net, q in clock.items()]
-        for net, y0, y1 in bars:
+        for net in ("VSS", "VNW") + tuple(CLOCK_NETS):
+            y0, y1 = bar_y(net)
             bar = R(e3, y0, W - e3, y1)
             put("m3", net, bar)
             ex = max(r.m2_via2_end, r.m3_via2_end)
@@ -301,7 +326,7 @@ def build_row(name: str, sites: int, ports: list,
                 put("v2", net, c)
             if net in ("VSS", "VNW"):
                 # Metal2 in the rail band (kept free by every other cell),
-                # on Via1s down to the Metal1 rail
+                # on Via1s down to the Metal1 rail, as high as the bar
                 pad = R(e2, y0, W - e2, y1)
                 put("m2", net, pad)
                 ex = max(r.m1_via1_end, r.m2_via1_end)

@@ -23,7 +23,7 @@ still carries all four.
 
 | band | what is there | why |
 | --- | --- | --- |
-| y = 0 | **VSS rail** (Metal1, `rail_w` wide, centred on the row edge) over the **contacted bottom segment of the ptap ring** | the rail carries only VSS, the substrate tie; rows flipped about it share it.  No Metal2 of ours in this band: a strap's via stack lands here |
+| y = 0 | **VSS rail** (Metal1, `rail_w` wide, centred on the row edge) over the **contacted bottom segment of the ptap ring** | the rail carries only VSS, the substrate tie; rows flipped about it share it.  No Metal2 in this band but the feedthrough's via stack to the straps (one wire wide, so a via pad on the next track keeps M2.b) |
 | track 1 | **EVAL rail** (Metal2, minimum width) | drives NMOS gates only (the Eval switch): a Metal1 stub down over the gate reaches it |
 | NMOS block | NMOS fingers, bottom-aligned `ring_gate` above the ring; gate contacts in one row above the widest finger | one gate-contact row keeps every gate a straight rectangle from end cap to contact |
 | track 2 | **DISCHG rail** (Metal2, minimum width), over the lower half of the NMOS strip | NMOS pull-downs and Cx reach it over their gates; the PMOS supply switch through Metal2 |

@@ -64,7 +64,7 @@ Static CMOS at 1.2 V (`mos_tt` core devices, 25 C), ideal input edges at each cy
 | xor2 | sg13g2_xor2_1 | 5.90 | -4.05 / 19.30 | 1.210 | 1.278 | 0.155 |
 | xor3 | sg13g2_xor2_1 + sg13g2_xor2_1 | 14.33 | -4.00 / 40.35 | 1.099 | 0.820 | 0.189 |
 
-Characterising 15 cells at both corners and 2 frequencies took 371.8 s wall clock (one ngspice session per corner, sessions in parallel).
+Characterising 15 cells at both corners and 2 frequencies took 301.3 s wall clock (one ngspice session per corner, sessions in parallel).
 
 ## The seed's published figures, for comparison
 
