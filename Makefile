@@ -46,7 +46,8 @@ views: char
 	$(PY) -m zadiab.char.liberty
 	$(PY) -m zadiab.verilog --from-liberty
 
-# reports/security.md: energy, peak current, NED/NSD per cell and style
+# reports/security.md and security.csv: energy, peak current, NED/NSD per
+# cell, style, corner and frequency; Y/Y_N coupling to the clocks
 security: char
 	$(PY) -m zadiab.char.security
 

@@ -46,6 +46,10 @@ def test_good(tmp_path):
     (("MP1 Y Y_N VNW VNW sg13_hv_pmos role=recovery",
       "MP1 Y Y_N VNW VNW sg13_hv_pmos"), 6, "no role="),
     (("MN2 Y_N A_N VSS VSS", "MN2 Y_N A_N VSS Y"), 5, "bulk must be VSS"),
+    (("sg13_hv_nmos role=latch\nMN2", "sg13_hv_nmos role=latch mirror=MN9"
+      "\nMN2"), 4, "mirror=MN9 names no other device"),
+    (("sg13_hv_nmos role=latch\nMN2", "sg13_hv_nmos role=latch mirror=MP1"
+      "\nMN2"), 4, "a device of the other type"),
 ])
 def test_errors_name_file_and_line(tmp_path, edit, line, words):
     p = write(tmp_path, GOOD.replace(*edit))

@@ -5,7 +5,7 @@ function check) and INV/BUF with one latch gate cut (the hold check)."""
 import pytest
 
 from zadiab import functions
-from zadiab.char import bench, pex, run
+from zadiab.char import bench, coupling, pex, run
 from zadiab.library import LIB_TOP
 
 import damage
@@ -40,7 +40,9 @@ def results(built, tmp_path_factory):
     items = benches + [hold_ok, hold_cut, swapped]
     res = run.corner_session("typ", items, [10e6], pexd, d / "run",
                              function=function)
-    return res["typ_10MHz"]
+    out = res["typ_10MHz"]
+    out["pex"] = pexd
+    return out
 
 
 @pytest.mark.parametrize("cell", SUBSET)
@@ -62,3 +64,41 @@ def test_cut_latch_gate_fails_the_hold_check(results):
 
 def test_crossed_input_rails_fail_the_function_check(results):
     assert results["swapA:zadiab_cssal_and2_x1"].fails != []
+
+
+def _all_benches():
+    from zadiab import cdl
+    from zadiab.library import netlist_paths
+    for p in netlist_paths():
+        c = cdl.read(p)
+        if c.function in functions.FUNCTIONS:
+            yield c.name
+
+
+@pytest.mark.parametrize("cell", list(_all_benches()))
+def test_every_bench_makes_every_ordered_pair_of_vectors(cell):
+    b = run.make_bench(cell)
+    assert bench.missing_pairs(len(b.inputs), b.vectors) == set()
+
+
+def test_a_sequence_without_its_closing_pair_fails_the_pair_check():
+    # the old bench: the first vector repeated, the closing pair dropped
+    base = bench.de_bruijn_pairs(2)
+    old = [base[0]] + base
+    assert bench.missing_pairs(2, old) == {(base[-1], base[0])}
+
+
+#: cells whose Y and Y_N the synthesiser routes as mirror images and whose
+#: extraction shows it (reports/security.md lists every cell)
+COUPLING_BALANCED = ["zadiab_cssal_invbuf_x1", "zadiab_cssal_and2_x1"]
+
+
+@pytest.mark.parametrize("cell", COUPLING_BALANCED)
+def test_outputs_couple_alike_to_every_clock(results, cell):
+    assert coupling.check(results["pex"][cell]) == []
+
+
+def test_mirrored_outputs(built):
+    _, cells = built
+    mirrored = {b.name for b in cells if b.geo.routed.mirrored}
+    assert set(COUPLING_BALANCED) <= mirrored

@@ -18,7 +18,7 @@ module zadiab_cssal_and2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.682;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.038;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -66,7 +66,7 @@ module zadiab_cssal_and2_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.035;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.855;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -116,7 +116,7 @@ module zadiab_cssal_and3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.722;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.605;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b10000000;
     // 1 only when every input pair is complementary
@@ -166,7 +166,7 @@ module zadiab_cssal_invbuf_nocx_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.006;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.071;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -208,7 +208,7 @@ module zadiab_cssal_invbuf_nocx_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.718;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.595;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -250,7 +250,7 @@ module zadiab_cssal_invbuf_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.258;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.211;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -292,7 +292,7 @@ module zadiab_cssal_invbuf_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.939;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.847;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -338,7 +338,7 @@ module zadiab_cssal_maj3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.777;  // clock to Y, Y_N (ns)
+    parameter real tcq = 4.056;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b11101000;
     // 1 only when every input pair is complementary
@@ -390,7 +390,7 @@ module zadiab_cssal_or2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.602;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.113;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1110;
     // 1 only when every input pair is complementary
@@ -438,7 +438,7 @@ module zadiab_cssal_xor2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.140;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.236;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary
@@ -486,7 +486,7 @@ module zadiab_cssal_xor2_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.690;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.825;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary
@@ -536,7 +536,7 @@ module zadiab_cssal_xor3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.780;  // clock to Y, Y_N (ns)
+    parameter real tcq = 4.024;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b10010110;
     // 1 only when every input pair is complementary

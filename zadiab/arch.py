@@ -66,18 +66,28 @@ WP_MAX = 1.0
 #:     gate reaches them), so minimum width, and no full-width rail cuts
 #:     the routing band between the blocks.  The PMOS supply switch (gate
 #:     DISCHG) reaches DISCHG through Metal2.
-#:   CX - the control of the equalising transistor Cx, track 13 (the PMOS
+#:   CX - the gate of the equalising transistor Cx (a pulse at the start
+#:     of the wait, before DISCHG: zadiab.char.clocks), track 13 (the PMOS
 #:     gate-contact row, whose gates reach lower tracks): reachable in
-#:     Metal2 from both blocks without crossing another rail.  Reserved:
-#:     drawn and carried through every row, but no device uses it yet
-#:     (MCX's gate is DISCHG, as in the seed); the CSSAL balancing work will
-#:     drive Cx from it.  Minimum width.
+#:     Metal2 from both blocks without crossing another rail.  Minimum
+#:     width; the track below it is a shield (SHIELD_TRACKS).
 #:   VPC - the power clock, the only rail that carries the cells' charge:
 #:     over the PMOS strip, tracks 14 and 15 as one wire, TRACK + M2.a wide.
 #:     Its IR drop and the energy lost in it are in docs/architecture.md
 #:     (python -m zadiab.docs computes them).
 CLOCK_RAILS = {"EVAL": (1, 1), "DISCHG": (2, 2), "CX": (ROW_TRACKS - 4,) * 2,
                "VPC": (ROW_TRACKS - 3, ROW_TRACKS - 2)}
+#: Shield tracks: the Metal2 track next to the CX rail carries no data net
+#: (no input, output or internal node of the evaluation network), only
+#: clock nets and nets whose charge is the same whatever the data (the
+#: supply node P behind MP1).  A data net there would couple to CX unlike
+#: its complement: CX's rising edge meets Y and Y_N in different states
+#: (one holds the recovery's residue), so the energy of the edge would tell
+#: which one was high (zadiab.char.coupling checks it on the extraction).
+#: The tracks next to the other rails need no shield: VPC lies beyond CX,
+#: and EVAL and DISCHG move while the data nets are clamped or equal.
+SHIELD_TRACKS = (ROW_TRACKS - 5,)
+DATA_FREE_NETS = ("P",)
 #: The four clock nets of a phase, in the order cells list them.
 CLOCK_NETS = ("VPC", "DISCHG", "EVAL", "CX")
 #: Power-clock phases, 90 degrees apart (zadiab.char.clocks draws them).  A
@@ -162,6 +172,8 @@ class Arch:
     tgo_overhang: float  # ThickGateOx beyond the outer ring edge
     stub_split: int      # NMOS stubs reach tracks <= this, PMOS stubs above
     tap_pad: float       # Metal1 width of a contacted pad on a bare ring
+    seg_pad: tuple       # (w, h) of a pad along a bare ring segment: as
+    #                      wide as a stub, so it fits between two columns
     tap_reach: float     # furthest a ring point may be from a ring contact
     edge_m1: float       # keep-out of Metal1 from a cell's left/right edge
     edge_m2: float       # keep-out of Metal2 from a cell's left/right edge
@@ -246,6 +258,8 @@ def arch() -> Arch:
         tgo_overhang=r.tgo_act_enc,
         stub_split=stub_split,
         tap_pad=snap_up(r.m1_area / ring_w),
+        seg_pad=(f(r.via1_w + 2 * r.m1_via1_enc),
+                 snap_up(r.m1_area / (r.via1_w + 2 * r.m1_via1_enc))),
         tap_reach=round(r.tie_reach - TAP_REACH_MARGIN, 6),
         edge_m1=f(r.m1_s / 2), edge_m2=f(r.m2_s / 2),
     )

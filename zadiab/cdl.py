@@ -25,7 +25,8 @@ POWER_PINS = ("VSS", "VNW")
 #: ... and the four power-clock rails of its phase (Metal2, zadiab.arch).
 CLOCK_PINS = CLOCK_NETS
 #: Pins that are rails: a cell carries them through whether or not a device
-#: of its own uses them (CX is reserved; fill cells use none).
+#: of its own uses them (the _nocx cells leave CX alone; fill cells use
+#: none).
 RAIL_PINS = POWER_PINS + CLOCK_PINS
 CELL_RE = re.compile(r"^zadiab_([a-z0-9]+)_([a-z0-9]+)(_nocx)?_x([1-9])$")
 
@@ -44,6 +45,9 @@ class Device:
     model: str
     role: str
     line: int
+    #: the device this one faces across the cell's mirror axis (mirror=),
+    #: when the halves are not complements of each other
+    mirror: str = ""
 
     @property
     def kind(self) -> str:
@@ -171,14 +175,15 @@ def read(path: Path | str) -> Cell:
         if "role" not in kw:
             raise CDLError(where(n) + f"device {dname}: no role= (sizes come "
                            "from the template by role)")
-        extra = set(kw) - {"role"}
+        extra = set(kw) - {"role", "mirror"}
         if extra:
             raise CDLError(where(n) + f"device {dname}: sizes are not written "
                            f"in the netlist ({', '.join(sorted(extra))}); "
                            "set them in the template")
         if any(dv.name == dname for dv in devices):
             raise CDLError(where(n) + f"device name {dname} used twice")
-        devices.append(Device(dname, d, g, s_, b, model, kw["role"], n))
+        devices.append(Device(dname, d, g, s_, b, model, kw["role"], n,
+                              kw.get("mirror", "")))
         if last_comment:
             comments[dname] = last_comment
         last_comment = ""
@@ -201,6 +206,20 @@ def read(path: Path | str) -> Cell:
     if unknown:
         raise CDLError(f"{path}: *.PININFO names {', '.join(unknown)}, which "
                        "are not ports")
+    names = {dv.name: dv for dv in devices}
+    for dv in devices:
+        if not dv.mirror:
+            continue
+        other = names.get(dv.mirror)
+        if other is None or other is dv:
+            raise CDLError(f"{path}:{dv.line}: device {dv.name}: mirror="
+                           f"{dv.mirror} names no other device of the cell")
+        if other.mirror and other.mirror != dv.name:
+            raise CDLError(f"{path}:{dv.line}: device {dv.name} faces "
+                           f"{other.name}, which faces {other.mirror}")
+        if other.kind != dv.kind:
+            raise CDLError(f"{path}:{dv.line}: device {dv.name} faces "
+                           f"{other.name}, a device of the other type")
     used = set()
     for dv in devices:
         used |= {dv.d, dv.g, dv.s, dv.b}

@@ -41,11 +41,11 @@ def spec(cell: Cell):
                             f"(known: {', '.join(FUNCTIONS)})") from None
 
 
-def evaluate(cell: Cell, values: dict) -> dict:
-    """Which outputs the evaluation network pulls to VSS for the given true
-    input values (dual-rail inputs set accordingly): {'Y': bool, 'Y_N':
-    bool, 'short': bool (Y joined to Y_N)}."""
-    level = {"EVAL": 1, "DISCHG": 0, "VSS": 0, "VNW": 1, "VPC": 1}
+def network(cell: Cell, values: dict):
+    """The evaluation network as switches (EVAL high, DISCHG and CX low, the
+    latch left out) for the given true input values, dual-rail inputs set
+    accordingly: a function net -> its group of joined nets."""
+    level = {"EVAL": 1, "DISCHG": 0, "CX": 0, "VSS": 0, "VNW": 1, "VPC": 1}
     for k, v in values.items():
         level[k], level[k + "_N"] = v, 1 - v
     parent = {}
@@ -61,6 +61,14 @@ def evaluate(cell: Cell, values: dict) -> dict:
             continue          # the latch holds; it does not evaluate
         if level.get(d.g, 0):
             parent[find(d.d)] = find(d.s)
+    return find
+
+
+def evaluate(cell: Cell, values: dict) -> dict:
+    """Which outputs the evaluation network pulls to VSS for the given true
+    input values: {'Y': bool, 'Y_N': bool, 'short': bool (Y joined to
+    Y_N)}."""
+    find = network(cell, values)
     return {"Y": find("Y") == find("VSS"), "Y_N": find("Y_N") == find("VSS"),
             "short": find("Y") == find("Y_N")}
 

@@ -7,7 +7,7 @@ dual-rail buffer stages (``zadiab_row_buf``), one per missing level, shared
 by every reader (x4 where it has FANOUT_X4 readers or more); all outputs
 are brought to the same, last level.  A complement is free: the gate reads
 the other rail.  Each phase k has four clock ports: vpc<k>, dis<k>, ev<k>
-and cx<k> (CX is reserved: drive it low).
+and cx<k> (the Cx pulse of zadiab.char.clocks).
 
     python -m zadiab.pipeline     # writes build/demo/<design>.v
 """

@@ -8,8 +8,8 @@
 * transistor Cx, and the Eval switch MN5 at the foot of the input network.
 * Y_N is pulled low when the function is 1 (Y rises), Y when it is 0.
 .SUBCKT zadiab_cssal_and3_x1 A A_N B B_N C C_N Y Y_N VPC DISCHG EVAL CX VSS VNW
-* CX: the phase's Cx control rail, carried through the cell; reserved (no
-* device uses it yet: MCX's gate is DISCHG).
+* CX: the phase's Cx control, gate of MCX: high for the first half of the
+* wait quarter, before Dischg (zadiab/char/clocks.py).
 *.PININFO A:I A_N:I B:I B_N:I C:I C_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
 * MP1: supply switch from the power clock, gate Dischg
 MP1 P DISCHG VPC VNW sg13_hv_pmos role=supply
@@ -27,8 +27,9 @@ MN5 E EVAL VSS VSS sg13_hv_nmos role=eval
 MN6 Y DISCHG VSS VSS sg13_hv_nmos role=dischg
 * MN7: Dischg pull-down of Y_N
 MN7 Y_N DISCHG VSS VSS sg13_hv_nmos role=dischg
-* Cx: equalises Y and Y_N (and so the two discharge paths) while Dischg is high
-MCX Y DISCHG Y_N VSS sg13_hv_nmos role=cx
+* Cx: joins Y and Y_N after the recovery, before Dischg: the two outputs
+* share what the recovery left on them, whatever the data
+MCX Y CX Y_N VSS sg13_hv_nmos role=cx
 * Input network: fully connected chain: M1 follows Y_N when A is 1 and Y
 * otherwise; M2 follows M1 when B is 1 and Y otherwise; E joins M2 through C
 * and Y through C_N.
@@ -41,4 +42,21 @@ MN15 Y C_N E VSS sg13_hv_nmos role=input
 * MN16/MN17: Dischg pull-downs of the internal nodes M1 and M2
 MN16 M1 DISCHG VSS VSS sg13_hv_nmos role=ndischg
 MN17 M2 DISCHG VSS VSS sg13_hv_nmos role=ndischg
+* Balancing (docs/library.md): the complement half is the network's mirror
+* image with Y and Y_N swapped.  D1 and D2 are M1 and M2 with their joins to
+* the outputs swapped (D1: Y through A, Y_N through A_N; D2: D1 through B,
+* Y_N through B_N) and no way to the foot E, so that exactly two of the four
+* nodes are joined to the high output in every input pattern; the devices
+* that reach the foot become dummies (off: gate on VSS), which give D2 and
+* Y_N the terminals M2 and Y have there.  mirror= names the device each one
+* faces across the axis.
+MN18 Y A D1 VSS sg13_hv_nmos role=balance mirror=MN10
+MN19 Y_N A_N D1 VSS sg13_hv_nmos role=balance mirror=MN11
+MN20 D1 B D2 VSS sg13_hv_nmos role=balance mirror=MN12
+MN21 Y_N B_N D2 VSS sg13_hv_nmos role=balance mirror=MN13
+* MN22, MN23: Dischg pull-downs of the balancing nodes
+MN22 D1 DISCHG VSS VSS sg13_hv_nmos role=ndischg mirror=MN16
+MN23 D2 DISCHG VSS VSS sg13_hv_nmos role=ndischg mirror=MN17
+MN24 D2 VSS Z VSS sg13_hv_nmos role=dummy mirror=MN14
+MN25 Y_N VSS Z VSS sg13_hv_nmos role=dummy mirror=MN15
 .ENDS

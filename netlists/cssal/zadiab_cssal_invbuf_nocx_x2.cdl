@@ -11,8 +11,8 @@
 * Net P: common source of MP2/MP3 behind the supply switch MP1.
 * Net E: foot of the input cells, switched to VSS by Eval.
 .SUBCKT zadiab_cssal_invbuf_nocx_x2 A A_N Y Y_N VPC DISCHG EVAL CX VSS VNW
-* CX: the phase's Cx control rail, carried through the cell; reserved (no
-* device uses it yet: MCX's gate is DISCHG).
+* CX: the phase's Cx control rail, carried through the cell; this variant
+* has no Cx device (the comparison the mission asks for).
 *.PININFO A:I A_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
 * MP1: supply switch from the power clock, gate Dischg
 MP1 P DISCHG VPC VNW sg13_hv_pmos role=supply

@@ -8,8 +8,8 @@
 * transistor Cx, and the Eval switch MN5 at the foot of the input network.
 * Y_N is pulled low when the function is 1 (Y rises), Y when it is 0.
 .SUBCKT zadiab_cssal_maj3_x1 A A_N B B_N C C_N Y Y_N VPC DISCHG EVAL CX VSS VNW
-* CX: the phase's Cx control rail, carried through the cell; reserved (no
-* device uses it yet: MCX's gate is DISCHG).
+* CX: the phase's Cx control, gate of MCX: high for the first half of the
+* wait quarter, before Dischg (zadiab/char/clocks.py).
 *.PININFO A:I A_N:I B:I B_N:I C:I C_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
 * MP1: supply switch from the power clock, gate Dischg
 MP1 P DISCHG VPC VNW sg13_hv_pmos role=supply
@@ -27,8 +27,9 @@ MN5 E EVAL VSS VSS sg13_hv_nmos role=eval
 MN6 Y DISCHG VSS VSS sg13_hv_nmos role=dischg
 * MN7: Dischg pull-down of Y_N
 MN7 Y_N DISCHG VSS VSS sg13_hv_nmos role=dischg
-* Cx: equalises Y and Y_N (and so the two discharge paths) while Dischg is high
-MCX Y DISCHG Y_N VSS sg13_hv_nmos role=cx
+* Cx: joins Y and Y_N after the recovery, before Dischg: the two outputs
+* share what the recovery left on them, whatever the data
+MCX Y CX Y_N VSS sg13_hv_nmos role=cx
 * Input network: the mirror-adder carry, which is its own dual, so the two
 * halves are complement twins: Y_N falls through A-B in series or C and then
 * A or B; Y through the same network on the complement inputs.
@@ -47,4 +48,26 @@ MN20 K1 DISCHG VSS VSS sg13_hv_nmos role=ndischg
 MN21 K1_N DISCHG VSS VSS sg13_hv_nmos role=ndischg
 MN22 K2 DISCHG VSS VSS sg13_hv_nmos role=ndischg
 MN23 K2_N DISCHG VSS VSS sg13_hv_nmos role=ndischg
+* Balancing (docs/library.md): each node of the network gets a twin with its
+* join to an output swapped and no way to the foot E (KB1: Y through A;
+* KB1_N: Y_N through A_N; KB2: Y through C; KB2_N: Y_N through C_N), so that
+* exactly one node of {K1, K1_N, KB1, KB1_N} and one of {K2, K2_N, KB2,
+* KB2_N} are joined to the high output in every input pattern.
+MN24 Y A KB1 VSS sg13_hv_nmos role=balance
+MN25 Y_N A_N KB1_N VSS sg13_hv_nmos role=balance
+MN26 Y C KB2 VSS sg13_hv_nmos role=balance
+MN27 Y_N C_N KB2_N VSS sg13_hv_nmos role=balance
+* MN28..MN31: Dischg pull-downs of the balancing nodes
+MN28 KB1 DISCHG VSS VSS sg13_hv_nmos role=ndischg
+MN29 KB1_N DISCHG VSS VSS sg13_hv_nmos role=ndischg
+MN30 KB2 DISCHG VSS VSS sg13_hv_nmos role=ndischg
+MN31 KB2_N DISCHG VSS VSS sg13_hv_nmos role=ndischg
+* Dummies (off: gate on VSS, source on the dead end Z): each balancing node gets
+* the terminals its original has towards the foot (K1: MN12; K2: MN16, MN18)
+MN32 KB1 VSS Z VSS sg13_hv_nmos role=dummy
+MN33 KB1_N VSS Z VSS sg13_hv_nmos role=dummy
+MN34 KB2 VSS Z VSS sg13_hv_nmos role=dummy
+MN35 KB2_N VSS Z VSS sg13_hv_nmos role=dummy
+MN36 KB2 VSS Z VSS sg13_hv_nmos role=dummy
+MN37 KB2_N VSS Z VSS sg13_hv_nmos role=dummy
 .ENDS

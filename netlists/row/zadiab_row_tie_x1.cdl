@@ -5,8 +5,8 @@
 * input cells' gates on clocks instead of data: the complement-side input
 * cell is on whenever the stage evaluates, the true-side one never is.
 .SUBCKT zadiab_row_tie_x1 Y Y_N VPC DISCHG EVAL CX VSS VNW
-* CX: the phase's Cx control rail, carried through the cell; reserved (no
-* device uses it yet: MCX's gate is DISCHG).
+* CX: the phase's Cx control, gate of MCX: high for the first half of the
+* wait quarter, before Dischg (zadiab/char/clocks.py).
 *.PININFO Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
 * MP1: supply switch from the power clock, gate Dischg
 MP1 P DISCHG VPC VNW sg13_hv_pmos role=supply
@@ -31,5 +31,5 @@ MN6 Y DISCHG VSS VSS sg13_hv_nmos role=dischg
 * MN7: Dischg pull-down of Y_N
 MN7 Y_N DISCHG VSS VSS sg13_hv_nmos role=dischg
 * Cx: equalises Y and Y_N while Dischg is high
-MCX Y DISCHG Y_N VSS sg13_hv_nmos role=cx
+MCX Y CX Y_N VSS sg13_hv_nmos role=cx
 .ENDS

@@ -7,7 +7,8 @@ The merged block GDS is extracted whole with Magic (zadiab.char.pex), so
 the routing's capacitances are in.  The bench is the characterisation's
 (zadiab.char.bench, zadiab.char.clocks), shifted to the block's phase:
 
-* four-phase clocks; the block's phase-0 ports on phase 0, cx0 at 0 V;
+* four-phase clocks (VPC, DISCHG, EVAL, CX); the block's phase-0 ports on
+  phase 0;
 * ideal phase-2 dual-rail data, each pair through an extracted
   ``invbuf_x1`` driver on phase 3 (real slopes from the block's own style);
 * each output pair loaded by ``run.FANOUT`` extracted ``invbuf_x1`` on
@@ -87,14 +88,14 @@ def bench_text(tag: str, block: Path, top: str, driver: Path, T: float,
     cycles = len(seq) + 1
     lines = [f"* ---- {tag}: {top} on phase {BLOCK_PHASE}"]
     for k in range(clocks.PHASES):
-        for kind in ("VPC", "DISCHG", "EVAL"):
+        for kind in clocks.KINDS:
             lines.append(f"V{p}{kind}{k} {p}{kind}{k} 0 " + clocks.spice_pwl(
                 clocks.pwl(kind, k, T, vdd, cycles)))
     lines.append(f"V{p}VNW {p}VNW 0 {vdd}")
 
     def clk(k):
         return {"VPC": f"{p}VPC{k}", "DISCHG": f"{p}DISCHG{k}",
-                "EVAL": f"{p}EVAL{k}", "CX": bench.CX_NODE, "VSS": "0",
+                "EVAL": f"{p}EVAL{k}", "CX": f"{p}CX{k}", "VSS": "0",
                 "VNW": f"{p}VNW"}
     for i, name in enumerate(INPUTS):
         t, f = clocks.data([v[i] for v in seq], T, vdd, k=DATA_PHASE)
@@ -109,7 +110,7 @@ def bench_text(tag: str, block: Path, top: str, driver: Path, T: float,
     conn = {"VSS": "0", "VNW": f"{p}VNW", f"vpc{BLOCK_PHASE}":
             f"{p}VPC{BLOCK_PHASE}", f"dis{BLOCK_PHASE}":
             f"{p}DISCHG{BLOCK_PHASE}", f"ev{BLOCK_PHASE}":
-            f"{p}EVAL{BLOCK_PHASE}", f"cx{BLOCK_PHASE}": bench.CX_NODE}
+            f"{p}EVAL{BLOCK_PHASE}", f"cx{BLOCK_PHASE}": f"{p}CX{BLOCK_PHASE}"}
     for name in list(INPUTS) + [f"{o}_q" for o in OUTPUTS]:
         for r in _rails(name):
             conn[r] = f"{p}{r}"

@@ -4,8 +4,8 @@ For every cell (bench) and every cycle j >= 1 (cycle 0 warms up):
 
 * function: in the middle of the CUT's hold phase, the rail that should be
   high is above ``HIGH`` x VDD and the other below ``LOW`` x VDD;
-* energy per cycle drawn from the CUT's own clocks (VPC, DISCHG, EVAL of
-  its phase, which only the CUT uses) and from all twelve clock sources of
+* energy per cycle drawn from the CUT's own clocks (VPC, DISCHG, EVAL, CX
+  of its phase, which only the CUT uses) and from all sixteen clock sources of
   the bench together (drivers and loads included); peak supply current of
   the CUT's VPC and of all clocks together;
 * clock-to-output: from VPC crossing VDD/2 to the rising output crossing
@@ -25,7 +25,7 @@ import numpy as np
 
 from .. import metrics
 from . import clocks
-from .bench import CUT_PHASE, DRIVER_PHASE
+from .bench import CUT_PHASE, DRIVER_PHASE, METER_C
 
 HIGH, LOW = 0.8, 0.2
 
@@ -55,6 +55,7 @@ class CellResult:
     e_vpc: np.ndarray = None      # J per cycle, CUT's power clock alone
     e_dis: np.ndarray = None      # J per cycle, CUT's DISCHG alone
     e_eval: np.ndarray = None     # J per cycle, CUT's EVAL alone
+    e_cx: np.ndarray = None       # J per cycle, CUT's CX alone
     e_all: np.ndarray = None      # J per cycle, all twelve clock sources
     p_cut: np.ndarray = None      # A, peak of the CUT's VPC current
     p_all: np.ndarray = None      # A, peak of all clocks' current together
@@ -109,17 +110,21 @@ def analyse(t, cols, bench, corner, T, function) -> CellResult:
                             round(float(vyn), 3)))
     # energies and peaks, cycles 1 .. n-1; delivered current = -i(V)
     k = CUT_PHASE
-    cut_src = [f"{kind}{k}" for kind in ("VPC", "DISCHG", "EVAL")]
+    cut_src = [f"{kind}{k}" for kind in clocks.KINDS]
     all_src = [f"{kind}{p}" for p in range(clocks.PHASES)
-               for kind in ("VPC", "DISCHG", "EVAL")]
+               for kind in clocks.KINDS]
 
     def energy(srcs):
-        return sum(metrics.cycle_energies(t, col("v_" + s), -col("i_" + s),
-                                          T, T, n - 1) for s in srcs)
+        # the meters' readings at the cycle edges (zadiab.char.bench)
+        edges = T * np.arange(1, n + 1)
+        return sum(np.diff(np.interp(edges, t, col("e_" + s))) *
+                   METER_C for s in srcs)
+
     r.e_cut = energy(cut_src)
     r.e_vpc = energy([f"VPC{k}"])
     r.e_dis = energy([f"DISCHG{k}"])
     r.e_eval = energy([f"EVAL{k}"])
+    r.e_cx = energy([f"CX{k}"])
     r.e_all = energy(all_src)
     r.p_cut = metrics.cycle_peaks(t, -col(f"i_VPC{k}"), T, T, n - 1)
     i_all = sum(-col("i_" + s) for s in all_src)
@@ -142,9 +147,11 @@ def analyse(t, cols, bench, corner, T, function) -> CellResult:
     r.trise = float(np.mean(trise)) if trise else None
     # clock pins: the charge each of the CUT's clocks delivers while it
     # rises, over VDD (an effective capacitance, data averaged)
-    rising = {"VPC": (k * q, (k + 1) * q), "EVAL": (k * q, (k + 1) * q),
-              "DISCHG": (((k + 3) % clocks.PHASES) * q,
-                         ((k + 3) % clocks.PHASES + 0.5) * q)}
+    wait = ((k + 3) % clocks.PHASES) * q
+    rising = {"VPC": (k * q, (k + 1) * q), "EVAL": (k * q, (k + 1) * q)}
+    for kind, (start, rise, _, _) in (("DISCHG", clocks.DISCHG_PULSE),
+                                   ("CX", clocks.CX_PULSE)):
+        rising[kind] = (wait + start * q, wait + (start + rise) * q)
     for kind, (a0, a1) in rising.items():
         cur = -col(f"i_{kind}{k}")
         qs = [_charge(t, cur, j * T + a0, j * T + a1) for j in range(1, n)]

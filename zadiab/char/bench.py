@@ -3,7 +3,8 @@
 One deck per corner holds a bench for every cell, all simulated in one
 ngspice session (one transient).  A bench:
 
-* its own four-phase clock generator (VPC, DISCHG, EVAL of phases 0..3);
+* its own four-phase clock generator (VPC, DISCHG, EVAL, CX of phases
+  0..3);
 * ideal dual-rail data sources shaped as phase-3 outputs, each feeding a
   *driver*: an extracted ``zadiab_cssal_invbuf_x1`` on phase 0, so the cell
   under test sees real slopes from its own style;
@@ -31,12 +32,11 @@ from .pex import ports
 
 DRIVER = "zadiab_cssal_invbuf_x1"
 CUT_PHASE, DRIVER_PHASE, LOAD_PHASE = 1, 0, 2
-#: Largest time step, as a fraction of the period: the Dischg triangle
-#: (T/8 up, T/8 down) gets 25 steps a ramp.
-STEPS_PER_PERIOD = 200
+#: Largest time step, as a fraction of the period: the CX and DISCHG ramps
+#: (T/64) get 9 steps each.  (The energy meters, not this step, keep the
+#: energies accurate.)
+STEPS_PER_PERIOD = 600
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
-#: CX, the reserved Cx control rail: no device uses it yet; held at 0 V.
-CX_NODE = "0"
 
 
 @dataclass(frozen=True)
@@ -74,11 +74,11 @@ class Bench:
 
 
 def de_bruijn_pairs(n_inputs: int) -> list:
-    """Input vectors such that consecutive vectors cover every ordered pair
-    of the 2**n vectors once (a de Bruijn sequence of order 2), with the
-    first vector repeated at the end to close the last pair."""
+    """The 4**n input vectors of a cyclic de Bruijn sequence of order 2:
+    read round the cycle (the last vector followed by the first), every
+    ordered pair of the 2**n vectors occurs exactly once."""
     if n_inputs == 0:            # a constant (the tie): its one vector
-        return [(), ()]
+        return [()]
     k = 2 ** n_inputs
     seq, a = [], [0] * (2 * k)
 
@@ -93,10 +93,25 @@ def de_bruijn_pairs(n_inputs: int) -> list:
                 a[t] = j
                 db(t + 1, t)
     db(1, 1)
-    seq.append(seq[0])
     vecs = [tuple((v >> (n_inputs - 1 - i)) & 1 for i in range(n_inputs))
             for v in seq]
     return vecs
+
+
+#: The energy meters' capacitance: a meter node at V volts has counted
+#: V x METER_C joules (1 pF: 100 fJ reads 0.1 V).
+METER_C = 1e-12
+
+
+def energy_meter(node: str, supply: str, source: str) -> list:
+    """A node that integrates the energy a voltage source delivers (v x -i)
+    into a capacitor, so ngspice's own step control keeps the integral
+    accurate: the clock energies are reactive (+-40 fJ a DISCHG ramp) and
+    cancel to a few fJ, which integrating sampled v x i after the run
+    resolved only to several fJ a cycle."""
+    return [f"B{node} 0 {node} I=-v({supply})*i({source})",
+            f"C{node} {node} 0 {METER_C:g}",
+            f"R{node} {node} 0 1e15"]
 
 
 def _sub(prefix, cell, pex, conn):
@@ -112,10 +127,11 @@ def bench_text(b: Bench, pex: dict, T: float, vdd: float, fanout: int,
     p = f"{b.tag}_{c}." if b.tag else f"{c}."
     lines = [f"* ---- bench for {b.key}"]
     for k in range(clocks.PHASES):
-        for kind in ("VPC", "DISCHG", "EVAL"):
+        for kind in clocks.KINDS:
             node = f"{p}{kind}{k}"
             lines.append(f"V{p}{kind}{k} {node} 0 " + clocks.spice_pwl(
                 clocks.pwl(kind, k, T, vdd, cycles)))
+            lines += energy_meter(f"{p}E{kind}{k}", node, f"V{p}{kind}{k}")
     lines.append(f"V{p}VNW {p}VNW 0 {vdd}")
     # data sources and drivers
     for i, name in enumerate(b.inputs):
@@ -127,7 +143,7 @@ def bench_text(b: Bench, pex: dict, T: float, vdd: float, fanout: int,
         conn = {"A": f"{p}D{name}", "A_N": f"{p}D{name}_N",
                 "Y": f"{p}drv{name}", "Y_N": f"{p}drv{name}_N",
                 "VPC": f"{p}VPC{k}", "DISCHG": f"{p}DISCHG{k}",
-                "EVAL": f"{p}EVAL{k}", "CX": CX_NODE, "VSS": "0",
+                "EVAL": f"{p}EVAL{k}", "CX": f"{p}CX{k}", "VSS": "0",
                 "VNW": f"{p}VNW"}
         lines.append(_sub(f"{p}drv{name}", DRIVER, pex[DRIVER], conn))
         # 0 V sources: the current into the CUT's input pins
@@ -137,7 +153,7 @@ def bench_text(b: Bench, pex: dict, T: float, vdd: float, fanout: int,
         lines.append(f"V{p}I{name}_N {p}drv{name}_N {c_pin} 0")
     k = CUT_PHASE
     conn = {"VPC": f"{p}VPC{k}", "DISCHG": f"{p}DISCHG{k}",
-            "EVAL": f"{p}EVAL{k}", "CX": CX_NODE, "VSS": "0",
+            "EVAL": f"{p}EVAL{k}", "CX": f"{p}CX{k}", "VSS": "0",
             "VNW": f"{p}VNW", "Y": f"{p}Y", "Y_N": f"{p}Y_N"}
     for name in b.inputs:
         conn[name], conn[name + "_N"] = f"{p}{name}", f"{p}{name}_N"
@@ -147,7 +163,7 @@ def bench_text(b: Bench, pex: dict, T: float, vdd: float, fanout: int,
         conn = {"A": f"{p}Y", "A_N": f"{p}Y_N", "Y": f"{p}ld{j}",
                 "Y_N": f"{p}ld{j}_N", "VPC": f"{p}VPC{k}",
                 "DISCHG": f"{p}DISCHG{k}", "EVAL": f"{p}EVAL{k}",
-                "CX": CX_NODE, "VSS": "0", "VNW": f"{p}VNW"}
+                "CX": f"{p}CX{k}", "VSS": "0", "VNW": f"{p}VNW"}
         lines.append(_sub(f"{p}ld{j}", DRIVER, pex[DRIVER], conn))
     if b.aggressor:
         # a step late in the CUT's hold phase (Eval and the inputs are
@@ -165,9 +181,10 @@ def bench_text(b: Bench, pex: dict, T: float, vdd: float, fanout: int,
             lines.append(f"C{p}agg{o} {p}agg {p}{o} {b.aggressor:.4e}")
     # what the analysis reads: source currents and the CUT's outputs
     for k in range(clocks.PHASES):
-        for kind in ("VPC", "DISCHG", "EVAL"):
+        for kind in clocks.KINDS:
             b.probes[f"i_{kind}{k}"] = f"i(V{p}{kind}{k})"
             b.probes[f"v_{kind}{k}"] = f"v({p}{kind}{k})"
+            b.probes[f"e_{kind}{k}"] = f"v({p}E{kind}{k})"
     for name in b.inputs:
         for s in ("", "_N"):
             b.probes[f"i_in_{name}{s}"] = f"i(V{p}I{name}{s})"
@@ -235,12 +252,18 @@ def cycles_for(n_inputs: int) -> int:
 
 
 def vectors_for(n_inputs: int, cycles: int) -> list:
-    """The de Bruijn pairs repeated to fill ``cycles`` (one warm-up vector
-    first)."""
+    """The cyclic de Bruijn sequence read round from its last vector: cycle
+    0 (warm-up, not measured) holds the last vector, so the transitions into
+    cycles 1 .. 4**n are exactly the sequence's 4**n ordered pairs, the
+    closing pair (last -> first) included; longer runs go round again."""
     base = de_bruijn_pairs(n_inputs)
-    seq = [base[0]]
-    for v in itertools.cycle(base[:-1]):
-        if len(seq) >= cycles:
-            break
-        seq.append(v)
-    return seq
+    return [base[(j - 1) % len(base)] for j in range(cycles)]
+
+
+def missing_pairs(n_inputs: int, vectors: list) -> set:
+    """Ordered pairs of input vectors that no measured cycle (1 .. end)
+    makes: the transition from cycle j-1's vector to cycle j's."""
+    every = set(itertools.product(
+        itertools.product((0, 1), repeat=n_inputs), repeat=2))
+    return every - {(vectors[j - 1], vectors[j])
+                    for j in range(1, len(vectors))}

@@ -6,9 +6,16 @@ Phase k (0..3) of a period T, all times modulo T, quarter q = T/4:
   (evaluate), stays high over [(k+1) q, (k+2) q] (hold), falls over
   [(k+2) q, (k+3) q] (recovery) and stays low over [(k+3) q, (k+4) q]
   (wait).  Phase k+1 is phase k delayed by a quarter period: 90 degrees.
-* ``DISCHG`` rises during the first half of the wait at twice the slope of
-  VPC (VDD in q/2) and falls during the second half, so it has emptied the
-  outputs and internal nodes (and opened MP1 again) when evaluation starts.
+* ``CX`` is a pulse at the start of the wait (``CX_PULSE``): the
+  equalising transistor joins Y and Y_N, which share what the recovery left
+  on the high one (about |Vtp|), so both hold the same charge whatever the
+  data before anything is thrown away.
+* ``DISCHG`` is a pulse after it (``DISCHG_PULSE``): it empties the outputs
+  and internal nodes (and opens MP1 again).  Both pulses end in the first
+  half of the wait: the wait of a stage is the evaluate quarter of the stage
+  that drives it, and a load that is already empty and settled while its
+  driver's output is still below a threshold cannot tell the driver's data
+  back to it.
 * ``EVAL`` rises with VPC during evaluate and falls during hold, when the
   latch has taken over.
 
@@ -20,8 +27,21 @@ from __future__ import annotations
 from ..arch import PHASES  # noqa: F401  (one home: zadiab.arch)
 
 
+#: (start, rise, high, fall) of the CX and DISCHG pulses, in quarters from
+#: the start of the wait
+CX_PULSE = (0.0, 0.0625, 0.0, 0.0625)
+DISCHG_PULSE = (0.125, 0.125, 0.875, 0.125)
+KINDS = ("VPC", "DISCHG", "EVAL", "CX")
+
+
 def _quarter(T):
     return T / PHASES
+
+
+def _pulse(q, start, rise, high, fall):
+    t0 = start * q
+    return [(0, 0), (t0, 0), (t0 + rise * q, 1), (t0 + (rise + high) * q, 1),
+            (t0 + (rise + high + fall) * q, 0), (4 * q, 0)]
 
 
 def segments(kind: str, k: int, T: float, vdd: float):
@@ -31,8 +51,9 @@ def segments(kind: str, k: int, T: float, vdd: float):
     if kind == "VPC":
         pts = [(0, 0), (q, vdd), (2 * q, vdd), (3 * q, 0), (4 * q, 0)]
         off = k * q
-    elif kind == "DISCHG":
-        pts = [(0, 0), (q / 2, vdd), (q, 0), (4 * q, 0)]
+    elif kind in ("DISCHG", "CX"):
+        pulse = DISCHG_PULSE if kind == "DISCHG" else CX_PULSE
+        pts = [(t, v * vdd) for t, v in _pulse(q, *pulse)]
         off = (k + 3) * q
     elif kind == "EVAL":
         pts = [(0, 0), (q, vdd), (2 * q, 0), (4 * q, 0)]

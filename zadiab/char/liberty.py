@@ -1,8 +1,8 @@
 """Liberty views at the typical and slow corners, from the characterisation.
 
 Each cell is a pipeline stage: a flip-flop clocked by the rising edge of its
-power clock VPC (all of VPC, DISCHG and EVAL are clock pins of the cell's
-phase).  At the nominal power-clock frequency (``NOMINAL_FREQ``):
+power clock VPC (all of VPC, DISCHG, EVAL and CX are clock pins of the
+cell's phase; their timing is zadiab.char.clocks').  At the nominal power-clock frequency (``NOMINAL_FREQ``):
 
 * setup and hold of every data pin against VPC rising: the input must be
   valid from the start of the evaluate phase to its end, a quarter period
@@ -12,7 +12,7 @@ phase).  At the nominal power-clock frequency (``NOMINAL_FREQ``):
   and the next phase (T/4 later) reads it: one phase of latency;
 * pin capacitances: measured input charge over VDD;
 * internal power: the mean energy per cycle drawn from the cell's own clocks
-  (VPC, DISCHG and EVAL together), on VPC's rising edge.
+  (VPC, DISCHG, EVAL and CX together), on VPC's rising edge.
 
 Units: ns, V, pF, pJ (internal power is energy per event, in voltage x
 capacitance units).
@@ -28,8 +28,9 @@ from ..library import BUILD, ROOT, netlist_paths
 from ..arch import CLOCK_NETS, arch
 
 NOMINAL_FREQ = 10e6
-#: every power-clock rail is a clock pin of the cell's phase (CX is
-#: reserved: no device uses it yet, so its capacitance is its rail's)
+#: every power-clock rail is a clock pin of the cell's phase (CX drives
+#: the gate of the equalising transistor Cx; in the _nocx cells it is only
+#: carried through, so its capacitance is its rail's)
 CLOCK_PINS = CLOCK_NETS
 LIB_NAME = {"typ": "zadiab_cssal_typ_3p30V_25C",
             "slow": "zadiab_cssal_slow_3p00V_125C"}

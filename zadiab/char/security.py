@@ -18,6 +18,7 @@ from . import stdcell
 from .bench import CORNERS
 
 OUT = ROOT / "reports" / "security.md"
+CSV = ROOT / "reports" / "security.csv"
 FJ, UA = 1e15, 1e6
 TRANS = ("0->0", "0->1", "1->0", "1->1")
 #: Lavanya & Karpagam, Tables 2 and 3: HSPICE, 0.18 um, 1.8 V, 12.5 MHz,
@@ -67,7 +68,7 @@ def render(char_dir: Path = BUILD / "char", freq: float = 10e6,
            "vectors run through every ordered pair of input vectors (a de "
            "Bruijn sequence), so every input makes all four transitions in "
            "every context.  Energy per cycle is drawn from the cell's own "
-           "clocks (VPC, DISCHG, EVAL of its phase; recovered charge counts "
+           "clocks (VPC, DISCHG, EVAL, CX of its phase; recovered charge counts "
            "negative); peak current is the largest current of its power "
            "clock VPC in the cycle.  NED = (Emax - Emin)/Emax and NSD = "
            "sigma/mean over all cycles (`zadiab/metrics.py`, checked "
@@ -96,14 +97,14 @@ def render(char_dir: Path = BUILD / "char", freq: float = 10e6,
             f"{'-' if ns is None else f'{ns:.3f}'} |")
     # per clock
     out += ["", "## Energy per clock (typical, mean per cycle, fJ)", "",
-            "The cell's three clocks of its phase, and the twelve clock "
+            "The cell's four clocks of its phase, and the sixteen clock "
             "sources of its bench together (drivers and loads included).",
-            "", "| cell | VPC | DISCHG | EVAL | cell total | all four "
-            "phases' clocks |", "| --- | --- | --- | --- | --- | --- |"]
+            "", "| cell | VPC | DISCHG | EVAL | CX | cell total | all four "
+            "phases' clocks |", "| --- | --- | --- | --- | --- | --- | --- |"]
     for cell in sorted(typ):
         r = typ[cell]
-        parts = [r.get(k) for k in ("e_vpc", "e_dis", "e_eval", "e_cut",
-                                    "e_all")]
+        parts = [r.get(k) for k in ("e_vpc", "e_dis", "e_eval", "e_cx",
+                                    "e_cut", "e_all")]
         out.append(f"| `{cell}` | " + " | ".join(
             "-" if v is None else f"{np.mean(v) * FJ:.1f}" for v in parts)
             + " |")
@@ -145,6 +146,33 @@ def render(char_dir: Path = BUILD / "char", freq: float = 10e6,
                 f"and {len(tm['freqs'])} frequencies took {tm['wall_s']} s "
                 "wall clock (one ngspice session per corner, sessions in "
                 "parallel)."]
+    # what the clocks see of Y and Y_N in the layout
+    pexd = char_dir.parent / "pex"
+    if pexd.exists():
+        from . import coupling
+        out += ["", "## Coupling of Y and Y_N to the clocks (extracted)", "",
+                "Magic's coupling capacitance of each output to each clock "
+                "net of the cell, fF (Y / Y_N), and the verdict of "
+                "`zadiab/char/coupling.py` (tolerance "
+                f"{coupling.TOL_F * 1e15:g} fF or {coupling.TOL_REL:.0%}).",
+                "", "| cell | " + " | ".join(coupling.CLOCK_NETS) +
+                " | verdict |", "|---" * (len(coupling.CLOCK_NETS) + 2) +
+                "|"]
+        for cell in sorted(typ):
+            f = pexd / f"{cell}.spice"
+            if not f.exists():
+                continue
+            caps = coupling.capacitances(f)
+            vals = [f"{coupling.to(caps, 'Y', k) * 1e15:.2f} / "
+                    f"{coupling.to(caps, 'Y_N', k) * 1e15:.2f}"
+                    for k in coupling.CLOCK_NETS]
+            bad = coupling.check(f)
+            verdict = ("balanced" if not bad else "**unbalanced**: " +
+                       ", ".join(b[0] for b in bad))
+            if not typ[cell]["inputs"]:
+                verdict = "constant output: nothing to tell apart"
+            out.append(f"| `{cell}` | " + " | ".join(vals) + " | " +
+                       verdict + " |")
     # published figures
     out += ["", "## The seed's published figures, for comparison", "",
             f"Lavanya & Karpagam, Tables 2 and 3: HSPICE, 0.18 um, 1.8 V, "
@@ -181,11 +209,43 @@ def stdcell_context(char_dir: Path = BUILD / "char", freq: float = 10e6):
     return stdcell.simulate(loads, freq, cycles, char_dir / "run" / "std")
 
 
+def table(char_dir: Path = BUILD / "char") -> list:
+    """One row per cell, corner and frequency: the machine-readable figures
+    (energy in fJ, peak VPC current in uA)."""
+    rows = []
+    for corner in CORNERS:
+        for freq in (1e6, 10e6):
+            res = _load(corner, freq, char_dir)
+            for cell in sorted(res):
+                r = res[cell]
+                e = np.array(r["e_cut"]) * FJ
+                style = cell.split("_")[1] + ("_nocx" if "_nocx_" in cell
+                                              else "")
+                rows.append({
+                    "cell": cell, "style": style, "corner": corner,
+                    "frequency_mhz": f"{freq / 1e6:g}",
+                    "mean_e_fj": f"{e.mean():.2f}",
+                    "min_e_fj": f"{e.min():.2f}", "max_e_fj": f"{e.max():.2f}",
+                    "ned": f"{r['ned']:.4f}", "nsd": f"{r['nsd']:.4f}",
+                    "peak_vpc_ua": f"{max(r['p_cut']) * UA:.2f}"})
+    return rows
+
+
+def write_csv(rows: list, path: Path = CSV) -> None:
+    import csv
+    with open(path, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=list(rows[0]) if rows else
+                           ["cell"])
+        w.writeheader()
+        w.writerows(rows)
+
+
 def main() -> int:
     std = stdcell_context()
     OUT.parent.mkdir(exist_ok=True)
     OUT.write_text(render(std=std))
-    print(f"wrote {OUT.relative_to(ROOT)}")
+    write_csv(table())
+    print(f"wrote {OUT.relative_to(ROOT)} and {CSV.relative_to(ROOT)}")
     return 0
 
 

@@ -15,6 +15,11 @@ class SynthError(RuntimeError):
     pass
 
 
+#: Placements tried with Y and Y_N routed as mirror images before any
+#: other routing is accepted.
+PAIRED_TRIES = 8
+
+
 def synthesize(cell: cdl.Cell, tpl: template.Template,
                tries: int = 24) -> CellGeometry:
     """Place and route one cell; the first placement that routes wins.
@@ -43,13 +48,18 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
     fingers = fingers_of(cell, sizes)
     clock = set(CLOCK_PINS)          # every cell carries every rail
     last = None
-    for i, (ns, ps) in enumerate(placements(cell, fingers)):
-        if i >= tries:
-            break
-        try:
-            return build(cell.name, ns, ps, cell.ports, clock)
-        except RouteError as e:
-            last = e
+    # Y and Y_N as mirror images first (what the clocks see of one they see
+    # of the other), with the clocks' branches symmetric too (level 2) or
+    # not (level 1), in the cheapest placements; then any routing
+    for pair, n in ((2, PAIRED_TRIES), (1, PAIRED_TRIES), (0, tries)):
+        for i, (ns, ps) in enumerate(placements(cell, fingers)):
+            if i >= n:
+                break
+            try:
+                return build(cell.name, ns, ps, cell.ports, clock,
+                             pair_outputs=pair)
+            except RouteError as e:
+                last = e
     raise SynthError(f"{cell.path}: no placement of {cell.name} routes "
                      f"({last})")
 

@@ -78,7 +78,29 @@ def _rails(W: float) -> list:
                       a.height + a.rail_w / 2))]
 
 
-def _frame(W: float, add, pstrip=None, ax=0.0) -> list:
+def _pad_xs(W: float, reach: float, cols: list) -> list:
+    """x of the contacted pads along a bare ring segment, left of the axis
+    (mirrored on the right): every point of the segment within reach of a
+    pad or a corner, and each pad a Metal1 space clear of a stub on any of
+    the terminal columns cols (a stub rising past the ring would otherwise
+    be walled in).  Greedy, as far apart as reach allows; None when no
+    clear place is in reach."""
+    r, a = rules(), arch()
+    c = a.seg_pad[0] / 2 + r.m1_s + r.via1_w / 2 + r.m1_via1_enc
+    step = 5 * r.grid
+    clear = [round(i * step, 6) for i in range(1, int(W / 2 / step))
+             if all(abs(i * step - q) >= c - 1e-9 for q in cols)]
+    out, last = [], 0.0
+    while W - 2 * last > 2 * reach + 1e-9:
+        nxt = [x for x in clear if last < x <= last + 2 * reach + 1e-9]
+        if not nxt:
+            return None
+        last = nxt[-1]
+        out.append(last)
+    return out
+
+
+def _frame(W: float, add, pstrip=None, ax=0.0, avoid=None) -> list:
     """What every cell has: the closed ptap and ntap rings (with their
     contacts), NWell, ThickGateOx and the prBoundary.  Returns the Metal1
     drops (net, Rect) of the ring contacts.  A cell narrower than a ring
@@ -120,14 +142,20 @@ def _frame(W: float, add, pstrip=None, ax=0.0) -> list:
     for net, yc in (("VSS", a.ptap_top_lo + h), ("VNW", a.ntap_bot_lo + h)):
         n_extra = max(0, math.ceil(W / (2 * a.tap_reach)) - 1)
         xs = {0.0, W}
-        for i in range(n_extra):      # evenly, and mirror-symmetric
-            x = round(W * (i + 1) / (n_extra + 1) / r.grid) * r.grid
-            xs |= {round(x, 6), round(W - x, 6)}
+        placed = _pad_xs(W, a.tap_reach, avoid[net]) if avoid else None
+        if placed is not None:
+            xs |= {x for q in placed for x in (q, round(W - q, 6))}
+        else:
+            for i in range(n_extra):      # evenly, and mirror-symmetric
+                x = round(W * (i + 1) / (n_extra + 1) / r.grid) * r.grid
+                xs |= {round(x, 6), round(W - x, 6)}
         xs = sorted(xs)
         for x in xs:
             add("Cont", R(x - hc, yc - hc, x + hc, yc + hc))
-            drops.append((net, R(x - a.tap_pad / 2, yc - h, x + a.tap_pad / 2,
-                                 yc + h)))
+            pw, ph = (a.tap_pad, rw) if x in (0.0, W) or placed is None \
+                else a.seg_pad
+            drops.append((net, R(x - pw / 2, yc - ph / 2, x + pw / 2,
+                                 yc + ph / 2)))
     add("NWell", R(-a.nw_overhang, a.nw_lo, W + a.nw_overhang,
                    H + a.nw_overhang))
     t = h + a.tgo_overhang
@@ -138,7 +166,7 @@ def _frame(W: float, add, pstrip=None, ax=0.0) -> list:
 
 
 def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
-          clock_nets: set) -> CellGeometry:
+          clock_nets: set, pair_outputs: int = 1) -> CellGeometry:
     a, r = arch(), rules()
     W, H = cell_width(nstrip, pstrip), a.height
     ax = W / 2
@@ -169,22 +197,20 @@ def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
                                  a.p_act_hi + r.poly_endcap))
                 cy = a.p_pad_cont_lo + hc
             add("Cont", R(x - hc, cy - hc, x + hc, cy + hc))
+            tie = None
             if is_n and g.finger.g == "VSS":
-                # a dummy's gate (zadiab.balance): straight up in Metal1
-                # onto a contact of the ptap ring above it, no routing
+                # a dummy's gate (zadiab.balance): a Metal1 stub straight up
+                # over a contact on the ptap ring above it, drawn by the
+                # router as long as its mirror partner's stub
                 yr = a.ptap_top_lo + rw / 2
+                tie = round(yr + hc + r.m1_cont_end, 6)
                 add("Cont", R(x - hc, yr - hc, x + hc, yr + hc))
-                drops.append(("VSS", R(x - r.m1_w / 2,
-                                       cy - hc - r.m1_cont_end,
-                                       x + r.m1_w / 2,
-                                       yr + hc + r.m1_cont_end)))
-                continue
             elif g.finger.g in ("VSS", "VNW"):
                 raise LayoutError(f"{name}: {g.finger.g} on a "
                                   f"{'N' if is_n else 'P'}MOS gate")
             terms.append(Terminal(g.finger.g, x, cy - hc - r.m1_cont_end,
                                   cy + hc + r.m1_cont_end, "gate",
-                                  "n" if is_n else "p"))
+                                  "n" if is_n else "p", tie=tie))
         for d in s.diffs:
             if not d.contacted:
                 continue
@@ -218,7 +244,9 @@ def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
                                       "n" if is_n else "p"))
 
     # ---------------------------------------------------------- frame
-    drops += _frame(W, add, pstrip, ax)
+    drops += _frame(W, add, pstrip, ax, avoid={
+        "VSS": [t.x for t in terms if t.block == "n"],
+        "VNW": [t.x for t in terms if t.block == "p"]})
     if pstrip.actives:
         wmax = max(w for _, _, w in pstrip.actives)
         ey = max(r.psd_enc_pact_nw, r.psd_enc_pgate_tgo)
@@ -229,7 +257,8 @@ def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
     # ---------------------------------------------------------- routing
     rails = _rails(W)
     fixed = [("m1", n, q) for n, q in rails + drops]
-    router = CellRouter(W, terms, fixed, set(ports), clock_nets)
+    router = CellRouter(W, terms, fixed, set(ports), clock_nets,
+                        pair_outputs)
     routed = router.route()
     for layer, kit in (("m1", "Metal1"), ("m2", "Metal2"), ("m3", "Metal3"),
                        ("v1", "Via1"), ("v2", "Via2")):

@@ -9,7 +9,8 @@ Twins: a finger's complement twin has every net replaced by its complement
 (X <-> X_N), as in self-dual gates (INV/BUF, MAJ3, XOR3).  Functions that are
 not their own dual (AND, OR, XOR2) cannot have such twins; their remaining
 fingers pair with the next finger of the same role and size in netlist order
-(the netlists list such twins next to each other).  A finger that is its own
+(the netlists list such twins next to each other), unless the netlist
+names a device's twin (mirror=).  A finger that is its own
 complement twin pairs with another finger of itself or, if its drain and
 source are complements (Cx between Y and Y_N), sits on the axis.
 
@@ -114,10 +115,24 @@ def _sig(f: Finger, m=None):
     return (f.kind, f.role, f.w, mm(f.g), frozenset((mm(f.d), mm(f.s))))
 
 
-def pair_fingers(fingers: list, m: dict, where: str):
-    """Split fingers into twin pairs and at most one axis finger."""
+def pair_fingers(fingers: list, m: dict, where: str, faces=None):
+    """Split fingers into twin pairs and at most one axis finger.  ``faces``
+    (device -> device, the netlist's mirror=) pairs devices explicitly,
+    finger by finger, before any rule."""
     pairs, axis, rest = [], [], []
     free = list(fingers)
+    for a, b in sorted((faces or {}).items()):
+        if a > b and faces.get(b) == a:
+            continue            # the pair is stated on both sides
+        fa = [f for f in free if f.device == a]
+        fb = [f for f in free if f.device == b]
+        if len(fa) != len(fb) or any(x.w != y.w for x, y in zip(fa, fb)):
+            raise PlaceError(f"{where}: device {a} faces {b} (mirror=) but "
+                             "their fingers differ in number or width")
+        for x, y in zip(fa, fb):
+            free.remove(x)
+            free.remove(y)
+            pairs.append((x, y))
     while free:
         f = free.pop(0)
         want = _sig(f, m)
@@ -125,7 +140,7 @@ def pair_fingers(fingers: list, m: dict, where: str):
         if twin is not None:
             free.remove(twin)
             pairs.append((f, twin))
-        elif want == _sig(f):
+        elif want == _sig(f) and m[f.d] == f.s and f.d != f.s:
             axis.append(f)
         else:
             rest.append(f)
@@ -134,6 +149,12 @@ def pair_fingers(fingers: list, m: dict, where: str):
         f = rest.pop(0)
         twin = next((g for g in rest if (g.kind, g.role, g.w) ==
                      (f.kind, f.role, f.w)), None)
+        if twin is None and _sig(f, m) == _sig(f):
+            raise PlaceError(
+                f"{where}: device {f.device} is its own mirror image but its "
+                f"drain and source ({f.d}, {f.s}) are not complements, so it "
+                "cannot sit on the axis; give its role an even number of "
+                "fingers in the template")
         if twin is None:
             raise PlaceError(
                 f"{where}: device {f.device} ({f.role}) has no twin of the "
@@ -383,11 +404,16 @@ def placements(cell: Cell, fingers: list, limit: int = 12):
         if not fs:
             per_kind[kind] = [Strip(kind, [], [], [], 0.0, 0.0)]
             continue
-        pairs, axis = pair_fingers(fs, m, where)
+        faces = {d.name: d.mirror for d in cell.devices if d.mirror}
+        pairs, axis = pair_fingers(fs, m, where, faces)
         twins = {}
         for a_, b_ in pairs:
             twins[a_.name], twins[b_.name] = b_, a_
-        left = [[a_, b_] for a_, b_ in pairs]
+        # a device that names its twin (mirror=) stands in for it on the
+        # complement side: the originals keep to the true half, so each
+        # half's internal nodes stay in it
+        left = [[b_] if a_.device in faces else [a_] if b_.device in faces
+                else [a_, b_] for a_, b_ in pairs]
         cands = []
         for seq in _left_orders(left, limit):
             s = build_strip(kind, seq, axis, twins, term_count, ports)

@@ -27,7 +27,8 @@ import heapq
 import itertools
 from dataclasses import dataclass, field
 
-from ..arch import PIN_MIN_LEN, TRACK, arch
+from ..arch import (DATA_FREE_NETS, PIN_MIN_LEN,
+                    SHIELD_TRACKS, TRACK, arch)
 from ..rules import rules, snap_up
 
 LAYERS = ("m1", "m2", "m3", "v1", "v2")
@@ -69,6 +70,12 @@ class Terminal:
     block: str      # 'n' or 'p'
     partner: "Terminal" = field(default=None, repr=False, compare=False)
     access: int = None   # track of its stub, once drawn
+    #: a dummy's gate, tied down to the ptap ring (VSS): the height its
+    #: Metal1 stub reaches to cover the ring's contact.  The stub is drawn
+    #: with its partner's, both reaching the partner's track and this
+    #: height (so Metal1 stays a mirror image), or alone when the partner is
+    #: tied too.
+    tie: float = None
 
     def __hash__(self):
         return id(self)
@@ -81,6 +88,8 @@ class Terminal:
 class Routed:
     shapes: dict = field(default_factory=lambda: {k: [] for k in LAYERS})
     pins: dict = field(default_factory=dict)  # net -> Rect on Metal2
+    mirrored: bool = False    # Y and Y_N routed as mirror images
+    level: int = 0            # 2: the clocks' branches symmetric too
 
     @property
     def m1(self):
@@ -190,7 +199,7 @@ class Board:
 
 class CellRouter:
     def __init__(self, width: float, terminals: list, fixed: list,
-                 ports: set, clock_nets: set):
+                 ports: set, clock_nets: set, pair_outputs: int = 1):
         self.a, self.r = arch(), rules()
         r = self.r
         self.W = width
@@ -198,6 +207,7 @@ class CellRouter:
         self.ports = ports
         self.clock_nets = clock_nets
         self.fixed = fixed
+        self.pair_outputs = pair_outputs
         self.hv1, self.hv2 = r.via1_w / 2, r.via2_w / 2
         self.m1_hw = r.m1_w / 2
         self.m1p = (r.via1_w / 2 + r.m1_via1_enc, r.via1_w / 2 + r.m1_via1_end)
@@ -238,12 +248,18 @@ class CellRouter:
         self.board = Board()
         self.out = Routed()
         self.banned = set()
+        self.bound = None           # (net, largest x) while routing a half
         for t in self.terms:
             t.access = None
         for layer, net, rect in self.fixed:     # mirror-symmetric already
             self._put(layer, net, rect)
         for t in self.terms:
             self._put("m1", t.net, self._term_rect(t))
+        for t in self.terms:
+            if t.tie is not None and t.partner.tie is not None:
+                t.access = -1           # no track: Metal1 only
+                r = self._term_rect(t)
+                self._put("m1", t.net, R(r.x0, r.y0, r.x1, max(r.y1, t.tie)))
 
     # ------------------------------------------------------------ shapes
     def _term_rect(self, t: Terminal) -> Rect:
@@ -283,7 +299,15 @@ class CellRouter:
         e = self.a.edge_m1 if layer == "m1" else self.a.edge_m2
         return rect.x0 >= e - 1e-9 and rect.x1 <= self.W - e + 1e-9
 
+    def _shielded(self, layer, net, k) -> bool:
+        """A data net may not take a shield track (zadiab.arch)."""
+        return layer == "m2" and k in SHIELD_TRACKS and \
+            net not in self.clock_nets and net not in DATA_FREE_NETS
+
     def _ok(self, layer, net, rect) -> bool:
+        if self.bound and net == self.bound[0] and \
+                rect.x1 > self.bound[1] + 1e-9:
+            return False
         return (layer, rect) not in self.banned and \
             self._inside(layer, rect) and self.board.ok(layer, net, rect)
 
@@ -303,9 +327,20 @@ class CellRouter:
         for k in self.reach[t.block]:
             if p.access is not None and p.access != k:
                 continue
+            if self._shielded("m2", t.net, k) or \
+                    self._shielded("m2", p.net, k) and p.tie is None:
+                continue
             mine = [(lay, t.net, rr) for lay, rr in self._stub(t, k)]
-            theirs = [] if (p is t or p.access is not None) else \
-                [(lay, p.net, rr) for lay, rr in self._stub(p, k)]
+            if p.tie is not None and p.access is None:
+                # up to the tied partner's ring contact, and its mirror
+                m1 = mine[0][2]
+                m1 = R(m1.x0, m1.y0, m1.x1, max(m1.y1, p.tie))
+                mine[0] = ("m1", t.net, m1)
+                theirs = [("m1", p.net, R(p.x - (t.x - m1.x0), m1.y0,
+                                          p.x + (m1.x1 - t.x), m1.y1))]
+            else:
+                theirs = [] if (p is t or p.access is not None) else \
+                    [(lay, p.net, rr) for lay, rr in self._stub(p, k)]
             shapes = mine + theirs
             if not all(self._ok(lay, n, rr) for lay, n, rr in shapes):
                 continue
@@ -322,6 +357,8 @@ class CellRouter:
         x, y = self.cols[ci], self.ys[k]
         out = []
         for dc in (-1, 1):
+            if self._shielded(layer, net, k):
+                break
             if 0 <= ci + dc < len(self.cols):
                 x2 = self.cols[ci + dc]
                 rect = self.seg(layer, x, y, x2, y)
@@ -340,7 +377,7 @@ class CellRouter:
                                 (layer, ci, k + dk), [(layer, net, rect)]))
         other = "m3" if layer == "m2" else "m2"
         shapes = [(lay, net, rr) for lay, rr in self._via2(x, y)]
-        if all(self._ok(lay, n, rr) for lay, n, rr in shapes):
+        if not self._shielded("m2", net, k) and all(self._ok(lay, n, rr) for lay, n, rr in shapes):
             out.append((8.0, (other, ci, k), shapes))
         return out
 
@@ -614,9 +651,30 @@ class CellRouter:
             clock[net] = R(0, y0, self.W, y1)
             self._put("m2", net, clock[net])
             self.out.pins[net] = clock[net]
+        paired = set()
+        # the outputs first, as mirror images of each other; at level 2 the
+        # clocks' branches too, each its own mirror image
+        if self.pair_outputs and self._twin("Y", by) == "Y_N":
+            if not self._pair("Y", "Y_N", by):
+                return "Y"
+            paired = {"Y", "Y_N"}
+            if self.pair_outputs > 1:
+                for net in sorted(self.clock_nets):
+                    ts = by.get(net, [])
+                    if not ts or self._twin(net, by) != net:
+                        continue
+                    before = {k: len(v) for k, v in self.out.shapes.items()}
+                    if not (self._connect(net, ts, clock[net]) and
+                            self._mirror_copy(net, net, before)):
+                        return net
+                    paired.add(net)
+        self.out.mirrored = {"Y", "Y_N"} <= paired
+        self.out.level = 2 if len(paired) > 2 else int(self.out.mirrored)
         for net in order:
             ts = by.get(net, [])
-            if net in clock or len(ts) > 1:
+            if net in paired:
+                pass
+            elif net in clock or len(ts) > 1:
                 if not self._connect(net, ts, clock.get(net)):
                     return net
             elif net in self.ports and ts and ts[0].access is None:
@@ -627,6 +685,114 @@ class CellRouter:
                     not self._pin(net, PIN_MIN_LEN):
                 return net
         return None
+
+    # ------------------------------------------------------------ symmetry
+    def _mark(self):
+        return ({k: len(v) for k, v in self.board.shapes.items()},
+                {k: len(v) for k, v in self.out.shapes.items()},
+                {t: t.access for t in self.terms})
+
+    def _rollback(self, mark):
+        bm, om, acc = mark
+        for k, n in bm.items():
+            self.board.truncate(k, n)
+        for k, n in om.items():
+            del self.out.shapes[k][n:]
+        for t, v in acc.items():
+            t.access = v
+
+    def _twin(self, net, by):
+        """The net whose terminals mirror net's (net itself for a net that
+        is its own mirror image), or None."""
+        ts = by.get(net, [])
+        nets = {t.partner.net for t in ts}
+        if len(nets) != 1:
+            return None
+        (b,) = nets
+        if b in ("VSS", "VNW"):
+            return None
+        if b != net and {t.partner.net for t in by.get(b, [])} != {net}:
+            return None
+        return b
+
+    def _pair(self, y, yn, by) -> bool:
+        """Route two nets whose terminals mirror each other's (Y and Y_N:
+        what a clock sees of one it must see of the other,
+        zadiab.char.coupling) as mirror images: each net's left-half terminals are joined inside the left
+        half and the tree is copied, mirrored, for the other net; then each
+        net joins its two halves across the axis (the only pieces that are
+        not mirror images: two nets that swap sides must cross, and a
+        crossing cannot be its own mirror image).  Leaves nothing drawn
+        when it cannot be done."""
+        ty, tn = by.get(y, []), by.get(yn, [])
+        if any(abs(t.x - self.W / 2) < 1e-6 for t in ty + tn):
+            return False
+        mark = self._mark()
+        gap = max(self.r.m1_s, self.r.m2_s, self.r.m3_s) / 2
+        half = self.W / 2 - gap
+        ok = True
+        for a, b in ((y, yn), (yn, y)):
+            left = [t for t in by[a] if t.x < self.W / 2]
+            if not left:
+                continue
+            before = {k: len(v) for k, v in self.out.shapes.items()}
+            self.bound = (a, half)
+            done = self._connect(a, left, False)
+            self.bound = None
+            if not done or not self._mirror_copy(a, b, before):
+                ok = False
+                break
+        if ok:
+            for a in (y, yn):
+                right = [t for t in by[a] if t.x > self.W / 2]
+                left = [t for t in by[a] if t.x < self.W / 2]
+                if right and left and not self._join(a, left[0], right[0]):
+                    ok = False
+                    break
+        if not ok:
+            self._rollback(mark)
+        return ok
+
+    def _mirror_copy(self, a, b, before) -> bool:
+        """Draw, for net b, the mirror image of what net a gained since
+        ``before`` (the partner stubs are there already)."""
+        have = {(lay, n, (round(r.x0, 4), round(r.y0, 4), round(r.x1, 4),
+                          round(r.y1, 4)))
+                for lay, lst in self.out.shapes.items() for n, r in lst}
+        new = [(lay, r) for lay, lst in self.out.shapes.items()
+               for n, r in lst[before[lay]:] if n == a]
+        for lay, r in new:
+            m = R(round(self.W - r.x1, 6), r.y0, round(self.W - r.x0, 6),
+                  r.y1)
+            key = (lay, b, (round(m.x0, 4), round(m.y0, 4), round(m.x1, 4),
+                            round(m.y1, 4)))
+            if key in have:
+                continue
+            if not self._ok(lay, b, m):
+                return False
+            self._put(lay, b, m)
+            have.add(key)
+        return True
+
+    def _join(self, net, t_from, t_to) -> bool:
+        """Join the piece of net holding t_from's stub to the one holding
+        t_to's, by the router's search."""
+        starts = self._nodes(net, ("m1", self._term_rect(t_from)))
+        goals = {("m2", self.cidx[t_to.x], t_to.access): (0.0, [])}
+        for _ in range(20):
+            path = self._dijkstra(net, starts, goals)
+            if path is None:
+                return False
+            mark = {k_: len(v) for k_, v in self.board.shapes.items()}
+            access = {t: t.access for t in self.terms}
+            clash = self._commit(path)
+            if clash is None:
+                clash = self._path_areas(net, path)
+                if clash is None:
+                    return True
+                self._undo(mark, access)
+            self.banned.add(clash)
+        return False
 
     AREA_LAYERS = ("m1", "m2", "m3")
 

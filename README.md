@@ -41,8 +41,8 @@ deck, density included (`reports/shuttle.md`).
 Characterisation (not part of `make test`, which runs a subset): `make char`
 (Magic extraction, one ngspice session per corner, every cell at 1 and
 10 MHz, ~4 minutes), `make views` (refreshes the committed LEF, Liberty
-typ/slow and Verilog), `make security` (`reports/security.md`: energy, peak
-current, NED/NSD), `make datasheets` (`build/datasheets/<cell>.html`).
+typ/slow and Verilog), `make security` (`reports/security.md` and
+`reports/security.csv`: energy, peak current, NED/NSD, output coupling), `make datasheets` (`build/datasheets/<cell>.html`).
 
 The cells and why they are built the way they are: `docs/library.md`; the row
 architecture: `docs/architecture.md`; the measured state of every cell:
@@ -60,11 +60,12 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | `zadiab/synth/` | the synthesiser: `place` (mirror-symmetric strips), `route` (in-cell Metal1/Metal2), `layout` (drawing) |
 | `zadiab/lef.py` | LEF (SITE and MACROs) and our LEF rules |
 | `zadiab/functions.py` | each cell's Boolean function; switch-level check of the netlists |
+| `zadiab/balance.py` | switch-level charge balance of the netlists (`python -m zadiab.balance`) |
 | `zadiab/qa.py` | our QA deck on polygons (klayout.db) |
 | `zadiab/gallery.py`, `zadiab/rows.py` | abutment gallery; OpenROAD rows on our SITE (`zadiab/openroad/place_rows.tcl`) |
 | `zadiab/pipeline.py` | pipelined dual-rail adders (FA, RCA4, CLA4) as structural Verilog |
 | `zadiab/block/` | the block flow: `netlist` (reader, phases), `floorplan` (rows per phase, feedthrough columns), `pnr` (+ `pnr.tcl`: OpenROAD with fence regions, straps, fill), `merge` (GDS and CDL), `flow` (`make block`), `demo`, `shuttle`, `sim` (the routed FA in ngspice), `allcells` (the every-cell test block) |
-| `zadiab/char/` | characterisation: `pex` (Magic), `clocks` (four phases), `bench` (ngspice decks), `analyze`, `run`, `liberty`, `security`, `stdcell` (context), `datasheet` |
+| `zadiab/char/` | characterisation: `pex` (Magic), `clocks` (four phases, CX and DISCHG pulses), `bench` (ngspice decks), `analyze`, `run`, `coupling` (Y/Y_N to the clocks, on the extraction), `liberty`, `security`, `stdcell` (context), `datasheet` |
 | `zadiab/metrics.py`, `tests/cases/` | energy/peak per cycle, NED, NSD; hand-worked traces |
 | `zadiab/verilog.py` | behavioural Verilog with `specify` (timing from the Liberty) |
 | `views/` | committed views: LEF, Liberty (typ, slow), Verilog |

@@ -18,8 +18,8 @@ prBoundary.*
 A row belongs to one power-clock **phase**.  Besides the Metal1 supply
 rails, every cell carries the four clock nets of its phase as **Metal2
 rails from edge to edge**, so the cells of a row abut into continuous
-rails; a cell whose devices use fewer clocks (the row cells, CX today)
-still carries all four.
+rails; a cell whose devices use fewer clocks (the row cells, the `_nocx`
+cells) still carries all four.
 
 | band | what is there | why |
 | --- | --- | --- |
@@ -28,11 +28,12 @@ still carries all four.
 | NMOS block | NMOS fingers, bottom-aligned `ring_gate` above the ring; gate contacts in one row above the widest finger | one gate-contact row keeps every gate a straight rectangle from end cap to contact |
 | track 2 | **DISCHG rail** (Metal2, minimum width), over the lower half of the NMOS strip | NMOS pull-downs and Cx reach it over their gates; the PMOS supply switch through Metal2 |
 | track 3 | free over the NMOS diffusion | where the NMOS sources and drains reach Metal2 without crossing the gate-contact row (taking it for a rail left XOR3 and MAJ3 unroutable) |
-| top ptap segment | bare Activ + pSD (no Metal1), so signal Metal1 crosses it | the ring is closed; contacted pads sit only at the cell corners (see LU.d) |
+| top ptap segment | bare Activ + pSD, so signal Metal1 crosses it; contacted pads at the cell corners and, in cells wider than two LU.d reaches, stub-wide pads between terminal columns (where no stub has to pass); a dummy's gate (gate on VSS) is tied down onto it | the ring is closed (see LU.d) |
 | PWell gap | free; Metal2 routing tracks run over it | NW.f1 (0.62 um NWell to a ptap in ThickGateOx) plus spare height for routing |
 | NWell edge | `nw_lo` | NW.e1 (0.62 um NWell around the ntap in ThickGateOx) below the ntap ring |
 | bottom ntap segment | bare Activ in NWell | closes the PMOS ring; Metal1 crosses it |
-| track 13 | **CX rail** (Metal2, minimum width), at the PMOS gate-contact row | the control of the equalising transistor Cx: **reserved** (no device uses it yet, MCX's gate is DISCHG as in the seed; hold it at 0 V).  The PMOS gates reach lower tracks, and both blocks reach this one in Metal2 without crossing another rail, ready for the Cx balancing work |
+| track 12 | **shield**: Metal2 only for clock nets and the supply node P | no data net (input, output, internal node) runs beside the CX rail: CX's rising edge meets Y and Y_N in different states, so a coupling one has and the other has not would show the data in CX's energy (`zadiab/char/coupling.py` checks the extraction) |
+| track 13 | **CX rail** (Metal2, minimum width), at the PMOS gate-contact row | the gate of the equalising transistor Cx, pulsed at the start of the wait before DISCHG (`docs/characterisation.md`).  The PMOS gates reach lower tracks, and both blocks reach this one in Metal2 without crossing another rail |
 | PMOS block | gate contacts in one row below the widest finger; PMOS fingers top-aligned `ring_gate` below the ring; pSD around them | mirror image of the NMOS block |
 | tracks 14-15 | **VPC rail** (Metal2, two tracks as one wire: TRACK + M2.a = 0.68 um) over the PMOS diffusion | the power clock: the only rail that carries the cells' charge (its IR drop and loss below) |
 | track 16 | free over the PMOS diffusion | the PMOS sources and drains reach Metal2 here without crossing the gate-contact row |

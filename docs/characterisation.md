@@ -19,12 +19,22 @@ damaged copies, in one ngspice session.
 Four trapezoidal power clocks, 90 degrees apart (`zadiab/char/clocks.py`).
 For a stage on phase k, quarter q = T/4:
 
-| quarter | VPC | DISCHG | EVAL | the stage |
-| --- | --- | --- | --- | --- |
-| wait | low | up at twice VPC's slope, then down | low | empties outputs and internal nodes |
-| evaluate | ramps up | low (MP1 on) | ramps up | charges one output through the input network's choice |
-| hold | high | low | ramps down | the latch holds; the next phase evaluates from it |
-| recovery | ramps down | low | low | the high output gives its charge back to VPC |
+| quarter | VPC | CX | DISCHG | EVAL | the stage |
+| --- | --- | --- | --- | --- | --- |
+| wait | low | a pulse in its first sixteenth of a period (`CX_PULSE`) | rises after CX (`DISCHG_PULSE`), stays high | low | Cx joins Y and Y_N: they share what the recovery left on the high one (about \|Vtp\|), so both hold the same charge whatever the data; then DISCHG empties outputs and internal nodes |
+| evaluate | ramps up | low | high for its first eighth, then falls (MP1 on) | ramps up | charges one output through the input network's choice |
+| hold | high | low | low | ramps down | the latch holds; the next phase evaluates from it |
+| recovery | ramps down | low | low | low | the high output gives its charge back to VPC |
+
+Why DISCHG stays high into the evaluate quarter: the wait of a stage is the
+evaluate quarter of the stage that drives it.  The load's CX pulse moves
+its outputs (one down, one up, depending on the data it held) and couples
+through its input transistors onto the driving stage's outputs; with the
+driving stage's DISCHG still high then, its outputs are clamped and the kick
+costs it nothing, whatever it held.  On the extracted INV this took the
+toggle-versus-repeat difference from 5 fJ to under 1 fJ (NED 0.095 ->
+0.019).  Both pulses, their widths and starts, live in
+`zadiab/char/clocks.py`; the Liberty has CX as a clock pin of its phase.
 
 The output is valid (held) in the phase after the inputs': one phase of
 latency per stage.  A pipeline of four stages on phases 0..3 has one period
@@ -46,11 +56,25 @@ Port order is Magic's; the benches read it from the `.subckt` line.
 sources; each input from an extracted `invbuf_x1` driver on phase 0 (fed by
 ideal phase-3-shaped dual-rail data); each output pair loading two extracted
 `invbuf_x1` stages on phase 2.  The input vectors are a de Bruijn sequence
-over all input vectors, so every ordered pair of vectors (every transition
-of every input, in every context) occurs once after a warm-up cycle.
+over all input vectors, read round from its last vector: the warm-up cycle
+holds the last vector, so the transitions into the measured cycles are
+exactly the sequence's ordered pairs, the closing pair (last to first)
+included.  `tests/test_char.py` asserts that every bench makes every ordered
+pair of input vectors (and that the old sequence, which repeated the first
+vector and dropped the closing pair, fails).
 Corners: typical `mos_tt`, 3.3 V, 25 C; slow `mos_ss`, 3.0 V, 125 C.  A
 1 Tohm shunt at every node (`rshunt`) keeps ngspice's time step alive at
-nodes that float in the wait phase; it costs under 1e-17 J a cycle.
+nodes that float in the wait phase; it costs under 1e-17 J a cycle.  The
+largest time step is T/600 (`bench.STEPS_PER_PERIOD`): the clock energies
+are reactive (+-40 fJ a DISCHG ramp) and cancel to a few fJ, and at T/200 a
+coarse step showed as data dependence (up to 8 fJ in single cycles).
+
+Beside the simulation, `zadiab/char/coupling.py` checks on every extracted
+netlist that Y and Y_N couple alike to each clock net (within 0.05 fF or
+5 %): what a clock edge sees of one output it must see of the other.  The
+synthesiser routes Y and Y_N as mirror images where it can (each half's tree
+copied mirrored for the other net, only the two axis crossings differ);
+`reports/security.md` lists each cell's couplings and verdict.
 
 Checks per cycle: the output levels in the middle of the hold phase
 (function), energy drawn from each clock (`zadiab/metrics.py`), peak
@@ -62,7 +86,7 @@ only the cross-coupled latch holds the low output.
 ## Liberty
 
 `zadiab/char/liberty.py`.  A cell is a flip-flop clocked by the rising edge
-of VPC (VPC, DISCHG and EVAL are all clock pins of its phase); `next_state`
+of VPC (VPC, DISCHG, EVAL and CX are all clock pins of its phase); `next_state`
 is the cell's function of its true inputs, Y is `IQ` and Y_N `IQN`.  At the
 nominal 10 MHz:
 

@@ -2,8 +2,9 @@
 
 Every cell is a charge-sharing symmetric adiabatic logic (CSSAL) stage after
 Lavanya & Karpagam (the seed, sec. 4.4 and 6) and Choi et al.: dual-rail
-inputs and outputs, a power clock `VPC`, and the two control signals `DISCHG`
-and `EVAL`.  One stage:
+inputs and outputs, a power clock `VPC`, and the three control signals
+`DISCHG`, `EVAL` and `CX` (`docs/characterisation.md` has their timing).
+One stage:
 
 | device | role (template) | what it does |
 | --- | --- | --- |
@@ -12,9 +13,11 @@ and `EVAL`.  One stage:
 | MN1, MN2 | `latch` | cross-coupled NMOS: hold the outputs once `EVAL` has fallen |
 | MN5 | `eval` (2 fingers) | foot of the input network, on while `EVAL` is high |
 | MN6, MN7 | `dischg` | empty both outputs while `DISCHG` is high |
-| MCX | `cx` | equalises the outputs (and so the discharge paths) while `DISCHG` is high; absent in `_nocx` cells |
+| MCX | `cx` | joins the outputs while `CX` pulses at the start of the wait, before `DISCHG`: the two share what the recovery left on the high one, so both hold the same charge whatever the data when `DISCHG` empties them; absent in `_nocx` cells |
 | MN1x | `input` | the input network between the outputs and the foot |
-| MN1x/MN2x | `ndischg` (2 fingers) | empty every internal node of the input network while `DISCHG` is high |
+| MN1x/MN2x | `balance` | balancing branches: copies of a network node's joins to the outputs with Y and Y_N swapped, never reaching the foot (below) |
+| MN1x/MN2x | `dummy` | off devices (gate on VSS, tied down onto the ptap ring) that stand where the original network reaches the foot, so a balancing node has its original's terminals and the halves stay mirror images |
+| MN1x/MN2x | `ndischg` (2 fingers) | empty every internal node of the input network (balancing nodes included) while `DISCHG` is high |
 
 `Y_N` is pulled low when the function is 1 (so `Y` rises with `VPC`), `Y`
 when it is 0.  `zadiab/functions.py` checks every netlist as switches.
@@ -36,6 +39,45 @@ capacitance switched for every input pattern.
   same Metal1), with different connections in Metal2/Metal3.
 * MAJ3 uses the mirror-adder carry network on each half (its own dual);
   its internal nodes are emptied by `DISCHG` before each evaluation.
+
+## Balancing: the same charge for every input pattern
+
+A stage throws away, at every `DISCHG`, what its high output and the
+internal nodes joined to it hold (a node cut off by a falling input in the
+hold phase is never recovered).  It draws the same energy for every input
+only if every input pattern charges the same capacitance.  The rule, checked
+at switch level for every netlist by `zadiab/balance.py` (`python -m
+zadiab.balance`; a damaged AND2 without its balancing branch fails it):
+
+* **nodes**: every input pattern joins the same number of internal-node
+  terminals to the high output;
+* **outputs**: Y and Y_N carry the same number of device terminals;
+* **inputs**: each input and its complement drive the same number of gates;
+* **dischg**: every internal node has a Dischg pull-down.
+
+The means is a **balancing branch**: for a network node M that is always
+joined to one output (through A to one, through A_N to the other), a node MB
+with the same joins to the *other* output and no way to the foot E is
+charged exactly when M is not.  The devices of the original that reach the
+foot become **dummies** in the branch (off: gate on VSS), so MB has M's
+terminals and the complement half of the cell is the network's mirror
+image with Y and Y_N swapped (`mirror=` in the CDL names the device each one
+faces across the axis).  Per function:
+
+| function | internal nodes | charged in every pattern | balancing |
+| --- | --- | --- | --- |
+| INV/BUF | none | nothing | self-dual: nothing to balance |
+| AND2 | M (Y_N through A, Y through A_N; E through B) | one of M, MB | MB: Y through A, Y_N through A_N; dummies for M's B device and Y's B_N device |
+| OR2 | M (as AND2, E through B_N) | one of M, MB | MB as AND2; dummies for M's B_N device and Y_N's B device |
+| AND3 | M1 (as AND2's M), M2 (M1 through B, Y through B_N; E through C) | two of M1, M2, D1, D2 | D1, D2: M1 and M2 with the outputs swapped; dummies for the C and C_N devices |
+| XOR2 | S1, S2 | one (S1 or S2: the one not joined to the foot is on the high output) | fully connected and balanced as drawn |
+| XOR3 | S1, S2, R, R_N | two | fully connected and balanced as drawn |
+| MAJ3 | K1, K1_N, K2, K2_N | one of {K1, K1_N, KB1, KB1_N} and one of {K2, K2_N, KB2, KB2_N} | each node gets a twin with its output swapped (KB1: Y through A; KB2: Y through C, and complements), and dummies for the twin's missing foot terminals |
+
+The balancing costs area (AND2 12.96 -> 19.20 um wide, MAJ3 23.04 -> 39.84
+um) and energy (more charge is thrown away every cycle, the same in every
+pattern): `reports/security.md` has the figures, `reports/cells.md` the
+sizes.
 
 ## Drives
 
