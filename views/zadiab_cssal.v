@@ -66,7 +66,7 @@ module zadiab_cssal_and2_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.855;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.856;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -208,7 +208,7 @@ module zadiab_cssal_invbuf_nocx_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.595;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.593;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -292,7 +292,7 @@ module zadiab_cssal_invbuf_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.847;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.848;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -438,7 +438,7 @@ module zadiab_cssal_xor2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.236;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.235;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary
@@ -486,7 +486,7 @@ module zadiab_cssal_xor2_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.825;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.826;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary

@@ -64,10 +64,13 @@ pair of input vectors (and that the old sequence, which repeated the first
 vector and dropped the closing pair, fails).
 Corners: typical `mos_tt`, 3.3 V, 25 C; slow `mos_ss`, 3.0 V, 125 C.  A
 1 Tohm shunt at every node (`rshunt`) keeps ngspice's time step alive at
-nodes that float in the wait phase; it costs under 1e-17 J a cycle.  The
-largest time step is T/600 (`bench.STEPS_PER_PERIOD`): the clock energies
-are reactive (+-40 fJ a DISCHG ramp) and cancel to a few fJ, and at T/200 a
-coarse step showed as data dependence (up to 8 fJ in single cycles).
+nodes that float in the wait phase; it costs under 1e-17 J a cycle.  Energy
+is measured by a meter per clock source (`bench.energy_meter`: a B source
+integrating v x -i into a 1 pF capacitor), so ngspice's own step control
+keeps the integral accurate: the clock energies are reactive (+-40 fJ a
+DISCHG ramp) and cancel to a few fJ, and integrating sampled v x i after the
+run had shown up to 8 fJ of numerical "data dependence" in single cycles
+(at T/600 the meters agree with a T/3000 run within 0.3 fJ).
 
 Beside the simulation, `zadiab/char/coupling.py` checks on every extracted
 netlist that Y and Y_N couple alike to each clock net (within 0.05 fF or
