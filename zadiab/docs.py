@@ -54,6 +54,9 @@ WHAT = {
     "stub_split": "NMOS Metal1 stubs reach tracks up to this one, PMOS stubs "
                   "the tracks above",
     "tap_pad": "Metal1 pad on a bare ring corner (M1.d area)",
+    "seg_pad": "Metal1 pad (w, h) along a bare ring segment: as wide as a "
+               "stub (V1.a + 2 x V1.c), M1.d area, set between terminal "
+               "columns",
     "tap_reach": "largest ring distance to a ring contact (LU.d - margin)",
     "edge_m1": "Metal1 keep-out from a cell's side (M1.b / 2)",
     "edge_m2": "Metal2 keep-out from a cell's side (M2.b / 2)",

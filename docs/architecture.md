@@ -132,10 +132,10 @@ the kit's technology LEF (sheet and via resistance) and the architecture:
 | --- | --- |
 | budget row | 150 um of row between two feedthrough columns, packed with `zadiab_cssal_invbuf_nocx_x1` (7.68 um, the most VPC current per um): 19.5 cells |
 | VPC rail | Metal2, 0.68 um wide, 0.103 ohm/sq (kit LEF): 22.7 ohm over the row |
-| peak VPC current | 13.1 uA a cell (typical, 10 MHz, reports/security.md), 0.256 mA for the row, all cells peaking together (one phase) |
+| peak VPC current | 13.4 uA a cell (typical, 10 MHz, reports/security.md), 0.262 mA for the row, all cells peaking together (one phase) |
 | feed | both ends, each through 5.33 ohm of Via2 and Via3 cuts in the feedthrough |
-| IR drop (worst, mid-row) | 1.41 mV (0.73 rail + 0.68 vias) of 3.3 V |
-| energy lost in rail and vias | at most 14.93 fJ a cycle at 10 MHz, 2.14 % of the row's cells' 697 fJ |
+| IR drop (worst, mid-row) | 1.44 mV (0.74 rail + 0.70 vias) of 3.3 V |
+| energy lost in rail and vias | at most 15.62 fJ a cycle at 10 MHz, 1.59 % of the row's cells' 980 fJ |
 <!-- END GENERATED -->
 
 ### Symmetry
@@ -183,6 +183,7 @@ full-width clock track is in the way, hop in Metal3; these are not mirrored.
 | `tgo_overhang` | 0.270 um | ThickGateOx beyond the outer ring edge (TGO.a) |
 | `stub_split` | 9 | NMOS Metal1 stubs reach tracks up to this one, PMOS stubs the tracks above |
 | `tap_pad` | 0.300 um | Metal1 pad on a bare ring corner (M1.d area) |
+| `seg_pad` | (0.21, 0.43) | Metal1 pad (w, h) along a bare ring segment: as wide as a stub (V1.a + 2 x V1.c), M1.d area, set between terminal columns |
 | `tap_reach` | 5.700 um | largest ring distance to a ring contact (LU.d - margin) |
 | `edge_m1` | 0.090 um | Metal1 keep-out from a cell's side (M1.b / 2) |
 | `edge_m2` | 0.105 um | Metal2 keep-out from a cell's side (M2.b / 2) |
