@@ -13,8 +13,12 @@ import pytest
 from zadiab import cdl, functions, verilog
 from zadiab.library import ROOT, netlist_paths
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None,
-                                reason="Icarus Verilog not installed")
+
+
+def test_icarus_is_installed():
+    """The Verilog views are checked under Icarus: without it, fail."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), \
+        "Icarus Verilog (iverilog, vvp) is not on PATH"
 
 VIEWS = ROOT / "views" / "zadiab_cssal.v"
 #: every cell with logic (CSSAL and the row's tie and buffers)

@@ -16,7 +16,7 @@ import re
 import sys
 from pathlib import Path
 
-from ..arch import CLOCK_NETS  # noqa: F401  (re-exported for reports)
+from ..arch import CLOCK_NETS
 
 #: Tolerance on |C(Y, clock) - C(Y_N, clock)|: 0.05 fF, or 5 % of the
 #: larger.  An edge of 3.3 V through 0.05 fF moves 0.17 fC, about 0.5 fJ

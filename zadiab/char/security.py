@@ -16,6 +16,7 @@ import numpy as np
 from ..library import BUILD, ROOT
 from . import stdcell
 from .bench import CORNERS
+from .run import FREQS
 
 OUT = ROOT / "reports" / "security.md"
 CSV = ROOT / "reports" / "security.csv"
@@ -214,7 +215,7 @@ def table(char_dir: Path = BUILD / "char") -> list:
     (energy in fJ, peak VPC current in uA)."""
     rows = []
     for corner in CORNERS:
-        for freq in (1e6, 10e6):
+        for freq in FREQS:
             res = _load(corner, freq, char_dir)
             for cell in sorted(res):
                 r = res[cell]

@@ -4,7 +4,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from ..arch import SITE_W, arch
+from ..arch import CLOCK_NETS, SITE_W, arch
 from ..rules import rules, snap_up
 from .place import Strip
 from .route import CellRouter, R, Rect, Routed, Terminal
@@ -86,7 +86,8 @@ def _pad_xs(W: float, reach: float, cols: list) -> list:
     be walled in).  Greedy, as far apart as reach allows; None when no
     clear place is in reach."""
     r, a = rules(), arch()
-    c = a.seg_pad[0] / 2 + r.m1_s + r.via1_w / 2 + r.m1_via1_enc
+    # half a pad, the space, half a stub (a pad is as wide as a stub)
+    c = a.seg_pad[0] + r.m1_s
     step = 5 * r.grid
     clear = [round(i * step, 6) for i in range(1, int(W / 2 / step))
              if all(abs(i * step - q) >= c - 1e-9 for q in cols)]
@@ -306,7 +307,6 @@ def bar_y(net: str) -> tuple:
     a clock rail, the rail's own band; on VSS and VNW, one wire wide on the
     row edge, so that a neighbour's via pad on the nearest track keeps the
     metal space (M2.b, M3.b) from it and from the Metal2 under it."""
-    from ..arch import CLOCK_NETS
     a = arch()
     if net in CLOCK_NETS:
         return a.clock_rail(net)
@@ -319,7 +319,6 @@ def build_row(name: str, sites: int, ports: list,
     """A row cell without devices (fill, end-cap, feedthrough): the frame,
     the rails and, in a feedthrough, the Metal3 bars the straps land on."""
     from .place import Strip
-    from ..arch import CLOCK_NETS
     a, r = arch(), rules()
     W, H = round(sites * SITE_W, 6), a.height
     shapes = {k: [] for k in ("Activ", "GatPoly", "Cont", "pSD", "NWell",

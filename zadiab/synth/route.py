@@ -27,8 +27,7 @@ import heapq
 import itertools
 from dataclasses import dataclass, field
 
-from ..arch import (DATA_FREE_NETS, PIN_MIN_LEN,
-                    SHIELD_TRACKS, TRACK, arch)
+from ..arch import DATA_FREE_NETS, PIN_MIN_LEN, SHIELD_TRACKS, TRACK, arch
 from ..rules import rules, snap_up
 
 LAYERS = ("m1", "m2", "m3", "v1", "v2")
@@ -89,7 +88,6 @@ class Routed:
     shapes: dict = field(default_factory=lambda: {k: [] for k in LAYERS})
     pins: dict = field(default_factory=dict)  # net -> Rect on Metal2
     mirrored: bool = False    # Y and Y_N routed as mirror images
-    level: int = 0            # 2: the clocks' branches symmetric too
 
     @property
     def m1(self):
@@ -377,7 +375,8 @@ class CellRouter:
                                 (layer, ci, k + dk), [(layer, net, rect)]))
         other = "m3" if layer == "m2" else "m2"
         shapes = [(lay, net, rr) for lay, rr in self._via2(x, y)]
-        if not self._shielded("m2", net, k) and all(self._ok(lay, n, rr) for lay, n, rr in shapes):
+        if not self._shielded("m2", net, k) and \
+                all(self._ok(lay, n, rr) for lay, n, rr in shapes):
             out.append((8.0, (other, ci, k), shapes))
         return out
 
@@ -531,30 +530,38 @@ class CellRouter:
             else:
                 return False
         while pending:
-            for _ in range(20):
-                starts = self._nodes(net, anchor)
-                goals = {}
+            def goals():
+                out = {}
                 for t in pending:
                     for st, (c, shapes) in self._access(t).items():
-                        if st not in goals or goals[st][0] > c:
-                            goals[st] = (c, shapes + [("t", t)])
-                path = self._dijkstra(net, starts, goals)
-                if path is None:
-                    return False
-                reached = next(p[1] for p in path if p[0] == "t")
-                mark = {k: len(v) for k, v in self.board.shapes.items()}
-                access = {t: t.access for t in self.terms}
-                clash = self._commit([p for p in path if p[0] != "t"])
-                if clash is None:
-                    clash = self._path_areas(net, path)
-                    if clash is None:
-                        break
-                    self._undo(mark, access)
-                self.banned.add(clash)
-            else:
+                        if st not in out or out[st][0] > c:
+                            out[st] = (c, shapes + [("t", t)])
+                return out
+            path = self._search(net, lambda: self._nodes(net, anchor), goals)
+            if path is None:
                 return False
-            pending.remove(reached)
+            pending.remove(next(p[1] for p in path if p[0] == "t"))
         return True
+
+    def _search(self, net, starts, goals):
+        """Find a path from starts() to goals() and draw it; a path that
+        clashes (with itself, or leaves a Metal2/3 island below the minimum
+        area) is banned at the clash and searched again.  Returns the drawn
+        path, or None."""
+        for _ in range(20):
+            path = self._dijkstra(net, starts(), goals())
+            if path is None:
+                return None
+            mark = {k: len(v) for k, v in self.board.shapes.items()}
+            access = {t: t.access for t in self.terms}
+            clash = self._commit([p for p in path if p[0] != "t"])
+            if clash is None:
+                clash = self._path_areas(net, path)
+                if clash is None:
+                    return path
+                self._undo(mark, access)
+            self.banned.add(clash)
+        return None
 
     def _pin(self, net, min_len) -> bool:
         """Make sure a port has a Metal2 piece at least min_len long."""
@@ -669,7 +676,6 @@ class CellRouter:
                         return net
                     paired.add(net)
         self.out.mirrored = {"Y", "Y_N"} <= paired
-        self.out.level = 2 if len(paired) > 2 else int(self.out.mirrored)
         for net in order:
             ts = by.get(net, [])
             if net in paired:
@@ -718,8 +724,9 @@ class CellRouter:
     def _pair(self, y, yn, by) -> bool:
         """Route two nets whose terminals mirror each other's (Y and Y_N:
         what a clock sees of one it must see of the other,
-        zadiab.char.coupling) as mirror images: each net's left-half terminals are joined inside the left
-        half and the tree is copied, mirrored, for the other net; then each
+        zadiab.char.coupling) as mirror images: each net's left-half
+        terminals are joined inside the left half and the tree is copied,
+        mirrored, for the other net; then each
         net joins its two halves across the axis (the only pieces that are
         not mirror images: two nets that swap sides must cross, and a
         crossing cannot be its own mirror image).  Leaves nothing drawn
@@ -777,22 +784,10 @@ class CellRouter:
     def _join(self, net, t_from, t_to) -> bool:
         """Join the piece of net holding t_from's stub to the one holding
         t_to's, by the router's search."""
-        starts = self._nodes(net, ("m1", self._term_rect(t_from)))
-        goals = {("m2", self.cidx[t_to.x], t_to.access): (0.0, [])}
-        for _ in range(20):
-            path = self._dijkstra(net, starts, goals)
-            if path is None:
-                return False
-            mark = {k_: len(v) for k_, v in self.board.shapes.items()}
-            access = {t: t.access for t in self.terms}
-            clash = self._commit(path)
-            if clash is None:
-                clash = self._path_areas(net, path)
-                if clash is None:
-                    return True
-                self._undo(mark, access)
-            self.banned.add(clash)
-        return False
+        goal = {("m2", self.cidx[t_to.x], t_to.access): (0.0, [])}
+        return self._search(
+            net, lambda: self._nodes(net, ("m1", self._term_rect(t_from))),
+            lambda: goal) is not None
 
     AREA_LAYERS = ("m1", "m2", "m3")
 
