@@ -172,7 +172,7 @@ def test_a_sequence_without_its_closing_pair_fails_the_pair_check():
 
 #: cells whose Y and Y_N the synthesiser routes as mirror images and whose
 #: extraction shows it (reports/security.md lists every cell)
-COUPLING_BALANCED = ["zadiab_cssal_invbuf_x1", "zadiab_cssal_and2_x1"]
+COUPLING_BALANCED = ["zadiab_cssal_invbuf_x1", "zadiab_row_buf_x4"]
 
 
 @pytest.mark.parametrize("cell", COUPLING_BALANCED)

@@ -51,3 +51,59 @@ def test_bad_netlist_stops_the_build_cleanly(tmp_path):
                    "MN1 A A VSS VSS sg13_hv_nmos\n.ENDS\n")
     with pytest.raises(cdl.CDLError, match=f"{bad}:3: .*no role="):
         cdl.read(bad)
+
+
+def _placed(name, i=0):
+    from zadiab import cdl, template
+    from zadiab.library import netlist_paths
+    from zadiab.synth import CLOCK_PINS
+    from zadiab.synth.place import fingers_of, placements
+    cell = cdl.read(netlist_paths([name])[0])
+    fingers = fingers_of(cell, cdl.sizes(cell, template.load()))
+    ns, ps = list(placements(cell, fingers))[i]
+    inputs = {p for p, d in cell.pininfo.items() if d == "I"} - \
+        set(CLOCK_PINS)
+    return cell, ns, ps, inputs
+
+
+def _shapes(geo):
+    return {k: sorted(v) for k, v in geo.routed.shapes.items()}
+
+
+def test_kept_fixed_part_routes_as_drawn_afresh():
+    """The rails, pair and clock branches a router draws before it reads
+    a net order are kept per placement and restored for the next level:
+    the routing is the same as drawn from nothing."""
+    from zadiab.synth import CLOCK_PINS, build
+    cell, ns, ps, inputs = _placed("zadiab_cssal_and2_x1")
+    kept = {}
+    b3 = build(cell.name, ns, ps, cell.ports, set(CLOCK_PINS),
+               pair_outputs=3, inputs=inputs, fixed_cache=kept)
+    assert kept[(2, False)] and not isinstance(kept[(2, False)], str)
+    again = build(cell.name, ns, ps, cell.ports, set(CLOCK_PINS),
+                  pair_outputs=3, inputs=inputs, fixed_cache=kept)
+    fresh = build(cell.name, ns, ps, cell.ports, set(CLOCK_PINS),
+                  pair_outputs=3, inputs=inputs)
+    assert _shapes(again) == _shapes(fresh) == _shapes(b3)
+
+
+def test_twin_routed_freely_is_not_mirrored_into_pieces():
+    """AND2's M is routed freely in its first placement; its twin MB must
+    then be routed freely too, not as a 'mirror image' of nothing (which
+    left MB in pieces and threw the placement away)."""
+    from zadiab.synth import CLOCK_PINS, build
+    cell, ns, ps, inputs = _placed("zadiab_cssal_and2_x1")
+    geo = build(cell.name, ns, ps, cell.ports, set(CLOCK_PINS),
+                pair_outputs=3, inputs=inputs)
+    assert geo.routed.level == 3
+
+
+def test_cssal_cells_route_mirrored(built):
+    """Every CSSAL cell but MAJ3 routes with every net that has a twin as
+    its mirror image (level 3); MAJ3 with its outputs mirrored at least."""
+    out, cells = built
+    for b in cells:
+        if "_cssal_" not in b.name:
+            continue
+        want = 1 if "maj3" in b.name else 3
+        assert b.geo.routed.level >= want, b.name

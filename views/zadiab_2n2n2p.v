@@ -18,7 +18,7 @@ module zadiab_2n2n2p_and2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 0.820;  // clock to Y, Y_N (ns)
+    parameter real tcq = 0.834;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary

@@ -18,7 +18,7 @@ module zadiab_cssal_and2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.106;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.211;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -66,7 +66,7 @@ module zadiab_cssal_and2_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.806;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.719;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -116,7 +116,7 @@ module zadiab_cssal_and3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.703;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.731;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b10000000;
     // 1 only when every input pair is complementary
@@ -166,7 +166,7 @@ module zadiab_cssal_invbuf_nocx_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.094;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.962;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -292,7 +292,7 @@ module zadiab_cssal_invbuf_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.876;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.818;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -338,7 +338,7 @@ module zadiab_cssal_maj3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 4.212;  // clock to Y, Y_N (ns)
+    parameter real tcq = 4.211;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b11101000;
     // 1 only when every input pair is complementary
@@ -392,7 +392,7 @@ module zadiab_cssal_mux2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.007;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.019;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, S} = index
     localparam [7:0] TRUTH = 8'b11011000;
     // 1 only when every input pair is complementary
@@ -444,7 +444,7 @@ module zadiab_cssal_or2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.046;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.336;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1110;
     // 1 only when every input pair is complementary
@@ -492,7 +492,7 @@ module zadiab_cssal_xor2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.284;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.317;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary
@@ -540,7 +540,7 @@ module zadiab_cssal_xor2_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.897;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.870;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary
@@ -590,7 +590,7 @@ module zadiab_cssal_xor3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 4.062;  // clock to Y, Y_N (ns)
+    parameter real tcq = 4.067;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b10010110;
     // 1 only when every input pair is complementary

@@ -58,7 +58,7 @@ module zadiab_row_buf_x4 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.528;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.598;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary

@@ -79,9 +79,14 @@ def build(only=None, out: Path = BUILD, tpl_path=None, quiet=False,
     built = []
     work = [(p, tpl_path) for p in paths]
     if jobs > 1:
+        # the largest cells first (longest-processing-time scheduling): a
+        # big cell started last would keep one process busy alone
+        size = {p: len(cdl.read(p).devices) for p in paths}
         with ProcessPoolExecutor(jobs) as ex:
-            results = ex.map(_synth_one, work)
-            for i, b in enumerate(results, 1):
+            futs = {w[0]: ex.submit(_synth_one, w) for w in sorted(
+                work, key=lambda w: (-size[w[0]], w[0].name))}
+            for i, p in enumerate(paths, 1):
+                b = futs[p].result()
                 built.append(b)
                 _progress(i, len(paths), b, quiet)
     else:
@@ -123,7 +128,7 @@ def routing(geo) -> dict:
     r = geo.routed
     nets = {n for lst in r.shapes.values() for n, _ in lst} - \
         {"VSS", "VNW", "__pin__"}
-    return {"mirrored": sorted(r.mirror_nets & nets),
+    return {"level": r.level, "mirrored": sorted(r.mirror_nets & nets),
             "free": sorted(nets - r.mirror_nets)}
 
 

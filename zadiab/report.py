@@ -57,9 +57,10 @@ def render(build_dir: Path = BUILD) -> str:
     std = stdcell_sizes()
     rows = ["| cell | size (um) | area (um^2) | devices | transistors drawn "
             "| um^2 / transistor | nearest sg13g2_stdcell (um^2) | synth (s) "
-            "| nets not routed as mirror images | kit DRC | kit LVS | QA |",
+            "| symmetry level | nets not routed as mirror images | kit DRC "
+            "| kit LVS | QA |",
             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- "
-            "| --- | --- |"]
+            "| --- | --- | --- |"]
     for p in netlist_paths():
         c = cdl.read(p)
         sz = cdl.sizes(c, tpl)
@@ -83,9 +84,10 @@ def render(build_dir: Path = BUILD) -> str:
         t = timing.get("cells", {}).get(c.name)
         rt = routing.get(c.name)
         free = "-" if rt is None else (", ".join(rt["free"]) or "none")
+        lvl = "-" if rt is None else rt.get("level", "-")
         rows.append(f"| `{c.name}` | {size} | {area} | {len(c.devices)} | "
                     f"{fingers} | {per} | {near_txt} | "
-                    f"{'-' if t is None else t} | {free} | {dtxt} | "
+                    f"{'-' if t is None else t} | {lvl} | {free} | {dtxt} | "
                     f"{lvs.get(c.name, 'not run')} | {qtxt} |")
     tline = ""
     if timing:
@@ -110,6 +112,9 @@ def render(build_dir: Path = BUILD) -> str:
             "run; violation count), `make lvs` (kit LVS per cell, verdict "
             "read from its log) and `make qa` (zadiab's own deck).  "
             "Devices: transistors in the netlist; transistors drawn: fingers."
+            "  Symmetry level: how much of the routing is mirrored (3: every "
+            "net that has a twin, 2: the outputs and the clocks' branches, "
+            "1: the outputs, 0: none; `docs/architecture.md`, Symmetry)."
             "  Nets not routed as mirror images: the nets the router drew "
             "freely (`docs/architecture.md`, Symmetry; the rest are mirror "
             "images of their twins, but for the axis crossings of a pair)."

@@ -1,12 +1,13 @@
 """The synthesiser: CDL + template + rules + architecture -> layout."""
 from __future__ import annotations
 
+import itertools
 from pathlib import Path
 
 from .. import cdl, template
 from .layout import CellGeometry, LayoutError, build, build_row, to_klayout
 from .place import PlaceError, fingers_of, placements
-from .route import RouteError
+from .route import CellRouter, RouteError
 
 from ..arch import CLOCK_NETS as CLOCK_PINS
 
@@ -20,8 +21,14 @@ class SynthError(RuntimeError):
 PAIRED_TRIES = 8
 #: Placements tried with every net that has a twin routed as its mirror
 #: image (level 3).  Where it succeeds at all it did within the first five
-#: placements of every cell but XOR2 x2; a failed try costs 1-7 s.
+#: placements of every cell.
 MIRROR_TRIES = 5
+#: Search steps (states the router's A* expands) that levels 3 and 2 may
+#: spend in all on one cell before it falls to level 1.  A failed try at
+#: these levels costs up to ORDER_TRIES routings of the whole cell; the
+#: cells that reach level 3 did within 90 000 steps (AND2 x2 the most),
+#: MAJ3 spent 180 000 failing (10 s: a fifth of the library's build).
+MIRROR_STEPS = 100_000
 
 
 def synthesize(cell: cdl.Cell, tpl: template.Template,
@@ -53,21 +60,43 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
     clock = set(CLOCK_PINS)          # every cell carries every rail
     inputs = {p for p, d in cell.pininfo.items() if d == "I"} - clock
     last = None
+    # the placements, cheapest first, and per placement what its routers
+    # drew before reading a net order (CellRouter._fixed): the same for
+    # every level that pairs the same nets, so drawn (or failed) once
+    cands = placements(cell, fingers)
+    tried, fixed = [], []
+    budget = MIRROR_STEPS
     # Every net with a twin as its mirror image, as far as it goes (level
     # 3: the couplings that tell the data apart come in equal pairs); else
     # Y and Y_N as mirror images (what the clocks see of one they see of
     # the other), with the clocks' branches symmetric too (level 2) or not
-    # (level 1), in the cheapest placements; then any routing
+    # (level 1), in the cheapest placements; then any routing.  At levels
+    # 3 and 2 each placement is tried with Y/Y_N drawn before the clocks'
+    # branches and after them (either can wall in the other).
     for pair, n in ((3, MIRROR_TRIES), (2, PAIRED_TRIES), (1, PAIRED_TRIES),
                     (0, tries)):
-        for i, (ns, ps) in enumerate(placements(cell, fingers)):
-            if i >= n:
+        for i, cf in itertools.product(range(n), (False, True) if pair > 1
+                                       else (False,)):
+            if pair > 1 and budget <= 0:
                 break
+            if i == len(tried):
+                nxt = next(cands, None)
+                if nxt is None:
+                    break
+                tried.append(nxt)
+                fixed.append({})
+            if isinstance(fixed[i].get(CellRouter.fixed_key(pair, cf)), str):
+                continue         # fails here as it did at another level
+            ns, ps = tried[i]
             try:
                 return build(cell.name, ns, ps, cell.ports, clock,
-                             pair_outputs=pair, inputs=inputs)
+                             pair_outputs=pair, inputs=inputs,
+                             fixed_cache=fixed[i], clocks_first=cf,
+                             step_limit=budget if pair > 1 else None)
             except RouteError as e:
                 last = e
+                if pair > 1:
+                    budget -= e.steps
     raise SynthError(f"{cell.path}: no placement of {cell.name} routes "
                      f"({last})")
 

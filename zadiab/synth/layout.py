@@ -174,7 +174,9 @@ def _frame(W: float, add, pstrip=None, ax=0.0, avoid=None) -> list:
 
 def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
           clock_nets: set, pair_outputs: int = 1,
-          inputs: set = frozenset()) -> CellGeometry:
+          inputs: set = frozenset(), fixed_cache: dict = None,
+          clocks_first: bool = False, step_limit: int = None
+          ) -> CellGeometry:
     a, r = arch(), rules()
     W, H = cell_width(nstrip, pstrip), a.height
     ax = W / 2
@@ -271,8 +273,8 @@ def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
     rails = _rails(W)
     fixed = [("m1", n, q) for n, q in rails + drops]
     router = CellRouter(W, terms, fixed, set(ports), clock_nets,
-                        pair_outputs, inputs)
-    routed = router.route()
+                        pair_outputs, inputs, fixed_cache, clocks_first)
+    routed = router.route(step_limit=step_limit)
     for layer, kit in (("m1", "Metal1"), ("m2", "Metal2"), ("m3", "Metal3"),
                        ("v1", "Via1"), ("v2", "Via2")):
         for net, rect in routed.shapes[layer]:

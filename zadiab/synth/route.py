@@ -46,7 +46,10 @@ ORDER_TRIES = (16, 16, 4, 4)
 
 
 class RouteError(RuntimeError):
-    pass
+    def __init__(self, msg: str, steps: int = 0):
+        super().__init__(msg)
+        #: search steps the router spent before it gave up
+        self.steps = steps
 
 
 class Rect(NamedTuple):
@@ -102,6 +105,8 @@ class Routed:
     mirrored: bool = False    # Y and Y_N routed as mirror images
     #: every net routed as the mirror image of its twin (or of itself)
     mirror_nets: set = field(default_factory=set)
+    #: the symmetry level routed at (docs/architecture.md, Symmetry)
+    level: int = 0
 
     @property
     def m1(self):
@@ -147,6 +152,15 @@ class Board:
         self.memo = {}
         self.memo_bins = {k: {} for k in LAYERS}
 
+    def copy(self) -> "Board":
+        """An independent copy (the checks' answers are not copied: that
+        costs more than asking again)."""
+        b = Board()
+        b.shapes = {k: list(v) for k, v in self.shapes.items()}
+        b.bins = {k: {i: list(v) for i, v in d.items()}
+                  for k, d in self.bins.items()}
+        return b
+
     def _forget(self, layer, rect):
         mb = self.memo_bins[layer]
         for k in self._keys(rect):
@@ -188,14 +202,37 @@ class Board:
                     yield lst[idx]
 
     def ok(self, layer: str, net: str, rect: Rect) -> bool:
+        # The nets closer to rect than the space hold for whichever net
+        # asks (the router asks about the same shapes for net after net):
+        # none near is legal, another net near is not; only the net's own
+        # metal near needs the full check.
+        key = (layer, rect)
+        near = self.memo.get(key)
+        if near is None:
+            near = self.memo[key] = self._near_nets(layer, rect)
+            self._remember(layer, rect, key)
+        if not near:
+            return True
+        if len(near) > 1 or net not in near:
+            return False
         key = (layer, net, rect)
         v = self.memo.get(key)
         if v is None:
             v = self.memo[key] = self._ok(layer, net, rect)
-            mb = self.memo_bins[layer]
-            for k in self._keys(rect, 0.0):
-                mb.setdefault(k, set()).add(key)
+            self._remember(layer, rect, key)
         return v
+
+    def _remember(self, layer, rect, key):
+        mb = self.memo_bins[layer]
+        for k in self._keys(rect, 0.0):
+            mb.setdefault(k, set()).add(key)
+
+    def _near_nets(self, layer: str, rect: Rect) -> frozenset:
+        sp = _space(layer) - 1e-9
+        x0, y0, x1, y1 = rect.x0, rect.y0, rect.x1, rect.y1
+        return frozenset(n for n, s in self.near(layer, rect)
+                         if max(s.x0 - x1, x0 - s.x1, s.y0 - y1,
+                                y0 - s.y1) < sp)
 
     def _ok(self, layer: str, net: str, rect: Rect) -> bool:
         sp = _space(layer)
@@ -234,8 +271,13 @@ class Board:
 class CellRouter:
     def __init__(self, width: float, terminals: list, fixed: list,
                  ports: set, clock_nets: set, pair_outputs: int = 1,
-                 inputs: set = frozenset()):
+                 inputs: set = frozenset(), fixed_cache: dict = None,
+                 clocks_first: bool = False):
+        self.clocks_first = clocks_first
         self.a, self.r = arch(), rules()
+        #: the part routed before the net order is read, per level (see
+        #: _fixed): shared by the routers of one placement
+        self.fixed_cache = {} if fixed_cache is None else fixed_cache
         #: data inputs: kept off the quiet tracks (zadiab.arch)
         self.inputs = set(inputs)
         r = self.r
@@ -254,6 +296,8 @@ class CellRouter:
         self.m3_hw = r.m3_w / 2
         self.m3_end = r.via2_w / 2 + r.m3_via2_end
         self._segs = {}             # wire and via shapes by grid nodes
+        self._nb = {}               # a state's moves (_nbrs)
+        self.steps = 0              # states the searches expanded
         self.cols = sorted({t.x for t in terminals})
         self.cidx = {x: i for i, x in enumerate(self.cols)}
         # terminals whose stub a Metal2 jog on a column would cover
@@ -267,6 +311,7 @@ class CellRouter:
         ks = self.a.stub_split
         self.reach = {"n": [k for k in self.ys if k <= ks],
                       "p": [k for k in self.ys if k > ks]}
+        self._reach = {b: set(v) for b, v in self.reach.items()}
         self._pair_terminals()
         self._reset()
 
@@ -360,12 +405,18 @@ class CellRouter:
         return layer == "m2" and k in QUIET_TRACKS and net in self.inputs
 
     def _ok(self, layer, net, rect) -> bool:
-        if self.bound and net == self.bound[0] and \
-                rect.x1 > self.bound[1] + 1e-9 and \
-                (layer, rect) not in self.bound[2]:
+        return self._inside(layer, rect) and \
+            self._ok_inside(layer, net, rect)
+
+    def _ok_inside(self, layer, net, rect) -> bool:
+        """_ok for a shape known to lie inside the routing area."""
+        b = self.bound
+        if b and net == b[0] and rect.x1 > b[1] + 1e-9 and \
+                (layer, rect) not in b[2]:
             return False
-        return (layer, rect) not in self.banned and \
-            self._inside(layer, rect) and self.board.ok(layer, net, rect)
+        if self.banned and (layer, rect) in self.banned:
+            return False
+        return self.board.ok(layer, net, rect)
 
     def _put(self, layer, net, rect):
         self.board.add(layer, net, rect)
@@ -408,34 +459,59 @@ class CellRouter:
         return out
 
     # ------------------------------------------------------------ search
+    def _nbrs(self, st):
+        """The moves out of a state that do not depend on the net or on
+        what is drawn: (cost, next state, layer, shape, column or track)
+        along the track, along the column, and the Via2 hop's shapes (or
+        None), each kept only where it lies inside the cell's routing
+        area."""
+        v = self._nb.get(st)
+        if v is None:
+            layer, ci, k = st
+            x, y = self.cols[ci], self.ys[k]
+            along, jogs = [], []
+            for dc in (-1, 1):
+                if 0 <= ci + dc < len(self.cols):
+                    x2 = self.cols[ci + dc]
+                    rect = self.seg(layer, x, y, x2, y)
+                    if self._inside(layer, rect):
+                        along.append((abs(x2 - x) / TRACK *
+                                      (1 if layer == "m2" else 3),
+                                      (layer, ci + dc, k), rect, ci + dc))
+            for dk in (-1, 1):
+                if k + dk in self.ys:
+                    rect = self.seg(layer, x, y, x, self.ys[k + dk])
+                    if self._inside(layer, rect):
+                        jogs.append((1.5 if layer == "m2" else 3.0,
+                                     (layer, ci, k + dk), rect, k + dk))
+            via = self._via2(x, y)
+            if not all(self._inside(lay, rr) for lay, rr in via):
+                via = None
+            other = "m3" if layer == "m2" else "m2"
+            v = self._nb[st] = (along, jogs, via, (other, ci, k))
+        return v
+
     def _moves(self, net, st):
         layer, ci, k = st
-        x, y = self.cols[ci], self.ys[k]
+        along, jogs, via, hop = self._nbrs(st)
+        ok = self._ok_inside
         out = []
-        for dc in (-1, 1):
-            if self._shielded(layer, net, k) or self._quiet(layer, net, k):
-                break
-            if 0 <= ci + dc < len(self.cols):
-                x2 = self.cols[ci + dc]
-                rect = self.seg(layer, x, y, x2, y)
-                if self._ok(layer, net, rect):
-                    c = abs(x2 - x) / TRACK * (1 if layer == "m2" else 3)
-                    if layer == "m2":
-                        c += self._covers(net, ci + dc, k)
-                    out.append((c, (layer, ci + dc, k), [(layer, net, rect)]))
-        for dk in (-1, 1):
-            if k + dk in self.ys:
-                if layer == "m2" and self._reserved(net, ci, k, k + dk):
-                    continue
-                rect = self.seg(layer, x, y, x, self.ys[k + dk])
-                if self._ok(layer, net, rect):
-                    out.append((1.5 if layer == "m2" else 3.0,
-                                (layer, ci, k + dk), [(layer, net, rect)]))
-        other = "m3" if layer == "m2" else "m2"
-        shapes = [(lay, net, rr) for lay, rr in self._via2(x, y)]
-        if not self._shielded("m2", net, k) and \
-                all(self._ok(lay, n, rr) for lay, n, rr in shapes):
-            out.append((8.0, (other, ci, k), shapes))
+        m2 = layer == "m2"
+        if not (m2 and (self._shielded(layer, net, k) or
+                        self._quiet(layer, net, k))):
+            for c, st2, rect, ci2 in along:
+                if ok(layer, net, rect):
+                    if m2:
+                        c += self._covers(net, ci2, k)
+                    out.append((c, st2, [(layer, net, rect)]))
+        for c, st2, rect, k2 in jogs:
+            if m2 and self._reserved(net, ci, k, k2):
+                continue
+            if ok(layer, net, rect):
+                out.append((c, st2, [(layer, net, rect)]))
+        if via is not None and not self._shielded("m2", net, k) and \
+                all(ok(lay, net, rr) for lay, rr in via):
+            out.append((8.0, hop, [(lay, net, rr) for lay, rr in via]))
         return out
 
     def _covers(self, net, ci, k) -> float:
@@ -443,7 +519,7 @@ class CellRouter:
         the column's terminals that still wait for a stub."""
         c = 0.0
         for t in self.col_terms[ci]:
-            if t.net != net and t.access is None and k in self.reach[t.block]:
+            if t.net != net and t.access is None and k in self._reach[t.block]:
                 c += 3.0
         return c
 
@@ -478,6 +554,7 @@ class CellRouter:
             f, _, st = heapq.heappop(heap)
             if f >= best:
                 break
+            self.steps += 1
             d = dist[st]
             if f > d + h[st[1:]] + 1e-9:
                 continue
@@ -759,7 +836,11 @@ class CellRouter:
         return any(c.x0 <= w.x0 + 1e-9 and c.x1 >= w.x1 - 1e-9 for c in rows)
 
     # ------------------------------------------------------------ main
-    def route(self, order_tries: int = None) -> Routed:
+    def route(self, order_tries: int = None, step_limit: int = None
+              ) -> Routed:
+        """Route the cell, trying up to order_tries net orders (by level,
+        ORDER_TRIES) and no further order once step_limit search steps
+        are spent."""
         if order_tries is None:
             order_tries = ORDER_TRIES[min(self.pair_outputs, 3)]
         by = {}
@@ -782,54 +863,38 @@ class CellRouter:
             tried.add(tuple(order))
             failed = self._run(order, by)
             if failed is None:
+                self.out.level = self.pair_outputs
                 self._min_areas()
                 for n in set(by) - {"VSS", "VNW"}:
                     if len(connectivity(self.out.shapes, n)) != 1:
                         raise RouteError(f"net {n} left in pieces (router "
-                                         "defect)")
+                                         "defect)", self.steps)
                 return self.out
-            self._reset()
             if self._fixed_part:
                 break       # routed before the order is read: no order helps
             order = [failed] + [n for n in order if n != failed]
-            if tuple(order) in tried:
+            if tuple(order) in tried or \
+                    step_limit is not None and self.steps >= step_limit:
                 break
-        raise RouteError(f"could not route net {failed}")
+        raise RouteError(f"could not route net {failed}", self.steps)
+
+    def _clock_rail(self, net) -> Rect:
+        # the rail crosses the cell edges: it abuts the neighbour's
+        y0, y1 = self.a.clock_rail(net)
+        return R(0, y0, self.W, y1)
 
     def _run(self, order, by):
-        clock = {}
-        for net in sorted(self.clock_nets):
-            # the rail crosses the cell edges: it abuts the neighbour's
-            y0, y1 = self.a.clock_rail(net)
-            clock[net] = R(0, y0, self.W, y1)
-            self._put("m2", net, clock[net])
-            self.out.pins[net] = clock[net]
-        paired = set()
-        self._fixed_part = True
-        # the outputs first, as mirror images of each other; at level 2 the
-        # clocks' branches too, each its own mirror image
-        if self.pair_outputs and self._twin("Y", by) == "Y_N":
-            if not self._pair("Y", "Y_N", by):
-                return "Y"
-            paired = {"Y", "Y_N"}
-            if self.pair_outputs > 1:
-                for net in sorted(self.clock_nets):
-                    ts = by.get(net, [])
-                    if not ts or self._twin(net, by) != net:
-                        continue
-                    if not self._self_mirror(net, ts, clock[net]):
-                        return net
-                    paired.add(net)
-        self.out.mirrored = {"Y", "Y_N"} <= paired
-        # a clock without terminals is its rail alone: a mirror image
-        self.out.mirror_nets = set(paired) | {
-            n for n in self.clock_nets if not by.get(n)}
-        self._fixed_part = False
+        paired = self._fixed(by)
+        if isinstance(paired, str):
+            return paired
+        clock = {net: self._clock_rail(net) for net in self.clock_nets}
+        done = set()            # nets routed so far
         for net in order:
             ts = by.get(net, [])
             if net in paired:
                 pass
-            elif self.pair_outputs > 2 and self._mirror_net(net, by, paired):
+            elif self.pair_outputs > 2 and \
+                    self._mirror_net(net, by, paired, done):
                 pass
             elif net in clock or len(ts) > 1:
                 if not self._connect(net, ts, clock.get(net)):
@@ -841,7 +906,95 @@ class CellRouter:
             if net in self.ports and net not in clock and \
                     net not in self.out.pins and not self._any_pin(net, by):
                 return net
+            done.add(net)
         return None
+
+    @staticmethod
+    def fixed_key(level: int, clocks_first: bool = False) -> tuple:
+        """What the part routed before the order is read depends on: the
+        outputs' pair (levels 1-3), the clocks' mirrored branches (2 and
+        3) and which of the two comes first."""
+        return (min(level, 2), clocks_first and level > 1)
+
+    def _fixed(self, by):
+        """Draw the clock rails and the nets routed before the order is
+        read: Y and Y_N as mirror images of each other and, at level 2 and
+        above, each clock's branches as their own mirror image.  It does
+        not depend on the order, and levels 2 and 3 draw the same: it is
+        drawn once per placement and key, kept in fixed_cache (a snapshot,
+        or the net that failed) and restored for every other order and
+        level.  With clocks_first the clocks' branches come before the
+        outputs' pair (each can wall in the other).  Returns the set of
+        nets drawn, or the net that failed."""
+        key = self.fixed_key(self.pair_outputs, self.clocks_first)
+        lvl = key[0]
+        got = self.fixed_cache.get(key)
+        if isinstance(got, str):
+            self._fixed_part = True
+            return got
+        if got is not None:
+            self._restore(got)
+            self._fixed_part = False
+            return set(got["paired"])
+        self._reset()
+        clock = {}
+        for net in sorted(self.clock_nets):
+            clock[net] = self._clock_rail(net)
+            self._put("m2", net, clock[net])
+            self.out.pins[net] = clock[net]
+        paired = set()
+        self._fixed_part = True
+        self.out.mirror_nets = {n for n in self.clock_nets if not by.get(n)}
+        failed = None
+        if lvl and self._twin("Y", by) == "Y_N":
+            steps = ["pair", "clocks"] if lvl > 1 else ["pair"]
+            if self.clocks_first:
+                steps.reverse()
+            for step in steps:
+                if step == "pair":
+                    if not self._pair("Y", "Y_N", by):
+                        failed = "Y"
+                        break
+                    paired |= {"Y", "Y_N"}
+                    self.out.mirrored = True
+                    self.out.mirror_nets |= {"Y", "Y_N"}
+                    continue
+                for net in sorted(self.clock_nets):
+                    ts = by.get(net, [])
+                    if not ts or self._twin(net, by) != net:
+                        continue
+                    if not self._self_mirror(net, ts, clock[net]):
+                        failed = net
+                        break
+                    paired.add(net)
+                    self.out.mirror_nets.add(net)
+                if failed:
+                    break
+        if failed is not None:
+            self.fixed_cache[key] = failed
+            return failed
+        self.fixed_cache[key] = self._snapshot(paired)
+        self._fixed_part = False
+        return paired
+
+    def _snapshot(self, paired) -> dict:
+        o = self.out
+        return {"paired": frozenset(paired), "board": self.board.copy(),
+                "out": {k: list(v) for k, v in o.shapes.items()},
+                "pins": dict(o.pins), "mirrored": o.mirrored,
+                "mirror_nets": frozenset(o.mirror_nets),
+                "banned": frozenset(self.banned),
+                "access": [t.access for t in self.terms]}
+
+    def _restore(self, snap: dict) -> None:
+        self.board = snap["board"].copy()
+        self.out = Routed({k: list(v) for k, v in snap["out"].items()},
+                          dict(snap["pins"]), snap["mirrored"],
+                          set(snap["mirror_nets"]))
+        self.banned = set(snap["banned"])
+        self.bound = None
+        for t, a in zip(self.terms, snap["access"]):
+            t.access = a
 
     def _any_pin(self, net, by) -> bool:
         """A pin on the net's own metal, or at the end of a path to room
@@ -849,7 +1002,7 @@ class CellRouter:
         return self._pin(net, PIN_MIN_LEN) or \
             self._pin_route(net, PIN_MIN_LEN, by)
 
-    def _mirror_net(self, net, by, paired) -> bool:
+    def _mirror_net(self, net, by, paired, done) -> bool:
         """Route a data net and its twin (the net its terminals' partners
         carry: A_N for A in an inverter, M's balancing node MB, or the net
         itself) as mirror images, pins included, so that every net of the
@@ -859,7 +1012,9 @@ class CellRouter:
         pairs.  Leaves nothing drawn and returns False when it cannot be
         done (the net is then routed freely)."""
         twin = self._twin(net, by)
-        if twin is None or net in self.clock_nets or twin in paired:
+        if twin is None or net in self.clock_nets or twin in paired or \
+                twin in done:
+            # (a twin routed freely already: nothing of it to mirror)
             return False
         mark, pins = self._mark(), dict(self.out.pins)
         if twin == net:
@@ -1119,18 +1274,25 @@ class _Estimate(dict):
         super().__init__()
         self.cols = cols
         xs = {}
-        for (_, ci, k) in goals:
-            xs.setdefault(k, set()).add(cols[ci])
-        self.xs = [(k, sorted(v)) for k, v in xs.items()]
+        for (_, ci, k), (c, _) in goals.items():
+            xs.setdefault((k, c), set()).add(cols[ci])
+        self.xs = [(k, sorted(v), c) for (k, c), v in xs.items()]
 
     def __missing__(self, key):
         ci, k = key
         x = self.cols[ci]
         best = 1e18
-        for k2, xs in self.xs:
+        for k2, xs, c in self.xs:
             i = bisect.bisect_left(xs, x)
-            d = min(abs(xs[j] - x) for j in (i - 1, i) if 0 <= j < len(xs))
-            best = min(best, d / TRACK + 1.5 * abs(k - k2))
+            if i == 0:
+                d = abs(xs[0] - x)
+            elif i == len(xs):
+                d = abs(xs[i - 1] - x)
+            else:
+                d = min(abs(xs[i - 1] - x), abs(xs[i] - x))
+            e = d / TRACK + 1.5 * abs(k - k2) + c
+            if e < best:
+                best = e
         self[key] = best
         return best
 

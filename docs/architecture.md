@@ -164,11 +164,23 @@ the axis differ); level 2 also each clock's branches as their own mirror
 image; level 3 also every other net that has a *twin* - the net its
 terminals' mirror partners carry: A_N for A in an inverter, a balancing
 node MB for M, or the net itself - pins included, a net whose mirrored
-routing fails being routed freely.  A cell takes the highest level that
-routes in its first placements (`zadiab/synth/__init__.py`), so that what
-one rail of a dual-rail pair couples to, its twin couples to alike.  Nets
-without a twin (AND2's B and B_N, whose mirror partners are dummies on
-VSS) are routed freely.
+routing fails being routed freely (a net whose twin was already routed
+freely is routed freely too: there is nothing of its twin to mirror).  A
+cell takes the highest level that routes in its first placements
+(`zadiab/synth/__init__.py`), so that what one rail of a dual-rail pair
+couples to, its twin couples to alike.  Nets without a twin (AND2's B and
+B_N, whose mirror partners are dummies on VSS) are routed freely.
+
+At levels 2 and 3 each placement is tried twice: with Y/Y_N's pair drawn
+before the clocks' mirrored branches and after them (a Cx gate on the axis
+needs its CX branch up the middle, which the outputs' axis crossings can
+wall in).  What a router draws before it reads a net order (the rails, the
+pair, the clocks' branches) does not depend on the order, nor differ
+between levels 2 and 3: it is drawn once per placement and kept, and a
+placement whose pair or branches fail at level 3 is not tried again at
+level 2.  Levels 3 and 2 together may spend `MIRROR_STEPS` search steps on
+a cell before it falls to level 1, so that a cell that cannot route
+mirrored (MAJ3) does not spend the library's build time failing.
 
 ## Values
 

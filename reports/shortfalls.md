@@ -4,32 +4,31 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 
 | figure | target | measured | where measured |
 | --- | --- | --- | --- |
-| NED/NSD of `zadiab_cssal_and2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.119 (typ, 1 MHz); NSD 0.052 (typ, 1 MHz); NED 0.087 (typ, 10 MHz); NSD 0.037 (typ, 10 MHz); NED 0.080 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_and2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.144 (typ, 1 MHz); NSD 0.056 (typ, 1 MHz); NED 0.128 (typ, 10 MHz); NSD 0.050 (typ, 10 MHz); NED 0.121 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_and3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.083 (typ, 1 MHz); NSD 0.026 (typ, 1 MHz); NED 0.103 (typ, 10 MHz); NSD 0.028 (typ, 10 MHz); NED 0.114 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.076 (typ, 1 MHz); NSD 0.029 (typ, 1 MHz); NED 0.053 (typ, 10 MHz); NSD 0.018 (typ, 10 MHz); NED 0.048 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.150 (typ, 1 MHz); NSD 0.065 (typ, 1 MHz); NED 0.138 (typ, 10 MHz); NSD 0.058 (typ, 10 MHz); NED 0.132 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.107 (typ, 1 MHz); NSD 0.039 (typ, 1 MHz); NED 0.081 (typ, 10 MHz); NSD 0.027 (typ, 10 MHz); NED 0.072 (slow, 10 MHz) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_invbuf_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.024 (typ, 1 MHz); NSD 0.010 (typ, 1 MHz); NED 0.026 (typ, 10 MHz); NSD 0.010 (typ, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_invbuf_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.104 (typ, 1 MHz); NSD 0.048 (typ, 1 MHz); NED 0.104 (typ, 10 MHz); NSD 0.047 (typ, 10 MHz); NED 0.108 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_maj3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.200 (typ, 1 MHz); NSD 0.070 (typ, 1 MHz); NED 0.210 (typ, 10 MHz); NSD 0.075 (typ, 10 MHz); NED 0.222 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_mux2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.213 (typ, 1 MHz); NSD 0.079 (typ, 1 MHz); NED 0.182 (typ, 10 MHz); NSD 0.062 (typ, 10 MHz); NED 0.170 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_or2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.199 (typ, 1 MHz); NSD 0.102 (typ, 1 MHz); NED 0.163 (typ, 10 MHz); NSD 0.080 (typ, 10 MHz); NED 0.155 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.183 (typ, 1 MHz); NSD 0.067 (typ, 1 MHz); NED 0.176 (typ, 10 MHz); NSD 0.065 (typ, 10 MHz); NED 0.176 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.117 (typ, 1 MHz); NSD 0.044 (typ, 1 MHz); NED 0.119 (typ, 10 MHz); NSD 0.045 (typ, 10 MHz); NED 0.123 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.076 (typ, 1 MHz); NSD 0.019 (typ, 1 MHz); NED 0.065 (typ, 10 MHz); NSD 0.016 (typ, 10 MHz); NED 0.071 (slow, 10 MHz) | reports/security.csv |
-| Y/Y_N coupling of `zadiab_2n2n2p_and2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.442 / 0.248 fF, CX 0.063 / 0.183 fF | reports/coupling.csv |
+| NED/NSD of `zadiab_cssal_maj3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.201 (typ, 1 MHz); NSD 0.070 (typ, 1 MHz); NED 0.209 (typ, 10 MHz); NSD 0.075 (typ, 10 MHz); NED 0.221 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_mux2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.148 (typ, 1 MHz); NSD 0.045 (typ, 1 MHz); NED 0.135 (typ, 10 MHz); NSD 0.040 (typ, 10 MHz); NED 0.129 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_or2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.120 (typ, 1 MHz); NSD 0.046 (typ, 1 MHz); NED 0.128 (typ, 10 MHz); NSD 0.047 (typ, 10 MHz); NED 0.139 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.217 (typ, 1 MHz); NSD 0.085 (typ, 1 MHz); NED 0.200 (typ, 10 MHz); NSD 0.079 (typ, 10 MHz); NED 0.196 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.041 (typ, 1 MHz); NSD 0.013 (typ, 1 MHz); NED 0.034 (typ, 10 MHz); NSD 0.011 (typ, 10 MHz); NED 0.038 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.066 (typ, 1 MHz); NSD 0.016 (typ, 1 MHz); NED 0.066 (typ, 10 MHz); NSD 0.017 (typ, 10 MHz); NED 0.079 (slow, 10 MHz) | reports/security.csv |
+| Y/Y_N coupling of `zadiab_2n2n2p_and2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.555 / 0.246 fF, CX 0.144 / 0.232 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_2n2n2p_invbuf_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.268 / 0.155 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_2n2n2p_xor2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.846 / 0.633 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_and2_x2` | within 0.05 fF or 5 % to each clock | CX 0.967 / 1.715 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_and3_x1` | within 0.05 fF or 5 % to each clock | DISCHG 1.634 / 0.758 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_and2_x1` | within 0.05 fF or 5 % to each clock | CX 0.249 / 0.185 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_and2_x2` | within 0.05 fF or 5 % to each clock | DISCHG 3.346 / 3.581 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_and3_x1` | within 0.05 fF or 5 % to each clock | DISCHG 2.320 / 2.607 fF, CX 0.097 / 0.159 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_invbuf_nocx_x1` | within 0.05 fF or 5 % to each clock | CX 0.267 / 0.147 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_cssal_invbuf_nocx_x2` | within 0.05 fF or 5 % to each clock | DISCHG 1.467 / 1.704 fF, CX 0.276 / 0.223 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_invbuf_x2` | within 0.05 fF or 5 % to each clock | DISCHG 3.028 / 2.238 fF, EVAL 0.114 / 0.057 fF, CX 0.737 / 1.254 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_maj3_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.822 / 3.441 fF, CX 1.548 / 0.408 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_mux2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 2.548 / 2.271 fF, CX 0.164 / 0.345 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_or2_x1` | within 0.05 fF or 5 % to each clock | VPC 0.318 / 0.679 fF, DISCHG 1.351 / 1.257 fF, CX 0.430 / 0.180 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_xor2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 2.162 / 2.321 fF, CX 0.231 / 0.352 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_xor2_x2` | within 0.05 fF or 5 % to each clock | DISCHG 2.974 / 3.801 fF, CX 1.440 / 1.263 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_invbuf_x2` | within 0.05 fF or 5 % to each clock | DISCHG 2.082 / 2.444 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_maj3_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.822 / 3.441 fF, CX 1.548 / 0.409 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_mux2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 1.415 / 1.628 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_or2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 3.569 / 2.051 fF, CX 0.912 / 0.994 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_xor2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 2.585 / 2.772 fF, CX 0.386 / 0.525 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_xor2_x2` | within 0.05 fF or 5 % to each clock | CX 0.920 / 0.758 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_cssal_xor3_x1` | within 0.05 fF or 5 % to each clock | CX 1.055 / 1.665 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_ecrl_invbuf_x1` | within 0.05 fF or 5 % to each clock | CX 0.030 / 0.169 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_row_buf_x4` | within 0.05 fF or 5 % to each clock | DISCHG 2.729 / 2.883 fF | reports/coupling.csv |
-| Library build time | whole library in < 35 s on 2 processes | 62.9 s for 27 cells on 2 processes (slowest: zadiab_cssal_maj3_x1 21.1 s) | reports/build.csv |
 | Setup and hold in the Liberty | swept per pin and corner | every constraint is T/8 = 12.5000 ns (the clocking's, not measured) | views/*.lib |
 | PRESENT S-box in 2N-2N2P and CSSAL (part 5) | placed, routed, signed off and measured | not started | zadiab/pipeline.py |
