@@ -107,3 +107,24 @@ def test_cssal_cells_route_mirrored(built):
             continue
         want = 1 if "maj3" in b.name else 3
         assert b.geo.routed.level >= want, b.name
+
+
+def test_routing_choices_name_their_file(tmp_path):
+    """A per-cell routing choice for no cell, or an unknown option, stops
+    the build naming templates/routing.toml; the committed file loads."""
+    from zadiab.synth import choices
+    assert choices.load()          # the committed choices are valid
+    (tmp_path / "netlists" / "cssal").mkdir(parents=True)
+    (tmp_path / "netlists" / "cssal" / "zadiab_cssal_x_x1.cdl").write_text("")
+    t = tmp_path / "templates"
+    t.mkdir()
+    bad = t / "routing.toml"
+    bad.write_text("[zadiab_cssal_y_x1]\nquiet_crossings = true\n")
+    with pytest.raises(choices.ChoiceError, match=f"{bad}.*names no netlist"):
+        choices.load(bad)
+    bad.write_text("[zadiab_cssal_x_x1]\nfast = true\n")
+    with pytest.raises(choices.ChoiceError, match=f"{bad}.*unknown option"):
+        choices.load(bad)
+    bad.write_text("[zadiab_cssal_x_x1]\nquiet_crossings = 1\n")
+    with pytest.raises(choices.ChoiceError, match="must be a bool"):
+        choices.load(bad)

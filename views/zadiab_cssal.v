@@ -66,7 +66,7 @@ module zadiab_cssal_and2_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.719;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.785;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -392,7 +392,7 @@ module zadiab_cssal_mux2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.019;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.025;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, S} = index
     localparam [7:0] TRUTH = 8'b11011000;
     // 1 only when every input pair is complementary
@@ -444,7 +444,7 @@ module zadiab_cssal_or2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.336;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.356;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1110;
     // 1 only when every input pair is complementary
@@ -492,7 +492,7 @@ module zadiab_cssal_xor2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.317;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.297;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary

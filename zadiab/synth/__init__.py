@@ -5,6 +5,7 @@ import itertools
 from pathlib import Path
 
 from .. import cdl, template
+from . import choices
 from .layout import CellGeometry, LayoutError, build, build_row, to_klayout
 from .place import PlaceError, fingers_of, placements
 from .route import CellRouter, RouteError
@@ -57,6 +58,7 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
             raise SynthError(f"{cell.path}: {e}") from None
     sizes = cdl.sizes(cell, tpl)
     fingers = fingers_of(cell, sizes)
+    opts = choices.for_cell(cell.name)   # templates/routing.toml
     clock = set(CLOCK_PINS)          # every cell carries every rail
     inputs = {p for p, d in cell.pininfo.items() if d == "I"} - clock
     last = None
@@ -92,7 +94,8 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
                 return build(cell.name, ns, ps, cell.ports, clock,
                              pair_outputs=pair, inputs=inputs,
                              fixed_cache=fixed[i], clocks_first=cf,
-                             step_limit=budget if pair > 1 else None)
+                             step_limit=budget if pair > 1 else None,
+                             **opts)
             except RouteError as e:
                 last = e
                 if pair > 1:

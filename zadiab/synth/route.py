@@ -272,8 +272,12 @@ class CellRouter:
     def __init__(self, width: float, terminals: list, fixed: list,
                  ports: set, clock_nets: set, pair_outputs: int = 1,
                  inputs: set = frozenset(), fixed_cache: dict = None,
-                 clocks_first: bool = False):
+                 clocks_first: bool = False, quiet_crossings: bool = False):
         self.clocks_first = clocks_first
+        #: the axis crossings of a pair keep off the quiet tracks (a
+        #: per-cell choice, templates/routing.toml)
+        self.quiet_crossings = quiet_crossings
+        self._xnet = None       # the net whose crossing is being searched
         self.a, self.r = arch(), rules()
         #: the part routed before the net order is read, per level (see
         #: _fixed): shared by the routers of one placement
@@ -498,7 +502,8 @@ class CellRouter:
         out = []
         m2 = layer == "m2"
         if not (m2 and (self._shielded(layer, net, k) or
-                        self._quiet(layer, net, k))):
+                        self._quiet(layer, net, k))) and \
+                not (net == self._xnet and k in QUIET_TRACKS):
             for c, st2, rect, ci2 in along:
                 if ok(layer, net, rect):
                     if m2:
@@ -1172,9 +1177,15 @@ class CellRouter:
         """Join the piece of net holding t_from's stub to the one holding
         t_to's, by the router's search."""
         goal = {("m2", self.cidx[t_to.x], t_to.access): (0.0, [])}
-        return self._search(
-            net, lambda: self._nodes(net, ("m1", self._term_rect(t_from))),
-            lambda: goal) is not None
+        if self.quiet_crossings:
+            self._xnet = net
+        try:
+            return self._search(
+                net, lambda: self._nodes(net, ("m1",
+                                               self._term_rect(t_from))),
+                lambda: goal) is not None
+        finally:
+            self._xnet = None
 
     AREA_LAYERS = ("m1", "m2", "m3")
 

@@ -74,10 +74,11 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | --- | --- |
 | `netlists/<style>/<cell>.cdl` | hand-written netlists, one cell per file, the paper's device roles in comments |
 | `templates/devices.toml` | W, L and fingers per device role (the only place sizes live) |
+| `templates/routing.toml` | per-cell router options, each chosen by measurement and said why |
 | `zadiab/rules.py` | design-rule values, read from PDKMaster (`c4m-pdk-ihpsg13g2`) |
 | `zadiab/arch.py` | the row architecture (height, site, rails, rings, tracks); see `docs/architecture.md` |
 | `zadiab/cdl.py`, `zadiab/template.py` | netlist reader / sized-CDL writer, template loader |
-| `zadiab/synth/` | the synthesiser: `place` (mirror-symmetric strips), `route` (in-cell Metal1/Metal2), `layout` (drawing) |
+| `zadiab/synth/` | the synthesiser: `place` (mirror-symmetric strips), `route` (in-cell Metal1/Metal2), `layout` (drawing), `choices` (templates/routing.toml) |
 | `zadiab/lef.py` | LEF (SITE and MACROs) and our LEF rules |
 | `zadiab/functions.py` | each cell's Boolean function; switch-level check of the netlists |
 | `zadiab/balance.py` | switch-level charge balance of the netlists (`python -m zadiab.balance`) |

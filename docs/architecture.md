@@ -182,6 +182,14 @@ level 2.  Levels 3 and 2 together may spend `MIRROR_STEPS` search steps on
 a cell before it falls to level 1, so that a cell that cannot route
 mirrored (MAJ3) does not spend the library's build time failing.
 
+The two axis crossings of a pair are the part that cannot be mirrored, and
+most of what is left of a cell's data dependence comes from where they run
+(what lies beside one crossing and not the other: the foot E, a clock
+rail).  No single rule for them measured best in every cell, so a cell
+may keep its crossings off the quiet tracks beside the clock rails, as
+`templates/routing.toml` chooses per cell, with the measurement that chose
+it.
+
 ## Values
 
 <!-- GENERATED: zadiab.docs -->

@@ -100,11 +100,17 @@ group of couplings at a time from the extraction):
   net that has a twin (A_N for A, MB for M, or itself) as its twin's mirror
   image where the cell lets it (`docs/architecture.md`, Symmetry);
   `reports/cells.md` names, per cell, the nets it could not.
+* **the axis crossings of Y and Y_N.**  They are the one part of a pair
+  that cannot be a mirror image, and what lies beside one and not the
+  other is paid for by the data: in XOR2 x1, Y couples 1.19 fF to the foot
+  E and Y_N 0.11 fF; in OR2, Y's crossing ran 10 um beside the DISCHG rail
+  (3.57 against 2.05 fF).  Keeping crossings off the quiet tracks took OR2
+  from NED 0.128 to 0.036 but INV x2 from 0.006 to 0.028, so it is a
+  per-cell choice, made by measurement (`templates/routing.toml`).
 * what remains: nets whose mirror partners are dummies (B and B_N of AND2,
-  C and C_N of AND3) have no twin and are routed freely; the two axis
-  crossings of Y and Y_N differ (in the row buffer x4, Y_N couples 0.39 fF
-  more than Y to the foot E); and the cells that only route at the lower
-  levels (`reports/cells.md`).  The figures per cell are in
+  C and C_N of AND3) have no twin and are routed freely; crossings that
+  still pass the foot E unequally; and MAJ3, which only routes at level 1
+  (`reports/cells.md`).  The figures per cell are in
   `reports/security.md`; the ones above the target in
   `reports/shortfalls.md`.
 
