@@ -108,7 +108,7 @@ module zadiab_2n2n2p_xor2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.049;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.095;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary

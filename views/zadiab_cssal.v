@@ -116,7 +116,7 @@ module zadiab_cssal_and3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.731;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.769;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b10000000;
     // 1 only when every input pair is complementary
@@ -338,7 +338,7 @@ module zadiab_cssal_maj3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 4.211;  // clock to Y, Y_N (ns)
+    parameter real tcq = 4.074;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b11101000;
     // 1 only when every input pair is complementary
@@ -444,7 +444,7 @@ module zadiab_cssal_or2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.356;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.084;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1110;
     // 1 only when every input pair is complementary
@@ -492,7 +492,7 @@ module zadiab_cssal_xor2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.297;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.392;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary
@@ -540,7 +540,7 @@ module zadiab_cssal_xor2_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.870;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.830;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary

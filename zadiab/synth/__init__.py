@@ -25,11 +25,12 @@ PAIRED_TRIES = 8
 #: placements of every cell.
 MIRROR_TRIES = 5
 #: Search steps (states the router's A* expands) that levels 3 and 2 may
-#: spend in all on one cell before it falls to level 1.  A failed try at
-#: these levels costs up to ORDER_TRIES routings of the whole cell; the
-#: cells that reach level 3 did within 90 000 steps (AND2 x2 the most),
-#: MAJ3 spent 180 000 failing (10 s: a fifth of the library's build).
-MIRROR_STEPS = 100_000
+#: spend in all on one cell before it falls to level 1: a failed try at
+#: these levels costs up to ORDER_TRIES routings of the whole cell.  MAJ3
+#: reaches level 3 after 420 000 steps (21 s), every other cell within
+#: 90 000 (AND2 x2 the most); ECRL, which cannot, runs out of placements
+#: after 5 000.
+MIRROR_STEPS = 500_000
 
 
 def synthesize(cell: cdl.Cell, tpl: template.Template,

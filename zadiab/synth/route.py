@@ -39,10 +39,12 @@ LAYERS = ("m1", "m2", "m3", "v1", "v2")
 #: Net orders tried per placement, by level (0 plain, 1 Y/Y_N mirrored, 2
 #: the clocks' branches too, 3 every other net that has a twin as well, as
 #: far as it goes: a data net whose mirrored routing fails is routed
-#: freely).
-#: At levels 2 and 3 a placement that needs many orders costs more than the
-#: next level's placements, which usually route at once.
-ORDER_TRIES = (16, 16, 4, 4)
+#: freely).  Levels 2 and 3 used to stop at 4 orders, as a placement that
+#: needs many cost more than the next level's; with what is drawn before
+#: the order kept (CellRouter._fixed) and the levels' step budget
+#: (zadiab.synth.MIRROR_STEPS), 16 orders take MAJ3 and 2N-2N2P XOR2 to
+#: level 3 and the library builds no slower.
+ORDER_TRIES = (16, 16, 16, 16)
 
 
 class RouteError(RuntimeError):

@@ -180,7 +180,10 @@ between levels 2 and 3: it is drawn once per placement and kept, and a
 placement whose pair or branches fail at level 3 is not tried again at
 level 2.  Levels 3 and 2 together may spend `MIRROR_STEPS` search steps on
 a cell before it falls to level 1, so that a cell that cannot route
-mirrored (MAJ3) does not spend the library's build time failing.
+mirrored does not spend the library's build time failing (ECRL's INV, whose
+Y/Y_N pair routes as mirror images in none of its placements, runs out of
+them after 5 000 steps and routes at level 0; every other cell routes at
+level 3).
 
 The two axis crossings of a pair are the part that cannot be mirrored, and
 most of what is left of a cell's data dependence comes from where they run

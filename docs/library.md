@@ -109,8 +109,9 @@ group of couplings at a time from the extraction):
   per-cell choice, made by measurement (`templates/routing.toml`).
 * what remains: nets whose mirror partners are dummies (B and B_N of AND2,
   C and C_N of AND3) have no twin and are routed freely; crossings that
-  still pass the foot E unequally; and MAJ3, which only routes at level 1
-  (`reports/cells.md`).  The figures per cell are in
+  still pass the foot E unequally; and couplings the netlist makes (a gate
+  over a drain on Y whose mirror device drains elsewhere).  The figures
+  per cell are in
   `reports/security.md`; the ones above the target in
   `reports/shortfalls.md`.
 

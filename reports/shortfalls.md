@@ -6,28 +6,28 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 | --- | --- | --- | --- |
 | NED/NSD of `zadiab_cssal_and2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.076 (typ, 1 MHz); NSD 0.029 (typ, 1 MHz); NED 0.053 (typ, 10 MHz); NSD 0.018 (typ, 10 MHz); NED 0.048 (slow, 10 MHz) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_and2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.124 (typ, 1 MHz); NSD 0.054 (typ, 1 MHz); NED 0.103 (typ, 10 MHz); NSD 0.042 (typ, 10 MHz); NED 0.094 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_and3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.107 (typ, 1 MHz); NSD 0.039 (typ, 1 MHz); NED 0.081 (typ, 10 MHz); NSD 0.027 (typ, 10 MHz); NED 0.072 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.103 (typ, 1 MHz); NSD 0.042 (typ, 1 MHz); NED 0.096 (typ, 10 MHz); NSD 0.034 (typ, 10 MHz); NED 0.099 (slow, 10 MHz) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_invbuf_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.024 (typ, 1 MHz); NSD 0.010 (typ, 1 MHz); NED 0.026 (typ, 10 MHz); NSD 0.010 (typ, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_maj3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.201 (typ, 1 MHz); NSD 0.070 (typ, 1 MHz); NED 0.209 (typ, 10 MHz); NSD 0.075 (typ, 10 MHz); NED 0.221 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_maj3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.123 (typ, 1 MHz); NSD 0.033 (typ, 1 MHz); NED 0.122 (typ, 10 MHz); NSD 0.036 (typ, 10 MHz); NED 0.124 (slow, 10 MHz) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_mux2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.113 (typ, 1 MHz); NSD 0.033 (typ, 1 MHz); NED 0.110 (typ, 10 MHz); NSD 0.031 (typ, 10 MHz); NED 0.107 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_or2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.038 (typ, 1 MHz); NSD 0.011 (typ, 1 MHz); NED 0.035 (typ, 10 MHz); NSD 0.011 (typ, 10 MHz); NED 0.038 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.195 (typ, 1 MHz); NSD 0.076 (typ, 1 MHz); NED 0.189 (typ, 10 MHz); NSD 0.073 (typ, 10 MHz); NED 0.185 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.041 (typ, 1 MHz); NSD 0.013 (typ, 1 MHz); NED 0.034 (typ, 10 MHz); NSD 0.011 (typ, 10 MHz); NED 0.038 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_or2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.056 (typ, 1 MHz); NSD 0.023 (typ, 1 MHz); NED 0.050 (typ, 10 MHz); NSD 0.019 (typ, 10 MHz); NED 0.053 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.188 (typ, 1 MHz); NSD 0.086 (typ, 1 MHz); NED 0.179 (typ, 10 MHz); NSD 0.080 (typ, 10 MHz); NED 0.174 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.034 (typ, 1 MHz); NSD 0.011 (typ, 1 MHz); NED 0.032 (typ, 10 MHz); NSD 0.010 (typ, 10 MHz); NED 0.032 (slow, 10 MHz) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_xor3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.066 (typ, 1 MHz); NSD 0.016 (typ, 1 MHz); NED 0.066 (typ, 10 MHz); NSD 0.017 (typ, 10 MHz); NED 0.079 (slow, 10 MHz) | reports/security.csv |
 | Y/Y_N coupling of `zadiab_2n2n2p_and2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.555 / 0.246 fF, CX 0.144 / 0.232 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_2n2n2p_invbuf_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.268 / 0.155 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_2n2n2p_xor2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.846 / 0.633 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_2n2n2p_xor2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.823 / 0.624 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_cssal_and2_x1` | within 0.05 fF or 5 % to each clock | CX 0.249 / 0.185 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_cssal_and2_x2` | within 0.05 fF or 5 % to each clock | DISCHG 3.339 / 3.637 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_and3_x1` | within 0.05 fF or 5 % to each clock | DISCHG 2.320 / 2.607 fF, CX 0.097 / 0.159 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_and3_x1` | within 0.05 fF or 5 % to each clock | CX 1.878 / 1.626 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_cssal_invbuf_nocx_x1` | within 0.05 fF or 5 % to each clock | CX 0.267 / 0.147 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_cssal_invbuf_nocx_x2` | within 0.05 fF or 5 % to each clock | DISCHG 1.467 / 1.704 fF, CX 0.276 / 0.223 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_cssal_invbuf_x2` | within 0.05 fF or 5 % to each clock | DISCHG 2.082 / 2.444 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_maj3_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.822 / 3.441 fF, CX 1.548 / 0.409 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_maj3_x1` | within 0.05 fF or 5 % to each clock | DISCHG 1.294 / 1.205 fF, CX 2.500 / 1.285 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_cssal_mux2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 1.415 / 1.629 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_or2_x1` | within 0.05 fF or 5 % to each clock | VPC 0.048 / 0.100 fF, DISCHG 2.079 / 1.737 fF, CX 0.955 / 1.338 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_xor2_x1` | within 0.05 fF or 5 % to each clock | CX 0.390 / 0.521 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_xor2_x2` | within 0.05 fF or 5 % to each clock | CX 0.920 / 0.758 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_or2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 2.215 / 1.637 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_xor2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 2.563 / 2.774 fF, CX 0.319 / 0.380 fF | reports/coupling.csv |
+| Y/Y_N coupling of `zadiab_cssal_xor2_x2` | within 0.05 fF or 5 % to each clock | CX 0.857 / 0.757 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_cssal_xor3_x1` | within 0.05 fF or 5 % to each clock | CX 1.055 / 1.665 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_ecrl_invbuf_x1` | within 0.05 fF or 5 % to each clock | CX 0.030 / 0.169 fF | reports/coupling.csv |
 | Setup and hold in the Liberty | swept per pin and corner | every constraint is T/8 = 12.5000 ns (the clocking's, not measured) | views/*.lib |
