@@ -99,13 +99,20 @@ block: build
 	@test -n "$(NETLIST)" || { echo "usage: make block NETLIST=file.v TOP=module"; exit 2; }
 	$(PY) -m zadiab.block $(NETLIST) $(TOP)
 
-# the demonstrators (FA, RCA4, CLA4): P&R, kit DRC and LVS, reports/demo.md
-demo: build
+# the demonstrators (FA, RCA4, CLA4): P&R, kit DRC and LVS, reports/demo.md;
+# redone when the library or the block flow changes (the stamp is written
+# only when every design passed)
+DEMO_STAMP := build/demo/.passed
+$(DEMO_STAMP): $(LIB_STAMP) $(wildcard zadiab/block/*.py zadiab/block/*.tcl \
+		zadiab/openroad/*) zadiab/pipeline.py zadiab/rows.py
 	$(PY) -m zadiab.block.demo
+	touch $@
+
+demo: $(DEMO_STAMP)
 
 # the shuttle die: the demonstrators in the kit's seal ring, the kit's fill,
 # the kit's full DRC deck (density included), reports/shuttle.md
-shuttle: demo
+shuttle: $(DEMO_STAMP)
 	$(PY) -m zadiab.block.shuttle
 
 # zadiab's own QA deck (rings, symmetry, straight gates, tracks, rails)

@@ -43,7 +43,8 @@ DRC and LVS, `result.json`).  `make demo` does the same for the
 demonstrator adders (FA, 4-bit RCA and CLA) into `build/demo/` and
 `reports/demo.md`; `make shuttle` puts them on a die inside the kit's seal
 ring, draws the kit's metal and active fill and runs the kit's full DRC
-deck, density included (`reports/shuttle.md`).
+deck, density included (`reports/shuttle.md`).  `make demo` is redone only
+when the library or the block flow changes.
 
 Characterisation: `make char` (Magic extraction, one ngspice session per
 corner - typ, slow, fast - every cell at 1 and 10 MHz), `make views`
