@@ -21,8 +21,8 @@ with klayout for the kit's own scripts (`/opt/eda/bin/python`, or set
 `ZADIAB_KIT_PYTHON`).  The Makefile sets `PDK=ihp-sg13g2`.
 
 Measured CI time (`.ci/run`, i.e. `make && make test`, on a fresh clone
-pinned to 2 cores with `taskset -c 0,1`, 2026-12-16): 16.5 minutes in all,
-of which the 433 tests take 14.9 minutes (kit DRC and LVS of every cell, the
+pinned to 2 cores with `taskset -c 0,1`, 2026-12-17): 17.1 minutes in all,
+of which the 437 tests take 16.3 minutes (kit DRC and LVS of every cell, the
 gallery, every cell simulated on its extraction at typ and slow, the
 every-cell block and the full adder placed, routed, signed off and
 simulated).
