@@ -104,7 +104,8 @@ block: build
 # only when every design passed)
 DEMO_STAMP := build/demo/.passed
 $(DEMO_STAMP): $(LIB_STAMP) $(wildcard zadiab/block/*.py zadiab/block/*.tcl \
-		zadiab/openroad/*) zadiab/pipeline.py zadiab/rows.py
+		zadiab/openroad/* views/*.lib) zadiab/pipeline.py zadiab/rows.py \
+		zadiab/drc.py zadiab/lvs.py
 	$(PY) -m zadiab.block.demo
 	touch $@
 

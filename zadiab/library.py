@@ -72,8 +72,11 @@ def build(only=None, out: Path = BUILD, tpl_path=None, quiet=False,
     from concurrent.futures import ProcessPoolExecutor
     tpl = template.load(tpl_path) if tpl_path else template.load()
     paths = netlist_paths(only)
+    devices = {}
     for p in paths:                      # fail fast, with file:line
-        cdl.sizes(cdl.read(p), tpl)
+        c = cdl.read(p)
+        cdl.sizes(c, tpl)
+        devices[p] = len(c.devices)
     jobs = jobs or min(len(paths), cores())
     t_all = time.perf_counter()
     built = []
@@ -81,10 +84,9 @@ def build(only=None, out: Path = BUILD, tpl_path=None, quiet=False,
     if jobs > 1:
         # the largest cells first (longest-processing-time scheduling): a
         # big cell started last would keep one process busy alone
-        size = {p: len(cdl.read(p).devices) for p in paths}
         with ProcessPoolExecutor(jobs) as ex:
             futs = {w[0]: ex.submit(_synth_one, w) for w in sorted(
-                work, key=lambda w: (-size[w[0]], w[0].name))}
+                work, key=lambda w: (-devices[w[0]], w[0].name))}
             for i, p in enumerate(paths, 1):
                 b = futs[p].result()
                 built.append(b)

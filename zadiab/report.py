@@ -84,7 +84,7 @@ def render(build_dir: Path = BUILD) -> str:
         t = timing.get("cells", {}).get(c.name)
         rt = routing.get(c.name)
         free = "-" if rt is None else (", ".join(rt["free"]) or "none")
-        lvl = "-" if rt is None else rt.get("level", "-")
+        lvl = "-" if rt is None else rt["level"]
         rows.append(f"| `{c.name}` | {size} | {area} | {len(c.devices)} | "
                     f"{fingers} | {per} | {near_txt} | "
                     f"{'-' if t is None else t} | {lvl} | {free} | {dtxt} | "

@@ -28,7 +28,7 @@ def load(path: Path = DEFAULT) -> dict:
     for cell, opts in data.items():
         if not isinstance(opts, dict):
             raise ChoiceError(f"{path}: '{cell}' must be a [section]")
-        if known and cell not in known:
+        if cell not in known:
             raise ChoiceError(f"{path}: [{cell}] names no netlist under "
                               f"{netlists}")
         for k, v in opts.items():

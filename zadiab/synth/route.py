@@ -36,15 +36,12 @@ from ..rules import area_run, rules, snap_up
 LAYERS = ("m1", "m2", "m3", "v1", "v2")
 
 
-#: Net orders tried per placement, by level (0 plain, 1 Y/Y_N mirrored, 2
-#: the clocks' branches too, 3 every other net that has a twin as well, as
-#: far as it goes: a data net whose mirrored routing fails is routed
-#: freely).  Levels 2 and 3 used to stop at 4 orders, as a placement that
-#: needs many cost more than the next level's; with what is drawn before
-#: the order kept (CellRouter._fixed) and the levels' step budget
-#: (zadiab.synth.MIRROR_STEPS), 16 orders take MAJ3 and 2N-2N2P XOR2 to
-#: level 3 and the library builds no slower.
-ORDER_TRIES = (16, 16, 16, 16)
+#: Net orders tried per placement, at every level (0 plain, 1 Y/Y_N
+#: mirrored, 2 the clocks' branches too, 3 every other net that has a twin
+#: as well, as far as it goes).  Levels 2 and 3 are bounded instead by the
+#: search steps they may spend on a cell (zadiab.synth.MIRROR_STEPS): with
+#: 16 orders MAJ3 and 2N-2N2P XOR2 reach level 3 (they did not with 4).
+ORDER_TRIES = 16
 
 
 class RouteError(RuntimeError):
@@ -317,9 +314,9 @@ class CellRouter:
         ks = self.a.stub_split
         self.reach = {"n": [k for k in self.ys if k <= ks],
                       "p": [k for k in self.ys if k > ks]}
-        self._reach = {b: set(v) for b, v in self.reach.items()}
         self._pair_terminals()
-        self._reset()
+        # the drawing state (board, output, bans) is set up by the first
+        # run's _fixed: drawn afresh, or restored from fixed_cache
 
     def _pair_terminals(self):
         by = {}
@@ -526,7 +523,8 @@ class CellRouter:
         the column's terminals that still wait for a stub."""
         c = 0.0
         for t in self.col_terms[ci]:
-            if t.net != net and t.access is None and k in self._reach[t.block]:
+            if t.net != net and t.access is None and \
+                    (k <= self.a.stub_split) == (t.block == "n"):
                 c += 3.0
         return c
 
@@ -547,7 +545,8 @@ class CellRouter:
         if not goals:
             return None
         # admissible estimate: the cheapest moves are Metal2 along a track
-        # (1 per track pitch) and Metal2 jogs (1.5 per track)
+        # (1 per track pitch) and Metal2 jogs (1.5 per track), and a goal
+        # costs at least its own stub
         h = _Estimate(self.cols, goals)
         dist, prev, heap = {}, {}, []
         cnt = itertools.count()
@@ -843,13 +842,9 @@ class CellRouter:
         return any(c.x0 <= w.x0 + 1e-9 and c.x1 >= w.x1 - 1e-9 for c in rows)
 
     # ------------------------------------------------------------ main
-    def route(self, order_tries: int = None, step_limit: int = None
-              ) -> Routed:
-        """Route the cell, trying up to order_tries net orders (by level,
-        ORDER_TRIES) and no further order once step_limit search steps
-        are spent."""
-        if order_tries is None:
-            order_tries = ORDER_TRIES[min(self.pair_outputs, 3)]
+    def route(self, step_limit: int = None) -> Routed:
+        """Route the cell, trying up to ORDER_TRIES net orders, and no
+        further order once step_limit search steps are spent."""
         by = {}
         for t in self.terms:
             by.setdefault(t.net, []).append(t)
@@ -866,7 +861,7 @@ class CellRouter:
         order = sorted(nets, key=weight)
         failed = None
         tried = set()
-        for attempt in range(order_tries):
+        for attempt in range(ORDER_TRIES):
             tried.add(tuple(order))
             failed = self._run(order, by)
             if failed is None:
@@ -1280,8 +1275,9 @@ class CellRouter:
 
 class _Estimate(dict):
     """The A* estimate of a state (column, track), computed when first
-    asked: per goal track, the nearest goal column (bisection), plus 1.5 a
-    track to get there."""
+    asked: over the goals grouped by track and cost (the stub a goal still
+    needs), the nearest goal column (bisection) plus 1.5 a track to get
+    there plus that cost."""
 
     def __init__(self, cols, goals):
         super().__init__()
