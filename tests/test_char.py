@@ -170,17 +170,28 @@ def test_a_sequence_without_its_closing_pair_fails_the_pair_check():
     assert bench.missing_pairs(2, old) == {(base[-1], base[0])}
 
 
-#: cells whose Y and Y_N the synthesiser routes as mirror images and whose
-#: extraction shows it (reports/security.md lists every cell)
-COUPLING_BALANCED = ["zadiab_cssal_invbuf_x1", "zadiab_row_buf_x4"]
+def _coupling_rows():
+    import csv
+    from zadiab.char.security import COUPLING_CSV
+    with open(COUPLING_CSV, newline="") as f:
+        return list(csv.DictReader(f))
 
 
-@pytest.mark.parametrize("cell", COUPLING_BALANCED)
-def test_outputs_couple_alike_to_every_clock(results, cell):
-    assert coupling.check(results["pex"][cell]) == []
-
-
-def test_mirrored_outputs(built):
-    _, cells = built
-    mirrored = {b.name for b in cells if b.geo.routed.mirrored}
-    assert set(COUPLING_BALANCED) <= mirrored
+@pytest.mark.parametrize("cell", [c for c in CELLS if coupling.twins(
+    cdl.read(next(p for p in netlist_paths() if p.stem == c)))])
+def test_twin_coupling_verdicts_are_the_reported_ones(results, cell):
+    """The twin-coupling check on this build's extraction gives, pair by
+    pair, the verdict reports/coupling.csv states, and every required cell
+    that fails it is a row of the shortfalls list: a layout that loses its
+    balance cannot hide in a stale report."""
+    from zadiab import shortfalls
+    c = cdl.read(next(p for p in netlist_paths() if p.stem == cell))
+    pairs = coupling.twins(c)
+    bad = {(o.a, o.b) for o in coupling.check(
+        results["pex"][cell], pairs, coupling.partners(c, pairs))}
+    got = {tuple(r["pair"].split("/")): r["balanced"] == "yes"
+           for r in _coupling_rows() if r["cell"] == cell}
+    assert got == {p: p not in bad for p in pairs}
+    listed = any(f"`{cell}`" in r[0] and "Twin coupling" in r[0]
+                 for r in shortfalls.coupling())
+    assert listed == (bool(bad) and coupling.required(c))

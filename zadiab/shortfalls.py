@@ -22,12 +22,12 @@ from .library import ROOT
 REPORTS = ROOT / "reports"
 OUT = REPORTS / "shortfalls.md"
 
-#: The CSSAL security target (issue 8): every CSSAL cell with Cx, on
-#: extracted netlists with real drivers and loads.
+#: The CSSAL security target (docs/library.md): every CSSAL cell with Cx,
+#: on extracted netlists with real drivers and loads.
 NED_MAX = {("typ", "1"): 0.02, ("typ", "10"): 0.02, ("slow", "10"): 0.03}
 NSD_MAX = {("typ", "1"): 0.005, ("typ", "10"): 0.005}
-#: Generating the whole library on 2 cores: faster than 12 CSSAL cells on 8
-#: cores took before (issue 9).
+#: Generating the whole library on 2 cores: faster than 12 CSSAL cells
+#: took on 8 cores with the first synthesiser.
 BUILD_MAX_S = 35.0
 BUILD_PROCESSES = 2
 
@@ -70,21 +70,24 @@ def cssal_security(reports: Path = REPORTS) -> list:
 
 
 def coupling(reports: Path = REPORTS) -> list:
+    """Cells of a balanced style whose twin nets do not see the same
+    capacitance to every other net (zadiab.char.coupling)."""
+    from .char.coupling import TOL_F, TOL_REL
     where = "reports/coupling.csv"
+    target = (f"every twin pair within {TOL_F * 1e15:g} fF or "
+              f"{TOL_REL:.0%} to every other net")
     rows = _rows(reports / "coupling.csv")
     if not rows:
-        return [("Y and Y_N couple alike to every clock", "within 0.05 fF "
-                 "or 5 %", "not measured", where)]
+        return [("Twin coupling of the CSSAL cells", target, "not measured",
+                 where)]
     out = []
     for cell in sorted({r["cell"] for r in rows}):
-        if cell.startswith("zadiab_row_tie"):
-            continue                # a constant: nothing to tell apart
-        bad = [r for r in rows if r["cell"] == cell and r["balanced"] == "no"]
+        bad = [r for r in rows if r["cell"] == cell and r["required"] ==
+               "yes" and r["balanced"] == "no"]
         if bad:
-            out.append((f"Y/Y_N coupling of `{cell}`", "within 0.05 fF or "
-                        "5 % to each clock", ", ".join(
-                            f"{r['clock']} {r['c_y_ff']} / {r['c_yn_ff']} fF"
-                            for r in bad), where))
+            out.append((f"Twin coupling of `{cell}`", target, "; ".join(
+                f"{r['pair']} to {r['net']} {r['c_a_ff']} / {r['c_b_ff']} "
+                f"fF ({r['nets_off']} nets off)" for r in bad), where))
     return out
 
 
@@ -123,7 +126,7 @@ def setup_hold(views: Path = ROOT / "views") -> list:
 def sbox(netlists: Path = ROOT / "netlists") -> list:
     from .pipeline import DESIGNS
     if not any("present" in d or "sbox" in d for d in DESIGNS):
-        return [("PRESENT S-box in 2N-2N2P and CSSAL (part 5)", "placed, "
+        return [("PRESENT S-box in 2N-2N2P and CSSAL", "placed, "
                  "routed, signed off and measured", "not started",
                  "zadiab/pipeline.py")]
     return []
@@ -135,14 +138,14 @@ def mismatch(reports: Path = REPORTS) -> list:
             " and ".join(f"`{c}`" for c in CELLS))
     path = reports / "mismatch.csv"
     if not path.exists():
-        return [("NED under device mismatch (issue 8, beyond)", want,
+        return [("NED under device mismatch", want,
                  "not run", "reports/mismatch.csv")]
     import csv
     with open(path, newline="") as f:
         got = [r["cell"] for r in csv.DictReader(f)]
     short = [f"`{c}` {got.count(c)}" for c in CELLS if got.count(c) < SAMPLES]
     if short:
-        return [("NED under device mismatch (issue 8, beyond)", want,
+        return [("NED under device mismatch", want,
                  "samples: " + ", ".join(short), "reports/mismatch.csv")]
     return []
 

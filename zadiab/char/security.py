@@ -182,33 +182,27 @@ def render(char_dir: Path = BUILD / "char", freq: float = 10e6,
                 f"and {len(tm['freqs'])} frequencies took {tm['wall_s']} s "
                 "wall clock (one ngspice session per corner, sessions in "
                 "parallel)."]
-    # what the clocks see of Y and Y_N in the layout
-    pexd = char_dir.parent / "pex"
-    if pexd.exists():
+    # what the data see of each twin pair in the layout
+    if (char_dir.parent / "pex").exists():
         from . import coupling
-        out += ["", "## Coupling of Y and Y_N to the clocks (extracted)", "",
-                "Magic's coupling capacitance of each output to each clock "
-                "net of the cell, fF (Y / Y_N), and the verdict of "
-                "`zadiab/char/coupling.py` (tolerance "
-                f"{coupling.TOL_F * 1e15:g} fF or {coupling.TOL_REL:.0%}).",
-                "", "| cell | " + " | ".join(coupling.CLOCK_NETS) +
-                " | verdict |", "|---" * (len(coupling.CLOCK_NETS) + 2) +
-                "|"]
-        for cell in sorted(typ):
-            f = pexd / f"{cell}.spice"
-            if not f.exists():
+        out += ["", "## Twin coupling (extracted)", "",
+                "For every twin pair of a cell (Y/Y_N, each input's two "
+                "rails, the internal nodes that stand in for each other), "
+                "the other net to which the two differ most, their "
+                "capacitances to it (fF, coupling and junction), and how "
+                "many nets are off by more than "
+                f"{coupling.TOL_F * 1e15:g} fF or {coupling.TOL_REL:.0%} "
+                "(`zadiab/char/coupling.py`; `reports/coupling.csv`).  "
+                "Required of CSSAL and the row cells; the other styles are "
+                "shown for comparison.", "",
+                "| cell | pair | worst net | C (fF) | nets off |",
+                "| --- | --- | --- | --- | --- |"]
+        for r in coupling_table(char_dir.parent / "pex"):
+            if r["cell"] not in typ:
                 continue
-            caps = coupling.capacitances(f)
-            vals = [f"{coupling.to(caps, 'Y', k) * 1e15:.2f} / "
-                    f"{coupling.to(caps, 'Y_N', k) * 1e15:.2f}"
-                    for k in coupling.CLOCK_NETS]
-            bad = coupling.check(f)
-            verdict = ("balanced" if not bad else "**unbalanced**: " +
-                       ", ".join(b[0] for b in bad))
-            if not typ[cell]["inputs"]:
-                verdict = "constant output: nothing to tell apart"
-            out.append(f"| `{cell}` | " + " | ".join(vals) + " | " +
-                       verdict + " |")
+            out.append(f"| `{r['cell']}` | {r['pair']} | {r['net']} | "
+                       f"{r['c_a_ff']} / {r['c_b_ff']} | "
+                       f"{r['nets_off']}{'' if r['required'] == 'yes' else ' (not required)'} |")
     # published figures
     out += ["", "## The seed's published figures, for comparison", "",
             f"Lavanya & Karpagam, Tables 2 and 3: HSPICE, 0.18 um, 1.8 V, "
@@ -268,19 +262,43 @@ def table(char_dir: Path = BUILD / "char") -> list:
 
 
 def coupling_table(pex_dir: Path = BUILD / "pex") -> list:
-    """Per cell and clock: the extracted coupling of Y and of Y_N (fF) and
-    whether the two agree (zadiab.char.coupling)."""
+    """Per cell and twin pair (zadiab.char.coupling): the other net to
+    which the two differ most, their capacitances to it (fF), the limit
+    there and whether every net is within its limit."""
+    from .. import cdl
+    from ..library import netlist_paths
     from . import coupling
     rows = []
-    for f in sorted(pex_dir.glob("*.spice")):
+    for p in netlist_paths():
+        cell = cdl.read(p)
+        f = pex_dir / f"{cell.name}.spice"
+        pairs = coupling.twins(cell)
+        if not f.exists() or not pairs:
+            continue
         caps = coupling.capacitances(f)
-        bad = {b[0] for b in coupling.check(f)}
-        for k in coupling.CLOCK_NETS:
-            rows.append({"cell": f.stem, "clock": k,
-                         "c_y_ff": f"{coupling.to(caps, 'Y', k) * 1e15:.3f}",
-                         "c_yn_ff":
-                         f"{coupling.to(caps, 'Y_N', k) * 1e15:.3f}",
-                         "balanced": "no" if k in bad else "yes"})
+        part = coupling.partners(cell, pairs)
+        bad = coupling.check(f, pairs, part)
+        for a, b in pairs:
+            off = [o for o in bad if (o.a, o.b) == (a, b)]
+            if off:
+                o = off[0]
+            else:       # the largest difference, within its limit
+                nets = {n for k in caps for n in k} - {a, b}
+                m = part[(a, b)]
+                n = max(sorted(nets), key=lambda n: abs(
+                    coupling.to(caps, a, n) -
+                    coupling.to(caps, b, m.get(n, n))))
+                o = coupling.Offence(a, b, n, coupling.to(caps, a, n),
+                                     coupling.to(caps, b, m.get(n, n)),
+                                     m.get(n, n))
+            rows.append({"cell": cell.name, "pair": f"{a}/{b}",
+                         "net": o.net, "c_a_ff": f"{o.ca * 1e15:.3f}",
+                         "c_b_ff": f"{o.cb * 1e15:.3f}",
+                         "limit_ff": f"{o.limit * 1e15:.3f}",
+                         "nets_off": len(off),
+                         "required": "yes" if coupling.required(cell)
+                         else "no",
+                         "balanced": "no" if off else "yes"})
     return rows
 
 

@@ -295,6 +295,15 @@ def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
     missing = [p for p in ports if p not in pins]
     if missing:
         raise LayoutError(f"{name}: no pin drawn for {', '.join(missing)}")
+    # internal nets named as in the netlist (a Metal1 label over one of its
+    # contacts), so that the extraction keeps the netlist's names and the
+    # twin-coupling check (zadiab.char.coupling) can find M, MB, S1, S2...
+    named = set(ports)
+    for t in sorted(terms, key=lambda t: (t.net, t.x, t.ylo)):
+        if t.net not in named:
+            named.add(t.net)
+            labels.append(("Metal1", t.net, t.x,
+                           round((t.ylo + t.yhi) / 2, 3)))
     return CellGeometry(name, W, H, shapes, labels, pins, nstrip, pstrip,
                         routed)
 

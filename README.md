@@ -51,7 +51,7 @@ corner - typ, slow, fast - every cell at 1 and 10 MHz), `make views`
 (refreshes the committed LEF, characterisation table, Liberty
 typ/slow/fast and Verilog), `make security` (`reports/security.md`,
 `reports/security.csv`, `reports/coupling.csv`: energy, peak current,
-NED/NSD, the styles side by side, output coupling), `make mismatch`
+NED/NSD, the styles side by side, twin coupling), `make mismatch`
 (`reports/mismatch.md` and `.csv`: NED of INV and AND2 over 20 Monte Carlo
 samples of the kit's mismatch models), `make datasheets`
 (`build/datasheets/<cell>.html`).  `make char` is redone only when the
@@ -87,7 +87,7 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | `zadiab/gallery.py`, `zadiab/rows.py` | abutment gallery; OpenROAD rows on our SITE (`zadiab/openroad/place_rows.tcl`) |
 | `zadiab/pipeline.py` | pipelined dual-rail adders (FA, RCA4, CLA4) as structural Verilog |
 | `zadiab/block/` | the block flow: `netlist` (reader, phases), `floorplan` (rows per phase, feedthrough columns), `pnr` (+ `pnr.tcl`: OpenROAD with fence regions, straps, fill), `merge` (GDS and CDL), `flow` (`make block`), `demo`, `shuttle`, `sim` (the routed FA in ngspice), `allcells` (the every-cell test block) |
-| `zadiab/char/` | characterisation: `pex` (Magic), `clocks` (four phases, CX and DISCHG pulses), `bench` (ngspice decks), `analyze`, `run`, `coupling` (Y/Y_N to the clocks, on the extraction), `liberty`, `security`, `stdcell` (context), `mismatch` (Monte Carlo), `datasheet` |
+| `zadiab/char/` | characterisation: `pex` (Magic), `clocks` (four phases, CX and DISCHG pulses), `bench` (ngspice decks), `analyze`, `run`, `coupling` (twin nets alike to every net, on the extraction), `liberty`, `security`, `stdcell` (context), `mismatch` (Monte Carlo), `datasheet` |
 | `zadiab/metrics.py`, `tests/cases/` | energy/peak per cycle, NED, NSD; hand-worked traces |
 | `zadiab/verilog.py` | behavioural Verilog with `specify` (timing from the Liberty) |
 | `views/` | committed views: LEF, Liberty (typ, slow), Verilog |

@@ -78,11 +78,13 @@ run had shown up to 8 fJ of numerical "data dependence" in single cycles
 (at T/600 the meters agree with a T/3000 run within 0.3 fJ).
 
 Beside the simulation, `zadiab/char/coupling.py` checks on every extracted
-netlist that Y and Y_N couple alike to each clock net (within 0.05 fF or
-5 %): what a clock edge sees of one output it must see of the other.  The
-synthesiser routes Y and Y_N as mirror images where it can (each half's tree
-copied mirrored for the other net, only the two axis crossings differ);
-`reports/security.md` lists each cell's couplings and verdict.
+netlist that twin nets see the same capacitance to every other net: Y and
+Y_N, each input's two rails, and the internal nodes that stand in for each
+other (the limits and the definition of twins: `docs/specification.md`,
+"Twin coupling").  The extraction keeps the netlist's names for internal
+nets (the synthesiser labels each on Metal1), so the check names the pair
+and the net that differ; `reports/coupling.csv` and `reports/security.md`
+list, per pair, the worst net and how many are off.
 
 Checks per cycle: the output levels in the middle of the hold phase
 (function), energy drawn from each clock (`zadiab/metrics.py`), peak

@@ -14,21 +14,20 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 | NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.188 (typ, 1 MHz); NSD 0.086 (typ, 1 MHz); NED 0.179 (typ, 10 MHz); NSD 0.080 (typ, 10 MHz); NED 0.174 (slow, 10 MHz) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.034 (typ, 1 MHz); NSD 0.011 (typ, 1 MHz); NED 0.032 (typ, 10 MHz); NSD 0.010 (typ, 10 MHz); NED 0.032 (slow, 10 MHz) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_xor3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.066 (typ, 1 MHz); NSD 0.016 (typ, 1 MHz); NED 0.066 (typ, 10 MHz); NSD 0.017 (typ, 10 MHz); NED 0.079 (slow, 10 MHz) | reports/security.csv |
-| Y/Y_N coupling of `zadiab_2n2n2p_and2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.555 / 0.246 fF, CX 0.144 / 0.232 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_2n2n2p_invbuf_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.268 / 0.155 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_2n2n2p_xor2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.823 / 0.624 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_and2_x1` | within 0.05 fF or 5 % to each clock | CX 0.249 / 0.185 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_and2_x2` | within 0.05 fF or 5 % to each clock | DISCHG 3.339 / 3.637 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_and3_x1` | within 0.05 fF or 5 % to each clock | CX 1.878 / 1.626 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_invbuf_nocx_x1` | within 0.05 fF or 5 % to each clock | CX 0.267 / 0.147 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_invbuf_nocx_x2` | within 0.05 fF or 5 % to each clock | DISCHG 1.467 / 1.704 fF, CX 0.276 / 0.223 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_invbuf_x2` | within 0.05 fF or 5 % to each clock | DISCHG 2.082 / 2.444 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_maj3_x1` | within 0.05 fF or 5 % to each clock | DISCHG 1.294 / 1.205 fF, CX 2.500 / 1.285 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_mux2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 1.415 / 1.629 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_or2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 2.215 / 1.637 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_xor2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 2.563 / 2.774 fF, CX 0.319 / 0.380 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_xor2_x2` | within 0.05 fF or 5 % to each clock | CX 0.857 / 0.757 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_cssal_xor3_x1` | within 0.05 fF or 5 % to each clock | CX 1.055 / 1.665 fF | reports/coupling.csv |
-| Y/Y_N coupling of `zadiab_ecrl_invbuf_x1` | within 0.05 fF or 5 % to each clock | CX 0.030 / 0.169 fF | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_and2_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 1.407 / 0.295 fF (8 nets off); A/A_N to Y_N 1.274 / 0.553 fF (10 nets off); B/B_N to M 0.311 / 0.078 fF (3 nets off); M/MB to B 0.311 / 0.000 fF (9 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_and2_x2` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to M 0.149 / 0.742 fF (8 nets off); A/A_N to Y 2.620 / 0.810 fF (8 nets off); B/B_N to Y 0.027 / 0.601 fF (4 nets off); M/MB to Y 0.149 / 0.860 fF (8 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_and3_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to B 0.475 / 0.861 fF (7 nets off); A/A_N to B 0.043 / 2.606 fF (11 nets off); B/B_N to A_N 2.606 / 0.374 fF (11 nets off); C/C_N to M2 0.320 / 0.043 fF (5 nets off); D1/M1 to B_N 0.490 / 0.049 fF (6 nets off); D2/M2 to C 0.000 / 0.320 fF (8 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_invbuf_nocx_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.287 / 0.727 fF (3 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_invbuf_nocx_x2` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.370 / 0.622 fF (3 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_invbuf_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.499 / 0.123 fF (1 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_invbuf_x2` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 1.373 / 0.832 fF (3 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_maj3_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to CX 2.500 / 1.285 fF (16 nets off); A/A_N to Z 1.012 / 0.111 fF (14 nets off); B/B_N to C 0.614 / 0.000 fF (12 nets off); C/C_N to B 0.614 / 0.000 fF (12 nets off); K1/K1_N to A 0.876 / 0.005 fF (6 nets off); K1/KB1 to A_N 0.006 / 1.031 fF (14 nets off); K1/KB1_N to A_N 0.006 / 1.603 fF (10 nets off); K1_N/KB1 to Y 0.500 / 0.052 fF (12 nets off); K1_N/KB1_N to A 0.005 / 0.963 fF (12 nets off); K2/K2_N to Y_N 0.131 / 1.331 fF (8 nets off); K2/KB2 to Y 0.967 / 0.045 fF (10 nets off); K2/KB2_N to Y 0.967 / 0.001 fF (11 nets off); K2_N/KB2 to Y_N 1.331 / 0.000 fF (12 nets off); K2_N/KB2_N to Y_N 1.331 / 0.125 fF (12 nets off); KB1/KB1_N to A 0.170 / 0.963 fF (9 nets off); KB2/KB2_N to C 0.301 / 0.000 fF (8 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_mux2_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to M4 0.061 / 0.377 fF (7 nets off); A/A_N to Y 0.000 / 0.210 fF (5 nets off); B/B_N to M4 0.265 / 0.000 fF (4 nets off); S/S_N to CX 0.005 / 0.743 fF (14 nets off); M1/M2 to S 0.037 / 0.334 fF (9 nets off); M1/M3 to A_N 0.139 / 0.000 fF (2 nets off); M1/M4 to S 0.037 / 0.323 fF (9 nets off); M2/M3 to S 0.334 / 0.035 fF (9 nets off); M2/M4 to Y 0.376 / 0.061 fF (5 nets off); M3/M4 to S 0.035 / 0.323 fF (9 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_or2_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to DISCHG 2.215 / 1.637 fF (5 nets off); A/A_N to CX 0.881 / 0.109 fF (6 nets off); B/B_N to E 0.558 / 0.175 fF (2 nets off); M/MB to B_N 0.189 / 0.000 fF (6 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_xor2_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to S2 0.988 / 0.115 fF (8 nets off); A/A_N to S1 1.223 / 0.657 fF (4 nets off); B/B_N to Y 0.212 / 0.008 fF (2 nets off); S1/S2 to VSS 1.977 / 0.965 fF (10 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_xor2_x2` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.657 / 1.494 fF (6 nets off); A/A_N to S1 2.570 / 0.965 fF (6 nets off); B/B_N to S1 0.483 / 0.999 fF (7 nets off); S1/S2 to A 2.570 / 0.566 fF (9 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_xor3_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to R_N 0.153 / 0.768 fF (13 nets off); A/A_N to R 0.434 / 0.000 fF (6 nets off); B/B_N to S2 1.452 / 0.079 fF (11 nets off); C/C_N to Y 0.009 / 0.221 fF (5 nets off); R/R_N to Y_N 0.118 / 0.768 fF (6 nets off); S1/S2 to DISCHG 0.639 / 2.160 fF (12 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_row_buf_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.499 / 0.123 fF (1 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_row_buf_x4` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 1.538 / 1.202 fF (1 nets off) | reports/coupling.csv |
 | Setup and hold in the Liberty | swept per pin and corner | every constraint is T/8 = 12.5000 ns (the clocking's, not measured) | views/*.lib |
-| PRESENT S-box in 2N-2N2P and CSSAL (part 5) | placed, routed, signed off and measured | not started | zadiab/pipeline.py |
+| PRESENT S-box in 2N-2N2P and CSSAL | placed, routed, signed off and measured | not started | zadiab/pipeline.py |
