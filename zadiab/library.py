@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cdl, lef, template
-from .synth import synthesize, write_gds
+from .synth import drawn, synthesize, write_gds
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "netlists"
@@ -101,7 +101,7 @@ def build(only=None, out: Path = BUILD, tpl_path=None, quiet=False,
     for b in built:
         write_gds([b.geo], out / "gds" / f"{b.name}.gds")
         _atomic_write(out / "cdl" / f"{b.name}.cdl",
-                      cdl.sized_text(b.cell, tpl))
+                      cdl.sized_text(b.cell, tpl, drawn(b.geo)))
     boxes = write_gds([b.geo for b in built], out / "gds" / f"{LIB_TOP}.gds",
                       top=LIB_TOP)
     _atomic_write(out / "lef" / "zadiab.lef", lef.library(

@@ -7,7 +7,7 @@ from pathlib import Path
 from .. import cdl, template
 from . import choices
 from .layout import CellGeometry, LayoutError, build, build_row, to_klayout
-from .place import PlaceError, fingers_of, placements
+from .place import PlaceError, fingers_of, junctions, placements
 from .route import CellRouter, RouteError
 
 from ..arch import CLOCK_NETS as CLOCK_PINS
@@ -103,6 +103,13 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
                     budget -= e.steps
     raise SynthError(f"{cell.path}: no placement of {cell.name} routes "
                      f"({last})")
+
+
+def drawn(geo: CellGeometry) -> dict:
+    """Finger name -> (left, right) Junctions (net, area, perimeter) of
+    every finger of a drawn cell, both strips: what the sized CDL
+    (zadiab.cdl.sized_text) writes."""
+    return {**junctions(geo.nstrip), **junctions(geo.pstrip)}
 
 
 #: Space between cells in a library GDS with a top cell, so that the cells

@@ -27,7 +27,7 @@ import itertools
 from dataclasses import dataclass
 
 from ..arch import arch
-from ..cdl import Cell
+from ..cdl import Cell, finger_names
 from ..rules import rules
 
 #: Nets whose diffusions are drawn straight onto a rail (not routed).
@@ -53,7 +53,7 @@ def mirror_map(nets) -> dict:
 
 @dataclass(frozen=True)
 class Finger:
-    name: str       # finger name, e.g. MP1.2
+    name: str       # finger name, e.g. MP1_2 (zadiab.cdl.finger_names)
     device: str     # netlist device name
     kind: str       # 'n' or 'p'
     d: str
@@ -99,12 +99,76 @@ class Strip:
     breaks: int = 0
 
 
+@dataclass(frozen=True)
+class Junction:
+    """One side of a finger as drawn: the diffusion's net and the finger's
+    share of its area (um2) and perimeter (um)."""
+    net: str
+    area: float
+    perimeter: float
+
+
+def _outline(strip: Strip, d: Diff) -> tuple:
+    """(area, perimeter) of the Activ over a diffusion: the part of the
+    strip's Activ between its gate(s) and the strip end or gap.  The
+    fingers' Activ rectangles share one edge (the NMOS bottoms, the PMOS
+    tops, zadiab.synth.layout), so the outline is a skyline: at every x the
+    widest rectangle there.  The perimeter is the whole outline, the edges
+    along the gates included (the kit's convention for ps/pd)."""
+    xs = sorted({d.x0, d.x1} | {x for a in strip.actives for x in a[:2]
+                                if d.x0 < x < d.x1})
+    spans = list(zip(xs, xs[1:]))
+    hs = [max((w for x0, x1, w in strip.actives
+               if x0 < (a + b) / 2 < x1), default=0.0) for a, b in spans]
+    if not hs or min(hs) <= 0:
+        raise PlaceError(f"diffusion {d.net} at {d.x0}..{d.x1} is not "
+                         "covered by Activ")
+    area = sum(h * (b - a) for h, (a, b) in zip(hs, spans))
+    perim = 2 * (d.x1 - d.x0) + hs[0] + hs[-1] + sum(
+        abs(p - q) for p, q in zip(hs, hs[1:]))
+    return area, perim
+
+
+def junctions(strip: Strip) -> dict:
+    """Finger name -> (left, right) Junctions of every finger as drawn.  A
+    diffusion between two gates is split equally between the two fingers
+    (as the kit's model does for the inner diffusions of a multi-finger
+    device, and as Magic's extraction does); an end diffusion belongs to
+    its one finger."""
+    out = {}
+    for d in strip.diffs:
+        area, perim = _outline(strip, d)
+        lft = [g for g in strip.gates
+               if abs(g.xc + g.finger.l / 2 - d.x0) < 1e-6]
+        rgt = [g for g in strip.gates
+               if abs(g.xc - g.finger.l / 2 - d.x1) < 1e-6]
+        n = len(lft) + len(rgt)
+        if n == 0:
+            raise PlaceError(f"diffusion {d.net} at {d.x0}..{d.x1} borders "
+                             "no gate")
+        j = Junction(d.net, round(area / n, 9), round(perim / n, 9))
+        # a gate's left diffusion is its finger's .d, its right one .s
+        for g in lft:
+            if g.finger.s != d.net:
+                raise PlaceError(f"finger {g.finger.name}: source {g.finger.s}"
+                                 f" drawn on diffusion {d.net}")
+            out.setdefault(g.finger.name, [None, None])[1] = j
+        for g in rgt:
+            if g.finger.d != d.net:
+                raise PlaceError(f"finger {g.finger.name}: drain {g.finger.d}"
+                                 f" drawn on diffusion {d.net}")
+            out.setdefault(g.finger.name, [None, None])[0] = j
+    for g in strip.gates:
+        if None in out.get(g.finger.name, (None,)):
+            raise PlaceError(f"finger {g.finger.name} lacks a diffusion")
+    return {k: tuple(v) for k, v in out.items()}
+
+
 def fingers_of(cell: Cell, sizes: dict) -> list:
     out = []
     for d in cell.devices:
         s = sizes[d.name]
-        for i in range(s.fingers):
-            nm = d.name if s.fingers == 1 else f"{d.name}.{i + 1}"
+        for nm in finger_names(d.name, s.fingers):
             out.append(Finger(nm, d.name, d.kind, d.d, d.g, d.s, s.wf, s.l,
                               d.role))
     return out
