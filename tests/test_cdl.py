@@ -1,4 +1,7 @@
-"""The CDL reader: good netlists read, bad ones fail naming file and line."""
+"""The CDL reader: good netlists read, bad ones fail naming file and line;
+the sized CDL writer lists every finger with its drawn diffusions."""
+import re
+
 import pytest
 
 from zadiab import cdl, template
@@ -26,9 +29,54 @@ def write(tmp_path, text, name="zadiab_cssal_t_x1"):
 def test_library_netlists_read_and_size(path):
     c = cdl.read(path)
     assert c.name == path.stem
-    sized = cdl.sized_text(c, template.load())
-    assert f".SUBCKT {c.name} " in sized
-    assert ("w=" in sized) == bool(c.devices)
+    sz = cdl.sizes(c, template.load())
+    assert set(sz) == {d.name for d in c.devices}
+
+
+def _drawn(c, flip=()):
+    """Every finger of a cell 'drawn' between its own nets (drain left),
+    1 um2 and 4 um a side; the fingers named in flip drawn the other way
+    round."""
+    from zadiab.synth.place import Junction
+    out = {}
+    for d in c.devices:
+        for fn in cdl.finger_names(d.name, cdl.sizes(c, template.load())[
+                d.name].fingers):
+            lr = (Junction(d.d, 1.0, 4.0), Junction(d.s, 0.5, 3.0))
+            out[fn] = lr[::-1] if fn in flip else lr
+    return out
+
+
+def test_sized_text_lists_fingers_with_their_diffusions(tmp_path):
+    c = cdl.read(write(tmp_path, GOOD.replace("role=latch", "role=eval")))
+    text = cdl.sized_text(c, template.load(), _drawn(c, flip={"MN1_2"}))
+    lines = [ln.split() for ln in text.splitlines() if ln.startswith("M")]
+    assert [t[0] for t in lines] == ["MN1_1", "MN1_2", "MN2_1", "MN2_2",
+                                     "MP1", "MP2"]
+    # each side goes to the terminal on its net, however the finger lies
+    for t in lines:
+        assert "ng=1" in t
+        assert {"as=0.5p", "ad=1p", "ps=3u", "pd=4u"} <= set(t)
+
+
+def test_sized_text_refuses_a_finger_drawn_on_other_nets(tmp_path):
+    from zadiab.synth.place import Junction
+    c = cdl.read(write(tmp_path, GOOD))
+    drawn = _drawn(c)
+    drawn["MN2"] = (Junction("Y", 1.0, 4.0), drawn["MN2"][1])
+    with pytest.raises(CDLError, match="finger MN2 drawn between Y and VSS"):
+        cdl.sized_text(c, template.load(), drawn)
+    del drawn["MN2"]
+    with pytest.raises(CDLError, match="finger MN2 of MN2 is not in the"):
+        cdl.sized_text(c, template.load(), drawn)
+
+
+def test_sized_text_refuses_a_finger_named_like_a_device(tmp_path):
+    text = GOOD.replace("role=latch", "role=eval").replace("MN2 ", "MN1_2 ")
+    c = cdl.read(write(tmp_path, text))
+    where = re.escape(f"{tmp_path}") + ".*:4: "
+    with pytest.raises(CDLError, match=where + ".*finger MN1_2 would be"):
+        cdl.sizes(c, template.load())
 
 
 def test_good(tmp_path):

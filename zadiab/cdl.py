@@ -243,6 +243,15 @@ def sizes(cell: Cell, tpl: Template) -> dict:
     for d in cell.devices:
         out[d.name] = tpl.size(d.model, d.role, cell.drive,
                                where=f"{cell.path}:{d.line}: {d.name}: ")
+    names = {d.name for d in cell.devices}
+    for d in cell.devices:
+        if out[d.name].fingers == 1:
+            continue
+        clash = names & set(finger_names(d.name, out[d.name].fingers))
+        if clash:
+            raise CDLError(f"{cell.path}:{d.line}: device {d.name}: its "
+                           f"finger {sorted(clash)[0]} would be named like "
+                           "another device")
     return out
 
 
@@ -282,15 +291,9 @@ def sized_text(cell: Cell, tpl: Template, drawn: dict,
            f".SUBCKT {cell.name} {' '.join(cell.ports)}",
            "*.PININFO " + " ".join(f"{p}:{cell.pininfo[p]}" for p in
                                     cell.ports)]
-    names = {d.name for d in cell.devices}
     for d in cell.devices:
         s: Size = sz[d.name]
-        fnames = finger_names(d.name, s.fingers)
-        if s.fingers > 1 and names & set(fnames):
-            raise CDLError(f"{cell.path}:{d.line}: device {d.name}: finger "
-                           f"name {sorted(names & set(fnames))[0]} is "
-                           "another device's name")
-        for fn in fnames:
+        for fn in finger_names(d.name, s.fingers):
             if fn not in drawn:
                 raise CDLError(f"{cell.path}:{d.line}: finger {fn} of "
                                f"{d.name} is not in the layout")
