@@ -55,6 +55,18 @@ extracts the whole library in half a second with no further Python, and its
 hv devices come out as the kit's `sg13_hv_nmos`/`sg13_hv_pmos` subcircuits.
 Port order is Magic's; the benches read it from the `.subckt` line.
 
+The schematic, `build/cdl/<cell>.cdl` (what the kit's LVS compares the
+layout with), is written after placement and describes the devices as
+drawn: one line per finger (`ng=1`, fingers named `MN5_1`, `MN5_2`, ...),
+each drain and source with the area and perimeter of its diffusion
+(`as`/`ad`/`ps`/`pd`: the whole Activ outline, gate edges included; a
+diffusion between two gates split equally between them, as the kit's model
+and Magic do).  Left to the model's defaults from `ng`, a diffusion two
+devices share counted as an end diffusion of each (up to 2.7 times the
+drawn area on a net), and INV x2's two opposite Cx fingers gave Y and Y_N
+different areas.  Per net the totals equal Magic's extraction
+(`tests/test_sized_cdl.py`).
+
 ## Benches
 
 `zadiab/char/bench.py`: the cell under test on phase 1 with its own clock
