@@ -258,8 +258,8 @@ def sizes(cell: Cell, tpl: Template) -> dict:
 def finger_names(device: str, fingers: int) -> list:
     """The names of a device's fingers, as the synthesiser places them and
     the sized CDL lists them: the device's own name for one finger, else
-    MN5_1, MN5_2, ... (a dot would read as a hierarchy separator in
-    ngspice)."""
+    MN5_1, MN5_2, ... (not MN5.1: ngspice joins the names of a flattened
+    hierarchy with dots)."""
     if fingers == 1:
         return [device]
     return [f"{device}_{i}" for i in range(1, fingers + 1)]
