@@ -62,3 +62,29 @@ def test_a_short_monte_carlo_run_is_listed(tmp_path):
         head + "".join(full.splitlines(True)[1:]))        # one sample short
     got = shortfalls.mismatch(tmp_path)
     assert len(got) == 1 and f"`{CELLS[0]}` {SAMPLES - 1}" in got[0][2]
+
+
+def _styles(path, ned_syal):
+    rows = [{"cell": cell, "style": cell.split("_")[1], "corner": c,
+             "frequency_mhz": f, "ned": ned, "nsd": 0.01}
+            for c, f in shortfalls.SYAL_POINTS
+            for cell, ned in ((shortfalls.SYAL, ned_syal),
+                              (shortfalls.ECRL, 0.8))]
+    with open(path / "security.csv", "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=list(rows[0]))
+        w.writeheader()
+        w.writerows(rows)
+
+
+def test_syal_just_under_its_factor_below_ecrl_is_listed(tmp_path):
+    f = shortfalls.SYAL_NED_FACTOR
+    _styles(tmp_path, 0.8 / (f - 0.01))         # 3.99 x below ECRL
+    got = shortfalls.syal_security(tmp_path)
+    assert [r[0] for r in got] == ["SyAL's symmetric discharge"]
+    assert got[0][2].count("against 0.800") == len(shortfalls.SYAL_POINTS)
+
+
+def test_syal_just_past_its_factor_below_ecrl_is_not_listed(tmp_path):
+    f = shortfalls.SYAL_NED_FACTOR
+    _styles(tmp_path, 0.8 / (f + 0.01))         # 4.01 x below ECRL
+    assert shortfalls.syal_security(tmp_path) == []

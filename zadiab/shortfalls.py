@@ -26,6 +26,12 @@ OUT = REPORTS / "shortfalls.md"
 #: extracted netlists with real drivers and loads.
 NED_MAX = {("typ", "1"): 0.02, ("typ", "10"): 0.02, ("slow", "10"): 0.03}
 NSD_MAX = {("typ", "1"): 0.005, ("typ", "10"): 0.005}
+#: SyAL's symmetric discharge (docs/library.md, The other styles): its NED
+#: at least this many times below ECRL's, the unprotected reference, on the
+#: same bench, at each of SYAL_POINTS (corner, MHz).
+SYAL_NED_FACTOR = 4.0
+SYAL_POINTS = (("typ", "1"), ("typ", "10"), ("slow", "10"))
+SYAL, ECRL = "zadiab_syal_invbuf_x1", "zadiab_ecrl_invbuf_x1"
 #: Generating the whole library on 2 cores: faster than 12 CSSAL cells on 8
 #: cores took before (issue 9).
 BUILD_MAX_S = 35.0
@@ -67,6 +73,29 @@ def cssal_security(reports: Path = REPORTS) -> list:
                         "(typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz)",
                         "; ".join(bad), where))
     return out
+
+
+def syal_below_ecrl(ned_syal: float, ned_ecrl: float) -> bool:
+    """SyAL's NED is at least SYAL_NED_FACTOR times below ECRL's."""
+    return ned_syal * SYAL_NED_FACTOR <= ned_ecrl
+
+
+def syal_security(reports: Path = REPORTS) -> list:
+    where = "reports/security.csv"
+    target = (f"NED of `{SYAL}` at least {SYAL_NED_FACTOR:g} x below "
+              f"`{ECRL}`'s (" + ", ".join(f"{c} {f} MHz" for c, f in
+                                         SYAL_POINTS) + ")")
+    ned = {(r["cell"], r["corner"], r["frequency_mhz"]): float(r["ned"])
+           for r in _rows(reports / "security.csv")}
+    bad = []
+    for c, f in SYAL_POINTS:
+        s, e = ned.get((SYAL, c, f)), ned.get((ECRL, c, f))
+        if s is None or e is None:
+            bad.append(f"{c} {f} MHz not measured")
+        elif not syal_below_ecrl(s, e):
+            bad.append(f"{s:.3f} against {e:.3f} ({c}, {f} MHz)")
+    return [("SyAL's symmetric discharge", target, "; ".join(bad),
+             where)] if bad else []
 
 
 def coupling(reports: Path = REPORTS) -> list:
@@ -147,7 +176,7 @@ def mismatch(reports: Path = REPORTS) -> list:
     return []
 
 
-FIGURES = (cssal_security, coupling, build_time, setup_hold, sbox, mismatch)
+FIGURES = (cssal_security, syal_security, coupling, build_time, setup_hold, sbox, mismatch)
 
 
 def rows() -> list:

@@ -14,6 +14,7 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 | NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.188 (typ, 1 MHz); NSD 0.086 (typ, 1 MHz); NED 0.179 (typ, 10 MHz); NSD 0.080 (typ, 10 MHz); NED 0.174 (slow, 10 MHz) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.034 (typ, 1 MHz); NSD 0.011 (typ, 1 MHz); NED 0.032 (typ, 10 MHz); NSD 0.010 (typ, 10 MHz); NED 0.032 (slow, 10 MHz) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_xor3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.066 (typ, 1 MHz); NSD 0.016 (typ, 1 MHz); NED 0.066 (typ, 10 MHz); NSD 0.017 (typ, 10 MHz); NED 0.079 (slow, 10 MHz) | reports/security.csv |
+| SyAL's symmetric discharge | NED of `zadiab_syal_invbuf_x1` at least 4 x below `zadiab_ecrl_invbuf_x1`'s (typ 1 MHz, typ 10 MHz, slow 10 MHz) | 0.830 against 0.838 (typ, 1 MHz); 0.802 against 0.807 (typ, 10 MHz); 0.820 against 0.823 (slow, 10 MHz) | reports/security.csv |
 | Y/Y_N coupling of `zadiab_2n2n2p_and2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.555 / 0.246 fF, CX 0.144 / 0.232 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_2n2n2p_invbuf_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.268 / 0.155 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_2n2n2p_xor2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.823 / 0.624 fF | reports/coupling.csv |

@@ -95,3 +95,10 @@ Window 2, points t = 1.75, 2, 3, p = 7, 8, 4 (p(2) = 2*4 = 8):
 * NED = (63/8 - 43/8)/(63/8) = 20/63 = **20/63** (~0.31746).
 * mean = (43/8 + 63/8)/2 = 106/16 = 53/8; deviations -10/8, +10/8;
   sigma = 10/8 = 5/4; NSD = (5/4)/(53/8) = 40/212 = **10/53** (~0.18868).
+
+## `zadiab_syalvpc_invbuf_x1.cdl` — a damaged SyAL
+
+Not a metric case: the first reading of SyAL (its BR pair two PMOS gated
+by VPC), kept as a netlist for `tests/test_styles.py`, which draws,
+extracts and simulates it beside ECRL and SyAL and requires that it fails
+the comparison SyAL passes (`docs/library.md`, The other styles).
