@@ -12,6 +12,7 @@ compares every value with its code).  A limit not yet met is a row of
 | CSSAL NED, slow 10 MHz | 0.03 | `zadiab.shortfalls: NED_MAX[("slow", "10")]` | as above |
 | CSSAL NSD, typ 1 MHz | 0.005 | `zadiab.shortfalls: NSD_MAX[("typ", "1")]` | as above |
 | CSSAL NSD, typ 10 MHz | 0.005 | `zadiab.shortfalls: NSD_MAX[("typ", "10")]` | as above |
+| SyAL NED below ECRL's | 4 x | `zadiab.shortfalls: SYAL_NED_FACTOR` | extracted, the same bench, typ 1 and 10 MHz and slow 10 MHz (`reports/security.csv`) |
 | twin coupling, absolute | 0.05 fF | `zadiab.char.coupling: TOL_F * 1e15` | every twin pair's capacitance to every other net, extracted (`reports/coupling.csv`) |
 | twin coupling, relative | 5 % | `zadiab.char.coupling: TOL_REL * 100` | as above: the larger of the two terms is the limit |
 

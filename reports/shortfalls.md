@@ -14,6 +14,7 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 | NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.188 (typ, 1 MHz); NSD 0.086 (typ, 1 MHz); NED 0.179 (typ, 10 MHz); NSD 0.080 (typ, 10 MHz); NED 0.174 (slow, 10 MHz) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.034 (typ, 1 MHz); NSD 0.011 (typ, 1 MHz); NED 0.032 (typ, 10 MHz); NSD 0.010 (typ, 10 MHz); NED 0.032 (slow, 10 MHz) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_xor3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.066 (typ, 1 MHz); NSD 0.016 (typ, 1 MHz); NED 0.066 (typ, 10 MHz); NSD 0.017 (typ, 10 MHz); NED 0.079 (slow, 10 MHz) | reports/security.csv |
+| SyAL's symmetric discharge | NED of `zadiab_syal_invbuf_x1` at least 4 x below `zadiab_ecrl_invbuf_x1`'s (typ 1 MHz, typ 10 MHz, slow 10 MHz) | 0.830 against 0.838 (typ, 1 MHz); 0.802 against 0.807 (typ, 10 MHz); 0.820 against 0.823 (slow, 10 MHz) | reports/security.csv |
 | Twin coupling of `zadiab_cssal_and2_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 1.407 / 0.295 fF (8 nets off); A/A_N to Y_N 1.274 / 0.553 fF (10 nets off); B/B_N to M 0.311 / 0.078 fF (3 nets off); M/MB to B 0.311 / 0.000 fF (9 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_cssal_and2_x2` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to M 0.149 / 0.742 fF (8 nets off); A/A_N to Y 2.620 / 0.810 fF (8 nets off); B/B_N to Y 0.027 / 0.601 fF (4 nets off); M/MB to Y 0.149 / 0.860 fF (8 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_cssal_and3_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to B 0.475 / 0.861 fF (7 nets off); A/A_N to B 0.043 / 2.606 fF (11 nets off); B/B_N to A_N 2.606 / 0.374 fF (11 nets off); C/C_N to M2 0.320 / 0.043 fF (5 nets off); D1/M1 to B_N 0.490 / 0.049 fF (6 nets off); D2/M2 to C 0.000 / 0.320 fF (8 nets off) | reports/coupling.csv |
