@@ -252,11 +252,13 @@ def prepare(run_dir: Path) -> None:
 
 def environment() -> dict:
     """The environment of an ngspice session: the kit's .spiceinit reads
-    PDK; and OpenMP threads that sleep when they wait.  The sessions run side
-    by side, one per corner, and ngspice's OpenMP threads spin while they
-    wait for each other: two sessions sharing two cores took 2 minutes for a
-    bench that takes 1.5 s alone (CI has two cores)."""
-    return dict(os.environ, PDK="ihp-sg13g2", OMP_WAIT_POLICY="passive")
+    PDK; one OpenMP thread a run (OMP_NUM_THREADS=1: parallelism comes from
+    several sessions, each in its own folder), which sleeps when it waits.
+    ngspice's OpenMP threads spin while they wait for each other: two
+    sessions sharing two cores took 2 minutes for a bench that takes 1.5 s
+    alone (CI has two cores)."""
+    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1",
+                OMP_WAIT_POLICY="passive")
 
 
 def run(deck_text: str, run_dir: Path, name: str) -> Path:

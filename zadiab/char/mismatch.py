@@ -116,7 +116,9 @@ def main(argv=None) -> int:
     pexd = pex.extract(BUILD / "gds" / f"{LIB_TOP}.gds",
                        sorted(set(cells) | {bench.DRIVER}), BUILD / "pex")
     t0 = time.perf_counter()
-    work = [(c, args.samples, pexd, BUILD / "mismatch") for c in cells]
+    # one run folder a worker (each session copies the kit's .spiceinit
+    # into its folder and writes its decks there)
+    work = [(c, args.samples, pexd, BUILD / "mismatch" / c) for c in cells]
     with ProcessPoolExecutor(len(work)) as ex:
         results = dict(ex.map(_job, work))
     nom = {}

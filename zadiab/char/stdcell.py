@@ -84,6 +84,7 @@ def simulate(functions_cload: dict, freq: float, cycles: int,
               f"wrdata stdcell.data {vecs_all}", "quit", ".endc", ".end"]
     bench.prepare(run_dir)
     (run_dir / "stdcell.sp").write_text("\n".join(lines) + "\n")
+    # bench.environment: OMP_NUM_THREADS=1, one thread a run
     pr = subprocess.run(["ngspice", "-b", "stdcell.sp"], cwd=run_dir,
                         env=bench.environment(), capture_output=True,
                         text=True)

@@ -1,0 +1,35 @@
+"""House rules the checks rely on: every ngspice run is one thread
+(OMP_NUM_THREADS=1) with the kit's PDK, every module that starts ngspice
+takes its environment from the one place that sets it, and the generated
+files the repository never holds are ignored by git."""
+import re
+from pathlib import Path
+
+from zadiab.char import bench
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_ngspice_environment_is_one_thread_and_the_kit():
+    env = bench.environment()
+    assert env["OMP_NUM_THREADS"] == "1"
+    assert env["PDK"] == "ihp-sg13g2"
+
+
+def test_every_ngspice_run_takes_that_environment():
+    runs = 0
+    for p in sorted((ROOT / "zadiab").rglob("*.py")):
+        text = p.read_text()
+        for m in re.finditer(r"subprocess\.run\(\s*\[\s*\"ngspice\"", text):
+            call = text[m.start():text.index(")", text.index("]", m.end()))]
+            assert "env=bench.environment(" in call or \
+                "env=environment(" in call, f"{p}: ngspice without " \
+                "bench.environment()"
+            runs += 1
+    assert runs >= 2
+
+
+def test_gitignore_hides_what_is_never_committed():
+    lines = (ROOT / ".gitignore").read_text().split()
+    for pat in ("*.spef", "*.def", "*.log", "/build/"):
+        assert pat in lines
