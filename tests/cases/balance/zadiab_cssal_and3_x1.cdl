@@ -1,0 +1,67 @@
+* A damaged copy for tests/test_balance.py: the AND3 whose balancing
+* branch is the input network's mirror image (D2 joined to Y_N through
+* B_N).  It meets the nodes, outputs, inputs and dischg rules but not the
+* hold rule: with B = 0 two input devices with high gates sit on the held
+* high output, with B = 1 one.
+* zadiab_cssal_and3_x1 -- CSSAL AND3/NAND3 (Lavanya & Karpagam, sec. 4.4 and 6;
+* Choi et al.'s charge-sharing symmetric adiabatic logic).
+*   Y = A and B and C, Y_N = not (A and B and C)
+* The CSSAL stage: supply switch MP1 (gate Dischg) from the power clock Vpc,
+* cross-coupled PMOS MP2/MP3 that charge and recover the outputs, the
+* cross-coupled NMOS latch MN1/MN2 that holds them, Dischg pull-downs on both
+* outputs and on every internal node of the input network, the equalising
+* transistor Cx, and the Eval switch MN5 at the foot of the input network.
+* Y_N is pulled low when the function is 1 (Y rises), Y when it is 0.
+.SUBCKT zadiab_cssal_and3_x1 A A_N B B_N C C_N Y Y_N VPC DISCHG EVAL CX VSS VNW
+* CX: the phase's Cx control, gate of MCX: high for the first half of the
+* wait quarter, before Dischg (zadiab/char/clocks.py).
+*.PININFO A:I A_N:I B:I B_N:I C:I C_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
+* MP1: supply switch from the power clock, gate Dischg
+MP1 P DISCHG VPC VNW sg13_hv_pmos role=supply
+* MP2: charges Y from Vpc when Y_N is low; recovers Y's charge to Vpc
+MP2 Y Y_N P VNW sg13_hv_pmos role=recovery
+* MP3: charges Y_N from Vpc when Y is low; recovers Y_N's charge to Vpc
+MP3 Y_N Y P VNW sg13_hv_pmos role=recovery
+* MN1: cross-coupled NMOS latch, holds Y low while Y_N is high
+MN1 Y Y_N VSS VSS sg13_hv_nmos role=latch
+* MN2: cross-coupled NMOS latch, holds Y_N low while Y is high
+MN2 Y_N Y VSS VSS sg13_hv_nmos role=latch
+* MN5: Eval switch, joins the input network to VSS during evaluation
+MN5 E EVAL VSS VSS sg13_hv_nmos role=eval
+* MN6: Dischg pull-down of Y
+MN6 Y DISCHG VSS VSS sg13_hv_nmos role=dischg
+* MN7: Dischg pull-down of Y_N
+MN7 Y_N DISCHG VSS VSS sg13_hv_nmos role=dischg
+* Cx: joins Y and Y_N after the recovery, before Dischg: the two outputs
+* share what the recovery left on them, whatever the data
+MCX Y CX Y_N VSS sg13_hv_nmos role=cx
+* Input network: fully connected chain: M1 follows Y_N when A is 1 and Y
+* otherwise; M2 follows M1 when B is 1 and Y otherwise; E joins M2 through C
+* and Y through C_N.
+MN10 Y_N A M1 VSS sg13_hv_nmos role=input
+MN11 Y A_N M1 VSS sg13_hv_nmos role=input
+MN12 M1 B M2 VSS sg13_hv_nmos role=input
+MN13 Y B_N M2 VSS sg13_hv_nmos role=input
+MN14 M2 C E VSS sg13_hv_nmos role=input
+MN15 Y C_N E VSS sg13_hv_nmos role=input
+* MN16/MN17: Dischg pull-downs of the internal nodes M1 and M2
+MN16 M1 DISCHG VSS VSS sg13_hv_nmos role=ndischg
+MN17 M2 DISCHG VSS VSS sg13_hv_nmos role=ndischg
+* Balancing (docs/library.md): the complement half is the network's mirror
+* image with Y and Y_N swapped.  D1 and D2 are M1 and M2 with their joins to
+* the outputs swapped (D1: Y through A, Y_N through A_N; D2: D1 through B,
+* Y_N through B_N) and no way to the foot E, so that exactly two of the four
+* nodes are joined to the high output in every input pattern; the devices
+* that reach the foot become dummies (off: gate on VSS), which give D2 and
+* Y_N the terminals M2 and Y have there.  mirror= names the device each one
+* faces across the axis.
+MN18 Y A D1 VSS sg13_hv_nmos role=balance mirror=MN10
+MN19 Y_N A_N D1 VSS sg13_hv_nmos role=balance mirror=MN11
+MN20 D1 B D2 VSS sg13_hv_nmos role=balance mirror=MN12
+MN21 Y_N B_N D2 VSS sg13_hv_nmos role=balance mirror=MN13
+* MN22, MN23: Dischg pull-downs of the balancing nodes
+MN22 D1 DISCHG VSS VSS sg13_hv_nmos role=ndischg mirror=MN16
+MN23 D2 DISCHG VSS VSS sg13_hv_nmos role=ndischg mirror=MN17
+MN24 D2 VSS Z VSS sg13_hv_nmos role=dummy mirror=MN14
+MN25 Y_N VSS Z VSS sg13_hv_nmos role=dummy mirror=MN15
+.ENDS

@@ -53,7 +53,26 @@ zadiab.balance`; a damaged AND2 without its balancing branch fails it):
   terminals to the high output;
 * **outputs**: Y and Y_N carry the same number of device terminals;
 * **inputs**: each input and its complement drive the same number of gates;
-* **dischg**: every internal node has a Dischg pull-down.
+* **dischg**: every internal node has a Dischg pull-down;
+* **hold**: every input pattern puts the same number of terminals of input
+  devices whose gate is high (the true rail of a 1, the complement rail of
+  a 0) on the high output itself.
+
+The hold rule is about the hold phase, when the driving stage recovers its
+outputs and every high input gate falls from VDD to 0.  A device with a
+terminal on the held output couples the output down through its gate
+overlap as its gate falls, and the recovery PMOS tops the output up from
+`VPC` at full VDD: a charge drawn from the power clock that depends on how
+many such devices the pattern puts there.  A device whose terminals are on
+internal nodes only draws nothing: a node joined to the output through an
+input device sits a threshold below it and is cut off as soon as the gate
+starts to fall.  Measured on the schematic with ideal inputs (typical
+corner, 10 MHz), the AND3 whose balancing branch was the network's mirror
+image drew 4.85 fJ from `VPC` in the hold phase when B was 0 (A_N or A and
+B_N on the high output) and 2.63 fJ when B was 1 (one device), and NED
+0.054; counting the devices on the nodes joined to the output as well would
+have found it balanced.  A device counts once for every terminal it has on
+the output (a gate capacitor with drain and source on it counts twice).
 
 The means is a **balancing branch**: for a network node M that is always
 joined to one output (through A to one, through A_N to the other), a node MB
@@ -69,7 +88,7 @@ faces across the axis).  Per function:
 | INV/BUF | none | nothing | self-dual: nothing to balance |
 | AND2 | M (Y_N through A, Y through A_N; E through B) | one of M, MB | MB: Y through A, Y_N through A_N; dummies for M's B device and Y's B_N device |
 | OR2 | M (as AND2, E through B_N) | one of M, MB | MB as AND2; dummies for M's B_N device and Y_N's B device |
-| AND3 | M1 (as AND2's M), M2 (M1 through B, Y through B_N; E through C) | two of M1, M2, D1, D2 | D1, D2: M1 and M2 with the outputs swapped; dummies for the C and C_N devices |
+| AND3 | M1 (as AND2's M), M2 (M1 through B, Y through B_N; E through C) | two of M1, M2, D1, D2, D3, nine terminals (D1 and D2 when A is 0 or all are 1, M1 and D3 when A is 1 and B 0, M1 and M2 when A and B are 1 and C 0) | D1: Y through A, Y_N through A_N; D2: D1 through C and through C_N; D3: M1 through B_N, E through B; dummies give Y_N two terminals, D2 and D3 one each.  The mirror image of the network (D2 on Y_N through B_N) meets the first four rules but not the hold rule: only the A and A_N devices may reach the high output |
 | XOR2 | S1, S2 | one (S1 or S2: the one not joined to the foot is on the high output) | fully connected and balanced as drawn |
 | XOR3 | S1, S2, R, R_N | two | fully connected and balanced as drawn |
 | MAJ3 | K1, K1_N, K2, K2_N | one of {K1, K1_N, KB1, KB1_N} and one of {K2, K2_N, KB2, KB2_N} | each node gets a twin with its output swapped (KB1: Y through A; KB2: Y through C, and complements), and dummies for the twin's missing foot terminals |

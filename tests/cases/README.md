@@ -95,3 +95,13 @@ Window 2, points t = 1.75, 2, 3, p = 7, 8, 4 (p(2) = 2*4 = 8):
 * NED = (63/8 - 43/8)/(63/8) = 20/63 = **20/63** (~0.31746).
 * mean = (43/8 + 63/8)/2 = 106/16 = 53/8; deviations -10/8, +10/8;
   sigma = 10/8 = 5/4; NSD = (5/4)/(53/8) = 40/212 = **10/53** (~0.18868).
+
+## `balance/` — netlists that the balance check must reject
+
+`balance/zadiab_cssal_and3_x1.cdl` is the AND3 whose balancing branch is
+the input network's mirror image with Y and Y_N swapped: D2 reaches Y_N
+through B_N.  Worked out by hand (true inputs A B C, high output Y_N unless
+all are 1): the input devices with a high gate and a terminal on the high
+output are MN19 (A_N) and MN21 (B_N) for 000 and 001, MN19 for 010 and
+011, MN10 (A) and MN21 for 100 and 101, MN10 for 110 and MN18 (A, on Y)
+for 111: two terminals when B is 0, one when B is 1.
