@@ -32,12 +32,9 @@ MN7 Y_N DISCHG VSS VSS sg13_hv_nmos role=dischg
 MCX Y CX Y_N VSS sg13_hv_nmos role=cx
 * Input network: fully connected chain: M1 follows Y_N when A is 1 and Y
 * otherwise; M2 follows M1 when B is 1 and Y otherwise; E joins M2 through C
-* and Y through C_N.  Placement: the devices of M1's A and A_N joins sit in
-* the complement half (mirror= on them names the device each one faces), so
-* that B, B_N, M2, D3 and E keep to the true half and A, A_N, D1, D2, C and
-* C_N to the complement half.
-MN10 Y_N A M1 VSS sg13_hv_nmos role=input mirror=MN14
-MN11 Y A_N M1 VSS sg13_hv_nmos role=input mirror=MN15
+* and Y through C_N.
+MN10 Y_N A M1 VSS sg13_hv_nmos role=input
+MN11 Y A_N M1 VSS sg13_hv_nmos role=input
 MN12 M1 B M2 VSS sg13_hv_nmos role=input
 MN13 Y B_N M2 VSS sg13_hv_nmos role=input
 MN14 M2 C E VSS sg13_hv_nmos role=input
@@ -55,27 +52,32 @@ MN17 M2 DISCHG VSS VSS sg13_hv_nmos role=ndischg
 * the hold phase (A or A_N: the hold rule of docs/library.md).  A copy of
 * the network with Y and Y_N swapped would balance the nodes too, but its
 * B_N device on Y_N puts a second falling gate on the high output whenever
-* B is 0.
+* B is 0.  Placement: the network keeps to the true half and D1, D2 to the
+* complement half; mirror= names the device each one faces across the axis,
+* chosen so that every device on Y faces one on Y_N (the outputs are routed
+* as mirror images of each other): D1's A and A_N devices face M1's, the
+* dummies on Y_N face the B_N and C_N devices on Y, D1-D2 faces M1-M2 and
+* M2-E, and D3's two devices face each other (MN26's two fingers sit one in
+* each half).
 * MN18/MN19: D1 is M1 with its joins to the outputs swapped (Y through A,
 * Y_N through A_N): high when A is 0 (on Y_N) or all inputs are 1 (on Y)
-MN18 Y A D1 VSS sg13_hv_nmos role=balance mirror=MN13
-MN19 Y_N A_N D1 VSS sg13_hv_nmos role=balance mirror=MN20
+MN18 Y A D1 VSS sg13_hv_nmos role=balance mirror=MN10
+MN19 Y_N A_N D1 VSS sg13_hv_nmos role=balance mirror=MN11
 * MN24/MN25: D2 follows D1 whatever C (through C and through C_N): the
 * second node charged with D1; C's and C_N's second gates
 MN24 D1 C D2 VSS sg13_hv_nmos role=balance mirror=MN12
-MN25 D1 C_N D2 VSS sg13_hv_nmos role=balance mirror=MN21
-* MN21: D3 follows M1 through B_N: charged with M1 when A is 1 and B is 0
-* (when M2 is not)
-MN21 M1 B_N D3 VSS sg13_hv_nmos role=balance
-* MN20: ties D3 to the foot E while B is 1, so that it is never left
-* floating; B's second gate
+MN25 D1 C_N D2 VSS sg13_hv_nmos role=balance mirror=MN14
+* MN20/MN21: D3 follows M1 through B_N (MN21): charged with M1 when A is 1
+* and B is 0 (when M2 is not); MN20 ties D3 to the foot E while B is 1, so
+* that it is never left floating (B's second gate)
 MN20 D3 B E VSS sg13_hv_nmos role=balance
+MN21 M1 B_N D3 VSS sg13_hv_nmos role=balance mirror=MN20
 * MN22, MN23, MN26: Dischg pull-downs of the balancing nodes
-MN22 D1 DISCHG VSS VSS sg13_hv_nmos role=ndischg mirror=MN17
-MN23 D2 DISCHG VSS VSS sg13_hv_nmos role=ndischg mirror=MN26
+MN22 D1 DISCHG VSS VSS sg13_hv_nmos role=ndischg mirror=MN16
+MN23 D2 DISCHG VSS VSS sg13_hv_nmos role=ndischg mirror=MN17
 MN26 D3 DISCHG VSS VSS sg13_hv_nmos role=ndischg
 * MN27, MN28: off (gate on VSS): they give Y_N the two terminals Y has
 * more, and D2 and D3 the one each lacks (both then hold M2's four)
-MN27 Y_N VSS D2 VSS sg13_hv_nmos role=dummy
-MN28 Y_N VSS D3 VSS sg13_hv_nmos role=dummy
+MN27 Y_N VSS D2 VSS sg13_hv_nmos role=dummy mirror=MN13
+MN28 Y_N VSS D3 VSS sg13_hv_nmos role=dummy mirror=MN15
 .ENDS
