@@ -15,8 +15,8 @@ One stage:
 | MN6, MN7 | `dischg` | empty both outputs while `DISCHG` is high |
 | MCX | `cx` | joins the outputs while `CX` pulses at the start of the wait, before `DISCHG`: the two share what the recovery left on the high one, so both hold the same charge whatever the data when `DISCHG` empties them; absent in `_nocx` cells |
 | MN1x | `input` | the input network between the outputs and the foot |
-| MN1x/MN2x | `balance` | balancing branches: copies of a network node's joins to the outputs with Y and Y_N swapped, never reaching the foot (below) |
-| MN1x/MN2x | `dummy` | off devices (gate on VSS, tied down onto the ptap ring) that stand where the original network reaches the foot, so a balancing node has its original's terminals and the halves stay mirror images |
+| MN1x/MN2x | `balance` | balancing branches: copies of a network node's joins to the outputs with Y and Y_N swapped, never reaching the foot, or (AND3) nodes that follow a network node (below) |
+| MN1x/MN2x | `dummy` | off devices (gate on VSS, tied down onto the ptap ring) that stand where the original network reaches the foot, so a balancing node has its original's terminals and the halves stay mirror images (AND3: they give Y_N and two balancing nodes the terminals they lack) |
 | MN1x/MN2x | `ndischg` (2 fingers) | empty every internal node of the input network (balancing nodes included) while `DISCHG` is high |
 
 `Y_N` is pulled low when the function is 1 (so `Y` rises with `VPC`), `Y`
@@ -47,13 +47,17 @@ internal nodes joined to it hold (a node cut off by a falling input in the
 hold phase is never recovered).  It draws the same energy for every input
 only if every input pattern charges the same capacitance.  The rule, checked
 at switch level for every netlist by `zadiab/balance.py` (`python -m
-zadiab.balance`; a damaged AND2 without its balancing branch fails it):
+zadiab.balance`; damaged copies fail it: AND2 without its balancing
+branch, the AND3 in `tests/cases/balance/`, and the planted cases of
+`tests/test_balance.py`):
 
 * **nodes**: every input pattern joins the same number of internal-node
   terminals to the high output;
 * **outputs**: Y and Y_N carry the same number of device terminals;
 * **inputs**: each input and its complement drive the same number of gates;
 * **dischg**: every internal node has a Dischg pull-down;
+* **pulldowns**: every input pattern joins internal nodes with the same
+  number of Dischg pull-downs to the high output;
 * **hold**: every input pattern puts the same number of terminals of input
   devices whose gate is high (the true rail of a 1, the complement rail of
   a 0) on the high output itself.
@@ -74,6 +78,14 @@ B_N on the high output) and 2.63 fJ when B was 1 (one device), and NED
 have found it balanced.  A device counts once for every terminal it has on
 the output (a gate capacitor with drain and source on it counts twice).
 
+The pulldowns rule is about the next `DISCHG` pulse: it charges the gates of
+all pull-downs alike, but a pull-down whose drain still holds the last
+cycle's charge takes a different gate charge.  An AND3 whose D1 and D2 (below)
+were one node of their nine terminals, with one pull-down, drew 0.63 fJ from
+`DISCHG` in a cycle after a pattern that charged it and 1.0 fJ after the
+patterns that charge two nodes with one pull-down each: NED 0.014 (schematic,
+typical corner, 10 MHz), 0.008 with D1 and D2 apart.
+
 The means is a **balancing branch**: for a network node M that is always
 joined to one output (through A to one, through A_N to the other), a node MB
 with the same joins to the *other* output and no way to the foot E is
@@ -88,13 +100,13 @@ faces across the axis).  Per function:
 | INV/BUF | none | nothing | self-dual: nothing to balance |
 | AND2 | M (Y_N through A, Y through A_N; E through B) | one of M, MB | MB: Y through A, Y_N through A_N; dummies for M's B device and Y's B_N device |
 | OR2 | M (as AND2, E through B_N) | one of M, MB | MB as AND2; dummies for M's B_N device and Y_N's B device |
-| AND3 | M1 (as AND2's M), M2 (M1 through B, Y through B_N; E through C) | two of M1, M2, D1, D2, D3, nine terminals (D1 and D2 when A is 0 or all are 1, M1 and D3 when A is 1 and B 0, M1 and M2 when A and B are 1 and C 0) | D1: Y through A, Y_N through A_N; D2: D1 through C and through C_N; D3: M1 through B_N, E through B; dummies give Y_N two terminals, D2 and D3 one each.  The mirror image of the network (D2 on Y_N through B_N) meets the first four rules but not the hold rule: only the A and A_N devices may reach the high output |
+| AND3 | M1 (as AND2's M), M2 (M1 through B, Y through B_N; E through C) | two of M1, M2, D1, D2, D3: nine terminals and two pull-downs (D1 and D2 when A is 0 or all are 1, M1 and D3 when A is 1 and B 0, M1 and M2 when A and B are 1 and C 0) | D1: Y through A, Y_N through A_N; D2: D1 through C and through C_N; D3: M1 through B_N, tied to E through B; dummies give Y_N two terminals, D2 and D3 one each.  The network's mirror image (D2 on Y_N through B_N, as AND2's MB) meets the nodes rule but not the hold rule: only the A and A_N devices may reach the high output.  Schematic NED with ideal inputs 0.054 -> 0.008 (typical, 10 MHz) |
 | XOR2 | S1, S2 | one (S1 or S2: the one not joined to the foot is on the high output) | fully connected and balanced as drawn |
 | XOR3 | S1, S2, R, R_N | two | fully connected and balanced as drawn |
 | MAJ3 | K1, K1_N, K2, K2_N | one of {K1, K1_N, KB1, KB1_N} and one of {K2, K2_N, KB2, KB2_N} | each node gets a twin with its output swapped (KB1: Y through A; KB2: Y through C, and complements), and dummies for the twin's missing foot terminals |
 
-The balancing costs area (AND2 12.96 -> 19.20 um wide, MAJ3 23.04 -> 39.84
-um) and energy (more charge is thrown away every cycle, the same in every
+The balancing costs area (AND2 12.96 -> 19.20 um wide, AND3 30.24 um,
+MAJ3 23.04 -> 39.84 um) and energy (more charge is thrown away every cycle, the same in every
 pattern): `reports/security.md` has the figures, `reports/cells.md` the
 sizes.
 
