@@ -116,7 +116,7 @@ module zadiab_cssal_and3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.769;  // clock to Y, Y_N (ns)
+    parameter real tcq = 4.093;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b10000000;
     // 1 only when every input pair is complementary
