@@ -102,3 +102,13 @@ Not a metric case: the first reading of SyAL (its BR pair two PMOS gated
 by VPC), kept as a netlist for `tests/test_styles.py`, which draws,
 extracts and simulates it beside ECRL and SyAL and requires that it fails
 the comparison SyAL passes (`docs/library.md`, The other styles).
+
+## `balance/` — netlists that the balance check must reject
+
+`balance/zadiab_cssal_and3_x1.cdl` is the AND3 whose balancing branch is
+the input network's mirror image with Y and Y_N swapped: D2 reaches Y_N
+through B_N.  Worked out by hand (true inputs A B C, high output Y_N unless
+all are 1): the input devices with a high gate and a terminal on the high
+output are MN19 (A_N) and MN21 (B_N) for 000 and 001, MN19 for 010 and
+011, MN10 (A) and MN21 for 100 and 101, MN10 for 110 and MN18 (A, on Y)
+for 111: two terminals when B is 0, one when B is 1.
