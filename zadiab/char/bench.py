@@ -13,6 +13,13 @@ ngspice session (one transient).  A bench:
 * a load on each output pair: ``fanout`` extracted ``invbuf_x1`` stages on
   phase 2.
 
+The same bench runs on the sized schematics (``view="schematic"``: the CUT,
+drivers and loads from ``zadiab.char.schematic``), which tells what the
+netlist does from what its layout adds; and with ideal inputs
+(``ideal=True``): no drivers, each input pin driven straight by an ideal
+phase-0-shaped dual-rail source (``clocks.data(..., k=0)``), which tells
+what the cell does from what its drivers' clocks do to it.
+
 The input vectors follow a de Bruijn sequence: every ordered pair of input
 vectors (so every transition 0->0, 0->1, 1->0, 1->1 of every input, in every
 context) appears once per pass.  Cycle j of the CUT is [jT, (j+1)T): its
@@ -72,10 +79,26 @@ class Bench:
     exchange: tuple = ()
     #: a name for benches of the same cell side by side (node prefix)
     tag: str = ""
+    #: "extracted" (Magic) or "schematic" (sized CDL): the netlists of the
+    #: CUT, its drivers and its loads
+    view: str = "extracted"
+    #: the inputs straight from ideal phase-0-shaped sources, no drivers
+    ideal: bool = False
+
+    @property
+    def variant(self) -> str:
+        """"" for the extracted bench with drivers, else "sch", "ideal" or
+        "schideal"."""
+        return (("sch" if self.view == "schematic" else "") +
+                ("ideal" if self.ideal else ""))
+
+    @property
+    def prefix(self) -> str:
+        return "_".join(x for x in (self.tag, self.variant) if x)
 
     @property
     def key(self) -> str:
-        return f"{self.tag}:{self.cell}" if self.tag else self.cell
+        return f"{self.prefix}:{self.cell}" if self.prefix else self.cell
 
 
 def de_bruijn_pairs(n_inputs: int) -> list:
@@ -120,7 +143,8 @@ def energy_meter(node: str, supply: str, source: str) -> list:
 
 
 def _sub(prefix, cell, pex, conn):
-    """An instance line in the extracted subcircuit's own port order."""
+    """An instance line in the subcircuit's own port order (Magic's for an
+    extraction, the CDL's for a schematic)."""
     order = ports(pex, cell)
     return f"X{prefix} " + " ".join(conn[p] for p in order) + f" {cell}"
 
@@ -129,7 +153,7 @@ def bench_text(b: Bench, pex: dict, T: float, vdd: float, fanout: int,
                cycles: int) -> str:
     """The netlist of one bench (nodes prefixed with the cell name)."""
     c = b.cell
-    p = f"{b.tag}_{c}." if b.tag else f"{c}."
+    p = f"{b.prefix}_{c}." if b.prefix else f"{c}."
     lines = [f"* ---- bench for {b.key}"]
     for k in range(clocks.PHASES):
         for kind in clocks.KINDS:
@@ -141,16 +165,26 @@ def bench_text(b: Bench, pex: dict, T: float, vdd: float, fanout: int,
     # data sources and drivers
     for i, name in enumerate(b.inputs):
         bits = [v[i] for v in b.vectors]
-        t, f = clocks.data(bits, T, vdd, k=3)
-        lines.append(f"V{p}D{name} {p}D{name} 0 " + clocks.spice_pwl(t))
-        lines.append(f"V{p}D{name}_N {p}D{name}_N 0 " + clocks.spice_pwl(f))
-        k = DRIVER_PHASE
-        conn = {"A": f"{p}D{name}", "A_N": f"{p}D{name}_N",
-                "Y": f"{p}drv{name}", "Y_N": f"{p}drv{name}_N",
-                "VPC": f"{p}VPC{k}", "DISCHG": f"{p}DISCHG{k}",
-                "EVAL": f"{p}EVAL{k}", "CX": f"{p}CX{k}", "VSS": "0",
-                "VNW": f"{p}VNW"}
-        lines.append(_sub(f"{p}drv{name}", DRIVER, pex[DRIVER], conn))
+        if b.ideal:
+            # the driver's outputs, ideal: phase-0-shaped dual rails
+            t, f = clocks.data(bits, T, vdd, k=DRIVER_PHASE)
+            lines.append(f"V{p}drv{name} {p}drv{name} 0 " +
+                         clocks.spice_pwl(t))
+            lines.append(f"V{p}drv{name}_N {p}drv{name}_N 0 " +
+                         clocks.spice_pwl(f))
+        else:
+            t, f = clocks.data(bits, T, vdd, k=(DRIVER_PHASE - 1) %
+                               clocks.PHASES)
+            lines.append(f"V{p}D{name} {p}D{name} 0 " + clocks.spice_pwl(t))
+            lines.append(f"V{p}D{name}_N {p}D{name}_N 0 " +
+                         clocks.spice_pwl(f))
+            k = DRIVER_PHASE
+            conn = {"A": f"{p}D{name}", "A_N": f"{p}D{name}_N",
+                    "Y": f"{p}drv{name}", "Y_N": f"{p}drv{name}_N",
+                    "VPC": f"{p}VPC{k}", "DISCHG": f"{p}DISCHG{k}",
+                    "EVAL": f"{p}EVAL{k}", "CX": f"{p}CX{k}", "VSS": "0",
+                    "VNW": f"{p}VNW"}
+            lines.append(_sub(f"{p}drv{name}", DRIVER, pex[DRIVER], conn))
         # 0 V sources: the current into the CUT's input pins
         t_pin, c_pin = (f"{p}{name}_N", f"{p}{name}") if name in b.swap \
             else (f"{p}{name}", f"{p}{name}_N")
@@ -211,10 +245,13 @@ METHODS = ("trap", "gear")
 
 def circuit(b: Bench, pex: dict, corner: Corner, T: float, fanout: int,
             cycles: int, method: str = METHODS[0]) -> str:
-    """A complete netlist of one bench (models, subcircuits, sources)."""
+    """A complete netlist of one bench (models, subcircuits, sources).
+    pex: cell -> subcircuit file of the bench's view (extracted or
+    schematic)."""
     models = "\n".join(f".include {Path(pex[c]).resolve()}"
                        for c in sorted({b.cell, DRIVER}))
-    return (f"* zadiab bench {b.cell}, corner {corner.name}, "
+    return (f"* zadiab bench {b.cell} ({b.view}"
+            f"{', ideal inputs' if b.ideal else ''}), corner {corner.name}, "
             f"{1 / T / 1e6:g} MHz\n.lib cornerMOShv.lib {corner.lib}\n"
             f".temp {corner.temp}\n"
             # rshunt: a 1 Tohm path to ground at every node, so that nodes

@@ -1,8 +1,16 @@
 """Run the characterisation: extraction, then one ngspice session per corner
-(every cell at every power-clock frequency, loaded in turn), analysis;
-results in build/char/<corner>_<freq>MHz.json.
+(every cell at every power-clock frequency, loaded in turn), analysis.
 
-    python -m zadiab.char.run [--corners typ slow] [--freqs 1e6 1e7] [cells]
+Three benches a cell (``BENCHES``): ``extracted`` (the Magic extractions of
+the cell, its drivers and loads; results in build/char/<corner>_<f>MHz.json,
+the figures of the views), ``schematic`` (the same bench on the sized
+schematics: build/char/schematic/...) and ``ideal`` (the sized schematic
+with its inputs straight from ideal sources, no drivers:
+build/char/ideal/...).  All of a corner's benches run in its one ngspice
+session.
+
+    python -m zadiab.char.run [--corners typ slow] [--freqs 1e6 1e7]
+        [--benches extracted schematic ideal | --schematic | --ideal] [cells]
 """
 from __future__ import annotations
 
@@ -15,21 +23,38 @@ from pathlib import Path
 
 from .. import cdl, functions
 from ..library import BUILD, LIB_TOP, lib_boxes, netlist_paths
-from . import analyze, bench, pex
+from . import analyze, bench, pex, schematic
 
 #: Fan-out of the load on each output pair (invbuf_x1 stages on phase 2).
 FANOUT = 2
 FREQS = (1e6, 10e6)
+#: The benches of a cell: name -> (view of the netlists, ideal inputs).
+BENCHES = {"extracted": ("extracted", False),
+           "schematic": ("schematic", False),
+           "ideal": ("schematic", True)}
 
 
 def _cell(name):
     return cdl.read(next(p for p in netlist_paths() if p.stem == name))
 
 
-def make_bench(name: str, **kw) -> bench.Bench:
+def make_bench(name: str, kind: str = "extracted", **kw) -> bench.Bench:
+    """A cell's bench; kind is one of BENCHES."""
     ins, _ = functions.spec(_cell(name))
     n = bench.cycles_for(len(ins))
-    return bench.Bench(name, ins, bench.vectors_for(len(ins), n), **kw)
+    view, ideal = BENCHES[kind]
+    return bench.Bench(name, ins, bench.vectors_for(len(ins), n), view=view,
+                       ideal=ideal, **kw)
+
+
+def kind_of(b: bench.Bench) -> str:
+    """The BENCHES name of a bench."""
+    return next(k for k, v in BENCHES.items() if v == (b.view, b.ideal))
+
+
+def char_dir(kind: str, out: Path = BUILD / "char") -> Path:
+    """Where a kind of bench's results go."""
+    return out if kind == "extracted" else out / kind
 
 
 def fname(corner, freq):
@@ -37,10 +62,12 @@ def fname(corner, freq):
 
 
 def corner_session(corner: str, benches: list, freqs, pexd: dict,
-                   run_dir: Path, function=None) -> dict:
+                   run_dir: Path, function=None, sch: dict = None) -> dict:
     """Simulate every bench at every frequency in one ngspice session;
-    returns {freq name: {bench cell: CellResult}}.  ``function`` gives a
-    bench's Boolean function (default: its cell's)."""
+    returns {freq name: {bench key: CellResult}}.  ``function`` gives a
+    bench's Boolean function (default: its cell's).  pexd: cell ->
+    extracted netlist; sch: cell -> schematic subcircuit (for the benches
+    whose view is the schematic)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     c = bench.CORNERS[corner]
 
@@ -49,7 +76,8 @@ def corner_session(corner: str, benches: list, freqs, pexd: dict,
         tag = f"{b.key.replace(':', '_')}_{fname(corner, f)}"
         cir = run_dir / f"{tag}.cir"
         b.probes = {}
-        cir.write_text(bench.circuit(b, pexd, c, T, FANOUT, n, method))
+        nets = sch if b.view == "schematic" else pexd
+        cir.write_text(bench.circuit(b, nets, c, T, FANOUT, n, method))
         data = run_dir / f"{tag}.data"
         if data.exists():
             data.unlink()
@@ -115,39 +143,65 @@ def to_json(r: analyze.CellResult) -> dict:
 
 
 def _corner_job(args):
-    corner, cells, freqs, pexd, run_dir = args
+    corner, cells, freqs, nets, kinds, run_dir = args
     t0 = time.perf_counter()
-    res = corner_session(corner, [make_bench(c) for c in cells], freqs, pexd,
-                         run_dir / corner)
-    return corner, {k: {c: to_json(r) for c, r in v.items()}
-                    for k, v in res.items()}, time.perf_counter() - t0
+    benches = [make_bench(c, k) for k in kinds for c in cells]
+    res = corner_session(corner, benches, freqs, nets.get("extracted"),
+                         run_dir / corner, sch=nets.get("schematic"))
+    kind = {b.key: kind_of(b) for b in benches}
+    out = {}
+    for name, rr in res.items():
+        for key, r in rr.items():
+            out.setdefault(kind[key], {}).setdefault(name, {})[r.cell] = \
+                to_json(r)
+    return corner, out, time.perf_counter() - t0
+
+
+def netlists(cells, kinds, build: Path = BUILD) -> dict:
+    """view -> {cell -> subcircuit file} for the cells and their driver."""
+    need = {BENCHES[k][0] for k in kinds}
+    cells = sorted(set(cells) | {bench.DRIVER})
+    nets = {}
+    if "extracted" in need:
+        nets["extracted"] = pex.extract(build / "gds" / f"{LIB_TOP}.gds",
+                                        cells, build / "pex")
+    if "schematic" in need:
+        nets["schematic"] = schematic.netlists(cells, build)
+    return nets
 
 
 def characterise(cells=None, corners=("typ", "slow"), freqs=FREQS,
-                 out=BUILD / "char") -> dict:
+                 out=BUILD / "char", kinds=tuple(BENCHES)) -> dict:
+    """Every bench kind of every cell (default: every cell with logic) at
+    every corner and frequency; returns {kind: {corner_freq: {cell:
+    figures}}} and writes them under ``out`` (``char_dir``)."""
     # every cell with logic (row cells without devices have nothing to time)
     some = bool(cells)
     cells = cells or sorted(c for c in lib_boxes() if c.split("_")[2] not in
                             functions.NO_LOGIC)
-    pexd = pex.extract(BUILD / "gds" / f"{LIB_TOP}.gds",
-                       sorted(set(cells) | {bench.DRIVER}), BUILD / "pex")
+    nets = netlists(cells, kinds)
     out.mkdir(parents=True, exist_ok=True)
     t0 = time.perf_counter()
     results = {}
-    work = [(c, cells, freqs, pexd, out / "run") for c in corners]
+    work = [(c, cells, freqs, nets, kinds, out / "run") for c in corners]
     with ProcessPoolExecutor(len(work)) as ex:
         for corner, res, dt in ex.map(_corner_job, work):
             print(f"{corner}: {len(cells)} cells x {len(freqs)} frequencies "
-                  f"in one ngspice session, {dt:.0f} s", flush=True)
-            for name, rr in res.items():
-                path = out / f"{name}.json"
-                if some and path.exists():
-                    # some cells again: the others' results stay
-                    rr = {**json.loads(path.read_text()), **rr}
-                path.write_text(json.dumps(rr, indent=1))
-                results[name] = rr
+                  f"x {len(kinds)} benches ({', '.join(kinds)}) in one "
+                  f"ngspice session, {dt:.0f} s", flush=True)
+            for kind, rk in res.items():
+                d = char_dir(kind, out)
+                d.mkdir(parents=True, exist_ok=True)
+                for name, rr in rk.items():
+                    path = d / f"{name}.json"
+                    if (some or set(kinds) != set(BENCHES)) and \
+                            path.exists():
+                        # some cells again: the others' results stay
+                        rr = {**json.loads(path.read_text()), **rr}
+                    path.write_text(json.dumps(rr, indent=1))
+                    results.setdefault(kind, {})[name] = rr
     wall = time.perf_counter() - t0
-    if not some:
+    if not some and set(kinds) == set(BENCHES):
         # the stamp of a whole characterisation (make char)
         (out / "timing.json").write_text(json.dumps(
             {"wall_s": round(wall, 1), "corners": list(corners),
@@ -161,10 +215,22 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--corners", nargs="+", default=["typ", "slow"])
     ap.add_argument("--freqs", nargs="+", type=float, default=list(FREQS))
+    ap.add_argument("--benches", nargs="+", choices=list(BENCHES),
+                    help="which benches (default: all three)")
+    ap.add_argument("--schematic", action="store_true",
+                    help="the sized schematics with schematic drivers and "
+                    "loads (alone, or with --ideal)")
+    ap.add_argument("--ideal", action="store_true",
+                    help="the sized schematics with ideal inputs (alone, or "
+                    "with --schematic)")
     args = ap.parse_args(argv)
-    res = characterise(args.cells or None, args.corners, args.freqs)
-    bad = {(s, c): r["fails"] for s, rr in res.items() for c, r in rr.items()
-           if r["fails"]}
+    kinds = args.benches or [k for k, on in (("schematic", args.schematic),
+                                             ("ideal", args.ideal)) if on] \
+        or list(BENCHES)
+    res = characterise(args.cells or None, args.corners, args.freqs,
+                       kinds=tuple(kinds))
+    bad = {(k, s, c): r["fails"] for k, rk in res.items()
+           for s, rr in rk.items() for c, r in rr.items() if r["fails"]}
     for k, v in bad.items():
         print(f"FUNCTION FAIL {k}: {v[:3]}")
     return 1 if bad else 0
