@@ -22,10 +22,14 @@ from .library import ROOT
 REPORTS = ROOT / "reports"
 OUT = REPORTS / "shortfalls.md"
 
-#: The CSSAL security target (issue 8): every CSSAL cell with Cx, on
+#: The CSSAL security target (docs/characterisation.md): every CSSAL cell with Cx, on
 #: extracted netlists with real drivers and loads.
 NED_MAX = {("typ", "1"): 0.02, ("typ", "10"): 0.02, ("slow", "10"): 0.03}
 NSD_MAX = {("typ", "1"): 0.005, ("typ", "10"): 0.005}
+#: The netlist's own balance: every CSSAL cell with Cx, on its sized
+#: schematic with ideal inputs (no drivers), typical corner, 10 MHz.
+SCH_IDEAL_NED_MAX = 0.01
+SCH_IDEAL_AT = ("typ", "10")
 #: Generating the whole library on 2 cores: faster than 12 CSSAL cells on 8
 #: cores took before (issue 9).
 BUILD_MAX_S = 35.0
@@ -66,6 +70,33 @@ def cssal_security(reports: Path = REPORTS) -> list:
             out.append((f"NED/NSD of `{cell}`", "NED <= 0.02, NSD <= 0.005 "
                         "(typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz)",
                         "; ".join(bad), where))
+    return out
+
+
+def ideal_ned_ok(ned: float) -> bool:
+    """The schematic's NED with ideal inputs within its limit."""
+    return ned <= SCH_IDEAL_NED_MAX
+
+
+def schematic_balance(reports: Path = REPORTS) -> list:
+    """CSSAL cells with Cx whose sized schematic, with ideal inputs, is
+    above SCH_IDEAL_NED_MAX (reports/security.csv, column ideal_ned)."""
+    where = "reports/security.csv"
+    target = (f"NED <= {SCH_IDEAL_NED_MAX:g} on the sized schematic with "
+              f"ideal inputs ({SCH_IDEAL_AT[0]}, {SCH_IDEAL_AT[1]} MHz)")
+    rows = [r for r in _rows(reports / "security.csv")
+            if r["style"] == "cssal" and
+            (r["corner"], r["frequency_mhz"]) == SCH_IDEAL_AT]
+    if not rows:
+        return [("Schematic NED of the CSSAL cells with Cx", target,
+                 "not measured", where)]
+    out = []
+    for r in sorted(rows, key=lambda r: r["cell"]):
+        v = r.get("ideal_ned") or ""
+        if not v or not ideal_ned_ok(float(v)):
+            out.append((f"Schematic NED of `{r['cell']}`", target,
+                        f"NED {float(v):.4f}" if v else "not measured",
+                        where))
     return out
 
 
@@ -147,7 +178,7 @@ def mismatch(reports: Path = REPORTS) -> list:
     return []
 
 
-FIGURES = (cssal_security, coupling, build_time, setup_hold, sbox, mismatch)
+FIGURES = (cssal_security, schematic_balance, coupling, build_time, setup_hold, sbox, mismatch)
 
 
 def rows() -> list:

@@ -39,9 +39,11 @@ def _quarter(T):
 
 
 def _pulse(q, start, rise, high, fall):
+    """The pulse's four corners (low elsewhere: ``pwl`` joins the periods'
+    corners, so a pulse may start before the wait or end after it)."""
     t0 = start * q
-    return [(0, 0), (t0, 0), (t0 + rise * q, 1), (t0 + (rise + high) * q, 1),
-            (t0 + (rise + high + fall) * q, 0), (4 * q, 0)]
+    return [(t0, 0), (t0 + rise * q, 1), (t0 + (rise + high) * q, 1),
+            (t0 + (rise + high + fall) * q, 0)]
 
 
 def segments(kind: str, k: int, T: float, vdd: float):

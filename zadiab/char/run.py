@@ -47,6 +47,14 @@ def make_bench(name: str, kind: str = "extracted", **kw) -> bench.Bench:
                        ideal=ideal, **kw)
 
 
+def cssal_cx() -> list:
+    """The CSSAL cells with the equalising transistor Cx (the security
+    target's cells: docs/characterisation.md)."""
+    return sorted(p.stem for p in netlist_paths()
+                  if p.parent.name == "cssal" and "_nocx" not in p.stem
+                  and cdl.read(p).function in functions.FUNCTIONS)
+
+
 def kind_of(b: bench.Bench) -> str:
     """The BENCHES name of a bench."""
     return next(k for k, v in BENCHES.items() if v == (b.view, b.ideal))

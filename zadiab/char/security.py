@@ -1,7 +1,10 @@
 """reports/security.md: energy per cycle, peak supply current, NED and NSD of
 every cell, from the extracted-netlist benches (build/char/*.json), with the
-nearest sg13g2_stdcell gates simulated beside them and the seed paper's
-published figures as comparison (never a pass mark).
+same figures of the sized schematics beside them (the schematic bench,
+build/char/schematic/*.json, and the schematic with ideal inputs,
+build/char/ideal/*.json: netlist and layout told apart), the nearest
+sg13g2_stdcell gates simulated beside them and the seed paper's published
+figures as comparison (never a pass mark).
 
     python -m zadiab.char.security
 """
@@ -39,6 +42,8 @@ OURS_FOR_SEED = {"CSSAL inverter (with Cx)": "zadiab_cssal_invbuf_x1",
                  "ECRL inverter": "zadiab_ecrl_invbuf_x1",
                  "SyAL inverter": "zadiab_syal_invbuf_x1"}
 COUPLING_CSV = ROOT / "reports" / "coupling.csv"
+#: The benches of every cell (zadiab.char.run.BENCHES), in report order.
+KINDS = ("extracted", "schematic", "ideal")
 #: The style comparison: (function, [cells side by side]).
 STYLES = (("INV/BUF", ["zadiab_cssal_invbuf_x1", "zadiab_cssal_invbuf_nocx_x1",
                        "zadiab_2n2n2p_invbuf_x1", "zadiab_ecrl_invbuf_x1",
@@ -47,9 +52,18 @@ STYLES = (("INV/BUF", ["zadiab_cssal_invbuf_x1", "zadiab_cssal_invbuf_nocx_x1",
           ("XOR2/XNOR2", ["zadiab_cssal_xor2_x1", "zadiab_2n2n2p_xor2_x1"]))
 
 
-def _load(corner, freq, char_dir):
-    f = char_dir / f"{corner}_{freq / 1e6:g}MHz.json"
+def _load(corner, freq, char_dir, kind="extracted"):
+    d = char_dir if kind == "extracted" else char_dir / kind
+    f = d / f"{corner}_{freq / 1e6:g}MHz.json"
     return json.loads(f.read_text()) if f.exists() else {}
+
+
+def _fig(r, key, fmt="{:.3f}", none="-"):
+    """A result's figure (NED, NSD or mean energy in fJ), or ``none``."""
+    if not r:
+        return none
+    v = np.mean(r["e_cut"]) * FJ if key == "e" else r[key]
+    return fmt.format(v)
 
 
 def _cell_table(r) -> list:
@@ -92,22 +106,55 @@ def render(char_dir: Path = BUILD / "char", freq: float = 10e6,
             f"{freq / 1e6:g} MHz", "",
             "| cell | mean E/cycle (fJ) | min / max (fJ) | NED | NSD | peak "
             "VPC current (uA) | all four clocks, mean E (fJ) | peak all "
-            "clocks (uA) | NED at 1 MHz | NED slow corner |",
-            "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+            "clocks (uA) | NED at 1 MHz | NED slow corner | schematic: "
+            "NED / NSD / mean E (fJ) | schematic, ideal inputs: NED |",
+            "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- "
+            "| --- | --- |"]
+    sch = _load("typ", freq, char_dir, "schematic")
+    idl = _load("typ", freq, char_dir, "ideal")
     for cell in sorted(typ):
         r = typ[cell]
         e = np.array(r["e_cut"])
         n1 = low.get(cell, {}).get("ned")
         ns = slow.get(cell, {}).get("ned")
+        rs = sch.get(cell)
         out.append(
             f"| `{cell}` | {e.mean() * FJ:.1f} | {e.min() * FJ:.1f} / "
             f"{e.max() * FJ:.1f} | {r['ned']:.3f} | {r['nsd']:.3f} | "
             f"{max(r['p_cut']) * UA:.1f} | {np.mean(r['e_all']) * FJ:.1f} | "
             f"{max(r['p_all']) * UA:.1f} | "
             f"{'-' if n1 is None else f'{n1:.3f}'} | "
-            f"{'-' if ns is None else f'{ns:.3f}'} |")
+            f"{'-' if ns is None else f'{ns:.3f}'} | "
+            f"{_fig(rs, 'ned')} / {_fig(rs, 'nsd')} / "
+            f"{_fig(rs, 'e', '{:.1f}')} | {_fig(idl.get(cell), 'ned')} |")
+    # netlist and layout apart
+    out += ["", "## Schematic and extraction side by side", "",
+            "The same bench on the sized schematics (`build/cdl`, no "
+            "parasitics): the cell, its drivers and its loads "
+            "(*schematic*), and the cell alone with its inputs straight "
+            "from ideal phase-0-shaped dual-rail sources, no drivers "
+            "(*ideal inputs*).  What the schematic already shows belongs to "
+            "the netlist and the clocking, what only the extraction shows to "
+            "the layout; what the ideal inputs do not show comes from the "
+            "drivers.  NED / NSD / mean E per cycle (fJ).", ""]
+    cols = [(cn, f) for cn in CORNERS for f in FREQS]
+    res = {(cn, f, k): _load(cn, f, char_dir, k) for cn, f in cols
+           for k in KINDS}
+    cols = [(cn, f) for cn, f in cols if res[(cn, f, "extracted")]]
+    for cn, f in cols:
+        ext, sch, idl = (res[(cn, f, k)] for k in KINDS)
+        out += [f"### {cn}, {f / 1e6:g} MHz", "",
+                "| cell | extracted | schematic | ideal inputs |",
+                "| --- | --- | --- | --- |"]
+        for cell in sorted(ext):
+            out.append(f"| `{cell}` | " + " | ".join(
+                " / ".join((_fig(x.get(cell), "ned"),
+                            _fig(x.get(cell), "nsd"),
+                            _fig(x.get(cell), "e", "{:.1f}")))
+                for x in (ext, sch, idl)) + " |")
+        out.append("")
     # per clock
-    out += ["", "## Energy per clock (typical, mean per cycle, fJ)", "",
+    out += ["## Energy per clock (typical, mean per cycle, fJ)", "",
             "The cell's four clocks of its phase, and the sixteen clock "
             "sources of its bench together (drivers and loads included).",
             "", "| cell | VPC | DISCHG | EVAL | CX | cell total | all four "
@@ -247,11 +294,15 @@ def stdcell_context(char_dir: Path = BUILD / "char", freq: float = 10e6):
 
 def table(char_dir: Path = BUILD / "char") -> list:
     """One row per cell, corner and frequency: the machine-readable figures
-    (energy in fJ, peak VPC current in uA)."""
+    (energy in fJ, peak VPC current in uA) of the extracted bench, then the
+    schematic bench's (sch_) and the ideal-input schematic's (ideal_)
+    NED, NSD and mean energy ("" where not simulated)."""
     rows = []
     for corner in CORNERS:
         for freq in FREQS:
             res = _load(corner, freq, char_dir)
+            sch = _load(corner, freq, char_dir, "schematic")
+            idl = _load(corner, freq, char_dir, "ideal")
             for cell in sorted(res):
                 r = res[cell]
                 e = np.array(r["e_cut"]) * FJ
@@ -264,6 +315,12 @@ def table(char_dir: Path = BUILD / "char") -> list:
                     "min_e_fj": f"{e.min():.2f}", "max_e_fj": f"{e.max():.2f}",
                     "ned": f"{r['ned']:.4f}", "nsd": f"{r['nsd']:.4f}",
                     "peak_vpc_ua": f"{max(r['p_cut']) * UA:.2f}"})
+                for pre, x in (("sch", sch.get(cell)), ("ideal",
+                                                        idl.get(cell))):
+                    rows[-1].update({
+                        f"{pre}_mean_e_fj": _fig(x, "e", "{:.2f}", ""),
+                        f"{pre}_ned": _fig(x, "ned", "{:.4f}", ""),
+                        f"{pre}_nsd": _fig(x, "nsd", "{:.4f}", "")})
     return rows
 
 

@@ -77,6 +77,30 @@ DISCHG ramp) and cancel to a few fJ, and integrating sampled v x i after the
 run had shown up to 8 fJ of numerical "data dependence" in single cycles
 (at T/600 the meters agree with a T/3000 run within 0.3 fJ).
 
+Every cell also runs on two schematic benches in the same session
+(`zadiab/char/schematic.py`, `run.BENCHES`): *schematic*, the same bench
+with the cell, its drivers and its loads all taken from the build's sized
+CDL (`build/cdl/<cell>.cdl`, each device line an instance of the kit's
+`sg13_hv_nmos`/`sg13_hv_pmos` subcircuit with every parameter passed
+through, no parasitics); and *ideal inputs*, the sized schematic alone, its
+inputs straight from ideal phase-0-shaped dual-rail sources
+(`clocks.data(..., k=0)`), no drivers.  What the schematic bench shows
+belongs to the netlist and the clocking, what only the extraction shows to
+the layout, and what the ideal inputs do not show comes from the drivers.
+Results go to `build/char/schematic/` and `build/char/ideal/`;
+`reports/security.csv` carries them beside the extracted figures in every
+row (`sch_*`, `ideal_*`) and `reports/security.md` side by side.  Select
+them with `python -m zadiab.char.run --schematic`, `--ideal` or `--benches
+extracted schematic ideal` (default: all three), or in code with
+`run.make_bench(cell, "schematic")`.
+
+Specification limits of the CSSAL cells with Cx (`zadiab/shortfalls.py`;
+a figure not met is a row of `reports/shortfalls.md`): on the extraction
+with real drivers and loads, NED <= 0.02 and NSD <= 0.005 at the typical
+corner at 1 and 10 MHz and NED <= 0.03 at the slow corner (10 MHz); on the
+sized schematic with ideal inputs, NED <= 0.01 at the typical corner,
+10 MHz (`tests/test_schematic.py` simulates it).
+
 Beside the simulation, `zadiab/char/coupling.py` checks on every extracted
 netlist that Y and Y_N couple alike to each clock net (within 0.05 fF or
 5 %): what a clock edge sees of one output it must see of the other.  The
