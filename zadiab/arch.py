@@ -66,8 +66,8 @@ WP_MAX = 1.0
 #:     gate reaches them), so minimum width, and no full-width rail cuts
 #:     the routing band between the blocks.  The PMOS supply switch (gate
 #:     DISCHG) reaches DISCHG through Metal2.
-#:   CX - the gate of the equalising transistor Cx (a pulse at the start
-#:     of the wait, before DISCHG: zadiab.char.clocks), track 13 (the PMOS
+#:   CX - the gate of the equalising transistor Cx (a short pulse at the
+#:     start of the wait, DISCHG high: zadiab.char.clocks), track 13 (the PMOS
 #:     gate-contact row, whose gates reach lower tracks): reachable in
 #:     Metal2 from both blocks without crossing another rail.  Minimum
 #:     width; the track below it is a shield (SHIELD_TRACKS).
@@ -81,9 +81,9 @@ CLOCK_RAILS = {"EVAL": (1, 1), "DISCHG": (2, 2), "CX": (ROW_TRACKS - 4,) * 2,
 #: (no input, output or internal node of the evaluation network), only
 #: clock nets and nets whose charge is the same whatever the data (the
 #: supply node P behind MP1).  A data net there would couple to CX unlike
-#: its complement: CX's rising edge meets Y and Y_N in different states
-#: (one holds the recovery's residue), so the energy of the edge would tell
-#: which one was high (zadiab.char.coupling checks it on the extraction).
+#: its complement: CX's edges meet the data nets in different states (the
+#: inputs of one rail start rising in the wait, while CX pulses), so the
+#: energy of the edges would tell the data (zadiab.char.coupling checks it).
 #: The tracks next to the other rails need no shield: VPC lies beyond CX,
 #: and EVAL and DISCHG move while the data nets are clamped or equal.
 SHIELD_TRACKS = (ROW_TRACKS - 5,)

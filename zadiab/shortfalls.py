@@ -22,8 +22,8 @@ from .library import ROOT
 REPORTS = ROOT / "reports"
 OUT = REPORTS / "shortfalls.md"
 
-#: The CSSAL security target (docs/characterisation.md): every CSSAL cell with Cx, on
-#: extracted netlists with real drivers and loads.
+#: The CSSAL security target (docs/characterisation.md): every CSSAL cell
+#: with Cx, on extracted netlists with real drivers and loads.
 NED_MAX = {("typ", "1"): 0.02, ("typ", "10"): 0.02, ("slow", "10"): 0.03}
 NSD_MAX = {("typ", "1"): 0.005, ("typ", "10"): 0.005}
 #: The netlist's own balance: every CSSAL cell with Cx, on its sized

@@ -9,8 +9,8 @@
 * Net P: common source of MP2/MP3 behind the supply switch MP1.
 * Net E: foot of the input cells, switched to VSS by Eval.
 .SUBCKT zadiab_cssal_invbuf_x1 A A_N Y Y_N VPC DISCHG EVAL CX VSS VNW
-* CX: the phase's Cx control, gate of MCX: high for the first half of the
-* wait quarter, before Dischg (zadiab/char/clocks.py).
+* CX: the phase's Cx control, gate of MCX: a short pulse at the start of the
+* wait quarter, while Dischg is high (zadiab/char/clocks.py).
 *.PININFO A:I A_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
 * MP1: supply switch from the power clock, gate Dischg
 MP1 P DISCHG VPC VNW sg13_hv_pmos role=supply
@@ -32,7 +32,7 @@ MN5 E EVAL VSS VSS sg13_hv_nmos role=eval
 MN6 Y DISCHG VSS VSS sg13_hv_nmos role=dischg
 * MN7: Dischg pull-down of Y_N
 MN7 Y_N DISCHG VSS VSS sg13_hv_nmos role=dischg
-* Cx: joins Y and Y_N after the recovery, before Dischg: the two outputs
-* share what the recovery left on them, whatever the data
+* Cx: joins Y and Y_N while Dischg empties them (gate CX): the two outputs
+* are discharged together, whatever the data
 MCX Y CX Y_N VSS sg13_hv_nmos role=cx
 .ENDS

@@ -25,7 +25,7 @@ MN5 E EVAL VSS VSS sg13_hv_nmos role=eval
 * MN6/MN7: Dischg pull-downs of Y and Y_N
 MN6 Y DISCHG VSS VSS sg13_hv_nmos role=dischg
 MN7 Y_N DISCHG VSS VSS sg13_hv_nmos role=dischg
-* Cx: joins Y and Y_N before Dischg (gate CX, zadiab/char/clocks.py)
+* Cx: joins Y and Y_N while Dischg empties them (gate CX, zadiab/char/clocks.py)
 MCX Y CX Y_N VSS sg13_hv_nmos role=cx
 * input cells of Y (Y low when Y_N should win): S_N and A_N (node M1), S
 * and B_N (node M2)

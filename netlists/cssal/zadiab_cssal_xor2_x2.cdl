@@ -10,8 +10,8 @@
 * Drive x2: the same devices; templates/devices.toml [drive] doubles
 * the fingers of every role.
 .SUBCKT zadiab_cssal_xor2_x2 A A_N B B_N Y Y_N VPC DISCHG EVAL CX VSS VNW
-* CX: the phase's Cx control, gate of MCX: high for the first half of the
-* wait quarter, before Dischg (zadiab/char/clocks.py).
+* CX: the phase's Cx control, gate of MCX: a short pulse at the start of the
+* wait quarter, while Dischg is high (zadiab/char/clocks.py).
 *.PININFO A:I A_N:I B:I B_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
 * MP1: supply switch from the power clock, gate Dischg
 MP1 P DISCHG VPC VNW sg13_hv_pmos role=supply
@@ -29,8 +29,8 @@ MN5 E EVAL VSS VSS sg13_hv_nmos role=eval
 MN6 Y DISCHG VSS VSS sg13_hv_nmos role=dischg
 * MN7: Dischg pull-down of Y_N
 MN7 Y_N DISCHG VSS VSS sg13_hv_nmos role=dischg
-* Cx: joins Y and Y_N after the recovery, before Dischg: the two outputs
-* share what the recovery left on them, whatever the data
+* Cx: joins Y and Y_N while Dischg empties them (gate CX): the two outputs
+* are discharged together, whatever the data
 MCX Y CX Y_N VSS sg13_hv_nmos role=cx
 * Input network: fully connected: S1 follows Y_N when A is 1 and Y when A is
 * 0, S2 the other output; S1 reaches E through B_N, S2 through B.

@@ -5,8 +5,8 @@
 * input cells' gates on clocks instead of data: the complement-side input
 * cell is on whenever the stage evaluates, the true-side one never is.
 .SUBCKT zadiab_row_tie_x1 Y Y_N VPC DISCHG EVAL CX VSS VNW
-* CX: the phase's Cx control, gate of MCX: high for the first half of the
-* wait quarter, before Dischg (zadiab/char/clocks.py).
+* CX: the phase's Cx control, gate of MCX: a short pulse at the start of the
+* wait quarter, while Dischg is high (zadiab/char/clocks.py).
 *.PININFO Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
 * MP1: supply switch from the power clock, gate Dischg
 MP1 P DISCHG VPC VNW sg13_hv_pmos role=supply

@@ -6,16 +6,24 @@ Phase k (0..3) of a period T, all times modulo T, quarter q = T/4:
   (evaluate), stays high over [(k+1) q, (k+2) q] (hold), falls over
   [(k+2) q, (k+3) q] (recovery) and stays low over [(k+3) q, (k+4) q]
   (wait).  Phase k+1 is phase k delayed by a quarter period: 90 degrees.
-* ``CX`` is a pulse at the start of the wait (``CX_PULSE``): the
-  equalising transistor joins Y and Y_N, which share what the recovery left
-  on the high one (about |Vtp|), so both hold the same charge whatever the
-  data before anything is thrown away.
-* ``DISCHG`` is a pulse after it (``DISCHG_PULSE``): it empties the outputs
-  and internal nodes (and opens MP1 again).  Both pulses end in the first
-  half of the wait: the wait of a stage is the evaluate quarter of the stage
-  that drives it, and a load that is already empty and settled while its
-  driver's output is still below a threshold cannot tell the driver's data
-  back to it.
+* ``DISCHG`` (``DISCHG_PULSE``) rises over the last eighth of the
+  recovery quarter (VPC is below VDD/8 there, under |Vtp|: the high output
+  no longer follows it and nothing more comes back), is high from the
+  start of the wait into the first eighth of the next evaluate quarter and
+  falls over the next eighth: it empties the outputs and internal nodes
+  (and opens MP1 again).  The output the recovery left high (about |Vtp|)
+  drives the next stage's inputs in that stage's recovery: DISCHG takes it
+  down before the wait.  High into the evaluate quarter, it holds the
+  outputs while the stages this one drives start their wait.
+* ``CX`` (``CX_PULSE``) is a short pulse while DISCHG is fully high, at
+  the start of the wait (high from its first to its second sixteenth, low
+  again by its third): Cx joins Y and Y_N while DISCHG holds them at 0 V,
+  and its edges meet two outputs in the same state, before the inputs
+  (the driving stage's evaluate) have risen far.  The earlier CX, a pulse
+  before DISCHG, let the outputs share the recovered charge and rest at
+  about |Vtp|/2, on the next stage's input rails in its recovery; the next
+  stage paid for that by a data-dependent amount (docs/characterisation.md,
+  Clocking).
 * ``EVAL`` rises with VPC during evaluate and falls during hold, when the
   latch has taken over.
 
@@ -28,9 +36,13 @@ from ..arch import PHASES  # noqa: F401  (one home: zadiab.arch)
 
 
 #: (start, rise, high, fall) of the CX and DISCHG pulses, in quarters from
-#: the start of the wait
-CX_PULSE = (0.0, 0.0625, 0.0, 0.0625)
-DISCHG_PULSE = (0.125, 0.125, 0.875, 0.125)
+#: the start of the wait (a negative start: in the recovery quarter before
+#: it).  DISCHG: rises over the recovery's last eighth, high until an
+#: eighth into the evaluate quarter, falls over the next eighth.  CX:
+#: rises over the wait's first sixteenth, high for a sixteenth, falls over
+#: the next.
+CX_PULSE = (0.0, 0.0625, 0.0625, 0.0625)
+DISCHG_PULSE = (-0.125, 0.125, 1.125, 0.125)
 KINDS = ("VPC", "DISCHG", "EVAL", "CX")
 
 
@@ -63,6 +75,17 @@ def segments(kind: str, k: int, T: float, vdd: float):
     else:
         raise ValueError(f"unknown clock signal {kind!r}")
     return [(t + off, v) for t, v in pts]
+
+
+def pulse_times(kind: str, T: float) -> tuple:
+    """(start, end of rise, start of fall, end of fall) of a DISCHG or CX
+    pulse, in seconds from the start of its phase's evaluate quarter (VPC
+    starting to rise), modulo T: start in [0, T)."""
+    q = _quarter(T)
+    start, rise, high, fall = DISCHG_PULSE if kind == "DISCHG" else CX_PULSE
+    t0 = (3 + start) * q % T
+    return (t0, t0 + rise * q, t0 + (rise + high) * q,
+            t0 + (rise + high + fall) * q)
 
 
 def pwl(kind: str, k: int, T: float, vdd: float, cycles: int) -> list:

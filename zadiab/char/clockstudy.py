@@ -68,6 +68,15 @@ CANDIDATES = {
     # the same, CX a short pulse in the middle of the wait
     "cx_short_inside_dischg": ((0.4375, 0.0625, 0.0, 0.0625),
                                (0.0, 0.125, 1.0, 0.125)),
+    # DISCHG from 7/8 of the recovery ramp, fully high at the start of the
+    # wait; CX a short pulse inside it, over by 3/16 of the wait (before
+    # the inputs, the driver's evaluate, have risen far)
+    "cx_early_inside_dischg": ((0.0, 0.0625, 0.0625, 0.0625),
+                               (-0.125, 0.125, 1.125, 0.125)),
+    # DISCHG rising over the wait's first sixteenth, CX a short pulse
+    # inside it, over by 3/16 of the wait
+    "cx_short_after_fast_dischg": ((0.0625, 0.0625, 0.0, 0.0625),
+                                   (0.0, 0.0625, 1.0625, 0.125)),
     # no CX, DISCHG from 7/8 of the recovery ramp
     "no_cx_dischg_from_recovery_7_8": (None, (-0.125, 0.125, 1.125, 0.125)),
     # no CX at all (the gate held low): what Cx buys

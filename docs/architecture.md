@@ -32,8 +32,8 @@ cells) still carries all four.
 | PWell gap | free; Metal2 routing tracks run over it | NW.f1 (0.62 um NWell to a ptap in ThickGateOx) plus spare height for routing |
 | NWell edge | `nw_lo` | NW.e1 (0.62 um NWell around the ntap in ThickGateOx) below the ntap ring |
 | bottom ntap segment | bare Activ in NWell | closes the PMOS ring; Metal1 crosses it |
-| track 12 | **shield**: Metal2 only for clock nets and the supply node P | no data net (input, output, internal node) runs beside the CX rail: CX's rising edge meets Y and Y_N in different states, so a coupling one has and the other has not would show the data in CX's energy (`zadiab/char/coupling.py` checks the extraction) |
-| track 13 | **CX rail** (Metal2, minimum width), at the PMOS gate-contact row | the gate of the equalising transistor Cx, pulsed at the start of the wait before DISCHG (`docs/characterisation.md`).  The PMOS gates reach lower tracks, and both blocks reach this one in Metal2 without crossing another rail |
+| track 12 | **shield**: Metal2 only for clock nets and the supply node P | no data net (input, output, internal node) runs beside the CX rail: CX's edges meet the data nets in different states (one input rail starts rising in the wait, while CX pulses), so a coupling one has and the other has not would show the data in CX's energy (`zadiab/char/coupling.py` checks the extraction) |
+| track 13 | **CX rail** (Metal2, minimum width), at the PMOS gate-contact row | the gate of the equalising transistor Cx, a short pulse at the start of the wait while DISCHG is high (`docs/characterisation.md`).  The PMOS gates reach lower tracks, and both blocks reach this one in Metal2 without crossing another rail |
 | PMOS block | gate contacts in one row below the widest finger; PMOS fingers top-aligned `ring_gate` below the ring; pSD around them | mirror image of the NMOS block |
 | tracks 14-15 | **VPC rail** (Metal2, two tracks as one wire: TRACK + M2.a = 0.68 um) over the PMOS diffusion | the power clock: the only rail that carries the cells' charge (its IR drop and loss below) |
 | track 16 | free over the PMOS diffusion; **quiet** as track 3 | the PMOS sources and drains reach Metal2 here without crossing the gate-contact row.  2.4 fF of AND2's A_N along it made the VPC rail draw 34 fJ more whenever A was 0 |
