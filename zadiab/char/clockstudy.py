@@ -144,6 +144,49 @@ def table(out: Path = OUT) -> str:
     return "\n".join(lines)
 
 
+#: The cells named in the docs' table (those the drivers' CX hurt most).
+SHOWN = ("zadiab_cssal_and2_x1", "zadiab_cssal_or2_x1",
+         "zadiab_cssal_maj3_x1", "zadiab_cssal_mux2_x1")
+
+
+def markdown(out: Path = OUT, tag: str = "typ_10MHz") -> str:
+    """The study as a Markdown table (docs/characterisation.md)."""
+    rows = ["| candidate | CX / DISCHG (start, rise, high, fall; quarters "
+            "from the wait) | schematic NED: " +
+            " / ".join(c.split("_")[2].upper() for c in SHOWN) +
+            " | schematic: cells <= 0.02 (0.01) | extracted: cells <= 0.02, "
+            "median NED | mean E (fJ), schematic / extracted |",
+            "| --- | --- | --- | --- | --- | --- |"]
+    for name, (cx, dis) in CANDIDATES.items():
+        res = {}
+        for kind in ("schematic", "extracted"):
+            f = out / name / f"{kind}_{tag}.json"
+            res[kind] = json.loads(f.read_text()) if f.exists() else None
+        sch, ext = res["schematic"], res["extracted"]
+        if sch is None:
+            continue
+        ned = [r["ned"] for r in sch.values()]
+        e_s = np.mean([np.mean(r["e_cut"]) for r in sch.values()]) * 1e15
+        if ext:
+            en = [r["ned"] for r in ext.values()]
+            e_x = np.mean([np.mean(r["e_cut"]) for r in ext.values()]) * 1e15
+            xs = (f"{sum(v <= 0.02 for v in en)}/{len(en)}, "
+                  f"{np.median(en):.3f}")
+            es = f"{e_s:.1f} / {e_x:.1f}"
+        else:
+            xs, es = "-", f"{e_s:.1f} / -"
+
+        def fmt(t):
+            return "held low" if t is None else \
+                "(" + ", ".join(f"{v:g}" for v in t) + ")"
+        rows.append(
+            f"| `{name}` | {fmt(cx)} / {fmt(dis)} | " +
+            " / ".join(f"{sch[c]['ned']:.4f}" for c in SHOWN) +
+            f" | {sum(v <= 0.02 for v in ned)} "
+            f"({sum(v <= 0.01 for v in ned)}) | {xs} | {es} |")
+    return "\n".join(rows)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m zadiab.char.clockstudy")
     ap.add_argument("--candidates", nargs="+", default=list(CANDIDATES),
@@ -153,7 +196,11 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", nargs="+", default=["typ"])
     ap.add_argument("--freqs", nargs="+", type=float, default=[1e7])
     ap.add_argument("--table", action="store_true")
+    ap.add_argument("--markdown", action="store_true")
     args = ap.parse_args(argv)
+    if args.markdown:
+        print(markdown())
+        return 0
     if not args.table:
         study(args.candidates, tuple(args.benches), args.corners, args.freqs)
     print(table())

@@ -26,20 +26,76 @@ For a stage on phase k, quarter q = T/4:
 
 | quarter | VPC | CX | DISCHG | EVAL | the stage |
 | --- | --- | --- | --- | --- | --- |
-| wait | low | a pulse in its first sixteenth of a period (`CX_PULSE`) | rises after CX (`DISCHG_PULSE`), stays high | low | Cx joins Y and Y_N: they share what the recovery left on the high one (about \|Vtp\|), so both hold the same charge whatever the data; then DISCHG empties outputs and internal nodes |
-| evaluate | ramps up | low | high for its first eighth, then falls (MP1 on) | ramps up | charges one output through the input network's choice |
+| wait | low | a short pulse at its start, while DISCHG is high: rises over its first sixteenth, high for a sixteenth, falls over the next (`CX_PULSE`) | high (`DISCHG_PULSE`) | low | DISCHG empties outputs and internal nodes; Cx joins Y and Y_N while both are held at 0 V |
+| evaluate | ramps up | low | high for its first eighth, then falls over the next (MP1 on) | ramps up | charges one output through the input network's choice |
 | hold | high | low | low | ramps down | the latch holds; the next phase evaluates from it |
-| recovery | ramps down | low | low | low | the high output gives its charge back to VPC |
+| recovery | ramps down | low | rises over the last eighth | low | the high output gives its charge back to VPC, down to about \|Vtp\|; below that (VPC under VDD/8) DISCHG takes the rest |
+
+At 10 MHz (T = 100 ns, from VPC starting to rise): DISCHG rises 71.9-75 ns,
+falls 103.1-106.3 ns; CX rises 75-76.6 ns, falls 78.1-79.7 ns.  The
+Liberty carries the same waveforms in its header and each pulse's width at
+VDD/2 as the pin's `min_pulse_width_high` (DISCHG 31.25 ns, CX 3.125 ns at
+10 MHz).
+
+Why this timing.  A stage's recovery is its driving stage's wait: the
+output the driver's recovery left high (about |Vtp|) sits on the stage's
+input rails while the stage recovers.  The earlier clocking pulsed CX there
+first (the driver's two outputs sharing that charge, both then at about
+|Vtp|/2 until DISCHG came an eighth of a quarter later): the stage's input
+transistors on both rails, slightly on, let its charged internal nodes leak
+by an amount that depends on the data, and its recovery paid for it.  With
+ideal inputs (no driver) the same cells were balanced.  The driver's rails
+now go to 0 V as the recovery ends (DISCHG rising in its last eighth, where
+nothing more comes back), and CX switches only while DISCHG holds both
+outputs at 0 V, so neither the stage's own CX nor its driver's leaves a
+data-dependent residue; Cx still joins the two outputs during their
+discharge.  CX is over by three sixteenths of the wait, before the inputs
+(the driving stage's evaluate) have risen far: a CX later in the wait met
+inputs in different states and, on today's extracted layouts, lost what it
+gained (MUX2 0.11 -> 0.15).
 
 Why DISCHG stays high into the evaluate quarter: the wait of a stage is the
 evaluate quarter of the stage that drives it.  The load's CX pulse moves
-its outputs (one down, one up, depending on the data it held) and couples
-through its input transistors onto the driving stage's outputs; with the
-driving stage's DISCHG still high then, its outputs are clamped and the kick
-costs it nothing, whatever it held.  On the extracted INV this took the
-toggle-versus-repeat difference from 5 fJ to under 1 fJ (NED 0.095 ->
-0.019).  Both pulses, their widths and starts, live in
-`zadiab/char/clocks.py`; the Liberty has CX as a clock pin of its phase.
+its outputs and couples through its input transistors onto the driving
+stage's outputs; with the driving stage's DISCHG still high then, its
+outputs are clamped and the kick costs it nothing, whatever it held (on
+the extracted INV, with the earlier CX, this took the toggle-versus-repeat
+difference from 5 fJ to under 1 fJ).  Both pulses, their widths and starts,
+live in `zadiab/char/clocks.py`; the Liberty has DISCHG and CX as clock pins
+of their phase.
+
+### The clocking study
+
+`python -m zadiab.char.clockstudy` simulates candidate pulses
+(`CANDIDATES`, quarters from the start of the wait; a negative start lies in
+the recovery) on the benches of the 11 CSSAL cells with Cx, typical corner,
+10 MHz: *schematic* is the sized schematic with schematic drivers and
+loads, *extracted* the characterisation's bench.  `cx_then_dischg` is the
+earlier clocking, `cx_early_inside_dischg` the one chosen; the function was
+right in every cycle of every candidate.  AND3 (0.05 with ideal inputs
+too) and INVBUF x2 (0.017 likewise) are above 0.01 in every candidate: their
+netlists, not the clocking (`reports/shortfalls.md`).  The extracted
+layouts are not balanced by any timing (median NED 0.066-0.074; only
+INVBUF x2 under 0.02 in any).  Holding CX low altogether (`no_cx*`) is as
+balanced as CX inside DISCHG: the chosen timing keeps Cx working for no
+measurable cost.
+
+| candidate | CX / DISCHG (start, rise, high, fall; quarters from the wait) | schematic NED: AND2 / OR2 / MAJ3 / MUX2 | schematic: cells <= 0.02 (0.01) | extracted: cells <= 0.02, median NED | mean E (fJ), schematic / extracted |
+| --- | --- | --- | --- | --- | --- |
+| `cx_then_dischg` | (0, 0.0625, 0, 0.0625) / (0.125, 0.125, 0.875, 0.125) | 0.0320 / 0.0330 / 0.0509 / 0.0195 | 6 (4) | 1/11, 0.066 | 44.7 / 137.4 |
+| `dischg_with_cx` | (0, 0.0625, 0, 0.0625) / (0, 0.125, 1, 0.125) | 0.0128 / 0.0139 / 0.0260 / 0.0138 | 9 (5) | 1/11, 0.066 | 44.1 / 142.2 |
+| `dischg_with_cx_fast` | (0, 0.0625, 0, 0.0625) / (0, 0.0625, 1.0625, 0.125) | 0.0128 / 0.0132 / 0.0242 / 0.0121 | 9 (4) | - | 43.7 / - |
+| `cx_over_dischg_ramp` | (0, 0.0625, 0.0625, 0.0625) / (0, 0.125, 1, 0.125) | 0.0125 / 0.0142 / 0.0259 / 0.0137 | 9 (5) | - | 44.1 / - |
+| `both_earlier` | (-0.0625, 0.0625, 0, 0.0625) / (-0.0625, 0.125, 1.0625, 0.125) | 0.0146 / 0.0160 / 0.0278 / 0.0152 | 9 (4) | - | 44.2 / - |
+| `both_from_recovery_7_8` | (-0.125, 0.0625, 0, 0.0625) / (-0.125, 0.125, 1.125, 0.125) | 0.0152 / 0.0165 / 0.0272 / 0.0153 | 9 (4) | - | 44.2 / - |
+| `both_from_recovery_3_4` | (-0.25, 0.0625, 0, 0.0625) / (-0.25, 0.125, 1.25, 0.125) | 0.0058 / 0.0061 / 0.0098 / 0.0050 | 10 (7) | 2/11, 0.067 | 44.4 / 143.7 |
+| `cx_inside_dischg` | (0.125, 0.0625, 0.625, 0.0625) / (0, 0.125, 1, 0.125) | 0.0036 / 0.0035 / 0.0102 / 0.0031 | 10 (8) | 1/11, 0.074 | 42.8 / 139.5 |
+| `cx_short_inside_dischg` | (0.4375, 0.0625, 0, 0.0625) / (0, 0.125, 1, 0.125) | 0.0036 / 0.0034 / 0.0099 / 0.0029 | 10 (9) | - | 42.8 / - |
+| `cx_early_inside_dischg` | (0, 0.0625, 0.0625, 0.0625) / (-0.125, 0.125, 1.125, 0.125) | 0.0040 / 0.0042 / 0.0095 / 0.0041 | 10 (9) | 1/11, 0.066 | 42.8 / 138.4 |
+| `cx_short_after_fast_dischg` | (0.0625, 0.0625, 0, 0.0625) / (0, 0.0625, 1.0625, 0.125) | 0.0039 / 0.0044 / 0.0144 / 0.0064 | 10 (7) | 1/11, 0.069 | 43.1 / 139.3 |
+| `no_cx_dischg_from_recovery_7_8` | held low / (-0.125, 0.125, 1.125, 0.125) | 0.0040 / 0.0040 / 0.0091 / 0.0035 | 10 (9) | - | 42.8 / - |
+| `no_cx` | held low / (0.125, 0.125, 0.875, 0.125) | 0.0033 / 0.0033 / 0.0082 / 0.0019 | 10 (9) | - | 42.6 / - |
+| `no_cx_dischg_at_wait` | held low / (0, 0.125, 1, 0.125) | 0.0034 / 0.0034 / 0.0100 / 0.0038 | 10 (9) | - | 42.7 / - |
 
 The output is valid (held) in the phase after the inputs': one phase of
 latency per stage.  A pipeline of four stages on phases 0..3 has one period
@@ -138,7 +194,12 @@ nominal 10 MHz:
   (one figure for both edges: the outputs are a dual-rail pair, one rises
   while the other stays low);
 * pin capacitance: measured input charge over VDD; clock pins: the charge
-  each clock delivers while it rises, over VDD;
+  each clock delivers while it rises, over VDD (`analyze.py` reads each
+  pulse's rise from `CX_PULSE` and `DISCHG_PULSE`);
+* DISCHG and CX: the width of their pulse at VDD/2 as
+  `min_pulse_width_high`, and the four clock pins' waveforms (from
+  `zadiab/char/clocks.py`) in the library's header comment: Liberty has no
+  attribute for one clock pin's edges against another's;
 * internal power on VPC rising: the mean energy per cycle from the cell's
   three clocks (energy unit pJ = 1 V x 1 pF).
 
