@@ -213,6 +213,7 @@ def characterise(cells=None, corners=("typ", "slow"), freqs=FREQS,
         # the stamp of a whole characterisation (make char)
         (out / "timing.json").write_text(json.dumps(
             {"wall_s": round(wall, 1), "corners": list(corners),
+             "benches": list(kinds),
              "freqs": list(freqs), "cells": len(cells)}, indent=1) + "\n")
     print(f"characterised {len(cells)} cells in {wall:.0f} s")
     return results

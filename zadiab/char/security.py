@@ -225,10 +225,12 @@ def render(char_dir: Path = BUILD / "char", freq: float = 10e6,
     timing = char_dir / "timing.json"
     if timing.exists():
         tm = json.loads(timing.read_text())
-        out += ["", f"Characterising {tm['cells']} cells at both corners "
-                f"and {len(tm['freqs'])} frequencies took {tm['wall_s']} s "
-                "wall clock (one ngspice session per corner, sessions in "
-                "parallel)."]
+        kinds = tm.get("benches", ["extracted"])
+        out += ["", f"Characterising {tm['cells']} cells at "
+                f"{len(tm['corners'])} corners ({', '.join(tm['corners'])}), "
+                f"{len(tm['freqs'])} frequencies and {len(kinds)} benches a "
+                f"cell ({', '.join(kinds)}) took {tm['wall_s']} s wall clock "
+                "(one ngspice session per corner, sessions in parallel)."]
     # what the clocks see of Y and Y_N in the layout
     pexd = char_dir.parent / "pex"
     if pexd.exists():

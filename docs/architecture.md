@@ -140,7 +140,7 @@ the kit's technology LEF (sheet and via resistance) and the architecture:
 | peak VPC current | 11.1 uA a cell (typical, 10 MHz, reports/security.md), 0.496 mA for the row, all cells peaking together (one phase) |
 | feed | both ends, each through 5.33 ohm of Via2 and Via3 cuts in the feedthrough |
 | IR drop (worst, mid-row) | 2.73 mV (1.41 rail + 1.32 vias) of 3.3 V |
-| energy lost in rail and vias | at most 55.99 fJ a cycle at 10 MHz, 3.99 % of the row's cells' 1402 fJ |
+| energy lost in rail and vias | at most 55.99 fJ a cycle at 10 MHz, 4.56 % of the row's cells' 1228 fJ |
 <!-- END GENERATED -->
 
 ### Symmetry

@@ -4,16 +4,18 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 
 | figure | target | measured | where measured |
 | --- | --- | --- | --- |
-| NED/NSD of `zadiab_cssal_and2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.076 (typ, 1 MHz); NSD 0.029 (typ, 1 MHz); NED 0.053 (typ, 10 MHz); NSD 0.018 (typ, 10 MHz); NED 0.048 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_and2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.124 (typ, 1 MHz); NSD 0.054 (typ, 1 MHz); NED 0.103 (typ, 10 MHz); NSD 0.042 (typ, 10 MHz); NED 0.094 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_and3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.103 (typ, 1 MHz); NSD 0.042 (typ, 1 MHz); NED 0.096 (typ, 10 MHz); NSD 0.034 (typ, 10 MHz); NED 0.099 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_invbuf_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.024 (typ, 1 MHz); NSD 0.010 (typ, 1 MHz); NED 0.026 (typ, 10 MHz); NSD 0.010 (typ, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_maj3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.123 (typ, 1 MHz); NSD 0.033 (typ, 1 MHz); NED 0.122 (typ, 10 MHz); NSD 0.036 (typ, 10 MHz); NED 0.124 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_mux2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.113 (typ, 1 MHz); NSD 0.033 (typ, 1 MHz); NED 0.110 (typ, 10 MHz); NSD 0.031 (typ, 10 MHz); NED 0.107 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_or2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.056 (typ, 1 MHz); NSD 0.023 (typ, 1 MHz); NED 0.050 (typ, 10 MHz); NSD 0.019 (typ, 10 MHz); NED 0.053 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.188 (typ, 1 MHz); NSD 0.086 (typ, 1 MHz); NED 0.179 (typ, 10 MHz); NSD 0.080 (typ, 10 MHz); NED 0.174 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.034 (typ, 1 MHz); NSD 0.011 (typ, 1 MHz); NED 0.032 (typ, 10 MHz); NSD 0.010 (typ, 10 MHz); NED 0.032 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.066 (typ, 1 MHz); NSD 0.016 (typ, 1 MHz); NED 0.066 (typ, 10 MHz); NSD 0.017 (typ, 10 MHz); NED 0.079 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.082 (typ, 1 MHz); NSD 0.033 (typ, 1 MHz); NED 0.066 (typ, 10 MHz); NSD 0.024 (typ, 10 MHz); NED 0.062 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.107 (typ, 1 MHz); NSD 0.048 (typ, 1 MHz); NED 0.082 (typ, 10 MHz); NSD 0.033 (typ, 10 MHz); NED 0.074 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.101 (typ, 1 MHz); NSD 0.041 (typ, 1 MHz); NED 0.086 (typ, 10 MHz); NSD 0.030 (typ, 10 MHz); NED 0.083 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_invbuf_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.028 (typ, 1 MHz); NSD 0.012 (typ, 1 MHz); NED 0.023 (typ, 10 MHz); NSD 0.009 (typ, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_maj3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.133 (typ, 1 MHz); NSD 0.043 (typ, 1 MHz); NED 0.128 (typ, 10 MHz); NSD 0.044 (typ, 10 MHz); NED 0.119 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_mux2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.105 (typ, 1 MHz); NSD 0.033 (typ, 1 MHz); NED 0.096 (typ, 10 MHz); NSD 0.030 (typ, 10 MHz); NED 0.097 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_or2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.054 (typ, 1 MHz); NSD 0.022 (typ, 1 MHz); NED 0.059 (typ, 10 MHz); NSD 0.022 (typ, 10 MHz); NED 0.063 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.197 (typ, 1 MHz); NSD 0.094 (typ, 1 MHz); NED 0.186 (typ, 10 MHz); NSD 0.088 (typ, 10 MHz); NED 0.179 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.021 (typ, 1 MHz); NSD 0.008 (typ, 1 MHz); NED 0.022 (typ, 10 MHz); NSD 0.009 (typ, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.054 (typ, 1 MHz); NSD 0.017 (typ, 1 MHz); NED 0.060 (typ, 10 MHz); NSD 0.020 (typ, 10 MHz); NED 0.074 (slow, 10 MHz) | reports/security.csv |
+| Schematic NED of `zadiab_cssal_and3_x1` | NED <= 0.01 on the sized schematic with ideal inputs (typ, 10 MHz) | NED 0.0510 | reports/security.csv |
+| Schematic NED of `zadiab_cssal_invbuf_x2` | NED <= 0.01 on the sized schematic with ideal inputs (typ, 10 MHz) | NED 0.0172 | reports/security.csv |
 | Y/Y_N coupling of `zadiab_2n2n2p_and2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.555 / 0.246 fF, CX 0.144 / 0.232 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_2n2n2p_invbuf_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.268 / 0.155 fF | reports/coupling.csv |
 | Y/Y_N coupling of `zadiab_2n2n2p_xor2_x1` | within 0.05 fF or 5 % to each clock | DISCHG 0.823 / 0.624 fF | reports/coupling.csv |
