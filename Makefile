@@ -35,8 +35,9 @@ $(LIB_STAMP): $(STAMP) $(LIB_SRC)
 	touch $@
 
 # characterisation: Magic extraction, one ngspice session per corner (typ,
-# slow, fast), every cell at 1 and 10 MHz, on extracted netlists; redone
-# when the library or the benches change (its last output is the stamp)
+# slow, fast), every cell at 1 and 10 MHz, on extracted netlists and on the
+# sized schematics (with drivers, and with ideal inputs); redone when the
+# library or the benches change (its last output is the stamp)
 CHAR_STAMP := build/char/timing.json
 $(CHAR_STAMP): $(LIB_STAMP) $(wildcard zadiab/char/*.py) zadiab/metrics.py \
 		zadiab/functions.py

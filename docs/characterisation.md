@@ -5,7 +5,7 @@ typed by hand from a simulation.
 
 | target | what | time (8 cores) |
 | --- | --- | --- |
-| `make char` | Magic extraction of every cell, one ngspice session per corner (typ, slow, fast, in parallel), every cell at 1 and 10 MHz; `build/char/<corner>_<f>MHz.json` | see `build/char/timing.json` |
+| `make char` | Magic extraction of every cell, one ngspice session per corner (typ, slow, fast, in parallel), every cell at 1 and 10 MHz on three benches (extracted, sized schematic, schematic with ideal inputs); `build/char/<corner>_<f>MHz.json`, `build/char/schematic/`, `build/char/ideal/` | see `build/char/timing.json` |
 | `make views` | `views/zadiab.lef`, `views/zadiab_char.json`, `views/zadiab_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`, `views/zadiab_<style>.v` | after `char` |
 | `make security` | `reports/security.md`, `reports/security.csv`, `reports/coupling.csv` | about 1 min after `char` |
 | `make datasheets` | `build/datasheets/<cell>.html` (+ PNG) | a few minutes |
@@ -96,6 +96,13 @@ measurable cost.
 | `no_cx_dischg_from_recovery_7_8` | held low / (-0.125, 0.125, 1.125, 0.125) | 0.0040 / 0.0040 / 0.0091 / 0.0035 | 10 (9) | - | 42.8 / - |
 | `no_cx` | held low / (0.125, 0.125, 0.875, 0.125) | 0.0033 / 0.0033 / 0.0082 / 0.0019 | 10 (9) | - | 42.6 / - |
 | `no_cx_dischg_at_wait` | held low / (0, 0.125, 1, 0.125) | 0.0034 / 0.0034 / 0.0100 / 0.0038 | 10 (9) | - | 42.7 / - |
+
+With the chosen timing, `make char` (every cell, typ/slow/fast, 1 and
+10 MHz, all three benches) has the function right in every cycle; the nine
+CSSAL cells with Cx other than AND3 and INVBUF x2 have a schematic NED of at
+most 0.0084 / 0.0095 (typ 1 / 10 MHz), 0.012 / 0.014 (slow) and 0.008 /
+0.010 (fast), NSD at most 0.0055, with schematic drivers and loads
+(`reports/security.md`, "Schematic and extraction side by side").
 
 The output is valid (held) in the phase after the inputs': one phase of
 latency per stage.  A pipeline of four stages on phases 0..3 has one period
