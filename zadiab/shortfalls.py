@@ -22,10 +22,14 @@ from .library import ROOT
 REPORTS = ROOT / "reports"
 OUT = REPORTS / "shortfalls.md"
 
-#: The CSSAL security target (docs/library.md): every CSSAL cell with Cx,
-#: on extracted netlists with real drivers and loads.
+#: The CSSAL security target (docs/specification.md): every CSSAL cell
+#: with Cx, on extracted netlists with real drivers and loads.
 NED_MAX = {("typ", "1"): 0.02, ("typ", "10"): 0.02, ("slow", "10"): 0.03}
 NSD_MAX = {("typ", "1"): 0.005, ("typ", "10"): 0.005}
+#: The netlist's own balance: every CSSAL cell with Cx, on its sized
+#: schematic with ideal inputs (no drivers), typical corner, 10 MHz.
+SCH_IDEAL_NED_MAX = 0.01
+SCH_IDEAL_AT = ("typ", "10")
 #: SyAL's symmetric discharge (docs/library.md, The other styles): its NED
 #: at least this many times below ECRL's, the unprotected reference, on the
 #: same bench, at each of SYAL_POINTS (corner, MHz).
@@ -96,6 +100,33 @@ def syal_security(reports: Path = REPORTS) -> list:
             bad.append(f"{s:.3f} against {e:.3f} ({c}, {f} MHz)")
     return [("SyAL's symmetric discharge", target, "; ".join(bad),
              where)] if bad else []
+
+
+def ideal_ned_ok(ned: float) -> bool:
+    """The schematic's NED with ideal inputs within its limit."""
+    return ned <= SCH_IDEAL_NED_MAX
+
+
+def schematic_balance(reports: Path = REPORTS) -> list:
+    """CSSAL cells with Cx whose sized schematic, with ideal inputs, is
+    above SCH_IDEAL_NED_MAX (reports/security.csv, column ideal_ned)."""
+    where = "reports/security.csv"
+    target = (f"NED <= {SCH_IDEAL_NED_MAX:g} on the sized schematic with "
+              f"ideal inputs ({SCH_IDEAL_AT[0]}, {SCH_IDEAL_AT[1]} MHz)")
+    rows = [r for r in _rows(reports / "security.csv")
+            if r["style"] == "cssal" and
+            (r["corner"], r["frequency_mhz"]) == SCH_IDEAL_AT]
+    if not rows:
+        return [("Schematic NED of the CSSAL cells with Cx", target,
+                 "not measured", where)]
+    out = []
+    for r in sorted(rows, key=lambda r: r["cell"]):
+        v = r.get("ideal_ned") or ""
+        if not v or not ideal_ned_ok(float(v)):
+            out.append((f"Schematic NED of `{r['cell']}`", target,
+                        f"NED {float(v):.4f}" if v else "not measured",
+                        where))
+    return out
 
 
 def coupling(reports: Path = REPORTS) -> list:
@@ -179,7 +210,8 @@ def mismatch(reports: Path = REPORTS) -> list:
     return []
 
 
-FIGURES = (cssal_security, syal_security, coupling, build_time, setup_hold, sbox, mismatch)
+FIGURES = (cssal_security, schematic_balance, syal_security, coupling,
+           build_time, setup_hold, sbox, mismatch)
 
 
 def rows() -> list:
