@@ -157,7 +157,10 @@ geometric ones.  The connections themselves run in Metal2 (tracks and short
 vertical jogs) and, where two nets must cross (Y and Y_N of every latch) or a
 full-width clock track is in the way, hop in Metal3.
 
-The router mirrors them too, as far as a cell lets it, in levels (`zadiab/synth/route.py`):
+The router mirrors them too, as far as a cell lets it, in levels
+(`zadiab/synth/route.py`; its parts by job: the board and its checks in
+`board.py`, the path search in `search.py`, mirroring in `mirror.py`, pins
+in `pins.py`):
 level 1 routes Y and Y_N as mirror images of each other (each net's
 left-half tree copied, mirrored, for the other; only their two crossings of
 the axis differ); level 2 also each clock's branches as their own mirror
