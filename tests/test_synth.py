@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from zadiab.arch import SITE_W, arch
+from zadiab.arch import SITE_W, TRACK, arch
 from zadiab.library import ROOT
 
 CELL = "zadiab_cssal_invbuf_x1"
@@ -79,7 +79,8 @@ def test_kept_fixed_part_routes_as_drawn_afresh():
     kept = {}
     b3 = build(cell.name, ns, ps, cell.ports, set(CLOCK_PINS),
                pair_outputs=3, inputs=inputs, fixed_cache=kept)
-    assert kept[(2, False)] and not isinstance(kept[(2, False)], str)
+    assert kept[(2, False, False)] and \
+        not isinstance(kept[(2, False, False)], str)
     again = build(cell.name, ns, ps, cell.ports, set(CLOCK_PINS),
                   pair_outputs=3, inputs=inputs, fixed_cache=kept)
     fresh = build(cell.name, ns, ps, cell.ports, set(CLOCK_PINS),
@@ -128,3 +129,66 @@ def test_routing_choices_name_their_file(tmp_path):
     bad.write_text("[zadiab_cssal_x_x1]\nquiet_crossings = 1\n")
     with pytest.raises(choices.ChoiceError, match="must be a bool"):
         choices.load(bad)
+
+
+def test_twins_by_devices():
+    """XOR2 x1's internal nodes S1 and S2 stand in for each other (S1
+    conducts when B = 1, S2 when B = 0): its A and A_N are each their own
+    twin so that S1 and S2 are twins, every device has a mirror twin, and
+    the placement gives S1 and S2 mirrored diffusion.  Cells whose X <->
+    X_N pairing already gives every net one twin keep it (XOR2 x2's S1 and
+    S2 are each their own mirror image)."""
+    from zadiab import cdl, template
+    from zadiab.library import netlist_paths
+    from zadiab.synth.place import fingers_of, mirror_map, twin_nets
+    tpl = template.load()
+    c = cdl.read(netlist_paths(["zadiab_cssal_xor2_x1"])[0])
+    tw = twin_nets(c, fingers_of(c, cdl.sizes(c, tpl)))
+    assert (tw["S1"], tw["A"], tw["A_N"], tw["B"], tw["Y"]) == \
+        ("S2", "A", "A_N", "B_N", "Y_N")
+    cell, ns, ps, _ = _placed("zadiab_cssal_xor2_x1")
+    for strip in (ns, ps):
+        for d in strip.diffs:
+            m = next(e for e in strip.diffs
+                     if abs(e.x0 + d.x1) < 1e-6 and abs(e.x1 + d.x0) < 1e-6)
+            assert m.net == tw[d.net], (d, m)
+            assert m.contacted == d.contacted
+    c2 = cdl.read(netlist_paths(["zadiab_cssal_xor2_x2"])[0])
+    tw2 = twin_nets(c2, fingers_of(c2, cdl.sizes(c2, tpl)))
+    assert (tw2["S1"], tw2["S2"], tw2["A"]) == ("S1", "S2", "A_N")
+    c3 = cdl.read(netlist_paths(["zadiab_cssal_invbuf_x1"])[0])
+    assert twin_nets(c3, fingers_of(c3, cdl.sizes(c3, tpl))) == \
+        mirror_map(c3.nets)
+
+
+def test_crossing_unit_mirrors_all_but_the_twist():
+    """With crossing units (XOR2 x1's choice), Y and Y_N are each other's
+    mirror image, pins included, but for the twist between the two via
+    pads beside the axis: every shape of one that is not the mirror of a
+    shape of the other lies within that span and on the unit's two
+    tracks."""
+    from zadiab import cdl, template
+    from zadiab.library import netlist_paths
+    from zadiab.synth import synthesize
+    c = cdl.read(netlist_paths(["zadiab_cssal_xor2_x1"])[0])
+    g = synthesize(c, template.load())
+    assert g.routed.level == 3
+    W = g.width
+    sh = {}
+    for lay, lst in g.routed.shapes.items():
+        for n, r in lst:
+            sh.setdefault(n, set()).add((lay, round(r.x0, 3), round(r.y0, 3),
+                                         round(r.x1, 3), round(r.y1, 3)))
+
+    def mirror(s):
+        return {(lay, round(W - x1, 3), y0, round(W - x0, 3), y1)
+                for lay, x0, y0, x1, y1 in s}
+    odd = (sh["Y"] - mirror(sh["Y_N"])) | (sh["Y_N"] - mirror(sh["Y"]))
+    assert odd, "the twist is drawn"
+    xs = [v for _, x0, _, x1, _ in odd for v in (x0, x1)]
+    ys = {round((y0 + y1) / 2, 2) for _, _, y0, _, y1 in odd}
+    assert W - max(xs) == pytest.approx(min(xs), abs=1e-3)   # centred
+    assert max(xs) - min(xs) < 5 * SITE_W
+    assert max(ys) - min(ys) <= 2 * TRACK + 1e-6
+    py, pn = g.pins["Y"][1], g.pins["Y_N"][1]
+    assert (round(W - py.x1, 3), py.y0) == (round(pn.x0, 3), pn.y0)

@@ -31,6 +31,10 @@ MIRROR_TRIES = 5
 #: 90 000 (AND2 x2 the most); ECRL, which cannot, runs out of placements
 #: after 5 000.
 MIRROR_STEPS = 500_000
+#: Search steps that level 3 with crossing units (a cell's choice,
+#: templates/routing.toml) may spend on a cell before it is tried without
+#: them: their own budget, so that they take no steps from level 3.
+UNIT_STEPS = 100_000
 
 
 def synthesize(cell: cdl.Cell, tpl: template.Template,
@@ -60,6 +64,7 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
     sizes = cdl.sizes(cell, tpl)
     fingers = fingers_of(cell, sizes)
     opts = choices.for_cell(cell.name)   # templates/routing.toml
+    units = opts.pop("crossing_units", False)
     clock = set(CLOCK_PINS)          # every cell carries every rail
     inputs = {p for p, d in cell.pininfo.items() if d == "I"} - clock
     last = None
@@ -68,7 +73,7 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
     # every level that pairs the same nets, so drawn (or failed) once
     cands = placements(cell, fingers)
     tried, fixed = [], []
-    budget = MIRROR_STEPS
+    budget = {True: UNIT_STEPS, False: MIRROR_STEPS}
     # Every net with a twin as its mirror image, as far as it goes (level
     # 3: the couplings that tell the data apart come in equal pairs); else
     # Y and Y_N as mirror images (what the clocks see of one they see of
@@ -76,11 +81,16 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
     # (level 1), in the cheapest placements; then any routing.  At levels
     # 3 and 2 each placement is tried with Y/Y_N drawn before the clocks'
     # branches and after them (either can wall in the other).
-    for pair, n in ((3, MIRROR_TRIES), (2, PAIRED_TRIES), (1, PAIRED_TRIES),
-                    (0, tries)):
+    # A cell that chooses crossing units (templates/routing.toml) tries
+    # level 3 with them first, within their own budget of steps.
+    levels = [(3, False, MIRROR_TRIES), (2, False, PAIRED_TRIES),
+              (1, False, PAIRED_TRIES), (0, False, tries)]
+    if units:
+        levels.insert(0, (3, True, MIRROR_TRIES))
+    for pair, units, n in levels:
         for i, cf in itertools.product(range(n), (False, True) if pair > 1
                                        else (False,)):
-            if pair > 1 and budget <= 0:
+            if pair > 1 and budget[units] <= 0:
                 break
             if i == len(tried):
                 nxt = next(cands, None)
@@ -88,19 +98,20 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
                     break
                 tried.append(nxt)
                 fixed.append({})
-            if isinstance(fixed[i].get(CellRouter.fixed_key(pair, cf)), str):
+            if isinstance(fixed[i].get(CellRouter.fixed_key(pair, cf, units)),
+                          str):
                 continue         # fails here as it did at another level
             ns, ps = tried[i]
             try:
                 return build(cell.name, ns, ps, cell.ports, clock,
                              pair_outputs=pair, inputs=inputs,
                              fixed_cache=fixed[i], clocks_first=cf,
-                             step_limit=budget if pair > 1 else None,
-                             **opts)
+                             step_limit=budget[units] if pair > 1
+                             else None, units=units, **opts)
             except RouteError as e:
                 last = e
                 if pair > 1:
-                    budget -= e.steps
+                    budget[units] -= e.steps
     raise SynthError(f"{cell.path}: no placement of {cell.name} routes "
                      f"({last})")
 

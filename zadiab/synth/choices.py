@@ -8,7 +8,7 @@ from pathlib import Path
 DEFAULT = Path(__file__).resolve().parents[2] / "templates" / "routing.toml"
 
 #: the options a cell may set, and their type
-OPTIONS = {"quiet_crossings": bool}
+OPTIONS = {"quiet_crossings": bool, "crossing_units": bool}
 
 
 class ChoiceError(ValueError):

@@ -176,7 +176,8 @@ def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
           clock_nets: set, pair_outputs: int = 1,
           inputs: set = frozenset(), fixed_cache: dict = None,
           clocks_first: bool = False, step_limit: int = None,
-          quiet_crossings: bool = False) -> CellGeometry:
+          quiet_crossings: bool = False,
+          units: bool = False) -> CellGeometry:
     a, r = arch(), rules()
     W, H = cell_width(nstrip, pstrip), a.height
     ax = W / 2
@@ -274,7 +275,7 @@ def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
     fixed = [("m1", n, q) for n, q in rails + drops]
     router = CellRouter(W, terms, fixed, set(ports), clock_nets,
                         pair_outputs, inputs, fixed_cache, clocks_first,
-                        quiet_crossings)
+                        quiet_crossings, units)
     routed = router.route(step_limit=step_limit)
     for layer, kit in (("m1", "Metal1"), ("m2", "Metal2"), ("m3", "Metal3"),
                        ("v1", "Via1"), ("v2", "Via2")):

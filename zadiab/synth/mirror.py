@@ -12,18 +12,26 @@ level (docs/architecture.md, Symmetry).  ``Mirror`` is a part of
 """
 from __future__ import annotations
 
+from ..arch import CLOCK_RAILS, QUIET_TRACKS, SHIELD_TRACKS
 from .board import R
+
+#: Crossing units tried per pair before its nets cross by free search:
+#: track pairs nearest the middle of the row, each on the two columns
+#: nearest the axis, in both orders.
+CROSS_TRIES = 8
 
 
 class Mirror:
     """Twins, mirror copies and axis crossings (a part of CellRouter)."""
 
     @staticmethod
-    def fixed_key(level: int, clocks_first: bool = False) -> tuple:
+    def fixed_key(level: int, clocks_first: bool = False,
+                  units: bool = False) -> tuple:
         """What the part routed before the order is read depends on: the
         outputs' pair (levels 1-3), the clocks' mirrored branches (2 and
-        3) and which of the two comes first."""
-        return (min(level, 2), clocks_first and level > 1)
+        3), which of the two comes first and whether pairs cross in
+        crossing units."""
+        return (min(level, 2), clocks_first and level > 1, units)
 
     def _fixed(self, by):
         """Draw the clock rails and the nets routed before the order is
@@ -35,7 +43,8 @@ class Mirror:
         level.  With clocks_first the clocks' branches come before the
         outputs' pair (each can wall in the other).  Returns the set of
         nets drawn, or the net that failed."""
-        key = self.fixed_key(self.pair_outputs, self.clocks_first)
+        key = self.fixed_key(self.pair_outputs, self.clocks_first,
+                             self.units)
         lvl = key[0]
         got = self.fixed_cache.get(key)
         if isinstance(got, str):
@@ -132,6 +141,19 @@ class Mirror:
         gap = max(self.r.m1_s, self.r.m2_s, self.r.m3_s) / 2
         left = [t for t in ts if t.x < self.W / 2]
         right = [t for t in ts if t.x > self.W / 2]
+        if left and right and self.units:
+            # one straight crossing centred on the axis: its own mirror image
+            for x, k, _ in self._crossings(net, net):
+                seed = self.pad("m2", x, self.ys[k])
+                if self._ok("m2", net, seed):
+                    self._put("m2", net, seed)
+                    bar = self.seg("m2", x, self.ys[k], self.W - x,
+                                   self.ys[k])
+                    if self._self_mirror(net, ts, seed, self.W / 2 - gap) \
+                            and self._ok("m2", net, bar):
+                        self._put("m2", net, bar)
+                        return True
+                self._rollback(mark)
         if left and self._self_mirror(net, ts, None, self.W / 2 - gap) and \
                 (not right or self._join(net, left[0], right[0])):
             return True
@@ -165,6 +187,8 @@ class Mirror:
         ty, tn = by.get(y, []), by.get(yn, [])
         if any(abs(t.x - self.W / 2) < 1e-6 for t in ty + tn):
             return False
+        if self.units and self._pair_crossed(y, yn, by):
+            return True
         mark = self._mark()
         gap = max(self.r.m1_s, self.r.m2_s, self.r.m3_s) / 2
         half = self.W / 2 - gap
@@ -190,6 +214,95 @@ class Mirror:
         if not ok:
             self._rollback(mark)
         return ok
+
+    def _crossings(self, a, b):
+        """Where a pair's crossing unit may stand: (column left of the
+        axis, track of a, track of b), best first.  The column is one of
+        the two nearest the axis that leave room for a wire on the axis a
+        space from its via pad; the tracks are adjacent (the same track for
+        a net that is its own twin), free of rails, shields and, for an
+        input, the quiet tracks, nearest the middle of the row (between
+        the blocks' stub zones)."""
+        mid = self.W / 2
+        gap = max(self.r.m1_s, self.r.m2_s, self.r.m3_s) / 2
+        hw = max(self.m2_hw, self.m3_hw)
+        need = 2 * hw + max(self.r.m2_s, self.r.m3_s)
+        cols = sorted((x for x in self.cols if mid - x >= need - 1e-9 and
+                       x + hw <= mid - gap + 1e-9), reverse=True)[:2]
+        rails = {k for lo, hi in CLOCK_RAILS.values()
+                 for k in range(lo, hi + 1)}
+        quiet = QUIET_TRACKS if {a, b} & self.inputs else ()
+        free = [k for k in sorted(self.ys) if k not in rails and
+                k not in SHIELD_TRACKS and k not in quiet]
+        centre = self.a.stub_split + 0.5
+        if a == b:
+            ks = sorted(free, key=lambda k: (abs(k - centre), k))
+            out = [(x, k, k) for k in ks for x in cols]
+        else:
+            # two tracks apart: via pads on one column are taller than a
+            # track pitch less the space
+            ks = sorted((k for k in free if k + 2 in free),
+                        key=lambda k: (abs(k + 1 - centre), k))
+            out = [(x, ka, kb) for k in ks for x in cols
+                   for ka, kb in ((k, k + 2), (k + 2, k))]
+        return out[:CROSS_TRIES]
+
+    def _pair_crossed(self, y, yn, by) -> bool:
+        """Route two twins that both cross the axis with one crossing unit:
+        each net's left tree is joined to a via pad on a column near the
+        axis (a's on track ka, b's on kb, two tracks away) and copied,
+        mirrored, for its twin, so the pads of each net stand mirrored on
+        the other's track; the unit then joins them across the axis as a
+        twist: a's in Metal3 from (x, ka) to the axis, up or down to kb,
+        on to the mirrored column; b's the same path in Metal2 below it
+        (both through the axis, on the same two tracks, each the other's
+        mirror image but for the layer of the part between the columns).
+        Everything but that part is a mirror image, and the two crossings
+        pass the same neighbours.  Leaves nothing drawn when no unit
+        fits."""
+        W = self.W
+        gap = max(self.r.m1_s, self.r.m2_s, self.r.m3_s) / 2
+        half = W / 2 - gap
+        sides = {n: ([t for t in by.get(n, []) if t.x < W / 2],
+                     [t for t in by.get(n, []) if t.x > W / 2])
+                 for n in (y, yn)}
+        if not all(lt and rt for lt, rt in sides.values()):
+            return False
+        for x, ka, kb in self._crossings(y, yn):
+            mark = self._mark()
+            if self._cross_unit(y, yn, sides, x, ka, kb, half):
+                return True
+            self._rollback(mark)
+        return False
+
+    def _cross_unit(self, a, b, sides, x, ka, kb, half) -> bool:
+        W, xm = self.W, self.W / 2
+        ya, yb = self.ys[ka], self.ys[kb]
+        for n, other, yy in ((a, b, ya), (b, a, yb)):
+            before = {k: len(v) for k, v in self.out.shapes.items()}
+            seed = self.pad("m2", x, yy)
+            if not self._ok("m2", n, seed):
+                return False
+            self._put("m2", n, seed)
+            self.bound = (n, half, ())
+            done = self._connect(n, sides[n][0], seed)
+            self.bound = None
+            if not done or not self._mirror_copy(n, other, before):
+                return False
+        xr = round(W - x, 6)
+        over = [(lay, a, rr) for lay, rr in self._via2_shapes(x, ya)]
+        over += [("m3", a, self.seg("m3", x, ya, xm, ya)),
+                 ("m3", a, self.seg("m3", xm, ya, xm, yb)),
+                 ("m3", a, self.seg("m3", xm, yb, xr, yb))]
+        over += [(lay, a, rr) for lay, rr in self._via2_shapes(xr, yb)]
+        under = [("m2", b, self.seg("m2", xr, ya, xm, ya)),
+                 ("m2", b, self.seg("m2", xm, ya, xm, yb)),
+                 ("m2", b, self.seg("m2", xm, yb, x, yb))]
+        for lay, n, rr in over + under:
+            if not self._ok(lay, n, rr):
+                return False
+            self._put(lay, n, rr)
+        return True
 
     def _self_mirror(self, net, ts, rail, bound=None) -> bool:
         """Route a net that is its own mirror image (a clock's branches):

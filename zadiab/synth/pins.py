@@ -22,6 +22,17 @@ class Pins:
         return self._pin(net, PIN_MIN_LEN) or \
             self._pin_route(net, PIN_MIN_LEN, by)
 
+    def _twin_pin(self, net, by, paired) -> bool:
+        """With crossing units, the pin of a net drawn as its twin's mirror
+        image (Y_N's as Y's, with the mirror of the path Y's pin took to
+        its room) when the twin has its pin already: a pin is a wider
+        piece of metal, and a twin's must see what its twin's sees."""
+        twin = self._twin(net, by)
+        if not self.units or net not in paired or twin in (None, net) or \
+                twin not in self.out.pins or twin not in self._pin_marks:
+            return False
+        return self._pin_mirror(net, twin, self._pin_marks[twin])
+
     def _pin(self, net, min_len) -> bool:
         """Make sure a port has a Metal2 piece at least min_len long."""
         # horizontal pieces and via pads, as wire-wide rows on their tracks

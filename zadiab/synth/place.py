@@ -51,6 +51,153 @@ def mirror_map(nets) -> dict:
     return m
 
 
+#: Nets that are their own twin in every cell: the supplies and the clocks.
+SELF_TWIN = {"VSS", "VNW", "VPC", "DISCHG", "EVAL", "CX"}
+#: Search nodes twin_nets may spend on one assignment of the inputs.
+TWIN_NODES = 20_000
+
+
+def _bind(m: dict, a: str, b: str) -> bool:
+    """Make a and b twins in m (an involution being built); False when m
+    already says otherwise."""
+    if m.get(a, b) != b or m.get(b, a) != a:
+        return False
+    m[a], m[b] = b, a
+    return True
+
+
+def _match_devices(devs: list, m: dict, faces: dict, budget: list):
+    """Pair every device with a twin (itself, or another device of the
+    same kind, role, finger width and count) so that the twin's nets are
+    m's images of its nets, extending m over the nets m does not yet
+    bind (internal nodes).  Returns the completed m, or None."""
+    if not devs:
+        return m
+    budget[0] -= 1
+    if budget[0] < 0:
+        return None
+    f, rest = devs[0], devs[1:]
+    if f.name in faces:
+        cands = [g for g in rest if g.name == faces[f.name]]
+    else:
+        cands = [f] + [g for g in rest if g.name not in faces]
+    for g in cands:
+        if (g.kind, g.role, g.w, g.n) != (f.kind, f.role, f.w, f.n):
+            continue
+        for gd, gs in ((g.d, g.s), (g.s, g.d)):
+            if g is f and f.n % 2 and not (gd == f.s and f.d != f.s):
+                continue        # an odd device's middle finger: the axis
+            mm = dict(m)
+            if _bind(mm, f.g, g.g) and _bind(mm, f.d, gd) and \
+                    _bind(mm, f.s, gs):
+                left = rest if g is f else [x for x in rest if x is not g]
+                got = _match_devices(left, mm, faces, budget)
+                if got is not None:
+                    return got
+    return None
+
+
+@dataclass(frozen=True)
+class _Dev:
+    name: str
+    kind: str
+    role: str
+    w: float
+    n: int          # fingers
+    d: str
+    g: str
+    s: str
+
+
+def _consistent(pairs: list) -> bool:
+    """Whether finger pairs (twins) give every net one twin: an involution
+    on the nets under which each finger's nets are its twin's, for some
+    orientation of each pair."""
+    budget = [TWIN_NODES]
+
+    def go(i, m):
+        if i == len(pairs):
+            return True
+        budget[0] -= 1
+        if budget[0] < 0:
+            return False
+        f, g = pairs[i]
+        for gd, gs in ((g.d, g.s), (g.s, g.d)):
+            mm = dict(m)
+            if _bind(mm, f.g, g.g) and _bind(mm, f.d, gd) and \
+                    _bind(mm, f.s, gs) and go(i + 1, mm):
+                return True
+        return False
+    return go(0, {})
+
+
+def twin_nets(cell: Cell, fingers: list) -> dict:
+    """The twin of every net: an involution on the cell's nets under which
+    every device has a mirror twin (a device of the same kind, role and
+    size whose nets are the twins of its nets), so that the mirror-symmetric
+    placement and the router's mirrored routing give twin nets the same
+    diffusion and the same wiring.
+
+    Y and Y_N are twins, the supplies and clocks their own.  Each input
+    pair X/X_N is either a pair of twins (X <-> X_N, as in a self-dual
+    gate) or two nets that are each their own twin (XOR2's A and A_N, whose
+    internal nodes S1 and S2 are twins only so); internal nodes take the
+    twin the devices give them.  The assignment X <-> X_N throughout
+    (mirror_map) is kept where it works; otherwise the first assignment of
+    the inputs under which every device has a twin, fewest pairs of
+    self-twins first and, among those, the one with the most nets that
+    are their own twin (such a net - XOR2 x2's S1 and S2 - sees each pair
+    of twins alike); if there is none, mirror_map (the devices without a twin are then
+    paired by role, and their nets routed freely)."""
+    nets = cell.nets
+    base = mirror_map(nets)
+    faces = {d.name: d.mirror for d in cell.devices if d.mirror}
+    per = {}
+    for f in fingers:
+        per.setdefault(f.device, []).append(f)
+    devs = [_Dev(d.name, d.kind, d.role, per[d.name][0].w,
+                 len(per[d.name]), d.d, d.g, d.s)
+            for d in cell.devices if d.name in per]
+    devs = [d for d in devs if (d.d, d.s) != ("VSS", "VSS")]
+    for kind in ("n", "p"):
+        # the default, as it stands (every net bound)
+        if _match_devices([d for d in devs if d.kind == kind], dict(base),
+                          faces, [TWIN_NODES]) is None:
+            break
+    else:
+        return base
+    pairs = sorted(n for n in nets if n.endswith("_N") and n[:-2] in nets
+                   and n != "Y_N")
+    pins = set(cell.ports)
+    pairs = [n[:-2] for n in pairs if n in pins]
+    found = []
+    for k in range(1, len(pairs) + 1):
+        for fixed in itertools.combinations(pairs, k):
+            m = {n: n for n in SELF_TWIN}
+            if "Y" in nets and "Y_N" in nets:
+                m["Y"], m["Y_N"] = "Y_N", "Y"
+            for x in pairs:
+                if x in fixed:
+                    m[x], m[x + "_N"] = x, x + "_N"
+                else:
+                    m[x], m[x + "_N"] = x + "_N", x
+            for kind in ("n", "p"):
+                m = _match_devices([d for d in devs if d.kind == kind], m,
+                                   faces, [TWIN_NODES])
+                if m is None:
+                    break
+            if m is not None:
+                for n in nets:
+                    m.setdefault(n, n)
+                own = sum(m[n] == n for n in nets - SELF_TWIN)
+                found.append((k, -own, fixed, m))
+        if found:
+            # the most nets that are their own mirror image: such a net
+            # sees each pair of twins alike
+            return min(found, key=lambda f: f[:3])[3]
+    return base
+
+
 @dataclass(frozen=True)
 class Finger:
     name: str       # finger name, e.g. MP1.2
@@ -391,8 +538,22 @@ def build_strip(kind: str, seq: list, axis: Finger | None, twins: dict,
 def placements(cell: Cell, fingers: list, limit: int = 12):
     """Yield (nstrip, pstrip) candidates, cheapest first."""
     nets = cell.nets
-    m = mirror_map(nets)
+    m = mirror_map(nets)        # which half a net prefers (_truth)
     where = str(cell.path)
+    faces = {d.name: d.mirror for d in cell.devices if d.mirror}
+    # who pairs with whom: X <-> X_N (and the netlist's mirror=, and role
+    # for the rest) where that gives every net one twin, else the twins of
+    # twin_nets
+    tw = m
+    pairs_of = {k: pair_fingers([f for f in fingers if f.kind == k], m,
+                                where, faces) for k in ("n", "p")}
+    if not _consistent([p for k in ("n", "p") for p in pairs_of[k][0]] +
+                       [(a, a) for k in ("n", "p")
+                        for a in [pairs_of[k][1]] if a is not None]):
+        tw = twin_nets(cell, fingers)
+        if tw is not m:
+            pairs_of = {k: pair_fingers([f for f in fingers if f.kind == k],
+                                        tw, where, faces) for k in ("n", "p")}
     ports = set(cell.ports)
     term_count = {}
     for f in fingers:
@@ -404,8 +565,7 @@ def placements(cell: Cell, fingers: list, limit: int = 12):
         if not fs:
             per_kind[kind] = [Strip(kind, [], [], [], 0.0, 0.0)]
             continue
-        faces = {d.name: d.mirror for d in cell.devices if d.mirror}
-        pairs, axis = pair_fingers(fs, m, where, faces)
+        pairs, axis = pairs_of[kind]
         twins = {}
         for a_, b_ in pairs:
             twins[a_.name], twins[b_.name] = b_, a_

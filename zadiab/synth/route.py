@@ -65,8 +65,13 @@ class CellRouter(Search, Mirror, Pins):
     def __init__(self, width: float, terminals: list, fixed: list,
                  ports: set, clock_nets: set, pair_outputs: int = 1,
                  inputs: set = frozenset(), fixed_cache: dict = None,
-                 clocks_first: bool = False, quiet_crossings: bool = False):
+                 clocks_first: bool = False, quiet_crossings: bool = False,
+                 units: bool = False):
         self.clocks_first = clocks_first
+        #: pairs that cross the axis do so in a crossing unit
+        #: (Mirror._pair_crossed), a net that is its own twin by one
+        #: straight piece centred on the axis
+        self.units = units
         #: the axis crossings of a pair keep off the quiet tracks (a
         #: per-cell choice, templates/routing.toml)
         self.quiet_crossings = quiet_crossings
@@ -267,6 +272,7 @@ class CellRouter(Search, Mirror, Pins):
             return paired
         clock = {net: self._clock_rail(net) for net in self.clock_nets}
         done = set()            # nets routed so far
+        self._pin_marks = {}
         for net in order:
             ts = by.get(net, [])
             if net in paired:
@@ -282,8 +288,13 @@ class CellRouter(Search, Mirror, Pins):
                 if not self._connect(net, ts, False):
                     return net
             if net in self.ports and net not in clock and \
-                    net not in self.out.pins and not self._any_pin(net, by):
-                return net
+                    net not in self.out.pins and \
+                    not self._twin_pin(net, by, paired):
+                # what the pin adds (a path to room for it), for its twin
+                self._pin_marks[net] = {k: len(v) for k, v in
+                                        self.out.shapes.items()}
+                if not self._any_pin(net, by):
+                    return net
             done.add(net)
         return None
 

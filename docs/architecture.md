@@ -147,7 +147,23 @@ the kit's technology LEF (sheet and via resistance) and the architecture:
 
 A cell's true half is left of its axis (x = width/2) and the complement half
 is its mirror image: the same devices in mirrored places, so the same
-diffusion.  Metal1 is used only for *stubs* - a terminal (a contacted
+diffusion.  Which device mirrors which follows the cell's *twins*
+(`zadiab/synth/place.py`, `twin_nets`): Y and Y_N are twins, the supplies
+and clocks their own, and each input pair X/X_N either twins (X <-> X_N,
+as in a self-dual gate) or two nets that are each their own twin.  X <->
+X_N throughout is kept where the devices then pair so that every net has
+one twin; where they do not, the placer takes the assignment of the inputs
+under which every device has a mirror twin whose nets are its nets' twins,
+internal nodes included, preferring the one with the most nets that are
+their own twin.  XOR2 x1 is the case: with A and A_N each their own twin,
+its internal nodes S1 (on B_N's side) and S2 (on B's) are twins, so they
+get mirrored diffusion - shared alike, contacted alike - and mirrored
+routing (S1 and S2 had 7.67 and 4.34 fF; now 2.33 and 2.32).  A netlist
+whose two halves do not hold such twins (AND2's B and B_N, whose mirror
+partners are dummies on VSS; MAJ3's balancing nodes KB1/KB2, whose dummies
+stand in for K1/K2's series devices with gates on VSS) cannot be drawn
+with its data twins as mirror images; `docs/library.md` says what each
+needs.  Metal1 is used only for *stubs* - a terminal (a contacted
 diffusion or a gate contact) reaches one Metal2 track by a straight Metal1
 stub and a Via1 - and whenever a terminal gets a stub to a track, its mirror
 partner gets the mirrored stub to the same track.  So Activ and Metal1 are
@@ -189,12 +205,26 @@ them after 5 000 steps and routes at level 0; every other cell routes at
 level 3).
 
 The two axis crossings of a pair are the part that cannot be mirrored, and
-most of what is left of a cell's data dependence comes from where they run
+much of what is left of a cell's data dependence comes from where they run
 (what lies beside one crossing and not the other: the foot E, a clock
-rail).  No single rule for them measured best in every cell, so a cell
-may keep its crossings off the quiet tracks beside the clock rails, as
-`templates/routing.toml` chooses per cell, with the measurement that chose
-it.
+rail).  A cell may draw them as one *crossing unit* (`mirror.py`,
+`_pair_crossed`): each net's left tree is routed to a via pad on a column
+beside the axis - one net's on a track, its twin's two tracks away (pads
+on one column need that) - and copied, mirrored, for the other net, so the
+pads of each net stand mirrored on the other's track; the unit then joins
+them by a twist through the axis, one net in Metal3 from its pad to the
+axis, across to the other track and on to its mirrored pad, the other net
+the same path in Metal2 below it.  Everything of the pair but that twist
+(under 2 um of wire, centred on the axis, on the two tracks) is a
+mirror image, the twin pins included (Y_N's pin is the mirror of Y's), and
+both crossings pass the same neighbours.  A net that is its own twin
+crosses by one straight piece centred on the axis, its own mirror image.
+Units are tried first, at level 3, and a cell whose units do not fit
+falls back to the free crossings.  They do not lower the data dependence
+in every cell (where it is left in nets a mirror cannot pair, moving the
+pair's crossings moves those nets too), so they are a per-cell choice in
+`templates/routing.toml`, as is keeping free crossings off the quiet
+tracks beside the clock rails, each with the measurement that chose it.
 
 ## Values
 

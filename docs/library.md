@@ -100,17 +100,40 @@ group of couplings at a time from the extraction):
   net that has a twin (A_N for A, MB for M, or itself) as its twin's mirror
   image where the cell lets it (`docs/architecture.md`, Symmetry);
   `reports/cells.md` names, per cell, the nets it could not.
+* **twins the placement did not pair.**  XOR2 x1's internal nodes S1
+  and S2 stand in for each other (one conducts when B = 1, the other when
+  B = 0) but were not mirror twins (S1 7.67 fF in all, S2 4.34 fF; S1's
+  diffusion unshared where S2's was shared).  The placer now pairs devices
+  so that every net has one twin where the netlist allows it
+  (`docs/architecture.md`, Symmetry): S1 and S2 become mirror images,
+  diffusion included (2.33 and 2.32 fF), and XOR2 x1's NED falls from
+  0.179 to 0.111.
 * **the axis crossings of Y and Y_N.**  They are the one part of a pair
   that cannot be a mirror image, and what lies beside one and not the
   other is paid for by the data: in XOR2 x1, Y couples 1.19 fF to the foot
   E and Y_N 0.11 fF; in OR2, Y's crossing ran 10 um beside the DISCHG rail
-  (3.57 against 2.05 fF).  Keeping crossings off the quiet tracks took OR2
-  from NED 0.128 to 0.036 but INV x2 from 0.006 to 0.028, so it is a
-  per-cell choice, made by measurement (`templates/routing.toml`).
+  (3.57 against 2.05 fF).  A crossing unit draws the pair's two crossings
+  as one twist centred on the axis, the rest mirrored, pins included
+  (`docs/architecture.md`, Symmetry): XOR2 x1's Y and Y_N then see every
+  other net alike within 0.16 fF and its NED falls to 0.025, INV nocx x1's
+  from 0.062 to 0.036.  Keeping free crossings off the quiet tracks took
+  OR2 from NED 0.128 to 0.036 but INV x2 from 0.006 to 0.028.  Both are
+  per-cell choices, made by measurement (`templates/routing.toml`).
 * what remains: nets whose mirror partners are dummies (B and B_N of AND2,
   C and C_N of AND3) have no twin and are routed freely; crossings that
   still pass the foot E unequally; and couplings the netlist makes (a gate
-  over a drain on Y whose mirror device drains elsewhere).  The figures
+  over a drain on Y whose mirror device drains elsewhere).  One mirror
+  pairs each net with one twin only, and two kinds of data twins are left
+  out by it.  An input whose rails are each their own twin (AND2's,
+  OR2's and AND3's A and A_N, paired with the balancing branch; XOR2 x1's
+  A and A_N) sees each output alike, but its two rails see the rest of the
+  cell only as alike as their separate routes happen to be: setting A and
+  A_N's capacitances to their mean on AND2 x1's extraction takes its NED
+  from 0.107 to 0.035 (with crossing units) and OR2's from 0.050 to 0.021.
+  And MAJ3's balancing nodes KB1/KB2 stand in for K1/K2 but are drawn as
+  twins of KB1_N/KB2_N: setting K1 and KB1 (K2 and KB2, and their
+  complements) to their mean takes MAJ3 from 0.122 to 0.051, every mirror
+  twin pair together only to 0.091.  The figures
   per cell are in
   `reports/security.md`; the ones above the target in
   `reports/shortfalls.md`.
