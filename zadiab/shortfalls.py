@@ -22,12 +22,18 @@ from .library import ROOT
 REPORTS = ROOT / "reports"
 OUT = REPORTS / "shortfalls.md"
 
-#: The CSSAL security target (issue 8): every CSSAL cell with Cx, on
-#: extracted netlists with real drivers and loads.
+#: The CSSAL security target (docs/library.md): every CSSAL cell with Cx,
+#: on extracted netlists with real drivers and loads.
 NED_MAX = {("typ", "1"): 0.02, ("typ", "10"): 0.02, ("slow", "10"): 0.03}
 NSD_MAX = {("typ", "1"): 0.005, ("typ", "10"): 0.005}
-#: Generating the whole library on 2 cores: faster than 12 CSSAL cells on 8
-#: cores took before (issue 9).
+#: SyAL's symmetric discharge (docs/library.md, The other styles): its NED
+#: at least this many times below ECRL's, the unprotected reference, on the
+#: same bench, at each of SYAL_POINTS (corner, MHz).
+SYAL_NED_FACTOR = 4.0
+SYAL_POINTS = (("typ", "1"), ("typ", "10"), ("slow", "10"))
+SYAL, ECRL = "zadiab_syal_invbuf_x1", "zadiab_ecrl_invbuf_x1"
+#: Generating the whole library on 2 cores: faster than 12 CSSAL cells
+#: took on 8 cores with the first synthesiser.
 BUILD_MAX_S = 35.0
 BUILD_PROCESSES = 2
 
@@ -69,22 +75,48 @@ def cssal_security(reports: Path = REPORTS) -> list:
     return out
 
 
+def syal_below_ecrl(ned_syal: float, ned_ecrl: float) -> bool:
+    """SyAL's NED is at least SYAL_NED_FACTOR times below ECRL's."""
+    return ned_syal * SYAL_NED_FACTOR <= ned_ecrl
+
+
+def syal_security(reports: Path = REPORTS) -> list:
+    where = "reports/security.csv"
+    target = (f"NED of `{SYAL}` at least {SYAL_NED_FACTOR:g} x below "
+              f"`{ECRL}`'s (" + ", ".join(f"{c} {f} MHz" for c, f in
+                                         SYAL_POINTS) + ")")
+    ned = {(r["cell"], r["corner"], r["frequency_mhz"]): float(r["ned"])
+           for r in _rows(reports / "security.csv")}
+    bad = []
+    for c, f in SYAL_POINTS:
+        s, e = ned.get((SYAL, c, f)), ned.get((ECRL, c, f))
+        if s is None or e is None:
+            bad.append(f"{c} {f} MHz not measured")
+        elif not syal_below_ecrl(s, e):
+            bad.append(f"{s:.3f} against {e:.3f} ({c}, {f} MHz)")
+    return [("SyAL's symmetric discharge", target, "; ".join(bad),
+             where)] if bad else []
+
+
 def coupling(reports: Path = REPORTS) -> list:
+    """Cells of a balanced style whose twin nets do not see the same
+    capacitance to every other net (zadiab.char.coupling)."""
+    from .char.coupling import TOL_F, TOL_REL
     where = "reports/coupling.csv"
+    target = (f"every twin pair within {TOL_F * 1e15:g} fF or "
+              f"{TOL_REL:.0%} to every other net")
     rows = _rows(reports / "coupling.csv")
     if not rows:
-        return [("Y and Y_N couple alike to every clock", "within 0.05 fF "
-                 "or 5 %", "not measured", where)]
+        return [("Twin coupling of the CSSAL cells", target, "not measured",
+                 where)]
     out = []
     for cell in sorted({r["cell"] for r in rows}):
-        if cell.startswith("zadiab_row_tie"):
-            continue                # a constant: nothing to tell apart
-        bad = [r for r in rows if r["cell"] == cell and r["balanced"] == "no"]
+        bad = [r for r in rows if r["cell"] == cell and r["required"] ==
+               "yes" and r["balanced"] == "no"]
         if bad:
-            out.append((f"Y/Y_N coupling of `{cell}`", "within 0.05 fF or "
-                        "5 % to each clock", ", ".join(
-                            f"{r['clock']} {r['c_y_ff']} / {r['c_yn_ff']} fF"
-                            for r in bad), where))
+            out.append((f"Twin coupling of `{cell}`", target, "; ".join(
+                f"{r['pair']} to {r['net']} {r['c_a_ff']} / {r['c_b_ff']} "
+                f"fF ({r['nets_off']} nets off)" for r in bad), where))
     return out
 
 
@@ -123,7 +155,7 @@ def setup_hold(views: Path = ROOT / "views") -> list:
 def sbox(netlists: Path = ROOT / "netlists") -> list:
     from .pipeline import DESIGNS
     if not any("present" in d or "sbox" in d for d in DESIGNS):
-        return [("PRESENT S-box in 2N-2N2P and CSSAL (part 5)", "placed, "
+        return [("PRESENT S-box in 2N-2N2P and CSSAL", "placed, "
                  "routed, signed off and measured", "not started",
                  "zadiab/pipeline.py")]
     return []
@@ -135,19 +167,19 @@ def mismatch(reports: Path = REPORTS) -> list:
             " and ".join(f"`{c}`" for c in CELLS))
     path = reports / "mismatch.csv"
     if not path.exists():
-        return [("NED under device mismatch (issue 8, beyond)", want,
+        return [("NED under device mismatch", want,
                  "not run", "reports/mismatch.csv")]
     import csv
     with open(path, newline="") as f:
         got = [r["cell"] for r in csv.DictReader(f)]
     short = [f"`{c}` {got.count(c)}" for c in CELLS if got.count(c) < SAMPLES]
     if short:
-        return [("NED under device mismatch (issue 8, beyond)", want,
+        return [("NED under device mismatch", want,
                  "samples: " + ", ".join(short), "reports/mismatch.csv")]
     return []
 
 
-FIGURES = (cssal_security, coupling, build_time, setup_hold, sbox, mismatch)
+FIGURES = (cssal_security, syal_security, coupling, build_time, setup_hold, sbox, mismatch)
 
 
 def rows() -> list:
