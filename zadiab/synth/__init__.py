@@ -11,6 +11,7 @@ from .place import PlaceError, fingers_of, junctions, placements
 from .route import CellRouter, RouteError
 
 from ..arch import CLOCK_NETS as CLOCK_PINS
+from ..char.coupling import REQUIRED_STYLES
 
 
 class SynthError(RuntimeError):
@@ -31,10 +32,13 @@ MIRROR_TRIES = 5
 #: 90 000 (AND2 x2 the most); ECRL, which cannot, runs out of placements
 #: after 5 000.
 MIRROR_STEPS = 500_000
-#: Search steps that level 3 with crossing units (a cell's choice,
-#: templates/routing.toml) may spend on a cell before it is tried without
-#: them: their own budget, so that they take no steps from level 3.
-UNIT_STEPS = 100_000
+#: Search steps that level 3 with crossing units may spend on a cell,
+#: for each of the two kinds of twist, before it is tried without them:
+#: their own budget, so that they take no steps from level 3.  The cells
+#: that route with units do so within 6 000 (INV x1's narrow twist after
+#: 5 700; XOR2 x1's wide one after 3 800); a cell that does not costs the
+#: build at most twice this.
+UNIT_STEPS = 6_000
 
 
 def synthesize(cell: cdl.Cell, tpl: template.Template,
@@ -64,7 +68,9 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
     sizes = cdl.sizes(cell, tpl)
     fingers = fingers_of(cell, sizes)
     opts = choices.for_cell(cell.name)   # templates/routing.toml
-    units = opts.pop("crossing_units", False)
+    # crossing units wherever twins must see the same capacitance (the
+    # styles the twin-coupling check requires), unless the cell says not
+    units = opts.pop("crossing_units", cell.style in REQUIRED_STYLES)
     clock = set(CLOCK_PINS)          # every cell carries every rail
     inputs = {p for p, d in cell.pininfo.items() if d == "I"} - clock
     last = None
@@ -73,7 +79,7 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
     # every level that pairs the same nets, so drawn (or failed) once
     cands = placements(cell, fingers)
     tried, fixed = [], []
-    budget = {True: UNIT_STEPS, False: MIRROR_STEPS}
+    budget = {"wide": UNIT_STEPS, "narrow": UNIT_STEPS, False: MIRROR_STEPS}
     # Every net with a twin as its mirror image, as far as it goes (level
     # 3: the couplings that tell the data apart come in equal pairs); else
     # Y and Y_N as mirror images (what the clocks see of one they see of
@@ -81,16 +87,18 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
     # (level 1), in the cheapest placements; then any routing.  At levels
     # 3 and 2 each placement is tried with Y/Y_N drawn before the clocks'
     # branches and after them (either can wall in the other).
-    # A cell that chooses crossing units (templates/routing.toml) tries
-    # level 3 with them first, within their own budget of steps.
+    # With crossing units, level 3 is tried with them first (every twin
+    # mirrored, the crossings as units), within their own budget of steps.
     levels = [(3, False, MIRROR_TRIES), (2, False, PAIRED_TRIES),
               (1, False, PAIRED_TRIES), (0, False, tries)]
     if units:
-        levels.insert(0, (3, True, MIRROR_TRIES))
+        # the twist from the pads' column first, then from beside the axis
+        levels[:0] = [(3, "wide", MIRROR_TRIES), (3, "narrow", MIRROR_TRIES)]
     for pair, units, n in levels:
+        key = units             # whose steps: each kind of unit, or none
         for i, cf in itertools.product(range(n), (False, True) if pair > 1
                                        else (False,)):
-            if pair > 1 and budget[units] <= 0:
+            if pair > 1 and budget[key] <= 0:
                 break
             if i == len(tried):
                 nxt = next(cands, None)
@@ -106,12 +114,12 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
                 return build(cell.name, ns, ps, cell.ports, clock,
                              pair_outputs=pair, inputs=inputs,
                              fixed_cache=fixed[i], clocks_first=cf,
-                             step_limit=budget[units] if pair > 1
-                             else None, units=units, **opts)
+                             step_limit=budget[key] if pair > 1 else None,
+                             units=units, **opts)
             except RouteError as e:
                 last = e
                 if pair > 1:
-                    budget[units] -= e.steps
+                    budget[key] -= e.steps
     raise SynthError(f"{cell.path}: no placement of {cell.name} routes "
                      f"({last})")
 

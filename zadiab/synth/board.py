@@ -71,6 +71,8 @@ class Routed:
     mirror_nets: set = field(default_factory=set)
     #: the symmetry level routed at (docs/architecture.md, Symmetry)
     level: int = 0
+    #: the pairs crossed the axis in crossing units, every twin mirrored
+    units: bool = False
 
     @property
     def m1(self):

@@ -177,7 +177,7 @@ def build(name: str, nstrip: Strip, pstrip: Strip, ports: list,
           inputs: set = frozenset(), fixed_cache: dict = None,
           clocks_first: bool = False, step_limit: int = None,
           quiet_crossings: bool = False,
-          units: bool = False) -> CellGeometry:
+          units=False) -> CellGeometry:
     a, r = arch(), rules()
     W, H = cell_width(nstrip, pstrip), a.height
     ax = W / 2

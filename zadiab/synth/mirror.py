@@ -13,6 +13,7 @@ level (docs/architecture.md, Symmetry).  ``Mirror`` is a part of
 from __future__ import annotations
 
 from ..arch import CLOCK_RAILS, QUIET_TRACKS, SHIELD_TRACKS
+from ..rules import snap_up
 from .board import R
 
 #: Crossing units tried per pair before its nets cross by free search:
@@ -26,7 +27,7 @@ class Mirror:
 
     @staticmethod
     def fixed_key(level: int, clocks_first: bool = False,
-                  units: bool = False) -> tuple:
+                  units=False) -> tuple:
         """What the part routed before the order is read depends on: the
         outputs' pair (levels 1-3), the clocks' mirrored branches (2 and
         3), which of the two comes first and whether pairs cross in
@@ -268,36 +269,49 @@ class Mirror:
                  for n in (y, yn)}
         if not all(lt and rt for lt, rt in sides.values()):
             return False
+        narrow = self.units == "narrow"
         for x, ka, kb in self._crossings(y, yn):
             mark = self._mark()
-            if self._cross_unit(y, yn, sides, x, ka, kb, half):
+            if self._cross_unit(y, yn, sides, x, ka, kb, half, narrow):
                 return True
             self._rollback(mark)
         return False
 
-    def _cross_unit(self, a, b, sides, x, ka, kb, half) -> bool:
+    def _cross_unit(self, a, b, sides, x, ka, kb, half, narrow) -> bool:
         W, xm = self.W, self.W / 2
         ya, yb = self.ys[ka], self.ys[kb]
+        # the twist turns at xl: at the pads' column, or (narrow) the
+        # nearest a via pad may stand to a wire on the axis, each net's
+        # track running in Metal2 from its pad to there, as part of the
+        # tree that is mirrored
+        hw = max(self.m2_hw, self.m3_hw)
+        xl = max(x, round(xm - snap_up(2 * hw + max(self.r.m2_s,
+                                                     self.r.m3_s)), 6))
+        if not narrow:
+            xl = x
         for n, other, yy in ((a, b, ya), (b, a, yb)):
             before = {k: len(v) for k, v in self.out.shapes.items()}
             seed = self.pad("m2", x, yy)
-            if not self._ok("m2", n, seed):
+            reach = [seed] + ([self.seg("m2", x, yy, xl, yy),
+                               self.pad("m2", xl, yy)] if xl > x else [])
+            if not all(self._ok("m2", n, rr) for rr in reach):
                 return False
-            self._put("m2", n, seed)
+            for rr in reach:
+                self._put("m2", n, rr)
             self.bound = (n, half, ())
             done = self._connect(n, sides[n][0], seed)
             self.bound = None
             if not done or not self._mirror_copy(n, other, before):
                 return False
-        xr = round(W - x, 6)
-        over = [(lay, a, rr) for lay, rr in self._via2_shapes(x, ya)]
-        over += [("m3", a, self.seg("m3", x, ya, xm, ya)),
+        xr = round(W - xl, 6)
+        over = [(lay, a, rr) for lay, rr in self._via2_shapes(xl, ya)]
+        over += [("m3", a, self.seg("m3", xl, ya, xm, ya)),
                  ("m3", a, self.seg("m3", xm, ya, xm, yb)),
                  ("m3", a, self.seg("m3", xm, yb, xr, yb))]
         over += [(lay, a, rr) for lay, rr in self._via2_shapes(xr, yb)]
         under = [("m2", b, self.seg("m2", xr, ya, xm, ya)),
                  ("m2", b, self.seg("m2", xm, ya, xm, yb)),
-                 ("m2", b, self.seg("m2", xm, yb, x, yb))]
+                 ("m2", b, self.seg("m2", xm, yb, xl, yb))]
         for lay, n, rr in over + under:
             if not self._ok(lay, n, rr):
                 return False

@@ -66,11 +66,13 @@ class CellRouter(Search, Mirror, Pins):
                  ports: set, clock_nets: set, pair_outputs: int = 1,
                  inputs: set = frozenset(), fixed_cache: dict = None,
                  clocks_first: bool = False, quiet_crossings: bool = False,
-                 units: bool = False):
+                 units=False):
         self.clocks_first = clocks_first
         #: pairs that cross the axis do so in a crossing unit
-        #: (Mirror._pair_crossed), a net that is its own twin by one
-        #: straight piece centred on the axis
+        #: (Mirror._pair_crossed), its twist from the pads' column
+        #: ("wide") or from beside the axis ("narrow"), a net that is its
+        #: own twin by one straight piece centred on the axis; False: free
+        #: crossings
         self.units = units
         #: the axis crossings of a pair keep off the quiet tracks (a
         #: per-cell choice, templates/routing.toml)
@@ -245,8 +247,16 @@ class CellRouter(Search, Mirror, Pins):
         for attempt in range(ORDER_TRIES):
             tried.add(tuple(order))
             failed = self._run(order, by)
+            if failed is None and self.units:
+                # with crossing units every twin is drawn mirrored, or the
+                # cell is routed without them (zadiab.synth)
+                free = sorted(n for n in by if n not in self.clock_nets and
+                              n not in self.out.mirror_nets and
+                              self._twin(n, by) is not None)
+                failed = free[0] if free else None
             if failed is None:
                 self.out.level = self.pair_outputs
+                self.out.units = bool(self.units)
                 self._min_areas()
                 for n in set(by) - {"VSS", "VNW"}:
                     if len(connectivity(self.out.shapes, n)) != 1:

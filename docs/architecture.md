@@ -207,24 +207,35 @@ level 3).
 The two axis crossings of a pair are the part that cannot be mirrored, and
 much of what is left of a cell's data dependence comes from where they run
 (what lies beside one crossing and not the other: the foot E, a clock
-rail).  A cell may draw them as one *crossing unit* (`mirror.py`,
-`_pair_crossed`): each net's left tree is routed to a via pad on a column
-beside the axis - one net's on a track, its twin's two tracks away (pads
-on one column need that) - and copied, mirrored, for the other net, so the
-pads of each net stand mirrored on the other's track; the unit then joins
-them by a twist through the axis, one net in Metal3 from its pad to the
-axis, across to the other track and on to its mirrored pad, the other net
-the same path in Metal2 below it.  Everything of the pair but that twist
-(under 2 um of wire, centred on the axis, on the two tracks) is a
-mirror image, the twin pins included (Y_N's pin is the mirror of Y's), and
-both crossings pass the same neighbours.  A net that is its own twin
-crosses by one straight piece centred on the axis, its own mirror image.
-Units are tried first, at level 3, and a cell whose units do not fit
-falls back to the free crossings.  They do not lower the data dependence
-in every cell (where it is left in nets a mirror cannot pair, moving the
-pair's crossings moves those nets too), so they are a per-cell choice in
-`templates/routing.toml`, as is keeping free crossings off the quiet
-tracks beside the clock rails, each with the measurement that chose it.
+rail).  The synthesiser therefore draws them as one *crossing unit*
+(`mirror.py`, `_pair_crossed`): each net's left tree is routed to a via
+pad on a column beside the axis - one net's on a track, its twin's two
+tracks away (pads on one column need that) - and copied, mirrored, for
+the other net, so the pads of each net stand mirrored on the other's
+track; the unit then joins them by a twist through the axis, one net in
+Metal3 from its pad to the axis, across to the other track and on to its
+mirrored pad, the other net the same path in Metal2 below it.  The twist
+starts at the pads' column or, where that does not route, runs in Metal2
+from the pads to the nearest a via may stand to the axis and turns there
+(about 1 um of twist).  Everything of the pair but the twist is a mirror
+image, the twin pins included (Y_N's pin is the mirror of Y's, with the
+path Y's took to its room), and both crossings pass the same neighbours.
+A net that is its own twin crosses by one straight piece centred on the
+axis, its own mirror image.
+
+Every CSSAL and row cell (the styles whose twins must see the same
+capacitance, `zadiab/char/coupling.py`) tries level 3 with crossing units
+first, and takes it only if every twin is then drawn as its twin's mirror
+image within `UNIT_STEPS` search steps for each kind of twist
+(`zadiab/synth/__init__.py`); else it is routed with free crossings as
+before.  XOR2 x1, OR2, XOR3, INV nocx x1 and the tie route with wide
+twists, INV x1 and BUF x1 with narrow ones.  Where units measured worse
+(AND2 x1, AND3, INV nocx x2) or found no unit in 100 000 search steps and would only cost
+the build's time (AND2 x2, BUF x4, INV x2, MAJ3, MUX2, XOR2 x2),
+`templates/routing.toml` turns them off, with the measurement; in AND2,
+AND3 and MAJ3 the data dependence left is in nets a mirror cannot pair
+(`docs/library.md`).  A cell may also keep free crossings off the quiet
+tracks beside the clock rails, again a per-cell choice there.
 
 ## Values
 

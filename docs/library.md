@@ -107,7 +107,7 @@ group of couplings at a time from the extraction):
   so that every net has one twin where the netlist allows it
   (`docs/architecture.md`, Symmetry): S1 and S2 become mirror images,
   diffusion included (2.33 and 2.32 fF), and XOR2 x1's NED falls from
-  0.179 to 0.111.
+  0.179 to 0.111 (0.028 with crossing units, below).
 * **the axis crossings of Y and Y_N.**  They are the one part of a pair
   that cannot be a mirror image, and what lies beside one and not the
   other is paid for by the data: in XOR2 x1, Y couples 1.19 fF to the foot
@@ -115,10 +115,13 @@ group of couplings at a time from the extraction):
   (3.57 against 2.05 fF).  A crossing unit draws the pair's two crossings
   as one twist centred on the axis, the rest mirrored, pins included
   (`docs/architecture.md`, Symmetry): XOR2 x1's Y and Y_N then see every
-  other net alike within 0.16 fF and its NED falls to 0.021, INV nocx x1's
-  from 0.062 to 0.036.  Keeping free crossings off the quiet tracks took
-  OR2 from NED 0.128 to 0.036 but INV x2 from 0.006 to 0.028.  Both are
-  per-cell choices, made by measurement (`templates/routing.toml`).
+  other net alike within 0.16 fF and its NED falls to 0.028, INV x1's and
+  BUF x1's from 0.026 to 0.010 (Y/Y_N within 0.08 fF, 0.38 before), INV
+  nocx x1's from 0.062 to 0.049.  The CSSAL and row cells try units
+  first; AND2 x1, AND3 and INV nocx x2 measured worse with them, and MAJ3
+  does not route with them (`templates/routing.toml`).  Keeping free
+  crossings off the quiet tracks took OR2 from NED 0.128 to 0.036 but
+  INV x2 from 0.006 to 0.028: a per-cell choice, made by measurement.
 * what remains: nets whose mirror partners are dummies (B and B_N of AND2,
   C and C_N of AND3) have no twin and are routed freely; crossings that
   still pass the foot E unequally; and couplings the netlist makes (a gate
