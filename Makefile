@@ -72,9 +72,16 @@ tools:
 	$(PY) -m zadiab.tools
 
 # reports/security.md and security.csv: energy, peak current, NED/NSD per
-# cell, style, corner and frequency; Y/Y_N coupling to the clocks
-security: char
+# cell, style, corner and frequency; twin coupling; what balancing costs
+# (reports/balancing.csv)
+security: char reports/balancing.csv
 	$(PY) -m zadiab.char.security
+
+# reports/balancing.csv: every balanced CSSAL cell with and without its
+# balancing devices (sized schematics), redone when a netlist, the template
+# or the benches change
+reports/balancing.csv: $(LIB_STAMP) $(wildcard zadiab/char/*.py)
+	$(PY) -m zadiab.char.balcost
 
 # reports/mismatch.csv and mismatch.md: NED under device mismatch (Monte
 # Carlo with the kit's mismatch models, 20 samples of INV and AND2)

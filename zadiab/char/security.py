@@ -253,6 +253,9 @@ def render(char_dir: Path = BUILD / "char", freq: float = 10e6,
                        f"{r['c_a_ff']} / {r['c_b_ff']} | "
                        f"{r['nets_off']}{'' if r['required'] == 'yes' else ' (not required)'} |")
     # published figures
+    # what balancing costs (reports/balancing.csv, zadiab.char.balcost)
+    from . import balcost
+    out += balcost.markdown()
     out += ["", "## The seed's published figures, for comparison", "",
             f"Lavanya & Karpagam, Tables 2 and 3: HSPICE, 0.18 um, 1.8 V, "
             f"{SEED_FREQ / 1e6:g} MHz; average power turned into energy per "

@@ -50,8 +50,10 @@ Characterisation: `make char` (Magic extraction, one ngspice session per
 corner - typ, slow, fast - every cell at 1 and 10 MHz), `make views`
 (refreshes the committed LEF, characterisation table, Liberty
 typ/slow/fast and Verilog), `make security` (`reports/security.md`,
-`reports/security.csv`, `reports/coupling.csv`: energy, peak current,
-NED/NSD, the styles side by side, twin coupling), `make mismatch`
+`reports/security.csv`, `reports/coupling.csv`, `reports/balancing.csv`:
+energy, peak current, NED/NSD on the extraction, the sized schematic and
+the schematic with ideal inputs, the styles side by side, twin coupling,
+what balancing costs), `make mismatch`
 (`reports/mismatch.md` and `.csv`: NED of INV and AND2 over 20 Monte Carlo
 samples of the kit's mismatch models), `make datasheets`
 (`build/datasheets/<cell>.html`).  `make char` is redone only when the
@@ -65,7 +67,8 @@ measures the library build on 2 processes (`reports/build.csv`); `make
 tools` names any program the checks need that is missing (a missing one
 fails the tests, never skips them).
 
-The cells and why they are built the way they are: `docs/library.md`; the row
+The limits the library is held to, each with its code home:
+`docs/specification.md`.  The cells and why they are built the way they are: `docs/library.md`; the row
 architecture: `docs/architecture.md`; the measured state of every cell:
 `reports/cells.md`.
 
@@ -79,7 +82,7 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | `zadiab/rules.py` | design-rule values, read from PDKMaster (`c4m-pdk-ihpsg13g2`) |
 | `zadiab/arch.py` | the row architecture (height, site, rails, rings, tracks); see `docs/architecture.md` |
 | `zadiab/cdl.py`, `zadiab/template.py` | netlist reader / sized-CDL writer, template loader |
-| `zadiab/synth/` | the synthesiser: `place` (mirror-symmetric strips), `route` (in-cell Metal1/Metal2), `layout` (drawing), `choices` (templates/routing.toml) |
+| `zadiab/synth/` | the synthesiser: `place` (mirror-symmetric strips, twins), the in-cell router by job - `route` (state, net order), `board` (shapes and rule checks), `search` (A* path search), `mirror` (twins, mirror copies, axis crossings), `pins` - `layout` (drawing), `choices` (templates/routing.toml) |
 | `zadiab/lef.py` | LEF (SITE and MACROs) and our LEF rules |
 | `zadiab/functions.py` | each cell's Boolean function; switch-level check of the netlists |
 | `zadiab/balance.py` | switch-level charge balance of the netlists (`python -m zadiab.balance`) |
@@ -87,7 +90,7 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | `zadiab/gallery.py`, `zadiab/rows.py` | abutment gallery; OpenROAD rows on our SITE (`zadiab/openroad/place_rows.tcl`) |
 | `zadiab/pipeline.py` | pipelined dual-rail adders (FA, RCA4, CLA4) as structural Verilog |
 | `zadiab/block/` | the block flow: `netlist` (reader, phases), `floorplan` (rows per phase, feedthrough columns), `pnr` (+ `pnr.tcl`: OpenROAD with fence regions, straps, fill), `merge` (GDS and CDL), `flow` (`make block`), `demo`, `shuttle`, `sim` (the routed FA in ngspice), `allcells` (the every-cell test block) |
-| `zadiab/char/` | characterisation: `pex` (Magic), `clocks` (four phases, CX and DISCHG pulses), `bench` (ngspice decks), `analyze`, `run`, `coupling` (twin nets alike to every net, on the extraction), `liberty`, `security`, `stdcell` (context), `mismatch` (Monte Carlo), `datasheet` |
+| `zadiab/char/` | characterisation: `pex` (Magic), `schematic` (the sized CDL as ngspice subcircuits), `clocks` (four phases, CX and DISCHG pulses), `clockstudy` (candidate pulses compared), `bench` (ngspice decks: extracted, schematic, ideal inputs), `analyze`, `run`, `coupling` (twin nets alike to every net, on the extraction), `balcost` (what balancing costs), `liberty`, `security`, `stdcell` (context), `mismatch` (Monte Carlo), `datasheet` |
 | `zadiab/metrics.py`, `tests/cases/` | energy/peak per cycle, NED, NSD; hand-worked traces |
 | `zadiab/verilog.py` | behavioural Verilog with `specify` (timing from the Liberty) |
 | `views/` | committed views: LEF, Liberty (typ, slow), Verilog |
