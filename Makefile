@@ -36,7 +36,7 @@ $(LIB_STAMP): $(STAMP) $(LIB_SRC)
 	touch $@
 
 # characterisation: Magic extraction, one ngspice session per corner (typ,
-# slow, fast), every cell at 1 and 10 MHz, on extracted netlists and on the
+# slow, fast) and bench, every cell at 1 and 10 MHz, on extracted netlists and on the
 # sized schematics (with drivers, and with ideal inputs); redone when the
 # library or the benches change (its last output is the stamp)
 CHAR_STAMP := build/char/timing.json

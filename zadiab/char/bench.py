@@ -276,7 +276,11 @@ def session(jobs: list, run_dir: Path, name: str, seeds=None) -> str:
             lines.append(f"setseed {seeds[i]}")
         lines += [f"source {cir}",
                   f"tran {tmax:.4e} {cycles * T:.4e} 0 {tmax:.4e}",
-                  f"wrdata {data} {' '.join(vecs)}", "remcirc"]
+                  f"wrdata {data} {' '.join(vecs)}",
+                  # free the bench's waveforms and circuit: a session of
+                  # many benches otherwise grows by each one's vectors
+                  # (8 GB for a corner's 126 benches)
+                  "destroy all", "remcirc"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

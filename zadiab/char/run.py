@@ -1,5 +1,6 @@
 """Run the characterisation: extraction, then one ngspice session per corner
-(every cell at every power-clock frequency, loaded in turn), analysis.
+and kind of bench (every cell at every power-clock frequency, loaded in
+turn), analysis.
 
 Three benches a cell (``BENCHES``): ``extracted`` (the Magic extractions of
 the cell, its drivers and loads; results in build/char/<corner>_<f>MHz.json,
@@ -151,11 +152,14 @@ def to_json(r: analyze.CellResult) -> dict:
 
 
 def _corner_job(args):
+    """One ngspice session: a corner's benches of one kind, in their own
+    run folder."""
     corner, cells, freqs, nets, kinds, run_dir = args
     t0 = time.perf_counter()
     benches = [make_bench(c, k) for k in kinds for c in cells]
     res = corner_session(corner, benches, freqs, nets.get("extracted"),
-                         run_dir / corner, sch=nets.get("schematic"))
+                         run_dir / corner / "_".join(kinds),
+                         sch=nets.get("schematic"))
     kind = {b.key: kind_of(b) for b in benches}
     out = {}
     for name, rr in res.items():
@@ -191,12 +195,15 @@ def characterise(cells=None, corners=("typ", "slow"), freqs=FREQS,
     out.mkdir(parents=True, exist_ok=True)
     t0 = time.perf_counter()
     results = {}
-    work = [(c, cells, freqs, nets, kinds, out / "run") for c in corners]
+    # one session per corner and kind of bench, side by side
+    work = [(c, cells, freqs, nets, [k], out / "run") for c in corners
+            for k in kinds]
     with ProcessPoolExecutor(len(work)) as ex:
-        for corner, res, dt in ex.map(_corner_job, work):
+        for (corner, *_, kk, _), (_, res, dt) in zip(
+                work, ex.map(_corner_job, work)):
             print(f"{corner}: {len(cells)} cells x {len(freqs)} frequencies "
-                  f"x {len(kinds)} benches ({', '.join(kinds)}) in one "
-                  f"ngspice session, {dt:.0f} s", flush=True)
+                  f"on the {kk[0]} bench in one ngspice session, "
+                  f"{dt:.0f} s", flush=True)
             for kind, rk in res.items():
                 d = char_dir(kind, out)
                 d.mkdir(parents=True, exist_ok=True)

@@ -230,7 +230,8 @@ def render(char_dir: Path = BUILD / "char", freq: float = 10e6,
                 f"{len(tm['corners'])} corners ({', '.join(tm['corners'])}), "
                 f"{len(tm['freqs'])} frequencies and {len(kinds)} benches a "
                 f"cell ({', '.join(kinds)}) took {tm['wall_s']} s wall clock "
-                "(one ngspice session per corner, sessions in parallel)."]
+                "(one ngspice session per corner and bench, sessions in "
+                "parallel)."]
     # what the data see of each twin pair in the layout
     if (char_dir.parent / "pex").exists():
         from . import coupling

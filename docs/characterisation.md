@@ -5,7 +5,7 @@ typed by hand from a simulation.
 
 | target | what | time (8 cores) |
 | --- | --- | --- |
-| `make char` | Magic extraction of every cell, one ngspice session per corner (typ, slow, fast, in parallel), every cell at 1 and 10 MHz on three benches (extracted, sized schematic, schematic with ideal inputs); `build/char/<corner>_<f>MHz.json`, `build/char/schematic/`, `build/char/ideal/` | see `build/char/timing.json` |
+| `make char` | Magic extraction of every cell, one ngspice session per corner (typ, slow, fast) and bench, in parallel, every cell at 1 and 10 MHz on three benches (extracted, sized schematic, schematic with ideal inputs); `build/char/<corner>_<f>MHz.json`, `build/char/schematic/`, `build/char/ideal/` | see `build/char/timing.json` |
 | `make views` | `views/zadiab.lef`, `views/zadiab_char.json`, `views/zadiab_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`, `views/zadiab_<style>.v` | after `char` |
 | `make security` | `reports/security.md`, `reports/security.csv`, `reports/coupling.csv` | about 1 min after `char` |
 | `make datasheets` | `build/datasheets/<cell>.html` (+ PNG) | a few minutes |
