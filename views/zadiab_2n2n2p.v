@@ -18,7 +18,7 @@ module zadiab_2n2n2p_and2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 0.834;  // clock to Y, Y_N (ns)
+    parameter real tcq = 0.793;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -64,7 +64,7 @@ module zadiab_2n2n2p_invbuf_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 0.868;  // clock to Y, Y_N (ns)
+    parameter real tcq = 0.830;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -108,7 +108,7 @@ module zadiab_2n2n2p_xor2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.095;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.057;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary

@@ -18,7 +18,7 @@ module zadiab_cssal_and2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.211;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.188;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -66,7 +66,7 @@ module zadiab_cssal_and2_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.785;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.773;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1000;
     // 1 only when every input pair is complementary
@@ -116,7 +116,7 @@ module zadiab_cssal_and3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 4.093;  // clock to Y, Y_N (ns)
+    parameter real tcq = 4.075;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b10000000;
     // 1 only when every input pair is complementary
@@ -166,7 +166,7 @@ module zadiab_cssal_invbuf_nocx_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.962;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.087;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -208,7 +208,7 @@ module zadiab_cssal_invbuf_nocx_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.605;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.585;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -250,7 +250,7 @@ module zadiab_cssal_invbuf_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.289;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.140;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -292,7 +292,7 @@ module zadiab_cssal_invbuf_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.818;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.800;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -338,7 +338,7 @@ module zadiab_cssal_maj3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 4.074;  // clock to Y, Y_N (ns)
+    parameter real tcq = 4.057;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b11101000;
     // 1 only when every input pair is complementary
@@ -392,7 +392,7 @@ module zadiab_cssal_mux2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.025;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.002;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, S} = index
     localparam [7:0] TRUTH = 8'b11011000;
     // 1 only when every input pair is complementary
@@ -444,7 +444,7 @@ module zadiab_cssal_or2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.084;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.144;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b1110;
     // 1 only when every input pair is complementary
@@ -492,7 +492,7 @@ module zadiab_cssal_xor2_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 3.392;  // clock to Y, Y_N (ns)
+    parameter real tcq = 3.009;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary
@@ -540,7 +540,7 @@ module zadiab_cssal_xor2_x2 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.830;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.812;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B} = index
     localparam [3:0] TRUTH = 4'b0110;
     // 1 only when every input pair is complementary
@@ -590,7 +590,7 @@ module zadiab_cssal_xor3_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 4.067;  // clock to Y, Y_N (ns)
+    parameter real tcq = 4.124;  // clock to Y, Y_N (ns)
     // Y for input vector {A, B, C} = index
     localparam [7:0] TRUTH = 8'b10010110;
     // 1 only when every input pair is complementary

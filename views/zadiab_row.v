@@ -16,7 +16,7 @@ module zadiab_row_buf_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.289;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.140;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -58,7 +58,7 @@ module zadiab_row_buf_x4 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 1.598;  // clock to Y, Y_N (ns)
+    parameter real tcq = 1.594;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary
@@ -164,7 +164,7 @@ module zadiab_row_tie_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 2.240;  // clock to Y, Y_N (ns)
+    parameter real tcq = 2.248;  // clock to Y, Y_N (ns)
     // Y for input vector {} = index
     localparam [0:0] TRUTH = 1'b1;
     // 1 only when every input pair is complementary

@@ -16,7 +16,7 @@ module zadiab_syal_invbuf_x1 (
     input  wire EVAL,
     input  wire CX
 );
-    parameter real tcq = 0.642;  // clock to Y, Y_N (ns)
+    parameter real tcq = 0.776;  // clock to Y, Y_N (ns)
     // Y for input vector {A} = index
     localparam [1:0] TRUTH = 2'b10;
     // 1 only when every input pair is complementary

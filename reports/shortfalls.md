@@ -4,33 +4,31 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 
 | figure | target | measured | where measured |
 | --- | --- | --- | --- |
-| NED/NSD of `zadiab_cssal_and2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.082 (typ, 1 MHz); NSD 0.033 (typ, 1 MHz); NED 0.066 (typ, 10 MHz); NSD 0.024 (typ, 10 MHz); NED 0.062 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_and2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.107 (typ, 1 MHz); NSD 0.048 (typ, 1 MHz); NED 0.082 (typ, 10 MHz); NSD 0.033 (typ, 10 MHz); NED 0.074 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_and3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.101 (typ, 1 MHz); NSD 0.041 (typ, 1 MHz); NED 0.086 (typ, 10 MHz); NSD 0.030 (typ, 10 MHz); NED 0.083 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_invbuf_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.028 (typ, 1 MHz); NSD 0.012 (typ, 1 MHz); NED 0.023 (typ, 10 MHz); NSD 0.009 (typ, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_maj3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.133 (typ, 1 MHz); NSD 0.043 (typ, 1 MHz); NED 0.128 (typ, 10 MHz); NSD 0.044 (typ, 10 MHz); NED 0.119 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_mux2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.105 (typ, 1 MHz); NSD 0.033 (typ, 1 MHz); NED 0.096 (typ, 10 MHz); NSD 0.030 (typ, 10 MHz); NED 0.097 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_or2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.054 (typ, 1 MHz); NSD 0.022 (typ, 1 MHz); NED 0.059 (typ, 10 MHz); NSD 0.022 (typ, 10 MHz); NED 0.063 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.197 (typ, 1 MHz); NSD 0.094 (typ, 1 MHz); NED 0.186 (typ, 10 MHz); NSD 0.088 (typ, 10 MHz); NED 0.179 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.021 (typ, 1 MHz); NSD 0.008 (typ, 1 MHz); NED 0.022 (typ, 10 MHz); NSD 0.009 (typ, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.054 (typ, 1 MHz); NSD 0.017 (typ, 1 MHz); NED 0.060 (typ, 10 MHz); NSD 0.020 (typ, 10 MHz); NED 0.074 (slow, 10 MHz) | reports/security.csv |
-| Schematic NED of `zadiab_cssal_and3_x1` | NED <= 0.01 on the sized schematic with ideal inputs (typ, 10 MHz) | NED 0.0510 | reports/security.csv |
-| Schematic NED of `zadiab_cssal_invbuf_x2` | NED <= 0.01 on the sized schematic with ideal inputs (typ, 10 MHz) | NED 0.0172 | reports/security.csv |
-| SyAL's symmetric discharge | NED of `zadiab_syal_invbuf_x1` at least 4 x below `zadiab_ecrl_invbuf_x1`'s (typ 1 MHz, typ 10 MHz, slow 10 MHz) | 0.915 against 0.929 (typ, 1 MHz); 0.866 against 0.880 (typ, 10 MHz); 0.854 against 0.866 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.076 (typ, 1 MHz); NSD 0.031 (typ, 1 MHz); NED 0.060 (typ, 10 MHz); NSD 0.023 (typ, 10 MHz); NED 0.057 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.112 (typ, 1 MHz); NSD 0.050 (typ, 1 MHz); NED 0.083 (typ, 10 MHz); NSD 0.034 (typ, 10 MHz); NED 0.075 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.112 (typ, 1 MHz); NSD 0.037 (typ, 1 MHz); NED 0.075 (typ, 10 MHz); NSD 0.025 (typ, 10 MHz); NED 0.085 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_invbuf_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NSD 0.006 (typ, 1 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_invbuf_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NSD 0.006 (typ, 1 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_maj3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.131 (typ, 1 MHz); NSD 0.043 (typ, 1 MHz); NED 0.127 (typ, 10 MHz); NSD 0.044 (typ, 10 MHz); NED 0.118 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_mux2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.097 (typ, 1 MHz); NSD 0.030 (typ, 1 MHz); NED 0.091 (typ, 10 MHz); NSD 0.029 (typ, 10 MHz); NED 0.093 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_or2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.033 (typ, 1 MHz); NSD 0.010 (typ, 1 MHz); NED 0.037 (typ, 10 MHz); NSD 0.013 (typ, 10 MHz); NED 0.043 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.043 (typ, 1 MHz); NSD 0.020 (typ, 1 MHz); NED 0.035 (typ, 10 MHz); NSD 0.016 (typ, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.024 (typ, 1 MHz); NSD 0.009 (typ, 1 MHz); NED 0.023 (typ, 10 MHz); NSD 0.009 (typ, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.077 (typ, 1 MHz); NSD 0.029 (typ, 1 MHz); NED 0.079 (typ, 10 MHz); NSD 0.032 (typ, 10 MHz); NED 0.086 (slow, 10 MHz) | reports/security.csv |
 | Twin coupling of `zadiab_cssal_and2_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 1.407 / 0.295 fF (8 nets off); A/A_N to Y_N 1.274 / 0.553 fF (10 nets off); B/B_N to M 0.311 / 0.078 fF (3 nets off); M/MB to B 0.311 / 0.000 fF (9 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_cssal_and2_x2` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to M 0.149 / 0.742 fF (8 nets off); A/A_N to Y 2.620 / 0.810 fF (8 nets off); B/B_N to Y 0.027 / 0.601 fF (4 nets off); M/MB to Y 0.149 / 0.860 fF (8 nets off) | reports/coupling.csv |
-| Twin coupling of `zadiab_cssal_and3_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to B 0.475 / 0.861 fF (7 nets off); A/A_N to B 0.043 / 2.606 fF (11 nets off); B/B_N to A_N 2.606 / 0.374 fF (11 nets off); C/C_N to M2 0.320 / 0.043 fF (5 nets off); D1/M1 to B_N 0.490 / 0.049 fF (6 nets off); D2/M2 to C 0.000 / 0.320 fF (8 nets off) | reports/coupling.csv |
-| Twin coupling of `zadiab_cssal_invbuf_nocx_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.287 / 0.727 fF (3 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_and3_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to VSS 2.263 / 2.738 fF (10 nets off); A/A_N to B_N 0.024 / 3.248 fF (9 nets off); B/B_N to A_N 0.004 / 3.248 fF (9 nets off); C/C_N to D3 0.250 / 1.695 fF (11 nets off); D3/M2 to C_N 1.695 / 0.028 fF (15 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_invbuf_nocx_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to DISCHG 1.159 / 0.927 fF (1 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_cssal_invbuf_nocx_x2` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.370 / 0.622 fF (3 nets off) | reports/coupling.csv |
-| Twin coupling of `zadiab_cssal_invbuf_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.499 / 0.123 fF (1 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_invbuf_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.364 / 0.441 fF (1 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_cssal_invbuf_x2` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 1.373 / 0.832 fF (3 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_cssal_maj3_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to CX 2.500 / 1.285 fF (16 nets off); A/A_N to Z 1.012 / 0.111 fF (14 nets off); B/B_N to C 0.614 / 0.000 fF (12 nets off); C/C_N to B 0.614 / 0.000 fF (12 nets off); K1/K1_N to A 0.876 / 0.005 fF (6 nets off); K1/KB1 to A_N 0.006 / 1.031 fF (14 nets off); K1/KB1_N to A_N 0.006 / 1.603 fF (10 nets off); K1_N/KB1 to Y 0.500 / 0.052 fF (12 nets off); K1_N/KB1_N to A 0.005 / 0.963 fF (12 nets off); K2/K2_N to Y_N 0.131 / 1.331 fF (8 nets off); K2/KB2 to Y 0.967 / 0.045 fF (10 nets off); K2/KB2_N to Y 0.967 / 0.001 fF (11 nets off); K2_N/KB2 to Y_N 1.331 / 0.000 fF (12 nets off); K2_N/KB2_N to Y_N 1.331 / 0.125 fF (12 nets off); KB1/KB1_N to A 0.170 / 0.963 fF (9 nets off); KB2/KB2_N to C 0.301 / 0.000 fF (8 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_cssal_mux2_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to M4 0.061 / 0.377 fF (7 nets off); A/A_N to Y 0.000 / 0.210 fF (5 nets off); B/B_N to M4 0.265 / 0.000 fF (4 nets off); S/S_N to CX 0.005 / 0.743 fF (14 nets off); M1/M2 to S 0.037 / 0.334 fF (9 nets off); M1/M3 to A_N 0.139 / 0.000 fF (2 nets off); M1/M4 to S 0.037 / 0.323 fF (9 nets off); M2/M3 to S 0.334 / 0.035 fF (9 nets off); M2/M4 to Y 0.376 / 0.061 fF (5 nets off); M3/M4 to S 0.035 / 0.323 fF (9 nets off) | reports/coupling.csv |
-| Twin coupling of `zadiab_cssal_or2_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to DISCHG 2.215 / 1.637 fF (5 nets off); A/A_N to CX 0.881 / 0.109 fF (6 nets off); B/B_N to E 0.558 / 0.175 fF (2 nets off); M/MB to B_N 0.189 / 0.000 fF (6 nets off) | reports/coupling.csv |
-| Twin coupling of `zadiab_cssal_xor2_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to S2 0.988 / 0.115 fF (8 nets off); A/A_N to S1 1.223 / 0.657 fF (4 nets off); B/B_N to Y 0.212 / 0.008 fF (2 nets off); S1/S2 to VSS 1.977 / 0.965 fF (10 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_or2_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to M 0.441 / 0.855 fF (5 nets off); A/A_N to E 0.801 / 0.123 fF (7 nets off); B/B_N to Y_N 0.270 / 0.005 fF (3 nets off); M/MB to Y 0.441 / 0.855 fF (4 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_xor2_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to CX 0.857 / 0.700 fF (1 nets off); A/A_N to E 1.153 / 0.024 fF (8 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_cssal_xor2_x2` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.657 / 1.494 fF (6 nets off); A/A_N to S1 2.570 / 0.965 fF (6 nets off); B/B_N to S1 0.483 / 0.999 fF (7 nets off); S1/S2 to A 2.570 / 0.566 fF (9 nets off) | reports/coupling.csv |
-| Twin coupling of `zadiab_cssal_xor3_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to R_N 0.153 / 0.768 fF (13 nets off); A/A_N to R 0.434 / 0.000 fF (6 nets off); B/B_N to S2 1.452 / 0.079 fF (11 nets off); C/C_N to Y 0.009 / 0.221 fF (5 nets off); R/R_N to Y_N 0.118 / 0.768 fF (6 nets off); S1/S2 to DISCHG 0.639 / 2.160 fF (12 nets off) | reports/coupling.csv |
-| Twin coupling of `zadiab_row_buf_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.499 / 0.123 fF (1 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_cssal_xor3_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to R 0.029 / 0.187 fF (4 nets off); A/A_N to B_N 0.055 / 0.593 fF (2 nets off); B/B_N to E 0.154 / 1.121 fF (10 nets off); C/C_N to B_N 0.000 / 0.053 fF (2 nets off); R/R_N to B 0.900 / 0.382 fF (4 nets off); S1/S2 to Y 1.739 / 0.297 fF (14 nets off) | reports/coupling.csv |
+| Twin coupling of `zadiab_row_buf_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.364 / 0.441 fF (1 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_row_buf_x4` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 1.538 / 1.202 fF (1 nets off) | reports/coupling.csv |
 | Setup and hold in the Liberty | swept per pin and corner | every constraint is T/8 = 12.5000 ns (the clocking's, not measured) | views/*.lib |
 | PRESENT S-box in 2N-2N2P and CSSAL | placed, routed, signed off and measured | not started | zadiab/pipeline.py |
