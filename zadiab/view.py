@@ -1,4 +1,5 @@
-"""PNG pictures of cells (klayout.lay.LayoutView), for review and datasheets."""
+"""PNG pictures of cells (klayout.lay.LayoutView), to look at and for the
+datasheets."""
 from __future__ import annotations
 
 import os

@@ -1,5 +1,6 @@
 * zadiab_2n2n2p_invbuf_x1 -- 2N-2N2P buffer/inverter (Lavanya & Karpagam,
-* sec. 4.2 and Fig. 5; the four-phase operation of the second seed paper).
+* sec. 4.2 and Fig. 5; the four-phase operation of the paper evaluating
+* 2N-2N2P as a DPA countermeasure, sec. 2.1).
 *   Y = A (buffer), Y_N = not A (inverter); dual-rail in, dual-rail out.
 * Timing: VPC is the only supply.  Evaluate (VPC rising): the input network
 * pulls one output low, the cross-coupled PMOS charge the other from VPC;

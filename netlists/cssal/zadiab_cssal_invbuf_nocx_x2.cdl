@@ -12,7 +12,7 @@
 * Net E: foot of the input cells, switched to VSS by Eval.
 .SUBCKT zadiab_cssal_invbuf_nocx_x2 A A_N Y Y_N VPC DISCHG EVAL CX VSS VNW
 * CX: the phase's Cx control rail, carried through the cell; this variant
-* has no Cx device (the comparison the mission asks for).
+* has no Cx device (the comparison of CSSAL with and without Cx).
 *.PININFO A:I A_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
 * MP1: supply switch from the power clock, gate Dischg
 MP1 P DISCHG VPC VNW sg13_hv_pmos role=supply

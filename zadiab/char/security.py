@@ -3,7 +3,7 @@ every cell, from the extracted-netlist benches (build/char/*.json), with the
 same figures of the sized schematics beside them (the schematic bench,
 build/char/schematic/*.json, and the schematic with ideal inputs,
 build/char/ideal/*.json: netlist and layout told apart), the nearest
-sg13g2_stdcell gates simulated beside them and the seed paper's published
+sg13g2_stdcell gates simulated beside them and Lavanya & Karpagam's published
 figures as comparison (never a pass mark).
 
     python -m zadiab.char.security

@@ -2,7 +2,7 @@
 
 Rectangles (``Rect``), the terminals the router connects (``Terminal``),
 what it returns (``Routed``), the ``Board`` that holds every shape drawn
-with its spacing and width checks, and the geometry helpers over sets of
+with its spacing and width checks, and the geometry functions over sets of
 shapes (islands, areas, connectivity through vias).  Nothing here knows
 about nets' routing order, the search or mirroring.
 """

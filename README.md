@@ -100,5 +100,5 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 Cell names: `zadiab_<style>_<function>[_nocx]_x<drive>`; the CDL file stem,
 the subckt and the GDS top cell all carry that name.  Row cells (fill,
 end-cap, feedthrough, tie, the balancing buffer) are
-`zadiab_row_<function>_x<n>` (`netlists/row/`).  Figures of the mission not
+`zadiab_row_<function>_x<n>` (`netlists/row/`).  Figures of the specification not
 yet met are listed in `reports/shortfalls.md`.
