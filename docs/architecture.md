@@ -137,10 +137,10 @@ the kit's technology LEF (sheet and via resistance) and the architecture:
 | --- | --- |
 | budget row | 150 um of row between two feedthrough columns, packed with `zadiab_ecrl_invbuf_x1` (3.36 um, the most VPC current per um): 44.6 cells |
 | VPC rail | Metal2, 0.68 um wide, 0.103 ohm/sq (kit LEF): 22.7 ohm over the row |
-| peak VPC current | 11.1 uA a cell (typical, 10 MHz, reports/security.md), 0.496 mA for the row, all cells peaking together (one phase) |
+| peak VPC current | 10.9 uA a cell (typical, 10 MHz, reports/security.md), 0.487 mA for the row, all cells peaking together (one phase) |
 | feed | both ends, each through 5.33 ohm of Via2 and Via3 cuts in the feedthrough |
-| IR drop (worst, mid-row) | 2.73 mV (1.41 rail + 1.32 vias) of 3.3 V |
-| energy lost in rail and vias | at most 55.99 fJ a cycle at 10 MHz, 4.56 % of the row's cells' 1228 fJ |
+| IR drop (worst, mid-row) | 2.68 mV (1.38 rail + 1.30 vias) of 3.3 V |
+| energy lost in rail and vias | at most 53.99 fJ a cycle at 10 MHz, 4.32 % of the row's cells' 1250 fJ |
 <!-- END GENERATED -->
 
 ### Symmetry
