@@ -185,3 +185,46 @@ def test_a_pair_that_always_changes_with_another_is_compared_with_its_twin(
                                                     "Y_N": "Y"}}) == []
     assert {(o.a, o.b) for o in coupling.check(p, PAIRS)} == \
         {("Y", "Y_N"), ("A", "A_N")}
+
+
+def _self_dual(fn, n):
+    import itertools
+    return all(fn(*(1 - b for b in bits)) == 1 - fn(*bits)
+               for bits in itertools.product((0, 1), repeat=n))
+
+
+def _cssal_cx():
+    return sorted(p.stem for p in netlist_paths() if p.parent.name == "cssal"
+                  and "_nocx" not in p.stem)
+
+
+@pytest.mark.parametrize("name", _cssal_cx())
+def test_a_mirror_makes_every_input_pair_alike_only_in_a_self_dual_gate(
+        name):
+    # the halves are net-for-net mirror images with Y <-> Y_N and every
+    # input X <-> X_N only if f(not x) = not f(x): the mirror of the
+    # network that pulls Y_N down where f = 1 pulls Y down where
+    # f(not x) = 1
+    from zadiab.functions import FUNCTIONS
+    cell = _cell(name)
+    ins, fn = FUNCTIONS[cell.function]
+    auto, alike, apart = coupling.mirror_twins(cell)
+    every = auto and {("Y", "Y_N")} | {(x, x + "_N") for x in ins} <= \
+        set(alike)
+    assert every == _self_dual(fn, len(ins))
+    assert sorted(alike + apart) == sorted(coupling.twins(cell))
+
+
+@pytest.mark.parametrize("name,auto,apart", [
+    ("zadiab_cssal_invbuf_x1", True, []),
+    ("zadiab_cssal_and2_x1", False, [("Y", "Y_N"), ("A", "A_N"),
+                                     ("B", "B_N"), ("M", "MB")]),
+    # XOR2 is its own dual in one input at a time: x1's mirror swaps B/B_N
+    # (and S1/S2), x2's swaps A/A_N
+    ("zadiab_cssal_xor2_x1", True, [("A", "A_N")]),
+    ("zadiab_cssal_xor2_x2", True, [("B", "B_N"), ("S1", "S2")]),
+])
+def test_what_one_mirror_cannot_make_alike(name, auto, apart):
+    got = coupling.mirror_twins(_cell(name))
+    assert got[0] == auto
+    assert got[2] == apart

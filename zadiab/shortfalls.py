@@ -75,8 +75,27 @@ def cssal_security(reports: Path = REPORTS) -> list:
         if bad:
             out.append((f"NED/NSD of `{cell}`", "NED <= 0.02, NSD <= 0.005 "
                         "(typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz)",
-                        "; ".join(bad), where))
+                        "; ".join(bad) + _apart(cell), where))
     return out
+
+
+def _apart(cell: str) -> str:
+    """Why a mirrored layout leaves a cell's energy data dependent: the
+    twin pairs one mirror axis cannot make alike (docs/architecture.md,
+    Symmetry)."""
+    from . import cdl
+    from .char.coupling import mirror_twins
+    from .library import netlist_paths
+    path = next((p for p in netlist_paths() if p.stem == cell), None)
+    if path is None:
+        return ""
+    auto, _, apart = mirror_twins(cdl.read(path))
+    if not apart:
+        return ""
+    return (" - twin pairs no mirror makes alike: " + ", ".join(
+        "/".join(p) for p in apart) + ("" if auto else
+                                        " (its halves are not mirror "
+                                        "images net for net)"))
 
 
 def syal_below_ecrl(ned_syal: float, ned_ecrl: float) -> bool:

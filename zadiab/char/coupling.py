@@ -146,6 +146,48 @@ def twins(cell) -> list:
     return out + sorted(inner)
 
 
+def mirror_twins(cell, tpl=None) -> tuple:
+    """What one mirror axis can make alike in a cell: (automorphism,
+    alike, apart).
+
+    The placer's twin map (zadiab.synth.place.twin_nets) is an
+    *automorphism* when every device has a twin of the same kind and size
+    whose nets are its nets' twins: only then can the two halves be
+    net-for-net mirror images.  ``alike``: the cell's twin pairs (twins)
+    that the map swaps, on an automorphism - a mirrored layout gives them
+    the same capacitance to every net, but for the axis crossings;
+    ``apart``: the others, which a mirror cannot make alike.
+
+    A cell whose every input pair and Y/Y_N swap under an automorphism
+    computes a self-dual function (f(not x) = not f(x)): the network pulls
+    Y_N down where f = 1, its mirror image pulls Y down where f(not x) = 1.
+    So AND2, OR2 and AND3 have no such map, and XOR2 (f(not a, b) =
+    not f(a, b)) has one for one input pair at a time."""
+    from .. import cdl, template
+    from ..synth.place import fingers_of, twin_nets
+    tpl = tpl or template.load()
+    fingers = fingers_of(cell, cdl.sizes(cell, tpl))
+    m = twin_nets(cell, fingers)
+    per = {}
+    for f in fingers:
+        per.setdefault(f.device, []).append(f.w)
+    have = {}
+    for d in cell.devices:
+        if d.name in per:
+            k = (d.kind, per[d.name][0], len(per[d.name]), d.g,
+                 frozenset((d.d, d.s)))
+            have[k] = have.get(k, 0) + 1
+    auto = True
+    for d in cell.devices:
+        if d.name in per:
+            k = (d.kind, per[d.name][0], len(per[d.name]), m.get(d.g, d.g),
+                 frozenset((m.get(d.d, d.d), m.get(d.s, d.s))))
+            auto &= k in have
+    pairs = twins(cell)
+    alike = [p for p in pairs if auto and m.get(p[0]) == p[1]]
+    return auto, alike, [p for p in pairs if p not in alike]
+
+
 def states(cell) -> dict:
     """Net -> its state (1 high or charged, 0 not) in each input pattern,
     at switch level: the inputs' rails, the outputs and the charged

@@ -163,7 +163,24 @@ whose two halves do not hold such twins (AND2's B and B_N, whose mirror
 partners are dummies on VSS; MAJ3's balancing nodes KB1/KB2, whose dummies
 stand in for K1/K2's series devices with gates on VSS) cannot be drawn
 with its data twins as mirror images; `docs/library.md` says what each
-needs.  Metal1 is used only for *stubs* - a terminal (a contacted
+needs.
+
+One mirror axis has a limit no netlist removes.  If the halves are
+net-for-net mirror images with Y <-> Y_N and every input X <-> X_N, the
+mirror image of the network that pulls Y_N down where f = 1 is the network
+that pulls Y down where f(not x) = 1, so f(not x) = not f(x): the gate is
+its own dual.  INV/BUF, MAJ3 and XOR3 are; AND2, OR2 and AND3 are not, and
+have no such map at all (their balancing dummies, gated by VSS, stand
+where the mirror wants an input); XOR2 is its own dual in one input at a
+time, so one mirror swaps A/A_N or B/B_N, not both; MUX2's balanced network
+has no map either.  `coupling.mirror_twins` (`zadiab/char/coupling.py`)
+names, per cell, the twin pairs a mirror can make alike and those it
+cannot; `reports/shortfalls.md` lists the latter beside each CSSAL cell
+short of the NED target, and `tests/test_coupling.py` checks the rule
+against every CSSAL netlist.  Making the other pairs alike needs a
+construction besides the mirror (twin rails interleaved in a common
+centroid, or trimmed by added capacitance), which the synthesiser does not
+have.  Metal1 is used only for *stubs* - a terminal (a contacted
 diffusion or a gate contact) reaches one Metal2 track by a straight Metal1
 stub and a Via1 - and whenever a terminal gets a stub to a track, its mirror
 partner gets the mirrored stub to the same track.  So Activ and Metal1 are

@@ -4,17 +4,17 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 
 | figure | target | measured | where measured |
 | --- | --- | --- | --- |
-| NED/NSD of `zadiab_cssal_and2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.076 (typ, 1 MHz); NSD 0.031 (typ, 1 MHz); NED 0.060 (typ, 10 MHz); NSD 0.023 (typ, 10 MHz); NED 0.057 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_and2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.112 (typ, 1 MHz); NSD 0.050 (typ, 1 MHz); NED 0.083 (typ, 10 MHz); NSD 0.034 (typ, 10 MHz); NED 0.075 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_and3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.112 (typ, 1 MHz); NSD 0.037 (typ, 1 MHz); NED 0.075 (typ, 10 MHz); NSD 0.025 (typ, 10 MHz); NED 0.085 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.076 (typ, 1 MHz); NSD 0.031 (typ, 1 MHz); NED 0.060 (typ, 10 MHz); NSD 0.023 (typ, 10 MHz); NED 0.057 (slow, 10 MHz) - twin pairs no mirror makes alike: Y/Y_N, A/A_N, B/B_N, M/MB (its halves are not mirror images net for net) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.112 (typ, 1 MHz); NSD 0.050 (typ, 1 MHz); NED 0.083 (typ, 10 MHz); NSD 0.034 (typ, 10 MHz); NED 0.075 (slow, 10 MHz) - twin pairs no mirror makes alike: Y/Y_N, A/A_N, B/B_N, M/MB (its halves are not mirror images net for net) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_and3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.112 (typ, 1 MHz); NSD 0.037 (typ, 1 MHz); NED 0.075 (typ, 10 MHz); NSD 0.025 (typ, 10 MHz); NED 0.085 (slow, 10 MHz) - twin pairs no mirror makes alike: Y/Y_N, A/A_N, B/B_N, C/C_N, D3/M2 (its halves are not mirror images net for net) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_invbuf_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NSD 0.006 (typ, 1 MHz) | reports/security.csv |
 | NED/NSD of `zadiab_cssal_invbuf_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NSD 0.006 (typ, 1 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_maj3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.131 (typ, 1 MHz); NSD 0.043 (typ, 1 MHz); NED 0.127 (typ, 10 MHz); NSD 0.044 (typ, 10 MHz); NED 0.118 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_mux2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.097 (typ, 1 MHz); NSD 0.030 (typ, 1 MHz); NED 0.091 (typ, 10 MHz); NSD 0.029 (typ, 10 MHz); NED 0.093 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_or2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.033 (typ, 1 MHz); NSD 0.010 (typ, 1 MHz); NED 0.037 (typ, 10 MHz); NSD 0.013 (typ, 10 MHz); NED 0.043 (slow, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.043 (typ, 1 MHz); NSD 0.020 (typ, 1 MHz); NED 0.035 (typ, 10 MHz); NSD 0.016 (typ, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.024 (typ, 1 MHz); NSD 0.009 (typ, 1 MHz); NED 0.023 (typ, 10 MHz); NSD 0.009 (typ, 10 MHz) | reports/security.csv |
-| NED/NSD of `zadiab_cssal_xor3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.077 (typ, 1 MHz); NSD 0.029 (typ, 1 MHz); NED 0.079 (typ, 10 MHz); NSD 0.032 (typ, 10 MHz); NED 0.086 (slow, 10 MHz) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_maj3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.131 (typ, 1 MHz); NSD 0.043 (typ, 1 MHz); NED 0.127 (typ, 10 MHz); NSD 0.044 (typ, 10 MHz); NED 0.118 (slow, 10 MHz) - twin pairs no mirror makes alike: K1/KB1, K1/KB1_N, K1_N/KB1, K1_N/KB1_N, K2/KB2, K2/KB2_N, K2_N/KB2, K2_N/KB2_N | reports/security.csv |
+| NED/NSD of `zadiab_cssal_mux2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.097 (typ, 1 MHz); NSD 0.030 (typ, 1 MHz); NED 0.091 (typ, 10 MHz); NSD 0.029 (typ, 10 MHz); NED 0.093 (slow, 10 MHz) - twin pairs no mirror makes alike: Y/Y_N, A/A_N, B/B_N, S/S_N, M1/M2, M1/M3, M1/M4, M2/M3, M2/M4, M3/M4 (its halves are not mirror images net for net) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_or2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.033 (typ, 1 MHz); NSD 0.010 (typ, 1 MHz); NED 0.037 (typ, 10 MHz); NSD 0.013 (typ, 10 MHz); NED 0.043 (slow, 10 MHz) - twin pairs no mirror makes alike: Y/Y_N, A/A_N, B/B_N, M/MB (its halves are not mirror images net for net) | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor2_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.043 (typ, 1 MHz); NSD 0.020 (typ, 1 MHz); NED 0.035 (typ, 10 MHz); NSD 0.016 (typ, 10 MHz) - twin pairs no mirror makes alike: A/A_N | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor2_x2` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.024 (typ, 1 MHz); NSD 0.009 (typ, 1 MHz); NED 0.023 (typ, 10 MHz); NSD 0.009 (typ, 10 MHz) - twin pairs no mirror makes alike: B/B_N, S1/S2 | reports/security.csv |
+| NED/NSD of `zadiab_cssal_xor3_x1` | NED <= 0.02, NSD <= 0.005 (typ 1 and 10 MHz); NED <= 0.03 (slow 10 MHz) | NED 0.077 (typ, 1 MHz); NSD 0.029 (typ, 1 MHz); NED 0.079 (typ, 10 MHz); NSD 0.032 (typ, 10 MHz); NED 0.086 (slow, 10 MHz) - twin pairs no mirror makes alike: S1/S2 | reports/security.csv |
 | Twin coupling of `zadiab_cssal_and2_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 1.407 / 0.295 fF (8 nets off); A/A_N to Y_N 1.274 / 0.553 fF (10 nets off); B/B_N to M 0.311 / 0.078 fF (3 nets off); M/MB to B 0.311 / 0.000 fF (9 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_cssal_and2_x2` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to M 0.149 / 0.742 fF (8 nets off); A/A_N to Y 2.620 / 0.810 fF (8 nets off); B/B_N to Y 0.027 / 0.601 fF (4 nets off); M/MB to Y 0.149 / 0.860 fF (8 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_cssal_and3_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to VSS 2.263 / 2.738 fF (10 nets off); A/A_N to B_N 0.024 / 3.248 fF (9 nets off); B/B_N to A_N 0.004 / 3.248 fF (9 nets off); C/C_N to D3 0.250 / 1.695 fF (11 nets off); D3/M2 to C_N 1.695 / 0.028 fF (15 nets off) | reports/coupling.csv |
