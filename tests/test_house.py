@@ -33,3 +33,32 @@ def test_gitignore_hides_what_is_never_committed():
     lines = (ROOT / ".gitignore").read_text().split()
     for pat in ("*.spef", "*.def", "*.log", "/build/"):
         assert pat in lines
+
+
+#: A wall-clock limit: a subprocess or wait given seconds.
+_SECONDS = re.compile(r"\btimeout\s*=\s*[\d.]+")
+
+
+def _wall_clock_limits(text: str) -> list:
+    return [m.group(0) for m in _SECONDS.finditer(text)]
+
+
+def test_no_wall_clock_limits_in_the_code_or_the_tests():
+    # limits are counts (steps, iterations, vectors): a loaded machine must
+    # not turn a slow run into a failure
+    found = {}
+    for p in sorted(list((ROOT / "zadiab").rglob("*.py")) +
+                    list((ROOT / "tests").rglob("*.py"))):
+        if p.name == "test_house.py":
+            continue
+        hits = _wall_clock_limits(p.read_text())
+        if hits:
+            found[str(p.relative_to(ROOT))] = hits
+    assert found == {}
+
+
+def test_a_wall_clock_limit_is_found():
+    # the planted case
+    assert _wall_clock_limits('subprocess.run(["magic"], timeout=600)') == \
+        ["timeout=600"]
+    assert _wall_clock_limits("ex.map(f, jobs)") == []

@@ -20,7 +20,7 @@ def sta(lib, tmp_path):
     env = dict(os.environ, LIB=str(lib), NETLIST=str(NETLIST), TOP="chain4",
                PERIOD=str(1e9 / liberty.NOMINAL_FREQ))
     p = subprocess.run(["sta", "-no_init", "-exit", str(TCL)], cwd=tmp_path,
-                       env=env, capture_output=True, text=True, timeout=120)
+                       env=env, capture_output=True, text=True)
     return p.returncode, p.stdout + p.stderr
 
 

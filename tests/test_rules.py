@@ -31,3 +31,47 @@ def test_drift_is_caught(deck, key):
     """A deck that drifted from PDKMaster (or from KIT_ONLY) fails."""
     bad = dict(deck, **{key: float(deck[key]) + 0.01})
     assert compare_with_deck(bad), key
+
+
+# A machine so loaded that every asyncio wait with a time limit runs out
+# before its tasks finish: what importing the c4m-pdk-ihpsg13g2 package
+# (which lays out its IO and standard cells at import, each under a 1 s
+# asyncio wait) meets on a busy CI host.
+SLOW = """
+import asyncio
+_wait = asyncio.wait
+async def wait(fs, *, timeout=None, return_when=asyncio.ALL_COMPLETED):
+    if timeout is None:
+        return await _wait(fs, return_when=return_when)
+    return set(), set(fs)        # the time limit ran out first
+asyncio.wait = wait
+"""
+
+
+def _run_slowed(code, tmp_path):
+    import subprocess
+    import sys
+    (tmp_path / "slow.py").write_text(SLOW + code)
+    env = dict(os.environ, PYTHONPATH=str(Path(__file__).resolve().parents[1]))
+    return subprocess.run([sys.executable, str(tmp_path / "slow.py")],
+                          env=env, capture_output=True, text=True)
+
+
+def test_the_kit_package_import_fails_on_a_slowed_machine(tmp_path):
+    # the planted case: the import the rules used to make
+    p = _run_slowed("import c4m.pdk.ihpsg13g2\n", tmp_path)
+    assert p.returncode != 0
+    assert "Timeout reached" in p.stderr
+
+
+def test_rules_and_layers_load_on_a_slowed_machine(tmp_path):
+    p = _run_slowed(
+        "import sys\n"
+        "from zadiab.rules import rules\n"
+        "from zadiab.synth.layout import layer_map\n"
+        "r = rules()\n"
+        "print(r.m1_w, layer_map()['Metal1'])\n"
+        "assert not any(m.startswith('c4m.flexcell') for m in sys.modules)\n",
+        tmp_path)
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.split()[0] == str(rules().m1_w)

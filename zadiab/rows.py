@@ -19,9 +19,10 @@ def place(lef: Path, netlist: Path, top: str, run_dir: Path) -> dict:
     run_dir.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, TECH_LEF=str(TECH_LEF), ZADIAB_LEF=str(lef),
                NETLIST=str(netlist), TOP=top)
-    p = subprocess.run(["openroad", "-no_init", "-exit", str(TCL)],
-                       cwd=run_dir, env=env, capture_output=True, text=True,
-                       timeout=300)
+    # one thread: the placement is the same on every machine and load
+    p = subprocess.run(["openroad", "-no_init", "-threads", "1", "-exit",
+                        str(TCL)], cwd=run_dir, env=env, capture_output=True,
+                       text=True)
     log = p.stdout + p.stderr
     (run_dir / "openroad.log").write_text(log)
     insts = {}

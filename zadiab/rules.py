@@ -15,9 +15,29 @@ from dataclasses import dataclass
 from functools import lru_cache
 
 
+@lru_cache(maxsize=None)
+def kit_module():
+    """c4m-pdk-ihpsg13g2's technology module (``tech``, ``gds_layers``,
+    ``textgds_layers``), loaded on its own.  Importing the package also
+    generates its IO and standard-cell layouts at import time - 80 cells,
+    seconds of CPU, each under a 1 s asyncio wait that fails ("Timeout
+    reached") on a loaded machine - none of which the rules need.  The
+    module imports only pdkmaster, so it is loaded from its file without
+    running the package's ``__init__``."""
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.find_spec("c4m.pdk.ihpsg13g2")
+    if spec is None or not spec.submodule_search_locations:
+        raise ImportError("c4m-pdk-ihpsg13g2 is not installed (make venv)")
+    path = Path(list(spec.submodule_search_locations)[0]) / "pdkmaster.py"
+    s = importlib.util.spec_from_file_location("zadiab_kit_pdkmaster", path)
+    m = importlib.util.module_from_spec(s)
+    s.loader.exec_module(m)
+    return m
+
+
 def _tech():
-    from c4m.pdk import ihpsg13g2
-    return ihpsg13g2.tech
+    return kit_module().tech
 
 
 def _enc(e, i=0):

@@ -42,7 +42,7 @@ def extract(gds: Path, cells: list, out: Path) -> dict:
     (work / "extract.tcl").write_text("\n".join(lines) + "\n")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
                         str(MAGICRC), "extract.tcl"], cwd=work,
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True)
     (work / "magic.log").write_text(p.stdout + p.stderr)
     res = {}
     for c in cells:

@@ -12,9 +12,10 @@ from .route import CellRouter, R, Rect, Routed, Terminal
 
 def layer_map() -> dict:
     """Kit layer name -> (gds layer, datatype), from the PDKMaster package."""
-    from c4m.pdk import ihpsg13g2
-    lm = dict(ihpsg13g2.gds_layers)
-    for k, v in ihpsg13g2.textgds_layers.items():
+    from ..rules import kit_module
+    kit = kit_module()
+    lm = dict(kit.gds_layers)
+    for k, v in kit.textgds_layers.items():
         lm[k.replace(".pin", ".text")] = v
     # the cell boundary on the layer the kit's own cells use for it
     # (sg13g2_stdcell: prBoundary.boundary, 189/4), not PDKMaster's 189/0
