@@ -102,11 +102,13 @@ drc: build
 lvs: build
 	$(PY) -m zadiab.lvs
 
-# place and route a structural Verilog netlist of zadiab cells:
-#   make block NETLIST=my.v TOP=name      -> build/blocks/<name>/
+# place and route a structural Verilog netlist of zadiab cells, check its
+# layout (kit DRC, LVS) and its function (Icarus on the Verilog views;
+# REFERENCE: a Verilog module of the true rails or a CSV truth table):
+#   make block NETLIST=my.v TOP=name [REFERENCE=ref.v]  -> build/blocks/<name>/
 block: build
-	@test -n "$(NETLIST)" || { echo "usage: make block NETLIST=file.v TOP=module"; exit 2; }
-	$(PY) -m zadiab.block $(NETLIST) $(TOP)
+	@test -n "$(NETLIST)" || { echo "usage: make block NETLIST=file.v TOP=module [REFERENCE=file]"; exit 2; }
+	$(PY) -m zadiab.block $(NETLIST) $(TOP) $(if $(REFERENCE),--reference $(REFERENCE))
 
 # the demonstrators (FA, RCA4, CLA4): P&R, kit DRC and LVS, reports/demo.md;
 # redone when the library or the block flow changes (the stamp is written
@@ -114,7 +116,7 @@ block: build
 DEMO_STAMP := build/demo/.passed
 $(DEMO_STAMP): $(LIB_STAMP) $(wildcard zadiab/block/*.py zadiab/block/*.tcl \
 		zadiab/openroad/* views/*.lib) zadiab/pipeline.py zadiab/rows.py \
-		zadiab/drc.py zadiab/lvs.py
+		zadiab/drc.py zadiab/lvs.py $(wildcard views/*.v)
 	$(PY) -m zadiab.block.demo
 	touch $@
 

@@ -22,24 +22,31 @@ def built(tmp_path_factory):
     return out, cells
 
 
-def _block(built, tmp_path_factory, name, text, checks=True):
+def _block(built, tmp_path_factory, name, text, checks=True,
+           reference=None):
     from zadiab.block import flow
     out, _ = built
     d = tmp_path_factory.mktemp(name)
     src = d / f"{name}.v"
     src.write_text(text)
+    ref = None
+    if reference:
+        ref = d / f"{name}_ref.v"
+        ref.write_text(reference)
     res = flow.run(src, name, out=d / name, build_dir=out, checks=checks,
-                   log=lambda *a: None)
+                   log=lambda *a: None, reference=ref)
     return d / name, res
 
 
 @pytest.fixture(scope="session")
 def fa_block(built, tmp_path_factory):
     """The pipelined full adder through the block flow, kit DRC and LVS
-    included: (directory, result)."""
+    included, its function against its arithmetic: (directory, result)."""
     from zadiab import pipeline
-    text, _ = pipeline.verilog(pipeline.DESIGNS["zadiab_fa"]())
-    return _block(built, tmp_path_factory, "zadiab_fa", text)
+    d = pipeline.DESIGNS["zadiab_fa"]()
+    text, _ = pipeline.verilog(d)
+    return _block(built, tmp_path_factory, "zadiab_fa", text,
+                  reference=pipeline.reference(d))
 
 
 @pytest.fixture(scope="session")

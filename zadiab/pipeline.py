@@ -230,6 +230,39 @@ DESIGNS = {"zadiab_fa": full_adder, "zadiab_rca4": ripple_carry,
            "zadiab_cla4": carry_lookahead}
 
 
+def reference(d: Design) -> str:
+    """The adder's behavioural reference for the block flow's function
+    check (zadiab.block.logic): a module ``<name>_ref`` of the true rails,
+    {co, s<n-1>, ..., s0} = a + b + ci, written from the arithmetic, not
+    from the gates."""
+    n = len(d.outputs) - 1
+    a = [x for x in d.inputs if x.startswith("a")]
+    b = [x for x in d.inputs if x.startswith("b")]
+    if len(a) != n or len(b) != n or d.outputs[-1] != "co":
+        raise ValueError(f"{d.name}: not an adder of a, b, ci")
+    ports = d.inputs + [f"{o}_q" for o in d.outputs]
+    outs = ", ".join(f"{o}_q" for o in reversed(d.outputs))
+    return (f"// {d.name}_ref: {n}-bit addition, the reference of "
+            f"{d.name}.\n"
+            f"module {d.name}_ref ({', '.join(ports)});\n"
+            f"  input {', '.join(d.inputs)};\n"
+            f"  output {', '.join(f'{o}_q' for o in d.outputs)};\n"
+            f"  assign {{{outs}}} = {{{', '.join(reversed(a))}}} + "
+            f"{{{', '.join(reversed(b))}}} + ci;\n"
+            "endmodule\n")
+
+
+def write(name: str, out: Path) -> tuple:
+    """A demo design's netlist and its reference written into ``out``:
+    (<name>.v, <name>_ref.v, statistics)."""
+    d = DESIGNS[name]()
+    text, st = verilog(d)
+    src, ref = out / f"{name}.v", out / f"{name}_ref.v"
+    src.write_text(text)
+    ref.write_text(reference(d))
+    return src, ref, st
+
+
 def main(argv=None) -> int:
     from .library import BUILD
     out = BUILD / "demo"

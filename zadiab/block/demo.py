@@ -4,7 +4,9 @@ through the block flow, and reports/demo.md.
     python -m zadiab.block.demo [designs]          (make demo)
 
 Per design, in build/demo/<design>/: the structural Verilog, the merged
-GDS, the DEF, the CDL, the kit DRC and LVS runs and result.json.
+GDS, the DEF, the CDL, the kit DRC and LVS runs, the function check
+against the design's arithmetic (zadiab.pipeline.reference) and
+result.json.
 """
 from __future__ import annotations
 
@@ -13,7 +15,7 @@ import sys
 
 from .. import pipeline
 from ..library import BUILD, ROOT
-from . import flow, sim
+from . import flow, logic, sim
 
 OUT = BUILD / "demo"
 REPORT = ROOT / "reports" / "demo.md"
@@ -22,10 +24,8 @@ REPORT = ROOT / "reports" / "demo.md"
 def run(design: str, log=print) -> dict:
     d = OUT / design
     d.mkdir(parents=True, exist_ok=True)
-    text, st = pipeline.verilog(pipeline.DESIGNS[design]())
-    src = OUT / f"{design}.v"
-    src.write_text(text)
-    res = flow.run(src, design, out=d, log=log)
+    src, ref, st = pipeline.write(design, OUT)
+    res = flow.run(src, design, out=d, log=log, reference=ref)
     res.update(stages=st["stages"], buffers=st["buffers"])
     if design == sim.TOP and flow.passed(res):
         # the routed full adder, extracted, in ngspice: every vector
@@ -38,12 +38,19 @@ def run(design: str, log=print) -> dict:
     return res
 
 
+def function_cell(r: dict) -> str:
+    """The function verdict as the table shows it: 'pass, 8 vectors'."""
+    if "function" not in r:
+        return "-"
+    return f"{r['function']}, {r['function_check']['vectors']} vectors"
+
+
 def report(results: list) -> str:
     rows = ["| design | cells (buffers) | stages | phases | rows | die (um) | "
-            "P&R (s) | router violations | kit DRC | kit LVS | "
+            "P&R (s) | router violations | kit DRC | kit LVS | function | "
             "after extraction |",
             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | "
-            "--- |"]
+            "--- | --- |"]
     for r in results:
         drc_n = sum(r["kit_drc"].values()) if "kit_drc" in r else "-"
         rows.append(
@@ -51,7 +58,7 @@ def report(results: list) -> str:
             f"{r.get('stages', '-')} | {r['phases']} | {r['rows']} | "
             f"{r['die'][0]:.2f} x {r['die'][1]:.2f} | "
             f"{r.get('pnr_seconds', '-')} | {r.get('router_violations')} | "
-            f"{drc_n} | {r.get('kit_lvs', '-')} | "
+            f"{drc_n} | {r.get('kit_lvs', '-')} | {function_cell(r)} | "
             f"{r.get('after_extraction', '-')} |")
     return (
         "# zadiab demonstrator blocks\n\n"
@@ -69,8 +76,13 @@ def report(results: list) -> str:
         "full adder is extracted whole (Magic) and simulated in ngspice on "
         "the four power clocks (`zadiab/block/sim.py`): every input vector "
         "must give the right sum and carry at one phase of latency.  The "
-        "adders' function at their latency is also checked in Icarus "
-        "(`tests/test_demo.py`).\n\n" + "\n".join(rows) + "\n")
+        "function column is the block flow's own check "
+        "(`zadiab/block/logic.py`): the netlist in Icarus Verilog on the "
+        "cells' Verilog views, every output pair against the adder's "
+        "arithmetic (`zadiab.pipeline.reference`) at the latency its stages "
+        "give and every cell's pair complementary, for every input "
+        f"combination (FA) or {logic.RANDOM_VECTORS} random vectors with a "
+        "fixed seed (RCA4, CLA4).\n\n" + "\n".join(rows) + "\n")
 
 
 def main(argv=None) -> int:

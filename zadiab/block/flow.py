@@ -8,8 +8,12 @@ plan the rows (zadiab.block.floorplan), place and route with OpenROAD
 (zadiab.block.pnr), merge DEF and cell GDS, write the CDL from the netlist,
 run the kit's DRC (as shipped, --no_density: fill and density are the
 chip's, see make shuttle) and the kit's LVS in hierarchical mode (the
-verdict read from its log).  Writes into DIR (build/blocks/TOP):
-TOP.gds, TOP.def, TOP.cdl, TOP.v (a copy of the input), result.json.
+verdict read from its log), then check the function: the netlist simulated
+in Icarus Verilog on the cells' Verilog views (zadiab.block.logic), always
+for dual-rail consistency, and against ``--reference FILE`` (a Verilog
+module of the true rails, or a CSV truth table) when given.  Writes into
+DIR (build/blocks/TOP): TOP.gds, TOP.def, TOP.cdl, TOP.v (a copy of the
+input), function/ (the testbench and its logs), result.json.
 """
 from __future__ import annotations
 
@@ -23,7 +27,7 @@ from pathlib import Path
 from .. import drc, lvs
 from ..char.liberty import typ_path
 from ..library import BUILD, ROOT
-from . import floorplan, merge, pnr
+from . import floorplan, logic, merge, pnr
 from .netlist import NetlistError, lef_pins, read
 
 LIBERTY = typ_path()
@@ -35,7 +39,8 @@ def _sizes(lef_text: str) -> dict:
 
 
 def run(netlist: Path, top: str | None = None, out: Path | None = None,
-        build_dir: Path = BUILD, checks: bool = True, log=print) -> dict:
+        build_dir: Path = BUILD, checks: bool = True, log=print,
+        reference: Path | None = None) -> dict:
     t_all = time.perf_counter()
     lef = build_dir / "lef" / "zadiab.lef"
     if not lef.exists():
@@ -84,6 +89,12 @@ def run(netlist: Path, top: str | None = None, out: Path | None = None,
         res["kit_lvs"] = "match" if lr.match else "MISMATCH"
         res["lvs_seconds"] = round(time.perf_counter() - t, 1)
         log(f"  {nl.top}: kit LVS {res['kit_lvs']} ({res['lvs_seconds']} s)")
+    f = logic.check(nl, out / "function", reference)
+    res["function"] = f["verdict"]
+    res["function_check"] = {k: f[k] for k in ("against", "vectors",
+                                                "latency", "failures",
+                                                "first") if k in f}
+    log(f"  {nl.top}: {logic.summary(f)}")
     res["seconds"] = round(time.perf_counter() - t_all, 1)
     _write(out, res)
     return res
@@ -100,7 +111,7 @@ def _write(out: Path, res: dict) -> None:
 
 def passed(res: dict) -> bool:
     return bool(res.get("ok")) and res.get("kit_drc") == {} and \
-        res.get("kit_lvs") == "match"
+        res.get("kit_lvs") == "match" and res.get("function") == "pass"
 
 
 def main(argv=None) -> int:
@@ -109,10 +120,17 @@ def main(argv=None) -> int:
     ap.add_argument("netlist", type=Path)
     ap.add_argument("top", nargs="?")
     ap.add_argument("--out", type=Path)
+    ap.add_argument("--reference", type=Path,
+                    help="the block's function: a Verilog module of the "
+                    "true rails or a CSV truth table (zadiab.block.logic)")
     args = ap.parse_args(argv)
     try:
-        res = run(args.netlist, args.top, args.out)
-    except NetlistError as e:
+        if args.reference:      # a bad reference stops before P&R
+            logic.load_reference(args.reference, read(args.netlist,
+                                                      args.top))
+        res = run(args.netlist, args.top, args.out,
+                  reference=args.reference)
+    except (NetlistError, logic.FunctionError) as e:
         print(f"zadiab: error: {e}", file=sys.stderr)
         return 1
     except RuntimeError as e:

@@ -40,8 +40,23 @@ Blocks: `make block NETLIST=my.v TOP=name` places and routes a structural
 Verilog netlist of zadiab cells (each cell's phase from its clock
 connections; every cell lists `.VPC .DISCHG .EVAL .CX` of its phase, and
 the clock nets are ports) into `build/blocks/<name>/` (GDS, DEF, CDL, kit
-DRC and LVS, `result.json`).  `make demo` does the same for the
-demonstrator adders (FA, 4-bit RCA and CLA) into `build/demo/` and
+DRC and LVS, `result.json`), and checks its function in Icarus Verilog on
+the cells' Verilog views (`views/zadiab_*.v`; the testbench and logs in
+`function/`): every cell's output pair complementary in the hold quarter
+of its phase and never high on both rails, for every input combination of
+a small block, else random vectors with a fixed seed
+(`zadiab/block/logic.py`: `EXHAUSTIVE_INPUTS`, `RANDOM_VECTORS`, `SEED`); with
+`REFERENCE=file` also every output pair against that reference, at the
+latency the netlist's stages give.  Data ports come in pairs `x`, `x_n`
+(true, complement); the reference names the true rails only: a Verilog
+module `<name>_ref` (or the file's only module) whose ports are the true
+rails of the block's inputs and outputs, or a CSV truth table (a header of
+those names, one row of 0/1 per vector applied).  An input read by phase-k
+cells is taken to be written in phase k-1.  The verdict is `function` in
+`result.json` next to `kit_drc` and `kit_lvs`, and a failing check (the
+differing vectors listed) fails `make block`.  `make demo` does the same
+for the demonstrator adders (FA, 4-bit RCA and CLA, each against its
+arithmetic, `zadiab.pipeline.reference`) into `build/demo/` and
 `reports/demo.md`; `make shuttle` puts them on a die inside the kit's seal
 ring, draws the kit's metal and active fill and runs the kit's full DRC
 deck, density included (`reports/shuttle.md`).  `make demo` is redone only
@@ -90,7 +105,7 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | `zadiab/qa.py` | our QA deck on polygons (klayout.db) |
 | `zadiab/gallery.py`, `zadiab/rows.py` | abutment gallery; OpenROAD rows on our SITE (`zadiab/openroad/place_rows.tcl`) |
 | `zadiab/pipeline.py` | pipelined dual-rail adders (FA, RCA4, CLA4) as structural Verilog |
-| `zadiab/block/` | the block flow: `netlist` (reader, phases), `floorplan` (rows per phase, feedthrough columns), `pnr` (+ `pnr.tcl`: OpenROAD with fence regions, straps, fill), `merge` (GDS and CDL), `flow` (`make block`), `demo`, `shuttle`, `sim` (the routed FA in ngspice), `allcells` (the every-cell test block) |
+| `zadiab/block/` | the block flow: `netlist` (reader, phases), `floorplan` (rows per phase, feedthrough columns), `pnr` (+ `pnr.tcl`: OpenROAD with fence regions, straps, fill), `merge` (GDS and CDL), `flow` (`make block`), `logic` (the function check in Icarus), `demo`, `shuttle`, `sim` (the routed FA in ngspice), `allcells` (the every-cell test block) |
 | `zadiab/char/` | characterisation: `pex` (Magic), `schematic` (the sized CDL as ngspice subcircuits), `clocks` (four phases, CX and DISCHG pulses), `clockstudy` (candidate pulses compared), `bench` (ngspice decks: extracted, schematic, ideal inputs), `analyze`, `run`, `coupling` (twin nets alike to every net, on the extraction), `balcost` (what balancing costs), `liberty`, `security`, `stdcell` (context), `mismatch` (Monte Carlo), `datasheet` |
 | `zadiab/metrics.py`, `tests/cases/` | energy/peak per cycle, NED, NSD; hand-worked traces |
 | `zadiab/verilog.py` | behavioural Verilog with `specify` (timing from the Liberty) |

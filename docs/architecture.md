@@ -127,6 +127,29 @@ one), each strap has a block pin at the die's top edge, fill closes the
 gaps, and signals route on Metal3..Metal5 over tracks on the cells' own
 0.48 um grid.
 
+After the kit's DRC and LVS the flow checks the block's function
+(`zadiab/block/logic.py`): the structural netlist is simulated in Icarus
+Verilog on the cells' Verilog views (`views/zadiab_*.v`: each cell samples
+its input pairs when its VPC rises, drives Y = f, Y_N = !f, x when an input
+pair is not complementary, and returns both rails to 0 when VPC falls).
+The testbench drives every phase's VPC, DISCHG, EVAL and CX as the
+VDD/2 crossings of the clocking (`zadiab.char.clocks`), phase k a quarter
+period after phase k-1.  Every signal gets a time in phases from the
+netlist: a cell is one phase later than its inputs, which must all be of
+one time (paths balanced), and sits on the phase of that time modulo 4; an
+input read by phase-k cells is written in phase k-1, so the inputs of a
+block whose first stage is on phase 0 belong to phase 3 of the cycle
+before.  Each vector's inputs are driven as a stage of their phase writes
+them (complementary rails while its VPC is high, the null token - both
+rails 0 - otherwise), and every cell's pair and every output is read in the
+middle of the hold quarter of its phase, as many phases later as its time
+says.  Checked always: each cell's pair complementary (no x) for every
+vector and never high on both rails; with a reference (`make block
+REFERENCE=`, a Verilog module of the true rails of the ports `x`/`x_n`, or
+a CSV truth table), every output's true rail equal to the reference's and
+its complement the inverse.  The verdict is `function` in `result.json`;
+a failure fails the flow and names the vectors or the netlist line.
+
 ### The VPC rail: IR drop and energy lost
 
 Generated from the committed characterisation (`reports/security.md`),

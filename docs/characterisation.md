@@ -234,4 +234,5 @@ sampled; after the Liberty's clock-to-output, Y = f and Y_N = !f (x when an
 input pair is not complementary); at the falling edge both return to 0 (the
 null token of a recovered stage).  The `specify` block carries the same
 delays and the setup/hold checks, so the Verilog and Liberty views have the
-same one-phase latency.
+same one-phase latency.  The block flow checks a netlist's function on these
+views in Icarus Verilog (`zadiab/block/logic.py`, `make block REFERENCE=`).
