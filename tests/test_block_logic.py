@@ -66,6 +66,16 @@ def test_demo_adders_pass_against_their_arithmetic(name, tmp_path):
     assert "ZF END 0" in log
 
 
+def test_an_ansi_reference_of_any_name_passes(tmp_path):
+    nl, _ = _fa(tmp_path)
+    ref = tmp_path / "adder.v"
+    ref.write_text("// the full adder\nmodule add1 (input wire a, b, ci,\n"
+                   "  output wire s_q, co_q);\n"
+                   "  assign {co_q, s_q} = a + b + ci;\nendmodule\n")
+    res = _check(nl, tmp_path, ref)
+    assert res["verdict"] == "pass", res
+
+
 def test_fa_passes_its_truth_table(tmp_path):
     nl, _ = _fa(tmp_path)
     res = _check(nl, tmp_path, _table(tmp_path))

@@ -83,7 +83,8 @@ def _decl_line(nl, name: str) -> int:
     """The line declaring port ``name`` (else the module's)."""
     lines = nl.path.read_text().splitlines()
     for i, line in enumerate(lines, 1):
-        if re.match(r"\s*(input|output|inout)\b", line) and \
+        if re.match(r"\s*(\(\*.*?\*\)\s*)?(input|output|inout)\b",
+                    line) and \
                 re.search(rf"\b{re.escape(name)}\b", line):
             return i
     return next((i for i, line in enumerate(lines, 1)
