@@ -28,10 +28,16 @@ LIB_SRC := $(wildcard netlists/*/*.cdl) templates/devices.toml templates/routing
 	zadiab/cdl.py zadiab/template.py zadiab/library.py zadiab/lef.py \
 	zadiab/char/coupling.py
 LIB_STAMP := build/.library
+# the list of netlists, rewritten only when it changes: a removed netlist
+# rebuilds the library (whose build removes that cell's views)
+NETLIST_LIST := build/.netlists
+$(shell mkdir -p build && printf '%s\n' $(sort $(wildcard netlists/*/*.cdl)) \
+	> $(NETLIST_LIST).new && { cmp -s $(NETLIST_LIST).new $(NETLIST_LIST) \
+	|| mv $(NETLIST_LIST).new $(NETLIST_LIST); rm -f $(NETLIST_LIST).new; })
 
 build: $(LIB_STAMP)
 
-$(LIB_STAMP): $(STAMP) $(LIB_SRC)
+$(LIB_STAMP): $(STAMP) $(LIB_SRC) $(NETLIST_LIST)
 	$(PY) -m zadiab.library
 	touch $@
 

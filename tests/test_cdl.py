@@ -98,6 +98,18 @@ def test_good(tmp_path):
       "\nMN2"), 4, "mirror=MN9 names no other device"),
     (("sg13_hv_nmos role=latch\nMN2", "sg13_hv_nmos role=latch mirror=MP1"
       "\nMN2"), 4, "a device of the other type"),
+    (("VSS:B VNW:B", "VSS:B VNW:B Q:I"), 3,
+     "*.PININFO names Q, which is not a port"),
+    (("VSS:B VNW:B", "VSS:B VNW:B A:O"), 3,
+     "pin A has a direction already (line 3)"),
+    (("role=recovery\nMP2", "role=recovery w=\nMP2"), 6,
+     "malformed parameter 'w='"),
+    (("MN1 Y A VSS VSS sg13_hv_nmos", "MN1 Y A VSS role=latch VSS "
+      "sg13_hv_nmos"), 4, "after the parameters"),
+    ((" VSS VNW\n*.PININFO", " VSS VNW,\n*.PININFO"), 2,
+     "port 'VNW,' is not a plain name"),
+    (("MN2 Y_N A_N VSS VSS", "MN2 Q A_N Q VSS"), 5,
+     "internal net Q touches device MN2 only (drain, source)"),
 ])
 def test_errors_name_file_and_line(tmp_path, edit, line, words):
     p = write(tmp_path, GOOD.replace(*edit))
@@ -107,25 +119,38 @@ def test_errors_name_file_and_line(tmp_path, edit, line, words):
     assert words in str(e.value)
 
 
-@pytest.mark.parametrize("edit, words", [
-    ((" VSS VNW\n*.PININFO", " VNW\n*.PININFO"), "missing pin VSS"),
-    ((" CX VSS VNW\n*.PININFO", " VSS VNW\n*.PININFO"), "missing pin CX"),
-    (("Y_N:O VPC:I", "VPC:I"), "no *.PININFO direction for Y_N"),
-    ((".ENDS\n", ""), "has no .ENDS"),
-    ((".SUBCKT zadiab_cssal_t_x1", ".SUBCKT zadiab_cssal_u_x1"),
+@pytest.mark.parametrize("edit, line, words", [
+    ((" VSS VNW\n*.PININFO", " VNW\n*.PININFO"), 2, "missing pin VSS"),
+    ((" CX VSS VNW\n*.PININFO", " VSS VNW\n*.PININFO"), 2,
+     "missing pin CX"),
+    (("Y_N:O VPC:I", "VPC:I"), 3, "no *.PININFO direction for Y_N"),
+    ((GOOD.splitlines(True)[2], ""), 2, "no *.PININFO line"),
+    ((".ENDS\n", ""), 7, "(line 2) has no .ENDS"),
+    ((".SUBCKT zadiab_cssal_t_x1", ".SUBCKT zadiab_cssal_u_x1"), 2,
      "must be named like its file"),
 ])
-def test_structure_errors(tmp_path, edit, words):
+def test_structure_errors(tmp_path, edit, line, words):
     p = write(tmp_path, GOOD.replace(*edit))
     with pytest.raises(CDLError) as e:
         cdl.read(p)
-    assert str(p) in str(e.value) and words in str(e.value)
+    assert str(e.value).startswith(f"{p}:{line}: ") and words in str(e.value)
+
+
+def test_a_dead_end_only_on_a_dummy(tmp_path):
+    """A dummy's dead-end diffusion (zadiab_2n2n2p_and2_x1's Z) is allowed;
+    the same net on any other device is a floating node."""
+    dummy = GOOD.replace(".ENDS", "MD1 Y VSS Z VSS sg13_hv_nmos role=dummy"
+                         "\n.ENDS")
+    assert len(cdl.read(write(tmp_path, dummy)).devices) == 5
+    with pytest.raises(CDLError, match=r":8: net Z appears once in the "
+                       r"subcircuit \(source of MD1\)"):
+        cdl.read(write(tmp_path, dummy.replace("role=dummy", "role=input")))
 
 
 def test_unused_port(tmp_path):
     text = GOOD.replace(" VSS VNW\n*.PININFO", " B VSS VNW\n*.PININFO") \
         .replace("VSS:B VNW:B", "B:I VSS:B VNW:B")
-    with pytest.raises(CDLError, match="connect to no device"):
+    with pytest.raises(CDLError, match=":2: port.*connect to no device"):
         cdl.read(write(tmp_path, text))
 
 
@@ -133,7 +158,7 @@ def test_a_cell_without_devices_carries_rails_only(tmp_path):
     """A row cell without devices may have only rail ports."""
     body = "\n".join(line for line in GOOD.splitlines()
                      if not line.startswith("M")) + "\n"
-    with pytest.raises(CDLError, match="signal ports but no devices"):
+    with pytest.raises(CDLError, match=":2: .*signal ports but no devices"):
         cdl.read(write(tmp_path, body))
     rails = body.replace("A A_N Y Y_N ", "").replace(
         "A:I A_N:I Y:O Y_N:O ", "")

@@ -120,14 +120,14 @@ def test_routing_choices_name_their_file(tmp_path):
     t = tmp_path / "templates"
     t.mkdir()
     bad = t / "routing.toml"
-    bad.write_text("[zadiab_cssal_y_x1]\nquiet_crossings = true\n")
-    with pytest.raises(choices.ChoiceError, match=f"{bad}.*names no netlist"):
+    bad.write_text("# choices\n[zadiab_cssal_y_x1]\nquiet_crossings = true\n")
+    with pytest.raises(choices.ChoiceError, match=f"{bad}:2: .*names no netl"):
         choices.load(bad)
     bad.write_text("[zadiab_cssal_x_x1]\nfast = true\n")
-    with pytest.raises(choices.ChoiceError, match=f"{bad}.*unknown option"):
+    with pytest.raises(choices.ChoiceError, match=f"{bad}:2: .*unknown opt"):
         choices.load(bad)
-    bad.write_text("[zadiab_cssal_x_x1]\nquiet_crossings = 1\n")
-    with pytest.raises(choices.ChoiceError, match="must be a bool"):
+    bad.write_text("[zadiab_cssal_x_x1]\n\nquiet_crossings = 1\n")
+    with pytest.raises(choices.ChoiceError, match=f"{bad}:3: .*must be a bo"):
         choices.load(bad)
 
 

@@ -11,7 +11,15 @@ cell is drawn, the CDL that the kit's LVS compares the layout with and that
 the schematic benches simulate: every finger as drawn, with its diffusion
 areas and perimeters (w/l/as/ad/ps/pd in the kit's units).
 
-Errors name the file and line: ``netlists/x.cdl:12: ...``.
+Errors name the file and line: ``netlists/x.cdl:12: ...``.  Refused: a
+line that is neither a directive (.SUBCKT, .ENDS, ``*.PININFO``, a comment,
+a '+' continuation) nor a MOS device ``M<name> d g s b <model> role=<role>
+[mirror=<device>]``; a net, port or device name that is not a plain
+identifier; an unknown model; a bulk other than the cell's ring (VSS for
+NMOS, VNW for PMOS); a floating internal node (a net that is not a port and
+touches one device only, or gates only: nothing charges or discharges it);
+a port without a ``*.PININFO`` direction or a ``*.PININFO`` pin that is not
+a port.
 """
 from __future__ import annotations
 
@@ -31,6 +39,12 @@ CLOCK_PINS = CLOCK_NETS
 #: none).
 RAIL_PINS = POWER_PINS + CLOCK_PINS
 CELL_RE = re.compile(r"^zadiab_([a-z0-9]+)_([a-z0-9]+)(_nocx)?_x([1-9])$")
+#: Net, port and device names: plain identifiers (a stray parenthesis or
+#: comma would otherwise become a net of its own).
+NAME_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+#: A device parameter: key=value, both without blanks.
+PARAM_RE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([A-Za-z0-9_]+)\Z")
+TERMINALS = ("drain", "gate", "source", "bulk")
 
 
 class CDLError(ValueError):
@@ -102,11 +116,19 @@ def _logical_lines(text: str):
         yield start, cur
 
 
+def _plain(at: str, what: str, name: str) -> None:
+    if not NAME_RE.match(name):
+        raise CDLError(at + f"{what} '{name}' is not a plain name (letters, "
+                       "digits and '_', not starting with a digit)")
+
+
 def read(path: Path | str) -> Cell:
     path = Path(path)
     text = path.read_text()
     where = lambda n: f"{path}:{n}: "  # noqa: E731
     name = ports = None
+    subckt_line = pininfo_line = 0
+    pin_line = {}                        # pin -> line of its *.PININFO entry
     pininfo, devices, comments = {}, [], {}
     ended = False
     last_comment = ""
@@ -114,20 +136,26 @@ def read(path: Path | str) -> Cell:
         lines = list(_logical_lines(text))
     except CDLError as e:
         raise CDLError(f"{path}:{e}") from None
+    eof = max(len(text.splitlines()), 1)
     for n, line in lines:
         s = line.strip()
         if not s:
             continue
         up = s.upper()
         if up.startswith("*.PININFO"):
+            pininfo_line = pininfo_line or n
             for tok in s.split()[1:]:
                 if ":" not in tok:
                     raise CDLError(where(n) + f"bad PININFO entry '{tok}' "
                                    "(want NAME:I, NAME:O or NAME:B)")
                 p, d = tok.split(":", 1)
+                _plain(where(n), "pin", p)
                 if d.upper() not in ("I", "O", "B"):
                     raise CDLError(where(n) + f"bad direction '{d}' for {p}")
-                pininfo[p] = d.upper()
+                if p in pininfo:
+                    raise CDLError(where(n) + f"pin {p} has a direction "
+                                   f"already (line {pin_line[p]})")
+                pininfo[p], pin_line[p] = d.upper(), n
             continue
         if s.startswith("*"):
             last_comment = s.lstrip("* ").strip()
@@ -140,13 +168,15 @@ def read(path: Path | str) -> Cell:
             tok = s.split()
             if len(tok) < 2:
                 raise CDLError(where(n) + ".SUBCKT without a name")
-            name, ports = tok[1], tok[2:]
+            name, ports, subckt_line = tok[1], tok[2:], n
             if name != path.stem:
                 raise CDLError(where(n) + f"subckt '{name}' must be named "
                                f"like its file, '{path.stem}'")
             if not CELL_RE.match(name):
                 raise CDLError(where(n) + f"cell name '{name}' does not "
                                "follow zadiab_<style>_<function>[_nocx]_x<n>")
+            for p in ports:
+                _plain(where(n), "port", p)
             dup = {p for p in ports if ports.count(p) > 1}
             if dup:
                 raise CDLError(where(n) + f"port(s) listed twice: "
@@ -164,50 +194,37 @@ def read(path: Path | str) -> Cell:
         if s[0] not in "Mm":
             raise CDLError(where(n) + f"unsupported element '{s.split()[0]}' "
                            "(zadiab cells hold MOS devices only)")
-        tok = s.split("$")[0].split()
-        pos = [t for t in tok if "=" not in t]
-        kw = dict(t.split("=", 1) for t in tok if "=" in t)
-        if len(pos) != 6:
-            raise CDLError(where(n) + f"device {tok[0]}: want 'Mname d g s b "
-                           f"model role=...', got {len(pos)} fields")
-        dname, d, g, s_, b, model = pos
-        if model not in MODELS:
-            raise CDLError(where(n) + f"device {dname}: unknown model "
-                           f"'{model}' (known: {', '.join(MODELS)})")
-        if "role" not in kw:
-            raise CDLError(where(n) + f"device {dname}: no role= (sizes come "
-                           "from the template by role)")
-        extra = set(kw) - {"role", "mirror"}
-        if extra:
-            raise CDLError(where(n) + f"device {dname}: sizes are not written "
-                           f"in the netlist ({', '.join(sorted(extra))}); "
-                           "set them in the template")
-        if any(dv.name == dname for dv in devices):
-            raise CDLError(where(n) + f"device name {dname} used twice")
-        devices.append(Device(dname, d, g, s_, b, model, kw["role"], n,
-                              kw.get("mirror", "")))
+        dv = _device(where(n), s, n)
+        if any(other.name == dv.name for other in devices):
+            raise CDLError(where(n) + f"device name {dv.name} used twice")
+        devices.append(dv)
         if last_comment:
-            comments[dname] = last_comment
+            comments[dv.name] = last_comment
         last_comment = ""
     if name is None:
-        raise CDLError(f"{path}: no .SUBCKT found")
+        raise CDLError(where(eof) + "no .SUBCKT found")
     if not ended:
-        raise CDLError(f"{path}: .SUBCKT {name} has no .ENDS")
+        raise CDLError(where(eof) + f".SUBCKT {name} (line {subckt_line}) "
+                       "has no .ENDS")
+    at_subckt = where(subckt_line)
     if not devices and any(p not in RAIL_PINS for p in ports):
-        raise CDLError(f"{path}: .SUBCKT {name} has signal ports but no "
+        raise CDLError(at_subckt + f".SUBCKT {name} has signal ports but no "
                        "devices")
     for p in RAIL_PINS:
         if p not in ports:
-            raise CDLError(f"{path}: missing pin {p} in .SUBCKT {name} "
+            raise CDLError(at_subckt + f"missing pin {p} in .SUBCKT {name} "
                            f"(every cell carries {' '.join(RAIL_PINS)})")
     missing = [p for p in ports if p not in pininfo]
-    if missing:
-        raise CDLError(f"{path}: no *.PININFO direction for "
+    if missing and not pininfo_line:
+        raise CDLError(at_subckt + "no *.PININFO line: no direction for "
                        f"{', '.join(missing)}")
-    unknown = [p for p in pininfo if p not in ports]
-    if unknown:
-        raise CDLError(f"{path}: *.PININFO names {', '.join(unknown)}, which "
-                       "are not ports")
+    if missing:
+        raise CDLError(where(pininfo_line) + "no *.PININFO direction for "
+                       f"{', '.join(missing)}")
+    for p in pininfo:
+        if p not in ports:
+            raise CDLError(where(pin_line[p]) + f"*.PININFO names {p}, which "
+                           f"is not a port of {name}")
     names = {dv.name: dv for dv in devices}
     for dv in devices:
         if not dv.mirror:
@@ -222,19 +239,90 @@ def read(path: Path | str) -> Cell:
         if other.kind != dv.kind:
             raise CDLError(f"{path}:{dv.line}: device {dv.name} faces "
                            f"{other.name}, a device of the other type")
-    used = set()
-    for dv in devices:
-        used |= {dv.d, dv.g, dv.s, dv.b}
-        want_b = "VSS" if dv.kind == "n" else "VNW"
-        if dv.b != want_b:
-            raise CDLError(f"{path}:{dv.line}: device {dv.name}: bulk must be "
-                           f"{want_b} (the {'ptap' if dv.kind == 'n' else 'ntap'}"
-                           " ring), not {dv.b}")
+    used = {net for dv in devices for net in (dv.d, dv.g, dv.s, dv.b)}
     unused = [p for p in ports if p not in used and p not in RAIL_PINS]
     if unused:
-        raise CDLError(f"{path}: port(s) {', '.join(unused)} connect to no "
-                       "device")
+        raise CDLError(at_subckt + f"port(s) {', '.join(unused)} connect to "
+                       "no device")
+    _floating(path, ports, devices)
     return Cell(name, path, ports, pininfo, devices, comments)
+
+
+def _device(at: str, s: str, n: int) -> Device:
+    """One device line: M<name> drain gate source bulk model key=value..."""
+    tok = s.split("$")[0].split()
+    pos = [t for t in tok if "=" not in t]
+    params = [t for t in tok if "=" in t]
+    dname = tok[0]
+    if len(pos) != 6:
+        raise CDLError(at + f"device {dname}: want 'Mname d g s b model "
+                       f"role=...' (4 terminals), got {len(pos)} fields "
+                       f"before the parameters: {' '.join(pos)}")
+    if params and tok.index(params[0]) < len(pos):
+        raise CDLError(at + f"device {dname}: '{tok[len(pos) - 1]}' after "
+                       "the parameters (terminals and model come first)")
+    _plain(at, "device name", dname)
+    dname, d, g, s_, b, model = pos
+    for term, net in zip(TERMINALS, (d, g, s_, b)):
+        _plain(at + f"device {dname}: ", f"{term} net", net)
+    if model not in MODELS:
+        raise CDLError(at + f"device {dname}: unknown model "
+                       f"'{model}' (known: {', '.join(MODELS)})")
+    kw = {}
+    for t in params:
+        m = PARAM_RE.match(t)
+        if not m:
+            raise CDLError(at + f"device {dname}: malformed parameter '{t}' "
+                           "(want key=value)")
+        if m.group(1) in kw:
+            raise CDLError(at + f"device {dname}: {m.group(1)}= given twice")
+        kw[m.group(1)] = m.group(2)
+    if "role" not in kw:
+        raise CDLError(at + f"device {dname}: no role= (sizes come "
+                       "from the template by role)")
+    extra = set(kw) - {"role", "mirror"}
+    if extra:
+        raise CDLError(at + f"device {dname}: sizes are not written "
+                       f"in the netlist ({', '.join(sorted(extra))}); "
+                       "set them in the template")
+    _plain(at + f"device {dname}: ", "role", kw["role"])
+    if "mirror" in kw:
+        _plain(at + f"device {dname}: ", "mirror device", kw["mirror"])
+    want_b = "VSS" if MODELS[model] == "n" else "VNW"
+    if b != want_b:
+        ring = "ptap" if MODELS[model] == "n" else "ntap"
+        raise CDLError(at + f"device {dname}: bulk must be {want_b} (the "
+                       f"{ring} ring of a {model}), not {b}")
+    return Device(dname, d, g, s_, b, model, kw["role"], n,
+                  kw.get("mirror", ""))
+
+
+def _floating(path: Path, ports: list, devices: list) -> None:
+    """Refuse an internal net that nothing can charge or discharge: one
+    that appears once, touches one device only, or reaches gates only.  A
+    dummy's dead-end diffusion (role=dummy: an off device standing in for
+    a terminal, zadiab_2n2n2p_and2_x1's Z) is what the dummy is for."""
+    touch = {}                           # net -> [(device, terminal)]
+    for dv in devices:
+        for term, net in zip(TERMINALS, (dv.d, dv.g, dv.s, dv.b)):
+            touch.setdefault(net, []).append((dv, term))
+    for net, ts in touch.items():
+        if net in ports or all(d.role == "dummy" and t != "gate"
+                               for d, t in ts):
+            continue
+        dv, term = ts[0]
+        at = f"{path}:{dv.line}: "
+        if len(ts) == 1:
+            raise CDLError(at + f"net {net} appears once in the subcircuit "
+                           f"({term} of {dv.name}): a floating node")
+        if len({d.name for d, _ in ts}) == 1:
+            raise CDLError(at + f"internal net {net} touches device "
+                           f"{dv.name} only ({', '.join(t for _, t in ts)}):"
+                           " a floating node")
+        if all(t == "gate" for _, t in ts):
+            raise CDLError(at + f"internal net {net} reaches gates only ("
+                           f"{', '.join(d.name for d, _ in ts)}), no drain "
+                           "or source: nothing charges or discharges it")
 
 
 def sizes(cell: Cell, tpl: Template) -> dict:

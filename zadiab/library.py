@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cdl, lef, template
-from .synth import drawn, synthesize, write_gds
+from .synth import choices, drawn, synthesize, write_gds
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "netlists"
@@ -27,8 +27,8 @@ class Built:
         return self.cell.name
 
 
-def netlist_paths(only=None) -> list:
-    paths = sorted(NETLISTS.glob("*/*.cdl"))
+def netlist_paths(only=None, netlists: Path = NETLISTS) -> list:
+    paths = sorted(Path(netlists).glob("*/*.cdl"))
     if only:
         want = set(only)
         paths = [p for p in paths if p.stem in want]
@@ -65,17 +65,29 @@ def _synth_one(args):
 
 
 def build(only=None, out: Path = BUILD, tpl_path=None, quiet=False,
-          jobs: int | None = None) -> list:
-    """Synthesise the cells (in parallel, one process per core); write
-    build/gds, build/cdl and build/lef.  Nothing is written unless every
-    cell synthesises."""
+          jobs: int | None = None, netlists: Path = NETLISTS) -> list:
+    """Synthesise the cells of ``netlists`` (in parallel, one process per
+    core); write build/gds, build/cdl and build/lef.  Nothing is written
+    unless every netlist reads and every cell synthesises.  A whole build
+    (no ``only``) removes the GDS and sized CDL of library cells whose
+    netlist is gone."""
     from concurrent.futures import ProcessPoolExecutor
     tpl = template.load(tpl_path) if tpl_path else template.load()
-    paths = netlist_paths(only)
-    devices = {}
+    paths = netlist_paths(only, netlists)
+    if not paths:
+        # an empty build would also remove every cell's views
+        raise cdl.CDLError(f"{netlists}: no netlists (<style>/<cell>.cdl)")
+    choices.load()                       # templates/routing.toml
+    devices, seen = {}, {}
     for p in paths:                      # fail fast, with file:line
         c = cdl.read(p)
         cdl.sizes(c, tpl)
+        if c.name in seen:
+            n = next(i for i, ln in enumerate(p.read_text().splitlines(), 1)
+                     if ln.upper().startswith(".SUBCKT"))
+            raise cdl.CDLError(f"{p}:{n}: cell {c.name} has a netlist "
+                               f"already, {seen[c.name]}")
+        seen[c.name] = p
         devices[p] = len(c.devices)
     jobs = jobs or min(len(paths), cores())
     t_all = time.perf_counter()
@@ -97,20 +109,25 @@ def build(only=None, out: Path = BUILD, tpl_path=None, quiet=False,
             built.append(b)
             _progress(i, len(paths), b, quiet)
     wall = time.perf_counter() - t_all
-    # Everything synthesised: now write (no half-built library on error).
+    # Everything synthesised: every text view made (they can still refuse
+    # a cell), then written (no half-built library on error).
+    sized = {b.name: cdl.sized_text(b.cell, tpl, drawn(b.geo)) for b in built}
+    lef_text = lef.library([b.geo for b in built],
+                           {b.name: b.cell.pininfo for b in built})
     for b in built:
         write_gds([b.geo], out / "gds" / f"{b.name}.gds")
-        _atomic_write(out / "cdl" / f"{b.name}.cdl",
-                      cdl.sized_text(b.cell, tpl, drawn(b.geo)))
+        _atomic_write(out / "cdl" / f"{b.name}.cdl", sized[b.name])
     boxes = write_gds([b.geo for b in built], out / "gds" / f"{LIB_TOP}.gds",
                       top=LIB_TOP)
-    _atomic_write(out / "lef" / "zadiab.lef", lef.library(
-        [b.geo for b in built], {b.name: b.cell.pininfo for b in built}))
+    _atomic_write(out / "lef" / "zadiab.lef", lef_text)
     _atomic_write(out / "gds" / f"{LIB_TOP}.boxes", "\n".join(
         f"{n} {' '.join(f'{v:.3f}' for v in bb)}" for n, bb in boxes.items())
         + "\n")
     total = time.perf_counter() - t_all
     if not only:
+        for p in remove_stale(out, {b.name for b in built}):
+            if not quiet:
+                print(f"removed {p} (its netlist is gone)", flush=True)
         _atomic_write(out / "routing.json", json.dumps(
             {b.name: routing(b.geo) for b in built if b.cell.devices},
             indent=1, sort_keys=True) + "\n")
@@ -122,6 +139,20 @@ def build(only=None, out: Path = BUILD, tpl_path=None, quiet=False,
         print(f"built {len(built)} cells in {total:.1f} s ({jobs} processes)"
               f" -> {out}", flush=True)
     return built
+
+
+def remove_stale(out: Path, names: set) -> list:
+    """Delete out/gds/<cell>.gds and out/cdl/<cell>.cdl of library cells
+    (names zadiab.cdl.CELL_RE accepts) not in ``names``; anything else in
+    out is kept.  The library GDS and LEF are rewritten from the built
+    cells, so they lose the cell too.  Returns the paths removed."""
+    gone = []
+    for sub in ("gds", "cdl"):
+        for p in sorted((out / sub).glob(f"zadiab_*.{sub}")):
+            if cdl.CELL_RE.match(p.stem) and p.stem not in names:
+                p.unlink()
+                gone.append(p)
+    return gone
 
 
 def routing(geo) -> dict:
@@ -170,6 +201,9 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*", help="cell names (default: all)")
     ap.add_argument("--out", type=Path, default=BUILD,
                     help="build directory (default: build/)")
+    ap.add_argument("--netlists", type=Path, default=NETLISTS,
+                    help="netlist folder, <style>/<cell>.cdl (default: "
+                    "netlists/)")
     ap.add_argument("--jobs", type=int, default=None,
                     help="processes (default: one per core)")
     ap.add_argument("--timing-csv", type=Path, default=None,
@@ -177,10 +211,11 @@ def main(argv=None) -> int:
                     "(reports/build.csv)")
     args = ap.parse_args(argv)
     try:
-        built = build(args.cells or None, out=args.out, jobs=args.jobs)
+        built = build(args.cells or None, out=args.out, jobs=args.jobs,
+                      netlists=args.netlists)
         if args.timing_csv:
             _timing_row(args.timing_csv, args.out, built)
-    except (cdl.CDLError, template.TemplateError) as e:
+    except (cdl.CDLError, template.TemplateError, choices.ChoiceError) as e:
         print(f"zadiab: error: {e}", file=sys.stderr)
         return 1
     except RuntimeError as e:

@@ -1,6 +1,7 @@
 """The device template (templates/devices.toml): W, L and fingers per role."""
 from __future__ import annotations
 
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -52,30 +53,60 @@ class Template:
         return s
 
 
+def key_lines(text: str) -> dict:
+    """(table, key) -> line number of ``key = ...`` in the TOML text, and
+    (table, None) -> line of the ``[table]`` header (tomllib keeps no line
+    numbers; the template is flat enough to find them by reading)."""
+    out, table = {}, ""
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        m = re.fullmatch(r"\[\s*([A-Za-z0-9_.\s]+?)\s*\]", line)
+        if m:
+            table = re.sub(r"\s+", "", m.group(1))
+            out.setdefault((table, None), n)
+            continue
+        m = re.match(r"([A-Za-z0-9_]+)\s*=", line)
+        if m:
+            out.setdefault((table, m.group(1)), n)
+    return out
+
+
 def load(path: Path | str = DEFAULT) -> Template:
     path = Path(path)
+    text = path.read_text()
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
-        raise TemplateError(f"{path}: {e}") from None
+        m = re.search(r"at line (\d+)", str(e))
+        raise TemplateError(f"{path}:{m.group(1) if m else 1}: {e}") from None
+    lines = key_lines(text)
+    eof = max(len(text.splitlines()), 1)
+
+    def at(table, key=None):
+        """path:line: of a key (or, when it is missing, of its table)."""
+        n = lines.get((table, key)) or lines.get((f"{table}.{key}", None)) \
+            or lines.get((table, None)) or min(
+                (v for (t, k), v in lines.items() if k is None and
+                 t.startswith(table + ".")), default=eof)
+        return f"{path}:{n}: "
     r = rules()
     sizes = {}
     for kind, wmax in (("nmos", WN_MAX), ("pmos", WP_MAX)):
         sect = data.get(kind)
         if not isinstance(sect, dict):
-            raise TemplateError(f"{path}: missing section [{kind}]")
+            raise TemplateError(f"{path}:{eof}: missing section [{kind}]")
         model = sect.get("model")
         if MODELS.get(model) != kind[0]:
-            raise TemplateError(f"{path}: [{kind}] model must be "
+            raise TemplateError(at(kind, "model") + f"[{kind}] model must be "
                                 f"sg13_hv_{kind}, not {model!r}")
         l = float(sect.get("l", 0))
         lmin = r.l_min_n if kind == "nmos" else r.l_min_p
         rule = "Gat.a3" if kind == "nmos" else "Gat.a4"
         if l < lmin - 1e-9:
-            raise TemplateError(f"{path}: [{kind}] l = {l} is below the "
-                                f"kit minimum {lmin} ({rule})")
+            raise TemplateError(at(kind, "l") + f"[{kind}] l = {l} is below "
+                                f"the kit minimum {lmin} ({rule})")
         for role, v in sect.get("roles", {}).items():
-            where = f"{path}: [{kind}.roles] {role}"
+            where = at(f"{kind}.roles", role) + f"[{kind}.roles] {role}"
             try:
                 w, nf = float(v["w"]), int(v.get("fingers", 1))
             except (KeyError, TypeError, ValueError):

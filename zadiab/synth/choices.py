@@ -18,25 +18,30 @@ class ChoiceError(ValueError):
 @lru_cache(maxsize=None)
 def load(path: Path = DEFAULT) -> dict:
     """cell name -> {option: value}."""
+    from ..template import key_lines
     path = Path(path)
+    text = path.read_text()
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
         raise ChoiceError(f"{path}: {e}") from None
+    lines = key_lines(text)
     netlists = path.parent.parent / "netlists"
     known = {p.stem for p in netlists.glob("*/*.cdl")}
     for cell, opts in data.items():
+        at = f"{path}:{lines.get((cell, None)) or lines.get(('', cell), 1)}: "
         if not isinstance(opts, dict):
-            raise ChoiceError(f"{path}: '{cell}' must be a [section]")
+            raise ChoiceError(f"{at}'{cell}' must be a [section]")
         if cell not in known:
-            raise ChoiceError(f"{path}: [{cell}] names no netlist under "
+            raise ChoiceError(f"{at}[{cell}] names no netlist under "
                               f"{netlists}")
         for k, v in opts.items():
+            at = f"{path}:{lines.get((cell, k), 1)}: "
             if k not in OPTIONS:
-                raise ChoiceError(f"{path}: [{cell}] unknown option '{k}' "
+                raise ChoiceError(f"{at}[{cell}] unknown option '{k}' "
                                   f"(known: {', '.join(sorted(OPTIONS))})")
             if not isinstance(v, OPTIONS[k]):
-                raise ChoiceError(f"{path}: [{cell}] {k} must be a "
+                raise ChoiceError(f"{at}[{cell}] {k} must be a "
                                   f"{OPTIONS[k].__name__}")
     return data
 

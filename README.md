@@ -77,7 +77,7 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 
 | path | what |
 | --- | --- |
-| `netlists/<style>/<cell>.cdl` | hand-written netlists, one cell per file, the paper's device roles in comments |
+| `netlists/<style>/<cell>.cdl` | hand-written netlists, one cell per file, the paper's device roles in comments (format and what the build refuses: `docs/library.md`, Netlist format) |
 | `templates/devices.toml` | W, L and fingers per device role (the only place sizes live) |
 | `templates/routing.toml` | per-cell router options, each chosen by measurement and said why |
 | `zadiab/rules.py` | design-rule values, read from PDKMaster (`c4m-pdk-ihpsg13g2`) |

@@ -225,3 +225,53 @@ only).
 `or2`, `xor2`, `and3`, `maj3` (carry), `xor3` (sum), `mux2` (Y = S ? B : A).
 The complement functions (NAND, NOR, XNOR, inverter) are the same cells read
 at `Y_N`.
+
+## Netlist format
+
+One cell per file, `netlists/<style>/<cell>.cdl`, its `.SUBCKT` named like
+the file; a `*.PININFO` line gives every port a direction (`I`, `O`, `B`);
+every device is a MOS line, sizes by role from `templates/devices.toml`:
+
+```
+.SUBCKT zadiab_cssal_invbuf_x1 A A_N Y Y_N VPC DISCHG EVAL CX VSS VNW
+*.PININFO A:I A_N:I Y:O Y_N:O VPC:I DISCHG:I EVAL:I CX:I VSS:B VNW:B
+MN5 E EVAL VSS VSS sg13_hv_nmos role=eval
+.ENDS
+```
+
+`zadiab/cdl.py` reads it; the library build (`make`) checks every netlist
+and the template before it writes anything, and stops with
+`zadiab: error: <file>:<line>: <what>` (exit status 1, `build/` untouched).
+Refused:
+
+* a line that is not `.SUBCKT`, `.ENDS`, `*.PININFO`, a comment, a `+`
+  continuation or a device `M<name> drain gate source bulk model
+  role=<role> [mirror=<device>]` (four terminals, `key=value` parameters
+  after them; no sizes: they live in the template; no other elements);
+* a net, port, pin or device name that is not a plain identifier (letters,
+  digits, `_`): `MN5 E (EVAL VSS VSS ...` is refused, not read as a net
+  `(EVAL`;
+* a model other than `sg13_hv_nmos` / `sg13_hv_pmos`, a bulk other than the
+  device's ring (`VSS` for NMOS, `VNW` for PMOS), a role the template lacks;
+* a floating internal node: a net that is not a port and appears once,
+  touches one device only, or reaches gates only (nothing charges or
+  discharges it).  The dead-end diffusion of a `dummy` (an off device that
+  stands in for a terminal, `Z` in `zadiab_2n2n2p_and2_x1`) is allowed;
+* a port without a `*.PININFO` direction (the error gives the `*.PININFO`
+  line), a `*.PININFO` pin that is not a port or is given twice, a missing
+  rail pin (`VSS VNW VPC DISCHG EVAL CX`), a signal port no device uses;
+* two netlists of one cell, an empty netlist folder;
+* in `templates/devices.toml`, a finger narrower than the kit's minimum
+  (`zadiab/rules.py` `w_min`) or wider than the row's largest finger
+  (`zadiab/arch.py` `WN_MAX`, `WP_MAX`), an L below the kit's minimum
+  (`l_min_n`, `l_min_p`), with the line of that role or key; in
+  `templates/routing.toml`, a choice for a cell without a netlist.
+
+The damaged copies in `tests/cases/cdl/` (one fault each) and
+`tests/cases/template/` are refused by `tests/test_cdl_errors.py`.
+
+A removed netlist changes `build/.netlists` (the Makefile rewrites it only
+when the list of netlists changes), so `make` rebuilds; the build deletes
+that cell's `build/gds/<cell>.gds` and `build/cdl/<cell>.cdl`, and the
+library GDS and LEF, written from the cells built, no longer hold it.
+`python -m zadiab.library --netlists DIR --out DIR` builds another folder.

@@ -112,3 +112,21 @@ all are 1): the input devices with a high gate and a terminal on the high
 output are MN19 (A_N) and MN21 (B_N) for 000 and 001, MN19 for 010 and
 011, MN10 (A) and MN21 for 100 and 101, MN10 for 110 and MN18 (A, on Y)
 for 111: two terminals when B is 0, one when B is 1.
+
+## `cdl/` and `template/` — inputs the library build must refuse
+
+`cdl/<fault>/zadiab_cssal_invbuf_x1.cdl` are copies of
+`netlists/cssal/zadiab_cssal_invbuf_x1.cdl` with one fault each, and
+`template/devices.toml` a copy of `templates/devices.toml`; each is refused
+naming its file and line by `tests/test_cdl_errors.py`:
+
+| copy | fault | line |
+| --- | --- | --- |
+| `paren` | `MN5 E (EVAL VSS VSS ...`: a stray parenthesis in a net name | 30 |
+| `terminal` | MN5 without its bulk (three terminals) | 30 |
+| `model` | MN6 of model `sg13_hv_nfet` | 32 |
+| `bulk` | MN6's bulk on `VNW` (an NMOS sits in the ptap ring, `VSS`) | 32 |
+| `floating` | Y_N misspelt `YN` at the gates of MP2 and MN1: a net of gates only | 18 |
+| `once` | MN4's source `EE` for `E`: a net that appears once | 28 |
+| `pininfo` | `CX` without a `*.PININFO` direction | 14 |
+| `template/devices.toml` | `latch` 0.20 um wide, below the kit's 0.30 um | 21 |
