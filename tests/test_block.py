@@ -93,7 +93,13 @@ def test_good_netlist_has_one_phase(tmp_path):
     ((".Y(y)", ".Z(y)"), 4, "has no pin(s) Z"),
     ((".EVAL(ev0)", ".EVAL(dis0)"), 4, "serves another clock"),
     (("  output y, y_n;\n", "  output y, y_n;\n  assign y = a;\n"), 4,
-     "assign statements are not supported"),
+     "joins the ports y and a"),
+    (("  output y, y_n;\n", "  output y, y_n;\n  assign y = 1'b0;\n"), 4,
+     "only 'assign net = net;'"),
+    (("  output y, y_n;\n", "  (* = 1 *) output y, y_n;\n"), 3,
+     "cannot read attribute"),
+    (("  output y, y_n;\n", "  output y, y_n;\n  wire [1:0] w;\n"), 4,
+     "buses are not supported"),
 ])
 def test_bad_netlists_name_file_and_line(tmp_path, edit, line, words):
     p = tmp_path / "t.v"
@@ -102,6 +108,23 @@ def test_bad_netlists_name_file_and_line(tmp_path, edit, line, words):
     with pytest.raises(netlist.NetlistError) as e:
         netlist.read(p, pins=PINS)
     assert f"{p}:{line}:" in str(e.value) and words in str(e.value), e.value
+
+
+def test_attributes_and_assign_keep_line_numbers(tmp_path):
+    """Attributes belong to the declaration they precede (and are blanked
+    out, lines kept); an assign joins an internal name to its port."""
+    p = tmp_path / "t.v"
+    p.write_text(GOOD.replace("  input a, a_n, vpc0", "  (* phase = 3,\n"
+                              "     keep *)\n  input a, a_n;\n  input vpc0")
+                 .replace(".Y(y)", ".Y(yo)")
+                 .replace("endmodule", "  (* unused *) wire z;\n"
+                          "  assign y = yo;\nendmodule"))
+    nl = netlist.read(p, pins=PINS)
+    assert nl.attrs["a"] == {"phase": 3, "keep": True} == nl.attrs["a_n"]
+    assert nl.attrs["z"] == {"unused": True}
+    assert nl.decl["a"] == 4 and nl.decl["vpc0"] == 5 and nl.decl["z"] == 9
+    assert nl.insts[0].line == 7 and nl.insts[0].conns["Y"] == "y"
+    assert nl.assigns == [("y", "yo", 10)]
 
 
 def test_missing_netlist_file_is_a_clear_error(tmp_path):

@@ -152,9 +152,10 @@ def library(geos: list, pininfos: dict) -> str:
 
 def parse(text: str) -> dict:
     """A small LEF reader for our own views: SITEs and MACROs with their
-    SIZE, SITE and pin rectangles.  {'sites': {name: (w, h)}, 'macros':
-    {name: {'size': (w, h), 'site': s, 'class': c, 'pins': {pin: [(layer,
-    rect)]}, 'obs': [(layer, rect)]}}}"""
+    SIZE, SITE, pin rectangles and pin directions.  {'sites': {name: (w,
+    h)}, 'macros': {name: {'size': (w, h), 'site': s, 'class': c, 'pins':
+    {pin: [(layer, rect)]}, 'dirs': {pin: INPUT | OUTPUT | INOUT}, 'obs':
+    [(layer, rect)]}}}"""
     from .synth.route import R
     out = {"sites": {}, "macros": {}}
     site = macro = pin = layer = None
@@ -173,8 +174,8 @@ def parse(text: str) -> dict:
         elif k == "END" and len(tok) > 1 and tok[1] == site:
             site = None
         elif k == "MACRO":
-            macro = {"size": None, "site": None, "pins": {}, "obs": [],
-                     "class": None}
+            macro = {"size": None, "site": None, "pins": {}, "dirs": {},
+                     "obs": [], "class": None}
             out["macros"][tok[1]] = macro
         elif macro is not None and k == "CLASS":
             macro["class"] = " ".join(tok[1:])
@@ -183,6 +184,8 @@ def parse(text: str) -> dict:
         elif macro is not None and k == "PIN":
             pin = tok[1]
             macro["pins"][pin] = []
+        elif macro is not None and pin and k == "DIRECTION":
+            macro["dirs"][pin] = tok[1]
         elif macro is not None and k == "OBS":
             in_obs = True
         elif macro is not None and k == "LAYER":

@@ -7,7 +7,9 @@ dual-rail buffer stages (``zadiab_row_buf``), one per missing level, shared
 by every reader (x4 where it has FANOUT_X4 readers or more); all outputs
 are brought to the same, last level.  A complement is free: the gate reads
 the other rail.  Each phase k has four clock ports: vpc<k>, dis<k>, ev<k>
-and cx<k> (the Cx pulse of zadiab.char.clocks).
+and cx<k> (the Cx pulse of zadiab.char.clocks).  The input ports are
+declared ``(* phase = PHASES - 1 *)``: they stand for the outputs of the
+phase before the first stage's (the block flow's ERC, zadiab.block.erc).
 
     python -m zadiab.pipeline     # writes build/demo/<design>.v
 """
@@ -134,8 +136,10 @@ def verilog(d: Design) -> tuple:
     lines = [f"// {d.name}: pipelined CSSAL netlist by zadiab.pipeline; "
              f"{last} stages, outputs valid {last} phases after the inputs.",
              f"module {d.name} ({', '.join(ports + clk)});"]
-    lines.append("  input " + ", ".join([p for p in ports if not p.endswith(
-        ("_q", "_q_n"))] + clk) + ";")
+    # the inputs stand for the outputs of the phase before the first stage
+    lines.append(f"  (* phase = {PHASES - 1} *) input " + ", ".join(
+        p for p in ports if not p.endswith(("_q", "_q_n"))) + ";")
+    lines.append("  input " + ", ".join(clk) + ";")
     lines.append("  output " + ", ".join(p for p in ports if p.endswith(
         ("_q", "_q_n"))) + ";")
     ws = sorted(wires - set(d.inputs))

@@ -4,12 +4,15 @@ checked block.
     python -m zadiab.block NETLIST TOP [--out DIR]      (make block)
 
 Steps: read the netlist (each cell's phase from its clock connections),
-plan the rows (zadiab.block.floorplan), place and route with OpenROAD
-(zadiab.block.pnr), merge DEF and cell GDS, write the CDL from the netlist,
+check it (zadiab.block.erc: drivers, dual rails, phases, loops, unused
+outputs; a refused netlist leaves nothing written), plan the rows
+(zadiab.block.floorplan), place and route with OpenROAD (zadiab.block.pnr),
+merge DEF and cell GDS, write the CDL from the netlist,
 run the kit's DRC (as shipped, --no_density: fill and density are the
 chip's, see make shuttle) and the kit's LVS in hierarchical mode (the
 verdict read from its log).  Writes into DIR (build/blocks/TOP):
-TOP.gds, TOP.def, TOP.cdl, TOP.v (a copy of the input), result.json.
+TOP.gds, TOP.def, TOP.cdl, TOP.v (the input as P&R reads it: assigned
+nets joined), result.json.
 """
 from __future__ import annotations
 
@@ -23,8 +26,8 @@ from pathlib import Path
 from .. import drc, lvs
 from ..char.liberty import typ_path
 from ..library import BUILD, ROOT
-from . import floorplan, merge, pnr
-from .netlist import NetlistError, lef_pins, read
+from . import erc, floorplan, merge, pnr
+from .netlist import NetlistError, lef_pins, read, verilog
 
 LIBERTY = typ_path()
 
@@ -41,13 +44,15 @@ def run(netlist: Path, top: str | None = None, out: Path | None = None,
     if not lef.exists():
         raise RuntimeError(f"{lef} missing: build the library first (make)")
     text = lef.read_text()
-    nl = read(netlist, top, pins=lef_pins(text))
+    pins = lef_pins(text)
+    nl = read(netlist, top, pins=pins)
+    erc.check(nl, pins)
     out = Path(out or build_dir / "blocks" / nl.top)
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
     v = out / f"{nl.top}.v"
-    shutil.copyfile(netlist, v)
+    v.write_text(verilog(nl))
     sizes = _sizes(text)
     widths = {}
     for i in nl.insts:

@@ -56,7 +56,8 @@ def gds(top: str, def_path: Path, lefs: list, gds_dir: Path,
 
 def cdl(nl: Netlist, cdl_dir: Path) -> str:
     """The block as CDL: our cells' sized subcircuits and the top level
-    (ports by name, in each cell's CDL order; VSS and VNW added)."""
+    (ports by name, in each cell's CDL order; VSS and VNW added; nets
+    joined by ``assign`` are one net, Inst.conns)."""
     subckts, order = {}, {}
     for cell in sorted({i.cell for i in nl.insts}):
         p = cdl_dir / f"{cell}.cdl"

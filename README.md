@@ -40,7 +40,28 @@ Blocks: `make block NETLIST=my.v TOP=name` places and routes a structural
 Verilog netlist of zadiab cells (each cell's phase from its clock
 connections; every cell lists `.VPC .DISCHG .EVAL .CX` of its phase, and
 the clock nets are ports) into `build/blocks/<name>/` (GDS, DEF, CDL, kit
-DRC and LVS, `result.json`).  `make demo` does the same for the
+DRC and LVS, `result.json`).  Before anything is written, an electrical
+rule check (`zadiab/block/erc.py`) refuses a netlist that cannot work and
+lists every error as `file:line: ...`; the netlist must follow:
+
+* **one driver a net**: a cell output or an input port; every cell input
+  connected and driven;
+* **dual rails**: a cell's inputs X and X_N come from the Y and Y_N of one
+  driver (either way round: that is an inversion) or from one input port
+  pair, named `n` and `n_n`;
+* **phases**: a phase's number is `(* phase = k *)` on its clock ports'
+  declaration (`(* phase = 2 *) input vpc2, dis2, ev2, cx2;`), else the
+  number that ends its VPC net's name (`vpc0` .. `vpc3`); a stage of phase
+  k reads only stages of phase k - 1 (mod 4), so a feedback loop is a
+  multiple of 4 stages long.  An input port's phase is the phase whose
+  outputs it stands for, `(* phase = k *) input a, a_n;`; without one it is
+  the phase before its readers, which must then all be of one phase;
+* **no output left over**: every cell output drives a net that a cell or
+  an output port reads, unless the net is declared `(* unused *) wire n;`;
+* **assign**: `assign a = b;` between two plain nets (a port renamed, as
+  a synthesis tool writes it) makes them one net, with the port's name,
+  for P&R and LVS alike; anything else in an assign, or an assign joining
+  two ports or two driven nets, is an error.  `make demo` does the same for the
 demonstrator adders (FA, 4-bit RCA and CLA) into `build/demo/` and
 `reports/demo.md`; `make shuttle` puts them on a die inside the kit's seal
 ring, draws the kit's metal and active fill and runs the kit's full DRC
@@ -90,7 +111,7 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | `zadiab/qa.py` | our QA deck on polygons (klayout.db) |
 | `zadiab/gallery.py`, `zadiab/rows.py` | abutment gallery; OpenROAD rows on our SITE (`zadiab/openroad/place_rows.tcl`) |
 | `zadiab/pipeline.py` | pipelined dual-rail adders (FA, RCA4, CLA4) as structural Verilog |
-| `zadiab/block/` | the block flow: `netlist` (reader, phases), `floorplan` (rows per phase, feedthrough columns), `pnr` (+ `pnr.tcl`: OpenROAD with fence regions, straps, fill), `merge` (GDS and CDL), `flow` (`make block`), `demo`, `shuttle`, `sim` (the routed FA in ngspice), `allcells` (the every-cell test block) |
+| `zadiab/block/` | the block flow: `netlist` (reader, phases, attributes, assign), `erc` (electrical rule check before P&R), `floorplan` (rows per phase, feedthrough columns), `pnr` (+ `pnr.tcl`: OpenROAD with fence regions, straps, fill), `merge` (GDS and CDL), `flow` (`make block`), `demo`, `shuttle`, `sim` (the routed FA in ngspice), `allcells` (the every-cell test block) |
 | `zadiab/char/` | characterisation: `pex` (Magic), `schematic` (the sized CDL as ngspice subcircuits), `clocks` (four phases, CX and DISCHG pulses), `clockstudy` (candidate pulses compared), `bench` (ngspice decks: extracted, schematic, ideal inputs), `analyze`, `run`, `coupling` (twin nets alike to every net, on the extraction), `balcost` (what balancing costs), `liberty`, `security`, `stdcell` (context), `mismatch` (Monte Carlo), `datasheet` |
 | `zadiab/metrics.py`, `tests/cases/` | energy/peak per cycle, NED, NSD; hand-worked traces |
 | `zadiab/verilog.py` | behavioural Verilog with `specify` (timing from the Liberty) |

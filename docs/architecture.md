@@ -127,6 +127,28 @@ one), each strap has a block pin at the die's top edge, fill closes the
 gaps, and signals route on Metal3..Metal5 over tracks on the cells' own
 0.48 um grid.
 
+Before the rows are planned, the flow checks the netlist's electrical
+rules (`zadiab/block/erc.py`): the kit's LVS compares the layout with a
+schematic drawn from the same netlist and so cannot see a netlist that
+cannot work.  Pin directions are the library LEF's.  Every net has one
+driver (a cell output or an input port), every cell input is connected
+and driven, a dual-rail input pair X/X_N reads the Y/Y_N of one driver
+(swapped is an inversion) or one input port pair `n`/`n_n`, and every
+cell output is read, by a cell or an output port, unless its net is
+declared `(* unused *) wire n;`.  Phases are physical: a phase's number
+is `(* phase = k *)` on the declaration of its clock ports, else the
+number that ends its VPC net's name; a stage of phase k reads only phase
+k - 1 mod `PHASES` (the power clock of the stage it reads has just
+evaluated and holds while this one evaluates).  An input port stands for
+the outputs of the phase its `(* phase = k *)` states, or else of the
+phase before its readers, which must then be one.  With every edge from
+k - 1 to k, a feedback loop closes only on a multiple of `PHASES` stages;
+the check reports a loop of another length on its own as well.
+`assign a = b;` between two plain nets joins them into one (the port's
+name kept) for the check, the P&R netlist and the CDL.  All errors are
+reported at once with file and line, and nothing is written for a
+refused netlist.
+
 ### The VPC rail: IR drop and energy lost
 
 Generated from the committed characterisation (`reports/security.md`),

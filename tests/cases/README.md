@@ -112,3 +112,14 @@ all are 1): the input devices with a high gate and a terminal on the high
 output are MN19 (A_N) and MN21 (B_N) for 000 and 001, MN19 for 010 and
 011, MN10 (A) and MN21 for 100 and 101, MN10 for 110 and MN18 (A, on Y)
 for 111: two terminals when B is 0, one when B is 1.
+
+## `block/` — netlists for the block flow's electrical rule check
+
+Small pipelines of CSSAL cells that pass `zadiab/block/erc.py`: `good.v`
+(three stages, an input pair stating its phase), `many.v` (twelve stages
+and two taps), `ring.v` (a feedback loop of four stages, one period),
+`clock_attribute.v` (clocks named without a number, their phases stated by
+attributes) and `assign_port.v` (ports renamed by `assign`).
+`tests/test_block_erc.py` makes each damaged copy from one of them by the
+edits its table `DAMAGED` names, and states every error it must give, with
+its line.
