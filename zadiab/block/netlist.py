@@ -100,8 +100,8 @@ def _attributes(s: str) -> dict | None:
 
 def read(path: Path | str, top: str | None = None,
          pins: dict | None = None) -> Netlist:
-    """Parse a structural netlist.  ``pins``: cell -> its pin names (from
-    the library LEF); with it, unknown cells and pins are errors."""
+    """Parse a structural netlist.  ``pins``: cell -> its pins (from the
+    library LEF, lef_pins); with it, unknown cells and pins are errors."""
     path = Path(path)
     try:
         raw = path.read_text()
