@@ -130,3 +130,14 @@ naming its file and line by `tests/test_cdl_errors.py`:
 | `once` | MN4's source `EE` for `E`: a net that appears once | 28 |
 | `pininfo` | `CX` without a `*.PININFO` direction | 14 |
 | `template/devices.toml` | `latch` 0.20 um wide, below the kit's 0.30 um | 21 |
+
+## `block/` — netlists for the block flow's electrical rule check
+
+Small pipelines of CSSAL cells that pass `zadiab/block/erc.py`: `good.v`
+(three stages, an input pair stating its phase), `many.v` (twelve stages
+and two taps), `ring.v` (a feedback loop of four stages, one period),
+`clock_attribute.v` (clocks named without a number, their phases stated by
+attributes) and `assign_port.v` (ports renamed by `assign`).
+`tests/test_block_erc.py` makes each damaged copy from one of them by the
+edits its table `DAMAGED` names, and states every error it must give, with
+its line.
