@@ -96,6 +96,27 @@ def test_consistency_without_reference(src, tmp_path):
     assert res["against"] == "dual-rail consistency"
 
 
+CASES = ROOT / "tests" / "cases" / "block"
+
+
+@pytest.mark.parametrize("case", ["assign_port", "clock_attribute"])
+def test_assigns_and_stated_phases_simulate_as_pnr_reads_them(case,
+                                                              tmp_path):
+    # an assign renaming an input port points from an internal net to the
+    # port (Verilog would leave the port undriven): simulated as one net;
+    # clocks whose phases (2, 3) are stated, not numbered from 0
+    res = _check(netlist.read(CASES / f"{case}.v"), tmp_path)
+    assert res["verdict"] == "pass", res
+    assert res["vectors"] == 2
+
+
+def test_a_feedback_loop_is_named_not_simulated(tmp_path):
+    res = _check(netlist.read(CASES / "ring.v"), tmp_path)
+    assert res["verdict"] == "FAIL"
+    assert res["first"][0].startswith(f"{CASES / 'ring.v'}:8: a feedback "
+                                      "loop through u0, u1, u2, u3")
+
+
 # ------------------------------------------------------------ damaged copies
 def test_a_swapped_cell_fails_the_reference(tmp_path):
     """The sum's XOR3 made a MAJ3: still dual-rail, wrong sum."""

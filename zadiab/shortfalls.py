@@ -229,8 +229,19 @@ def mismatch(reports: Path = REPORTS) -> list:
     return []
 
 
+def block_loops() -> list:
+    """The block flow's function check of netlists with a feedback loop."""
+    from .block.logic import LOOPS_SIMULATED
+    if LOOPS_SIMULATED:
+        return []
+    return [("Function check of a block with a feedback loop", "simulated "
+             "like a loop-free block", "refused with the loop named: its "
+             "state needs a first value that the cells' Verilog views do "
+             "not give", "zadiab/block/logic.py")]
+
+
 FIGURES = (cssal_security, schematic_balance, syal_security, coupling,
-           build_time, setup_hold, sbox, mismatch)
+           build_time, setup_hold, sbox, mismatch, block_loops)
 
 
 def rows() -> list:

@@ -185,41 +185,7 @@ class _Check:
 
     def phase_numbers(self) -> list:
         """The physical phase of each of nl.phases (None where unknown)."""
-        out, by = [], {}
-        for ph in self.nl.phases:
-            vpc = ph["VPC"]
-            nets = ", ".join(ph.values())
-            stated = {n: self.nl.attrs.get(n, {})["phase"]
-                      for n in ph.values()
-                      if "phase" in self.nl.attrs.get(n, {})}
-            k = None
-            if len(set(stated.values())) > 1:
-                self.err(self.decl(vpc), f"clocks of one phase state "
-                         "different phases: " + ", ".join(
-                             f"{n} {v}" for n, v in stated.items()))
-            elif stated:
-                k = next(iter(stated.values()))
-            else:
-                m = re.search(r"(\d+)$", vpc)
-                if m:
-                    k = int(m.group(1))
-                else:
-                    self.err(self.decl(vpc), f"clocks {nets}: no phase: "
-                             "state it on their declaration, (* phase = k "
-                             f"*), or end the VPC net's name in it ({vpc}"
-                             " -> vpc0 .. vpc3)")
-            if k is not None and k not in range(PHASES):
-                self.err(self.decl(vpc), f"clocks {nets}: phase {k} is not "
-                         f"one of 0..{PHASES - 1}")
-                k = None
-            if k is not None and k in by:
-                self.err(self.decl(vpc), f"clocks {nets} and "
-                         f"{', '.join(by[k].values())} are both phase {k}")
-                k = None
-            if k is not None:
-                by[k] = ph
-            out.append(k)
-        return out
+        return phase_numbers(self.nl, self.err)
 
     def phases(self):
         nl = self.nl
@@ -285,7 +251,7 @@ class _Check:
                 src = self.source(r.conns.get(p)) if d == "INPUT" else None
                 if src is not None and src[0] is not None:
                     succ[src[0].name].add(r.name)
-        for comp in _sccs(succ):
+        for comp in cycles(succ):
             cyc = _odd_cycle(comp, succ)
             if cyc is None:
                 continue
@@ -324,7 +290,50 @@ class _Check:
                          f"but {by} reads it")
 
 
-def _sccs(succ: dict) -> list:
+def phase_numbers(nl: Netlist, err=None) -> list:
+    """The physical phase of each of nl.phases: stated by ``(* phase = k
+    *)`` on its clock ports, else the number that ends its VPC net's name;
+    None where unknown or in conflict (``err(line, message)`` is told
+    why)."""
+    err = err or (lambda line, msg: None)
+    out, by = [], {}
+    for ph in nl.phases:
+        vpc = ph["VPC"]
+        nets = ", ".join(ph.values())
+        stated = {n: nl.attrs.get(n, {})["phase"]
+                  for n in ph.values()
+                  if "phase" in nl.attrs.get(n, {})}
+        k = None
+        if len(set(stated.values())) > 1:
+            err(nl.decl.get(vpc, 0), "clocks of one phase state "
+                "different phases: " + ", ".join(
+                    f"{n} {v}" for n, v in stated.items()))
+        elif stated:
+            k = next(iter(stated.values()))
+        else:
+            m = re.search(r"(\d+)$", vpc)
+            if m:
+                k = int(m.group(1))
+            else:
+                err(nl.decl.get(vpc, 0), f"clocks {nets}: no phase: "
+                    "state it on their declaration, (* phase = k "
+                    f"*), or end the VPC net's name in it ({vpc}"
+                    " -> vpc0 .. vpc3)")
+        if k is not None and k not in range(PHASES):
+            err(nl.decl.get(vpc, 0), f"clocks {nets}: phase {k} is not "
+                f"one of 0..{PHASES - 1}")
+            k = None
+        if k is not None and k in by:
+            err(nl.decl.get(vpc, 0), f"clocks {nets} and "
+                f"{', '.join(by[k].values())} are both phase {k}")
+            k = None
+        if k is not None:
+            by[k] = ph
+        out.append(k)
+    return out
+
+
+def cycles(succ: dict) -> list:
     """Strongly connected components with a loop (Tarjan, iterative)."""
     index, low, on, stack, out = {}, {}, set(), [], []
     counter = 0

@@ -27,8 +27,8 @@ Without a truth table the vectors are every input combination up to
 ``EXHAUSTIVE_INPUTS`` input pairs, else ``RANDOM_VECTORS`` random ones
 (seed ``SEED``).
 
-Phases: the netlist's phases (zadiab.block.netlist, in the order of their
-VPC net names) are taken as consecutive, phase 0 first.
+Phases: the netlist's physical phases (zadiab.block.erc.phase_numbers:
+stated on the clock ports, or the number that ends the VPC net's name).
 
 Timing (the four-phase pipeline, zadiab.char.clocks; the views' convention:
 VPC of phase k as a square wave through its VDD/2 crossings, rising T/4
@@ -58,9 +58,16 @@ from pathlib import Path
 from ..arch import CLOCK_NETS, PHASES
 from ..char import clocks
 from ..char.liberty import NOMINAL_FREQ
+from .erc import cycles, phase_numbers
+from .netlist import verilog
 from ..verilog import DEFAULT_TCQ_NS, TIMESCALE, VIEWS
 
 #: Up to this many input pairs every input combination is applied.
+#: Whether a netlist with a feedback loop (which the ERC allows, a whole
+#: number of periods long) is simulated: not yet - its state needs a first
+#: value, and the views give x for an input pair that is not complementary
+#: (reports/shortfalls.md lists it).
+LOOPS_SIMULATED = False
 EXHAUSTIVE_INPUTS = 6
 #: Otherwise this many random vectors, from this seed.
 RANDOM_VECTORS = 128
@@ -162,7 +169,11 @@ def schedule(nl, outputs_of: dict) -> dict:
                 raise FunctionError(f"{nl.path}:{i.line}: net {n} driven by "
                                     f"{i.name}.{pin} and {j.name}.{q}")
             driver[n] = (i, pin)
-    phase = {i.name: nl.phase_of(i) for i in nl.insts}
+    # the physical phases (zadiab.block.erc); the order of the VPC nets'
+    # names where a netlist leaves them unknown
+    num = phase_numbers(nl)
+    phase = {i.name: num[nl.phase_of(i)] if num[nl.phase_of(i)] is not None
+             else nl.phase_of(i) for i in nl.insts}
     used = {n for i in nl.insts for n in i.conns.values()}
     inputs = [p for p in nl.ports if nl.directions.get(p) == "input"
               and p not in nl.clock_nets and p in used]
@@ -177,6 +188,7 @@ def schedule(nl, outputs_of: dict) -> dict:
                 raise FunctionError(f"{nl.path}:{i.line}: instance {i.name} "
                                     f"reads {n}, driven by no cell and no "
                                     "input port")
+    by_line = {i.name: i for i in cells}
     const = set()
     grew = True
     while grew:
@@ -187,6 +199,20 @@ def schedule(nl, outputs_of: dict) -> dict:
                     for n in data_in(i)):
                 const.add(i.name)
                 grew = True
+    # a feedback loop holds state from one cycle to the next, which the
+    # views cannot start: an input pair that is not complementary gives x
+    succ = {i.name: set() for i in cells}
+    for i in cells:
+        for n in data_in(i):
+            if n in driver and driver[n][0].name not in const:
+                succ[driver[n][0].name].add(i.name)
+    for comp in cycles(succ):
+        first = min((by_line[n] for n in comp), key=lambda i: i.line)
+        raise FunctionError(
+            f"{nl.path}:{first.line}: a feedback loop through "
+            f"{', '.join(sorted(comp))}: the function check simulates "
+            "loop-free netlists only (a loop's state needs a first value, "
+            "which the cells' views do not give)")
     # time(reader) = time(source) + 1: edges between cells and inputs
     adj = {}
     for i in cells:
@@ -404,7 +430,9 @@ def testbench(nl, sched: dict, ins: list, outs: list, vecs: list,
          TIMESCALE, f"module {TB_TOP};"]
     clk = [net for ph in nl.phases for net in ph.values()]
     L.append("  reg " + ", ".join(clk) + ";")
+    num = phase_numbers(nl)
     for k, ph in enumerate(nl.phases):
+        k = k if num[k] is None else num[k]      # the physical phase
         for kind in CLOCK_NETS:
             r, h = clock_edges(kind, k, T)
             L.append(_clock(ph[kind], r, h, T))
@@ -541,7 +569,12 @@ def check(nl, out: Path, reference=None, views=None) -> dict:
     tb = out / "tb.v"
     tb.write_text(testbench(nl, sched, ins, outs, vecs, ref))
     res["testbench"] = str(tb)
-    srcs = [str(p) for p in views] + [str(nl.path.resolve()), str(tb)]
+    # the netlist as P&R reads it: assigned nets joined (an assign that
+    # renames an input port points from the port's net, as Verilog's
+    # continuous assignment would not)
+    joined = out / f"{nl.top}.v"
+    joined.write_text(verilog(nl))
+    srcs = [str(p) for p in views] + [str(joined), str(tb)]
     if ref and ref["kind"] == "verilog":
         srcs.append(str(Path(ref["path"]).resolve()))
     sim = out / "sim.vvp"

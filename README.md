@@ -74,8 +74,11 @@ latency the netlist's stages give.  Data ports come in pairs `x`, `x_n`
 (true, complement); the reference names the true rails only: a Verilog
 module `<name>_ref` (or the file's only module) whose ports are the true
 rails of the block's inputs and outputs, or a CSV truth table (a header of
-those names, one row of 0/1 per vector applied).  An input read by phase-k
-cells is taken to be written in phase k-1.  The verdict is `function` in
+those names, one row of 0/1 per vector applied).  The netlist is
+simulated as P&R reads it (assigned nets joined), on its physical phases;
+an input read by phase-k cells is written in phase k-1.  A netlist with a
+feedback loop is not simulated yet (the loop is named and the check
+fails: its state needs a first value the views do not give).  The verdict is `function` in
 `result.json` next to `kit_drc` and `kit_lvs`, and a failing check (the
 differing vectors listed) fails `make block`.  `make demo` does the same
 for the demonstrator adders (FA, 4-bit RCA and CLA, each against its

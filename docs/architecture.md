@@ -171,6 +171,13 @@ REFERENCE=`, a Verilog module of the true rails of the ports `x`/`x_n`, or
 a CSV truth table), every output's true rail equal to the reference's and
 its complement the inverse.  The verdict is `function` in `result.json`;
 a failure fails the flow and names the vectors or the netlist line.
+The netlist simulated is the one P&R reads (assigned nets joined: an
+assign that renames an input port points from the port's net, which
+Verilog alone would leave undriven), on the physical phases the ERC reads
+(`erc.phase_numbers`).  A netlist with a feedback loop is named and not
+simulated: the loop's state needs a first value, and the views give x for
+an input pair that is not complementary (`zadiab/block/logic.py`, `LOOPS_SIMULATED`, a row of
+`reports/shortfalls.md`).
 
 ### The VPC rail: IR drop and energy lost
 
