@@ -92,7 +92,8 @@ mismatch: $(CHAR_STAMP)
 datasheets: char
 	$(PY) -m zadiab.char.datasheet
 
-# abutment gallery: rows of every cell in every orientation, kit DRC
+# abutment gallery: every cell beside and above others (row cells beside
+# every cell, rows flipped and shifted by whole sites), kit DRC
 gallery: build
 	$(PY) -m zadiab.gallery
 

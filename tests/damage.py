@@ -197,3 +197,30 @@ def input_on_quiet_track(geo, net="A"):
     g.shapes["Metal2"] += [R(pin.x0, y - hw, pin.x0 + 2 * hw, pin.y1),
                            R(pin.x0 - 1.5, y - hw, pin.x0 + 2 * hw, y + hw)]
     return g
+
+
+def feed_on_rails(geo):
+    """A feedthrough with its old VSS and VNW feeds: Metal2 pad, Via1s,
+    Metal3 bar and Via2s centred on the row edge, over the rail, in place
+    of the stacks on the tracks nearest the rails.  Clean alone and in
+    aligned columns; the cuts of a flipped copy one site along overlap
+    them in part."""
+    from zadiab.arch import FEED_TRACKS
+    from zadiab.rules import rules
+    from zadiab.synth.layout import _cuts
+    r, a = rules(), arch()
+    g = copy.deepcopy(geo)
+    feeds = [a.track_y(k) for k in FEED_TRACKS.values()]
+    for layer in ("Metal2", "Metal3", "Via1", "Via2"):
+        g.shapes[layer] = [q for q in g.shapes[layer] if not any(
+            q.y0 < y < q.y1 for y in feeds)]
+    e = a.edge_m2
+    for yc in (0.0, a.height):
+        bar = R(e, yc - r.m3_w / 2, g.width - e, yc + r.m3_w / 2)
+        g.shapes["Metal2"].append(bar)
+        g.shapes["Metal3"].append(bar)
+        g.shapes["Via1"] += _cuts(bar, r.via1_w, r.via1_s, r.m1_via1_end,
+                                  r.m2_via1_enc)
+        g.shapes["Via2"] += _cuts(bar, r.via2_w, r.via2_s, r.m2_via2_end,
+                                  r.m2_via2_enc)
+    return g

@@ -8,6 +8,7 @@ import re
 import pytest
 
 from zadiab import drc, lvs
+from zadiab.arch import SITE_W
 from zadiab.block import floorplan, netlist
 from zadiab.library import ROOT
 
@@ -31,6 +32,58 @@ def test_every_cell_is_in_the_block(built, every_cell_block):
     d, res = every_cell_block
     used = _components(d / f"{res['design']}.def")
     assert {b.name for b in cells} <= used, {b.name for b in cells} - used
+
+
+#: DEF orientation of an instance in an R0 / MX row
+DEF_ORIENT = {"R0": "N", "MX": "FS"}
+
+
+def _planned_feedthroughs(plan_tcl: str) -> dict:
+    """name -> (x, y, DEF orientation) of the feedthroughs the plan fixes
+    (pnr.tcl's plan, from zadiab.block.floorplan)."""
+    pat = (r"findMaster zadiab_row_feedthrough_x1\] (\S+)\]\n"
+           r"\s*\$inst setOrient (\w+)\n\s*\$inst setLocation (\d+) (\d+)")
+    return {n: (int(x), int(y), DEF_ORIENT[o])
+            for n, o, x, y in re.findall(pat, plan_tcl)}
+
+
+def _placed_feedthroughs(def_text: str) -> dict:
+    """name -> (x, y, orientation) of the fixed feedthroughs in a DEF."""
+    pat = (r"^\s*- (\S+) zadiab_row_feedthrough_x1 \+ FIXED "
+           r"\( (\d+) (\d+) \) (\w+) ;")
+    return {n: (int(x), int(y), o)
+            for n, x, y, o in re.findall(pat, def_text, re.M)}
+
+
+def _feedthroughs_as_planned(plan_tcl: str, def_text: str) -> bool:
+    planned = _planned_feedthroughs(plan_tcl)
+    return bool(planned) and _placed_feedthroughs(def_text) == planned
+
+
+def test_feedthroughs_stay_where_the_floorplan_put_them(every_cell_block):
+    """The feedthrough (LEF CLASS CORE FEEDTHRU) is fixed by the plan: the
+    placers, fill and router leave every copy where the floorplan put it,
+    one per row in each column, at the same x in every row."""
+    d, res = every_cell_block
+    plan = (d / "pnr" / "plan.tcl").read_text()
+    text = (d / "pnr" / f"{res['design']}.def").read_text()
+    assert _feedthroughs_as_planned(plan, text)
+    planned = _planned_feedthroughs(plan)
+    assert len(planned) == res["rows"] * len({x for x, _, _ in
+                                               planned.values()})
+
+
+def test_a_moved_feedthrough_fails_the_placement_check(every_cell_block):
+    """The same DEF with one feedthrough a site to the right."""
+    d, res = every_cell_block
+    plan = (d / "pnr" / "plan.tcl").read_text()
+    text = (d / "pnr" / f"{res['design']}.def").read_text()
+    name, (x, y, o) = sorted(_placed_feedthroughs(text).items())[0]
+    site = round(SITE_W * 1000)             # DEF units: nm
+    old, new = (f"- {name} zadiab_row_feedthrough_x1 + FIXED ( {x + dx} "
+                f"{y} ) {o} ;" for dx in (0, site))
+    assert old in text
+    assert not _feedthroughs_as_planned(plan, text.replace(old, new))
 
 
 def test_a_miswired_block_fails_lvs(every_cell_block, tmp_path):

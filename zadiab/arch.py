@@ -117,12 +117,23 @@ PHASES = 4
 #:              ladder of the row ends in a closed tap, with the rails.
 #:   feedthrough - joins a row's rails to the vertical straps of the block
 #:              (Metal4, drawn by the block flow over a column of these
-#:              cells): a Metal3 bar over each rail (VSS, VNW and the four
-#:              clock rails), tied to the rail by vias, that the straps
-#:              drop Via3 on.  Straps of every phase cross every row, so a
-#:              phase's clock reaches its rows across rows of other phases.
+#:              cells): a Metal3 bar over each clock rail and over the
+#:              track nearest VSS and VNW (FEED_TRACKS), tied to the rail
+#:              by vias, that the straps drop Via3 on.  Straps of every
+#:              phase cross every row, so a phase's clock reaches its rows
+#:              across rows of other phases.
 FILL_SITES = (1, 2, 4, 8)
 ENDCAP_SITES = 1
+#: The free Metal2 track nearest each supply rail (no clock rail on it):
+#: a feedthrough ties VSS and VNW to its Metal3 bars there, through Metal1
+#: stubs from the rail, Via1 and Via2.  Vias and Metal3 on the row edge
+#: would meet those of the abutting row, which is flipped and may be
+#: shifted by any number of sites (cuts overlapping in part: V1.a, V1.b).
+_RAIL_TRACKS = {k for lo, hi in CLOCK_RAILS.values()
+                for k in range(lo, hi + 1)}
+FEED_TRACKS = {
+    "VSS": min(k for k in range(1, ROW_TRACKS) if k not in _RAIL_TRACKS),
+    "VNW": max(k for k in range(1, ROW_TRACKS) if k not in _RAIL_TRACKS)}
 #: The straps over a feedthrough column, left to right: Metal4 tracks (at
 #: the site pitch, track i at x = i * SITE_W from the cell's left edge)
 #: taken by each.  VSS, VNW and each phase's VPC carry the cells' charge:
@@ -284,5 +295,5 @@ def describe() -> dict:
     d = {k: getattr(a, k) for k in a.__dataclass_fields__}
     d.update(site_name=SITE_NAME, row_tracks=ROW_TRACKS, track=TRACK,
              wn_max=WN_MAX, wp_max=WP_MAX, clock_rails=dict(CLOCK_RAILS),
-             pin_min_len=PIN_MIN_LEN)
+             feed_tracks=dict(FEED_TRACKS), pin_min_len=PIN_MIN_LEN)
     return d

@@ -65,6 +65,9 @@ WHAT = {
     "sd_plain": "gate-to-gate over an uncontacted diffusion (Gat.b1)",
     "clock_rails": "Metal2 tracks (lowest, highest) of each power-clock "
                    "rail; a rail spans them as one wire, edge to edge",
+    "feed_tracks": "tracks of a feedthrough's VSS and VNW bars: the free "
+                   "track nearest each rail, so no via or Metal3 of it "
+                   "lies on the row edge",
     "pin_min_len": "shortest signal pin on its Metal2 track",
 }
 
@@ -76,6 +79,9 @@ def table() -> str:
         v = d[k]
         if isinstance(v, float):
             v = f"{v:.3f} um"
+        elif k == "feed_tracks":
+            v = ", ".join(f"{n} {t} (y = {t * TRACK:.2f} um)"
+                          for n, t in v.items())
         elif isinstance(v, dict):
             a = arch()
             parts = []

@@ -14,8 +14,12 @@ USE = {"VSS": "GROUND", "VNW": "POWER", "VPC": "POWER", "DISCHG": "POWER",
        "EVAL": "POWER", "CX": "POWER"}
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 #: LEF CLASS of the row cells that are not logic (zadiab_row_<function>).
+#: A feedthrough carries the rails to the straps and ties no well (every
+#: cell closes its own rings): CORE FEEDTHRU, which OpenROAD's placers
+#: treat as any core cell, unlike CORE SPACER (a filler that
+#: remove_fillers deletes) or CORE WELLTAP (what tapcell steps down rows).
 ROW_CLASS = {"fill": "CORE SPACER", "endcap": "ENDCAP PRE",
-             "feedthrough": "CORE WELLTAP"}
+             "feedthrough": "CORE FEEDTHRU"}
 #: kit layer -> the synthesiser's layer key
 KEY = {"Metal1": "m1", "Metal2": "m2", "Metal3": "m3", "Via1": "v1",
        "Via2": "v2"}

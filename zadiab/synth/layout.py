@@ -4,7 +4,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from ..arch import CLOCK_NETS, SITE_W, arch
+from ..arch import CLOCK_NETS, FEED_TRACKS, SITE_W, arch
 from ..rules import rules, snap_up
 from .place import Strip
 from .route import CellRouter, R, Rect, Routed, Terminal
@@ -328,14 +328,14 @@ def _cuts(rect: Rect, w: float, s: float, ex: float, ey: float) -> list:
 
 
 def bar_y(net: str) -> tuple:
-    """(y0, y1) of a feedthrough's Metal3 bar over a rail, in the cell: on
-    a clock rail, the rail's own band; on VSS and VNW, one wire wide on the
-    row edge, so that a neighbour's via pad on the nearest track keeps the
-    metal space (M2.b, M3.b) from it and from the Metal2 under it."""
+    """(y0, y1) of a feedthrough's Metal3 bar of a rail's net, in the cell:
+    on a clock rail, the rail's own band; VSS and VNW, one wire on the
+    free track nearest their rail (zadiab.arch.FEED_TRACKS), clear of the
+    row edge that the abutting row's cells share."""
     a = arch()
     if net in CLOCK_NETS:
         return a.clock_rail(net)
-    yc, hw = (0.0 if net == "VSS" else a.height), rules().m3_w / 2
+    yc, hw = a.track_y(FEED_TRACKS[net]), rules().m3_w / 2
     return (round(yc - hw, 6), round(yc + hw, 6))
 
 
@@ -366,8 +366,9 @@ def build_row(name: str, sites: int, ports: list,
         put("m2", net, clock[net])
     pin_layers = {}
     if feedthrough:
-        # Metal3 bars over every rail, tied down by vias, kept M3.b/2 and
-        # M2.b/2 from the cell sides (neighbouring feedthroughs are apart)
+        # Metal3 bars, tied down by vias, kept M3.b/2 and M2.b/2 from the
+        # cell sides and off the row edges: clean beside any cell, in any
+        # row above or below, at any site
         e2, e3 = a.edge_m2, round(r.m3_s / 2, 6)
         for net in ("VSS", "VNW") + tuple(CLOCK_NETS):
             y0, y1 = bar_y(net)
@@ -378,14 +379,18 @@ def build_row(name: str, sites: int, ports: list,
             for c in _cuts(bar, r.via2_w, r.via2_s, ex, ey):
                 put("v2", net, c)
             if net in ("VSS", "VNW"):
-                # Metal2 in the rail band (kept free by every other cell),
-                # on Via1s down to the Metal1 rail, as high as the bar
+                # Metal2 under the bar, on Via1s, each on a Metal1 stub
+                # from the rail (stub-wide, so no stub is wide metal)
                 pad = R(e2, y0, W - e2, y1)
                 put("m2", net, pad)
                 ex = max(r.m1_via1_end, r.m2_via1_end)
                 ey = max(r.m1_via1_enc, r.m2_via1_enc)
+                rail, e, f = (0.0 if net == "VSS" else H, r.m1_via1_enc,
+                              r.m1_via1_end)
                 for c in _cuts(pad, r.via1_w, r.via1_s, ex, ey):
                     put("v1", net, c)
+                    put("m1", net, R(c.x0 - e, min(rail, c.y0 - f),
+                                     c.x1 + e, max(rail, c.y1 + f)))
             pin_layers[net] = ("Metal3",)
     for layer, kit in (("m1", "Metal1"), ("m2", "Metal2"), ("m3", "Metal3"),
                        ("v1", "Via1"), ("v2", "Via2")):

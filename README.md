@@ -31,8 +31,10 @@ adder placed, routed, signed off and simulated).
 Other targets: `make drc` (kit DRC on the library GDS), `make lvs` (kit LVS
 per cell; a row cell without devices is checked abutted between two logic
 cells), `make qa` (zadiab's own KLayout QA deck: rings, symmetry, straight
-gates, clock rails, supply rails, quiet tracks), `make gallery` (rows of every cell in
-every orientation, kit DRC), `make views` (refreshes the committed
+gates, clock rails, supply rails, quiet tracks), `make gallery` (every cell beside
+and above others in every orientation: each row cell between copies of
+every cell, rows flipped and shifted by one and by several sites, the
+feedthrough over its copies at every shift; kit DRC), `make views` (refreshes the committed
 `views/zadiab.lef`), `make report` (regenerates `reports/cells.md`),
 `make docs` (the generated parts of `docs/architecture.md`), `make clean`.
 

@@ -23,11 +23,11 @@ cells) still carries all four.
 
 | band | what is there | why |
 | --- | --- | --- |
-| y = 0 | **VSS rail** (Metal1, `rail_w` wide, centred on the row edge) over the **contacted bottom segment of the ptap ring** | the rail carries only VSS, the substrate tie; rows flipped about it share it.  No Metal2 in this band but the feedthrough's via stack to the straps (one wire wide, so a via pad on the next track keeps M2.b) |
+| y = 0 | **VSS rail** (Metal1, `rail_w` wide, centred on the row edge) over the **contacted bottom segment of the ptap ring** | the rail carries only VSS, the substrate tie; rows flipped about it share it.  No Metal2, Via1, Via2 or Metal3 in this band, in any cell: the row across the rail is flipped and may sit shifted by any number of sites, so nothing but the rail, the ring and its contacts (one per site) may straddle the edge |
 | track 1 | **EVAL rail** (Metal2, minimum width) | drives NMOS gates only (the Eval switch): a Metal1 stub down over the gate reaches it |
 | NMOS block | NMOS fingers, bottom-aligned `ring_gate` above the ring; gate contacts in one row above the widest finger | one gate-contact row keeps every gate a straight rectangle from end cap to contact |
 | track 2 | **DISCHG rail** (Metal2, minimum width), over the lower half of the NMOS strip | NMOS pull-downs and Cx reach it over their gates; the PMOS supply switch through Metal2 |
-| track 3 | free over the NMOS diffusion; **quiet**: no input runs along it | where the NMOS sources and drains reach Metal2 without crossing the gate-contact row (taking it for a rail left XOR3 and MAJ3 unroutable).  Inputs reach it with a stub but never run along it: they move while every clock of the cell moves, so a rail pays for the coupling of an input that falls beside it (QA `track.quiet`) |
+| track 3 | free over the NMOS diffusion; **quiet**: no input runs along it.  In the feedthrough, its VSS bar (`feed_tracks`) | where the NMOS sources and drains reach Metal2 without crossing the gate-contact row (taking it for a rail left XOR3 and MAJ3 unroutable).  Inputs reach it with a stub but never run along it: they move while every clock of the cell moves, so a rail pays for the coupling of an input that falls beside it (QA `track.quiet`) |
 | top ptap segment | bare Activ + pSD, so signal Metal1 crosses it; contacted pads at the cell corners and, in cells wider than two LU.d reaches, stub-wide pads between terminal columns (where no stub has to pass); a dummy's gate (gate on VSS) is tied down onto it | the ring is closed (see LU.d) |
 | PWell gap | free; Metal2 routing tracks run over it | NW.f1 (0.62 um NWell to a ptap in ThickGateOx) plus spare height for routing |
 | NWell edge | `nw_lo` | NW.e1 (0.62 um NWell around the ntap in ThickGateOx) below the ntap ring |
@@ -36,7 +36,7 @@ cells) still carries all four.
 | track 13 | **CX rail** (Metal2, minimum width), at the PMOS gate-contact row | the gate of the equalising transistor Cx, a short pulse at the start of the wait while DISCHG is high (`docs/characterisation.md`).  The PMOS gates reach lower tracks, and both blocks reach this one in Metal2 without crossing another rail |
 | PMOS block | gate contacts in one row below the widest finger; PMOS fingers top-aligned `ring_gate` below the ring; pSD around them | mirror image of the NMOS block |
 | tracks 14-15 | **VPC rail** (Metal2, two tracks as one wire: TRACK + M2.a = 0.68 um) over the PMOS diffusion | the power clock: the only rail that carries the cells' charge (its IR drop and loss below) |
-| track 16 | free over the PMOS diffusion; **quiet** as track 3 | the PMOS sources and drains reach Metal2 here without crossing the gate-contact row.  2.4 fF of AND2's A_N along it made the VPC rail draw 34 fJ more whenever A was 0 |
+| track 16 | free over the PMOS diffusion; **quiet** as track 3.  In the feedthrough, its VNW bar | the PMOS sources and drains reach Metal2 here without crossing the gate-contact row.  2.4 fF of AND2's A_N along it made the VPC rail draw 34 fJ more whenever A was 0 |
 | y = H | **VNW rail** (Metal1) over the **contacted top segment of the ntap ring** | the NWell tie; rows flipped about it share it |
 
 The whole cell (and `tgo_overhang` beyond its outermost Activ) is covered by
@@ -112,7 +112,7 @@ Named `zadiab_row_<function>_x<n>`:
 | --- | --- |
 | `fill_x1`, `_x2`, `_x4`, `_x8` | empty sites: rings, wells, ThickGateOx and all six rails continuous (x1 is one solid tap column: a ring with a hole does not fit one site, Act.b) |
 | `endcap_x1` | the cell at both ends of every row: the row's ring ladder ends in a solid tap column, with the rails and the NWell and ThickGateOx margins of the row's end inside the block.  (Every cell closes its own rings, so rows need no well-tap cells.) |
-| `feedthrough_x1` | **joins a row's rails to the block's straps**: a Metal3 bar over each of the six rails (VSS, VNW, VPC, DISCHG, EVAL, CX), tied to it by vias, 26 sites wide.  The block flow places one in every row at the same x (a column) and draws over the column the Metal4 straps of VSS, VNW and of every phase's four clocks; a strap drops Via3 only on the bars of its own net, in the rows of its own phase, so each phase's clocks cross the rows of the other phases on Metal4 |
+| `feedthrough_x1` | **joins a row's rails to the block's straps**: a Metal3 bar over each clock rail (VPC, DISCHG, EVAL, CX) on Via2s, and for VSS and VNW a bar on the free track nearest the rail (`feed_tracks`: 3 and 16) on Via2s over Via1s, each Via1 on a Metal1 stub from the rail; 26 sites wide.  No via or Metal3 of it lies on the row edge, and its Metal2 and Metal3 keep M2.b/2 and M3.b/2 from its sides: it abuts any cell, in rows flipped and shifted against it by any number of sites (the gallery shows it over its own copies at every shift).  LEF `CLASS CORE FEEDTHRU`: OpenROAD's placers treat it as a core cell (a `CORE SPACER` is a filler that `remove_fillers` deletes; a `CORE WELLTAP` is what `tapcell` steps down the rows, and this cell ties no well).  The block flow places one, fixed, in every row at the same x (a column) and draws over the column the Metal4 straps of VSS, VNW and of every phase's four clocks; a strap drops Via3 only on the bars of its own net, in the rows of its own phase, so each phase's clocks cross the rows of the other phases on Metal4 |
 | `tie_x1` | dual-rail constant as an adiabatic signal of its row's phase: Y = 1 (rises and falls with VPC), Y_N = 0; a 0 is the same cell read the other way round |
 | `buf_x1`, `buf_x4` | the dual-rail buffer (a CSSAL stage with Cx) that the pipeline generator inserts to balance paths; x4 (four times every finger) where a delayed signal has four readers or more |
 
@@ -293,6 +293,7 @@ tracks beside the clock rails, again a per-cell choice there.
 | `sd_contacted` | 0.380 um | gate-to-gate over a contacted diffusion |
 | `sd_plain` | 0.250 um | gate-to-gate over an uncontacted diffusion (Gat.b1) |
 | `clock_rails` | EVAL 1 (y = 0.38..0.58 um), DISCHG 2 (y = 0.86..1.06 um), CX 13 (y = 6.14..6.34 um), VPC 14-15 (y = 6.62..7.30 um) | Metal2 tracks (lowest, highest) of each power-clock rail; a rail spans them as one wire, edge to edge |
+| `feed_tracks` | VSS 3 (y = 1.44 um), VNW 16 (y = 7.68 um) | tracks of a feedthrough's VSS and VNW bars: the free track nearest each rail, so no via or Metal3 of it lies on the row edge |
 | `pin_min_len` | 0.960 um | shortest signal pin on its Metal2 track |
 <!-- END GENERATED -->
 
