@@ -1,8 +1,9 @@
 """The block flow: a block with every cell of the library and the full
 adder placed and routed by OpenROAD, kit DRC 0 and kit LVS match (read
 from the kit's report and log); damaged copies of a block fail the kit's
-LVS and DRC; bad netlists stop with file:line; the floorplan keeps every
-row to one phase."""
+LVS and DRC; the feedthroughs stay where the floorplan fixed them (one
+moved a site fails); bad netlists stop with file:line; the floorplan keeps
+every row to one phase."""
 import re
 
 import pytest
