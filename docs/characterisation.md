@@ -192,6 +192,52 @@ the input pins' charge.  The hold check (test only) adds a 5 fF kick onto
 both outputs late in the hold phase, when Eval and the inputs are down and
 only the cross-coupled latch holds the low output.
 
+## Definitions
+
+What every figure of the views and reports means, once; the
+characterisation (`zadiab/char/`) and the independent verification bench
+(`zadiab/verify/`, written from this section alone) both measure these.
+Phase k's quarter is q = T/4; the cell under test (CUT) sits on phase 1, its
+inputs' drivers on phase 0, its loads on phase 2 (Benches).  Cycle j is
+[jT, (j+1)T); the first cycle is warm-up and not counted.  Thresholds are
+fractions of the corner's VDD.
+
+* **Value of an output in a cycle**: in the middle of the CUT's hold quarter
+  (1.5 q after its VPC starts to rise), Y above 0.9 VDD and Y_N below 0.1 VDD
+  is 1, the other way round 0; anything else is a failure.  Y is the
+  flip-flop's `IQ` (the cell's function of its true inputs, `next_state`),
+  Y_N its `IQN`.
+* **cell_rise of output pin Z** (Z is Y or Y_N): over the cycles whose value
+  of Z is 1, the mean time from the CUT's VPC rising through VDD/2 to Z
+  rising through VDD/2, searched from the start of the evaluate quarter to
+  the end of the hold quarter.  **rise_transition of Z**: over the same
+  cycles, the mean time Z takes from 0.1 to 0.9 VDD.
+* **cell_fall of Z**: a dual-rail output's logical fall is its value
+  becoming 0, which its complement shows: Z itself stays at 0 V (emptied in
+  the wait quarter) and Z's complement rises.  So over the cycles whose
+  value of Z is 0, the mean time from VPC rising through VDD/2 to the
+  complement of Z rising through VDD/2; **fall_transition of Z**: the
+  complement's 0.1-0.9 VDD rise time in those cycles.  (The physical fall of
+  a high output comes with VPC's fall in the recovery quarter, the
+  return-to-zero of the next cycle; it is not this arc.)
+* **Energy of a cycle**: the energy the CUT's four clock sources (VPC,
+  DISCHG, EVAL, CX of phase 1) deliver over the cycle, v x i integrated
+  (energy given back counts negative).  **mean / min / max energy**: over
+  the counted cycles; **NED** = (max - min) / max; **NSD** = standard
+  deviation (population) / mean.  **rise_power / fall_power of Z** (the
+  Liberty's internal power on VPC rising): the mean energy of the cycles
+  whose value of Z is 1 / is 0.  **energy** (a cell's one figure in the
+  table): the mean over all counted cycles.
+* **Peak current**: the largest |current| of the CUT's VPC source within
+  each counted cycle; the report gives the largest over the cycles.
+* **Input pin capacitance** of a rail X: over the cycles in which X rises
+  (its driver's evaluate quarter, phase 0), the mean charge into the pin
+  during that quarter, over VDD.
+* **Clock pin capacitance** of VPC, EVAL, DISCHG, CX: the mean charge the
+  clock's source delivers while it rises (VPC and EVAL: the evaluate
+  quarter; DISCHG and CX: their pulses' rising ramps, `clocks.DISCHG_PULSE`,
+  `clocks.CX_PULSE`), over VDD.
+
 ## Liberty
 
 `zadiab/char/liberty.py`, one library per corner with every cell:
