@@ -172,8 +172,9 @@ def test_both_rails_high_is_caught(tmp_path):
     head = text.index("module zadiab_cssal_invbuf_x1 ")
     end = text.index("endmodule", head)
     body = text[head:end]
-    bad_body = body.replace("{y, y_n} <= #(tcq) 2'b00;",
-                            "{y, y_n} <= #(tcq) 2'b11;")
+    bad_body = body.replace("y <= #(y_rise) 1'b0;", "y <= #(y_rise) 1'b1;")
+    bad_body = bad_body.replace("y_n <= #(y_n_rise) 1'b0;",
+                                "y_n <= #(y_n_rise) 1'b1;")
     assert bad_body != body
     bad = tmp_path / "views" / cssal.name
     bad.parent.mkdir()

@@ -1,9 +1,9 @@
 """Characterisation on extracted netlists: every cell with logic, at the
 typical and the slow corner (one ngspice session each, in parallel), works
 after extraction; its outputs, cycle by cycle, are what the committed
-Verilog model gives for the same vectors (Icarus); its clock-to-output arc
-is within 10 % of the committed characterisation table the Liberty is made
-of.  Damaged copies fail: AND2 with input A's rails crossed (the function
+Verilog model gives for the same vectors (Icarus); each output pin's
+clock-to-output arcs, cell_rise and cell_fall, are within 10 % of the
+committed characterisation table the Liberty is made of.  Damaged copies fail: AND2 with input A's rails crossed (the function
 check), MUX2 with its inputs A and B exchanged (the Verilog comparison: an
 asymmetric cell), INV/BUF with one latch gate cut (the hold check), and a
 table entry halved (the arc check)."""
@@ -84,7 +84,19 @@ def results(sessions):
 def test_cell_works_after_extraction(sessions, cell, corner):
     r = sessions[corner][cell]
     assert r.fails == [], r.fails
-    assert (r.e_cut > 0).all() and r.tcq is not None and r.tcq > 0
+    assert (r.e_cut > 0).all()
+    # every pin's arcs, per edge (the tie's Y never falls, its Y_N never
+    # rises: a constant has one value)
+    edges = ("rise", "fall") if r.inputs else ()
+    for pin in ("Y", "Y_N"):
+        a = r.arcs[pin]
+        for e in edges:
+            assert a[f"cell_{e}"] > 0 and a[f"{e}_transition"] > 0, (pin, e)
+            assert a[f"{e}_energy"] > 0, (pin, e)
+    # the same cycles seen from either pin (docs: Definitions)
+    y, yn = r.arcs["Y"], r.arcs["Y_N"]
+    assert (y["cell_rise"], y["rise_energy"]) == (yn["cell_fall"],
+                                                  yn["fall_energy"])
     assert 0 <= r.ned < 1 and r.nsd >= 0
     # every input vector was seen, each cycle in a valid dual-rail state
     assert len(set(r.vectors)) == 2 ** len(r.inputs)
@@ -108,16 +120,23 @@ def test_exchanged_inputs_of_an_asymmetric_cell_disagree_with_the_model(
 
 
 def arc_errors(table: dict, results: dict, corner: str) -> list:
-    """Cells whose re-simulated clock-to-output delay is more than ARC_TOL
-    from the committed table's: [(cell, table ns, simulated ns)]."""
+    """Output pins' arcs (cell_rise, cell_fall) whose re-simulated delay is
+    more than ARC_TOL from the committed table's, or present in only one of
+    the two: [(cell, pin, arc, table ns, simulated ns)]."""
     out = []
     for cell, row in table[corner].items():
         r = results.get(cell)
-        if r is None or row["tcq"] is None:
+        if r is None:
             continue
-        sim = r.tcq * 1e9
-        if abs(sim - row["tcq"]) > ARC_TOL * row["tcq"]:
-            out.append((cell, row["tcq"], round(sim, 4)))
+        for pin in ("Y", "Y_N"):
+            for arc in ("cell_rise", "cell_fall"):
+                want = row["arcs"][pin][arc]
+                sim = r.arcs[pin][arc]
+                sim = None if sim is None else round(sim * 1e9, 4)
+                if (want is None) != (sim is None) or (
+                        want is not None and
+                        abs(sim - want) > ARC_TOL * want):
+                    out.append((cell, pin, arc, want, sim))
     return out
 
 
@@ -131,9 +150,22 @@ def test_every_arc_resimulates_within_10_percent_of_the_table(sessions,
 
 def test_a_halved_table_entry_fails_the_arc_check(sessions):
     table = json.loads(liberty.TABLE.read_text())
-    table["slow"]["zadiab_cssal_mux2_x1"]["tcq"] /= 2
+    table["slow"]["zadiab_cssal_mux2_x1"]["arcs"]["Y_N"]["cell_fall"] /= 2
     bad = arc_errors(table, sessions["slow"], "slow")
-    assert [b[0] for b in bad] == ["zadiab_cssal_mux2_x1"]
+    assert [b[:3] for b in bad] == [("zadiab_cssal_mux2_x1", "Y_N",
+                                     "cell_fall")]
+
+
+def test_one_arc_for_both_edges_fails_the_arc_check(sessions):
+    """The 2N-2N2P AND2's rails differ (a pull-down of two series
+    transistors on one side, two parallel ones on the other): a table that
+    gives Y's fall its rise's delay fails."""
+    table = json.loads(liberty.TABLE.read_text())
+    arc = table["typ"]["zadiab_2n2n2p_and2_x1"]["arcs"]["Y"]
+    arc["cell_fall"] = arc["cell_rise"]
+    bad = arc_errors(table, sessions["typ"], "typ")
+    assert [b[:3] for b in bad] == [("zadiab_2n2n2p_and2_x1", "Y",
+                                     "cell_fall")]
 
 
 def test_latch_holds_against_a_kick(results):

@@ -2,7 +2,11 @@
 warning and times a 4-stage pipeline of our cells (one phase per stage);
 every committed Liberty file is what the generator makes of the committed
 characterisation table (every arc, every corner), and a copy with one delay
-halved fails that comparison."""
+halved fails that comparison; the table holds each output pin's arcs per
+edge (docs/characterisation.md, Definitions), and a table with one figure
+for both edges fails."""
+import copy
+import json
 import os
 import re
 import subprocess
@@ -58,8 +62,62 @@ def test_liberty_latency_is_one_phase():
     t = liberty.timing(liberty.typ_path())
     quarter = 1e9 / liberty.NOMINAL_FREQ / 4
     for cell, v in t.items():
-        # (a cell without inputs, the tie, has no setup)
-        assert 0 < v["tcq"] + (v["setup"] or 0.0) <= quarter, cell
+        for pin in liberty.OUTPUTS:
+            for arc, d in v[pin].items():
+                if d is None:       # the tie's Y never falls, Y_N never rises
+                    continue
+                # (a cell without inputs, the tie, has no setup)
+                assert 0 < d + (v["setup"] or 0.0) <= quarter, (cell, pin,
+                                                                arc)
+
+
+#: Each figure of one pin's edge that is the other pin's opposite edge: the
+#: same cycles (Y's value 1 is Y_N's value 0).
+MIRROR = {"cell_rise": "cell_fall", "rise_transition": "fall_transition",
+          "rise_power": "fall_power"}
+
+
+def arc_faults(tab: dict) -> list:
+    """(corner, cell, what) where the table's arcs are not per pin and edge:
+    a pin's rise not its complement's fall, or the 2N-2N2P AND2 (series
+    pull-down on one rail, parallel on the other) with one delay for both
+    edges."""
+    out = []
+    for corner, cells in tab.items():
+        for cell, row in cells.items():
+            y, yn = row["arcs"]["Y"], row["arcs"]["Y_N"]
+            for a, b in MIRROR.items():
+                if y[a] != yn[b] or y[b] != yn[a]:
+                    out.append((corner, cell, a))
+        a = cells["zadiab_2n2n2p_and2_x1"]["arcs"]["Y"]
+        if abs(a["cell_rise"] - a["cell_fall"]) < 0.1 * a["cell_rise"]:
+            out.append((corner, "zadiab_2n2n2p_and2_x1", "one delay"))
+    return out
+
+
+def test_table_arcs_are_per_pin_and_edge():
+    tab = json.loads(liberty.TABLE.read_text())
+    assert arc_faults(tab) == []
+    assert set(tab) == set(liberty.CORNERS)
+    for cells in tab.values():
+        for row in cells.values():
+            assert set(row["arcs"]) == set(liberty.OUTPUTS)
+            for arc in row["arcs"].values():
+                assert set(arc) == set(liberty.ARC_KEYS)
+
+
+def test_one_figure_for_both_edges_fails_the_arc_check():
+    tab = json.loads(liberty.TABLE.read_text())
+    bad = copy.deepcopy(tab)
+    for cells in bad.values():
+        for row in cells.values():
+            for arc in row["arcs"].values():
+                arc["cell_fall"] = arc["cell_rise"]
+    assert ("typ", "zadiab_2n2n2p_and2_x1", "one delay") in arc_faults(bad)
+    bad = copy.deepcopy(tab)
+    bad["slow"]["zadiab_cssal_xor2_x1"]["arcs"]["Y_N"]["fall_power"] *= 2
+    assert arc_faults(bad) == [("slow", "zadiab_cssal_xor2_x1",
+                                "rise_power")]
 
 
 def _differences(committed: dict, regenerated: dict) -> list:
@@ -97,7 +155,8 @@ def _halve_one(text: str, kind: str) -> str:
 
 
 @pytest.mark.parametrize("kind", ["cell_rise", "cell_fall",
-                                  "rise_transition", "fall_transition"])
+                                  "rise_transition", "fall_transition",
+                                  "rise_power", "fall_power"])
 def test_a_halved_delay_fails_the_regeneration_check(regenerated, kind):
     committed = {p: p.read_text() for p in regenerated}
     slow = liberty.lib_path("slow")

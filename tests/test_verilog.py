@@ -1,8 +1,9 @@
 """Verilog views under Icarus: every cell's truth table, null token and x on
 a non-complementary pair, with and without -gspecify; the specify paths
-alone delay the outputs; a four-phase pipeline passes a stream of tokens
-through in one period; a damaged AND2 (rails of A swapped) fails; the
-committed views/zadiab_cssal.v is current."""
+alone delay the outputs; each output pin's delay is its own, per edge; a
+four-phase pipeline passes a stream of tokens through in one period; a
+damaged AND2 (rails of A swapped) fails; the committed views/zadiab_cssal.v
+is current."""
 import itertools
 import re
 import shutil
@@ -144,8 +145,8 @@ def test_specify_paths_delay_outputs(tmp_path):
     edge, unless -gspecify turns the specify paths on: then tcq later."""
     cell = _cell("zadiab_cssal_xor2_x1")
     text = verilog.module(cell)
-    bare = text.replace("<= #(tcq) ", "<= ")
-    assert bare.count("<= ") == 2 and "#(tcq)" not in bare
+    bare = re.sub(r"<= #\((?:[^()]|\([^()]*\))*\) ", "<= ", text)
+    assert bare.count("<= ") == 4 and "<= #" not in bare
     assert run_truth(tmp_path, cell, bare, specify=True) == []
     assert any("before tcq" in s for s in
                run_truth(tmp_path, cell, bare, specify=False))
@@ -156,9 +157,31 @@ def test_tcq_is_a_parameter(tmp_path):
     the delay fails the bench that expects the default."""
     cell = _cell("zadiab_cssal_invbuf_x1")
     slow = verilog.module(cell, tcq_ns=2 * TCQ)
-    assert f"parameter real tcq = {2 * TCQ:.3f};" in slow
+    for name in verilog.DELAYS.values():
+        assert f"parameter real {name} = {2 * TCQ:.3f};" in slow
     for specify in (False, True):
         assert run_truth(tmp_path, cell, slow, specify) != []
+
+
+@pytest.mark.parametrize("specify", [False, True], ids=["plain", "specify"])
+def test_each_pin_and_edge_has_its_own_delay(tmp_path, specify):
+    """Y's cell_rise alone doubled: of the valid vectors only those whose Y
+    is 1 come late (Y's return to null too: at its cell_rise after VPC
+    falls); the same arcs for both edges pass."""
+    cell = _cell("zadiab_cssal_and2_x1")
+    _, f = functions.spec(cell)
+    same = {p: {"cell_rise": TCQ, "cell_fall": TCQ} for p in ("Y", "Y_N")}
+    assert run_truth(tmp_path, cell, verilog.module(cell, same),
+                     specify) == []
+    late = {**same, "Y": {"cell_rise": 2 * TCQ, "cell_fall": TCQ}}
+    text = verilog.module(cell, late)
+    assert "(posedge VPC => (Y +: f)) = (y_rise, y_fall);" in text
+    mism = run_truth(tmp_path, cell, text, specify)
+    late_vectors = {"".join(map(str, v)) for v in
+                    itertools.product((0, 1), repeat=2) if f(*v)}
+    valid = {m.group(1) for m in (re.match(r"MISMATCH ([01]+)\b", s)
+                                  for s in mism) if m}
+    assert valid == late_vectors, mism
 
 
 #: (cell, phase, its A input, its B input or None): the pipeline under test.

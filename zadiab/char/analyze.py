@@ -2,20 +2,26 @@
 
 For every cell (bench) and every cycle j >= 1 (cycle 0 warms up):
 
-* function: in the middle of the CUT's hold phase, the rail that should be
-  high is above ``HIGH`` x VDD and the other below ``LOW`` x VDD;
+* value and function: in the middle of the CUT's hold quarter Y above
+  ``HIGH`` x VDD and Y_N below ``LOW`` x VDD is 1, the other way round 0,
+  anything else a failure, as is a value other than the cell's function;
 * energy per cycle drawn from the CUT's own clocks (VPC, DISCHG, EVAL, CX
   of its phase, which only the CUT uses) and from all sixteen clock sources of
   the bench together (drivers and loads included); peak supply current of
   the CUT's VPC and of all clocks together;
-* clock-to-output: from VPC crossing VDD/2 to the rising output crossing
-  VDD/2; output rise time (10 % to 90 %);
+* per output pin Z (Y, Y_N) the arcs of VPC rising (``ARCS``):
+  cell_rise and rise_transition over the cycles whose value of Z is 1 (Z
+  rises), cell_fall and fall_transition over those whose value of Z is 0
+  (Z's logical fall: its complement rises), VDD/2 to VDD/2 and 10 % to
+  90 %; rise_energy and fall_energy, the mean CUT energy of the same two
+  groups of cycles;
 * input pin capacitance: the charge the driver pushes into the pin while it
   rises, over VDD.
 
 The per-transition tables group cycles by the transition (0->0, 0->1,
 1->0, 1->1) of each input; NED and NSD are taken over all cycles' CUT
-energy (zadiab.metrics).
+energy (zadiab.metrics).  docs/characterisation.md, Definitions, is what
+each figure means.
 """
 from __future__ import annotations
 
@@ -27,7 +33,16 @@ from .. import metrics
 from . import clocks
 from .bench import CUT_PHASE, DRIVER_PHASE, METER_C
 
-HIGH, LOW = 0.8, 0.2
+#: An output's value (docs/characterisation.md, Definitions): the high rail
+#: above HIGH x VDD, the low one below LOW x VDD.
+HIGH, LOW = 0.9, 0.1
+#: The low rail must still be below this (x VDD) at the end of the hold
+#: quarter (hold_fails).
+HOLD_LOW = 0.2
+OUTPUTS = ("Y", "Y_N")
+#: The figures of each output pin's arc, s and J.
+ARCS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+        "rise_energy", "fall_energy")
 
 
 def load(path) -> tuple:
@@ -62,8 +77,8 @@ class CellResult:
     e_all: np.ndarray = None      # J per cycle, all twelve clock sources
     p_cut: np.ndarray = None      # A, peak of the CUT's VPC current
     p_all: np.ndarray = None      # A, peak of all clocks' current together
-    tcq: float = None             # s
-    trise: float = None           # s
+    #: output pin -> {ARCS name: s or J, None without such cycles}
+    arcs: dict = field(default_factory=dict)
     cin: dict = field(default_factory=dict)  # pin -> F
     cclk: dict = field(default_factory=dict)  # clock pin -> F (charge/VDD)
     hold: list = None             # hold benches: cycles that lost the hold
@@ -141,22 +156,38 @@ def analyse(t, cols, bench, corner, T, function) -> CellResult:
     r.p_cut = metrics.cycle_peaks(t, -col(f"i_VPC{k}"), T, T, n - 1)
     i_all = sum(-col("i_" + s) for s in all_src)
     r.p_all = metrics.cycle_peaks(t, i_all, T, T, n - 1)
-    # clock to output and rise time (the output that rises in each cycle)
+    # per output pin and edge: the rail that rises in a cycle gives its own
+    # pin's rise and its complement's (logical) fall
     vpc = col(f"v_VPC{k}")
-    tcq, trise = [], []
+    rails = {"Y": y, "Y_N": yn}
+    delay = {1: ([], [], []), 0: ([], [], [])}   # value -> (tcq, tr, cycle)
     for j in range(1, n):
+        v = r.outputs[j - 1]
+        if v is None:
+            continue
         a, bnd = j * T + k * q, j * T + (k + 2) * q
-        out = y if function(*b.vectors[j]) else yn
+        out = rails["Y" if v else "Y_N"]
         t50c = _cross(t, vpc, vdd / 2, a, bnd)
         t50 = _cross(t, out, vdd / 2, a, bnd)
         t10 = _cross(t, out, 0.1 * vdd, a, bnd)
         t90 = _cross(t, out, 0.9 * vdd, a, bnd)
         if None not in (t50c, t50):
-            tcq.append(t50 - t50c)
+            delay[v][0].append(t50 - t50c)
         if None not in (t10, t90):
-            trise.append(t90 - t10)
-    r.tcq = float(np.mean(tcq)) if tcq else None
-    r.trise = float(np.mean(trise)) if trise else None
+            delay[v][1].append(t90 - t10)
+        delay[v][2].append(j)
+
+    def mean(xs):
+        return float(np.mean(xs)) if len(xs) else None
+    for pin in OUTPUTS:
+        up, down = (1, 0) if pin == "Y" else (0, 1)   # Z's value 1, 0
+        r.arcs[pin] = {
+            "cell_rise": mean(delay[up][0]),
+            "rise_transition": mean(delay[up][1]),
+            "cell_fall": mean(delay[down][0]),
+            "fall_transition": mean(delay[down][1]),
+            "rise_energy": mean(r.e_cut[[j - 1 for j in delay[up][2]]]),
+            "fall_energy": mean(r.e_cut[[j - 1 for j in delay[down][2]]])}
     # clock pins: the charge each of the CUT's clocks delivers while it
     # rises, over VDD (an effective capacitance, data averaged)
     wait = ((k + 3) % clocks.PHASES) * q
@@ -185,7 +216,7 @@ def analyse(t, cols, bench, corner, T, function) -> CellResult:
 
 
 def hold_fails(t, cols, bench, corner, T, function) -> list:
-    """Cycles whose low output is not back below LOW x VDD at the end of
+    """Cycles whose low output is not back below HOLD_LOW x VDD at the end of
     the hold phase (the bench's aggressor kicked it late in the hold, when
     only the cross-coupled latch holds it)."""
     q = T / clocks.PHASES
@@ -196,7 +227,7 @@ def hold_fails(t, cols, bench, corner, T, function) -> list:
         te = j * T + (CUT_PHASE + 2) * q - q / 100
         low = yn if function(*b.vectors[j]) else y
         v = float(np.interp(te, t, low))
-        if v > LOW * corner.vdd:
+        if v > HOLD_LOW * corner.vdd:
             bad.append((j, round(v, 3)))
     return bad
 

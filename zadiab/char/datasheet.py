@@ -128,13 +128,18 @@ def page(cell: cdl.Cell, res: dict, area: float) -> str:
         if isinstance(v, list):
             v = float(np.mean(v))
         return f"{v * scale:.{nd}f} {unit}"
+
+    def arc(r, pin, key):
+        v = r.get("arcs", {}).get(pin, {}).get(key)
+        return "-" if v is None else f"{v * 1e9:.2f} ns"
     perf = ""
     for corner, c in CORNERS.items():
         r = res.get(corner, {})
         name = f"{corner} ({c.lib}, {c.vdd} V, {c.temp:g} C)"
         if r:
-            perf += (f"<tr><td>{name}</td><td>{fig(r, 'tcq', 1e9, 'ns', 2)}"
-                     f"</td><td>{fig(r, 'e_cut', 1e15, 'fJ')}</td><td>"
+            perf += (f"<tr><td>{name}</td><td>{arc(r, 'Y', 'cell_rise')}"
+                     f"</td><td>{arc(r, 'Y_N', 'cell_rise')}</td><td>"
+                     f"{fig(r, 'e_cut', 1e15, 'fJ')}</td><td>"
                      f"{max(r['p_cut']) * 1e6:.1f} uA</td><td>{r['ned']:.3f}"
                      f"</td><td>{r['nsd']:.3f}</td></tr>")
     n = cell.name
@@ -157,7 +162,8 @@ transistors drawn; 3.3 V thick-oxide devices.</p>
 <table><tr>{''.join(f'<th>{i}</th>' for i in ins)}<th>Y</th><th>Y_N</th></tr>
 {''.join(truth)}</table></div></div>
 <h2>Performance at 10 MHz (extracted netlist, fan-out 2)</h2>
-<table><tr><th>corner</th><th>VPC to output</th><th>energy / cycle</th>
+<table><tr><th>corner</th><th>VPC to Y rising</th><th>VPC to Y_N rising</th>
+<th>energy / cycle</th>
 <th>peak VPC current</th><th>NED</th><th>NSD</th></tr>{perf}</table>
 <div class="row"><img src="{n}_energy.png"><img src="{n}_current.png"></div>
 </body></html>

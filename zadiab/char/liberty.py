@@ -15,12 +15,18 @@ cell's phase; their timing is zadiab.char.clocks').  At the nominal power-clock 
 * setup and hold of every data pin against VPC rising: the input must be
   valid from the start of the evaluate phase to its end, a quarter period
   apart; VPC crosses VDD/2 in the middle, so both are T/8;
-* VPC rising to Y/Y_N: the measured clock-to-output delay (VDD/2 to VDD/2)
-  and output transition, so the output is valid within the evaluate phase
-  and the next phase (T/4 later) reads it: one phase of latency;
+* VPC rising to each output pin Y and Y_N, per edge: cell_rise and
+  rise_transition over the cycles whose value of the pin is 1, cell_fall
+  and fall_transition over those whose value is 0 (a dual-rail pin's
+  logical fall, which its complement's rise shows), VDD/2 to VDD/2 and 10 %
+  to 90 % (docs/characterisation.md, Definitions); the output is valid
+  within the evaluate phase and the next phase (T/4 later) reads it: one
+  phase of latency;
 * pin capacitances: measured input charge over VDD;
-* internal power: the mean energy per cycle drawn from the cell's own clocks
-  (VPC, DISCHG, EVAL and CX together), on VPC's rising edge;
+* internal power of each output pin on VPC rising: rise_power and
+  fall_power, the mean energy per cycle drawn from the cell's own clocks
+  (VPC, DISCHG, EVAL and CX together) over the cycles whose value of the
+  pin is 1 and 0;
 * the DISCHG and CX pulses: their width (at VDD/2) as the pins'
   ``min_pulse_width_high``, and the waveforms of all four clock pins, from
   ``zadiab.char.clocks``, in the library's header comment (Liberty has no
@@ -50,7 +56,16 @@ CORNERS = ("typ", "slow", "fast")
 VIEWS = ROOT / "views"
 TABLE = VIEWS / "zadiab_char.json"
 #: Decimals kept of each figure (ns, pF, pJ): the one rounding of the views.
-ROUND = {"tcq": 4, "trise": 4, "cap": 5, "energy": 4}
+ROUND = {"time": 4, "cap": 5, "energy": 4}
+#: An output pin's figures in the table: name -> (analyze.ARCS name, scale
+#: to ns or pJ, ROUND key).
+ARC_KEYS = {"cell_rise": ("cell_rise", 1e9, "time"),
+            "rise_transition": ("rise_transition", 1e9, "time"),
+            "cell_fall": ("cell_fall", 1e9, "time"),
+            "fall_transition": ("fall_transition", 1e9, "time"),
+            "rise_power": ("rise_energy", 1e12, "energy"),
+            "fall_power": ("fall_energy", 1e12, "energy")}
+OUTPUTS = ("Y", "Y_N")
 
 
 def lib_name(corner: str) -> str:
@@ -76,10 +91,10 @@ def table(char_dir: Path = BUILD / "char") -> dict:
         for name, r in sorted(res.items()):
             e = sum(r["e_cut"]) / len(r["e_cut"])
             cells[name] = {
-                "tcq": round(r["tcq"] * 1e9, ROUND["tcq"]) if r["tcq"]
-                else None,
-                "trise": round(r["trise"] * 1e9, ROUND["trise"])
-                if r["trise"] else None,
+                "arcs": {pin: {k: None if r["arcs"][pin][a] is None else
+                               round(r["arcs"][pin][a] * x, ROUND[d])
+                               for k, (a, x, d) in ARC_KEYS.items()}
+                         for pin in OUTPUTS},
                 "cin": {k: round(v * 1e12, ROUND["cap"])
                         for k, v in sorted(r["cin"].items())},
                 "cclk": {k: round(v * 1e12, ROUND["cap"])
@@ -142,9 +157,6 @@ def clocking_comment(T: float) -> list:
 def cell_text(cell, res: dict, area: float, T: float) -> list:
     """One cell from its row of the table (ns, pF, pJ)."""
     setup = hold = T / 8 * 1e9
-    tcq = res["tcq"] or setup
-    tr = res["trise"] or setup
-    energy_pj = res["energy"]
     pin_dir = cell.pininfo
     out = [f"  cell ({cell.name}) {{",
            f"    area : {_f(area, 3)};",
@@ -165,11 +177,6 @@ def cell_text(cell, res: dict, area: float, T: float) -> list:
             if p in ("DISCHG", "CX"):
                 out.append("      min_pulse_width_high : "
                            f"{_f(pulse_width(p, T))};")
-            if p == "VPC":
-                out += ["      internal_power () {",
-                        "        " + _scalar("rise_power", energy_pj),
-                        "        " + _scalar("fall_power", 0.0),
-                        "      }"]
             out.append("    }")
         elif pin_dir[p] == "I":
             c = res["cin"].get(p, 0.0)
@@ -186,17 +193,25 @@ def cell_text(cell, res: dict, area: float, T: float) -> list:
             out.append("    }")
         else:
             fn = "IQ" if p == "Y" else "IQN"
+            arc = res["arcs"][p]
+
+            def tables(keys):
+                # an edge the pin never makes (the tie's) has no table
+                return ["        " + _scalar(k, arc[k]) for k in keys
+                        if arc[k] is not None]
             out += [f"    pin ({p}) {{", "      direction : output;",
                     f'      function : "{fn}";',
                     '      related_power_pin : VNW;',
                     '      related_ground_pin : VSS;',
                     "      timing () {", '        related_pin : "VPC";',
-                    "        timing_type : rising_edge;",
-                    "        " + _scalar("cell_rise", tcq),
-                    "        " + _scalar("cell_fall", tcq),
-                    "        " + _scalar("rise_transition", tr),
-                    "        " + _scalar("fall_transition", tr),
-                    "      }", "    }"]
+                    "        timing_type : rising_edge;"]
+            out += tables(("cell_rise", "rise_transition", "cell_fall",
+                           "fall_transition"))
+            out += ["      }",
+                    "      internal_power () {",
+                    '        related_pin : "VPC";']
+            out += tables(("rise_power", "fall_power"))
+            out += ["      }", "    }"]
     out.append("  }")
     return out
 
@@ -291,22 +306,32 @@ if __name__ == "__main__":
 
 
 def timing(path: Path) -> dict:
-    """Per cell: clock-to-output, setup and hold (ns) read back from one of
-    our Liberty files, for the Verilog views' specify blocks."""
+    """Per cell: each output pin's cell_rise and cell_fall (ns, None for an
+    edge the pin never makes), setup and hold (ns) read back from one of our
+    Liberty files, for the Verilog views' specify blocks."""
     import re
     text = Path(path).read_text()
+
+    def value(body, kind):
+        m = re.search(kind + r' \(scalar\) \{ values \("([\d.]+)"\)', body)
+        return float(m.group(1)) if m else None
     out = {}
     for m in re.finditer(r"cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
         body = m.group(2)
-        tcq = re.search(r'timing_type : rising_edge;\s*cell_rise \(scalar\) '
-                        r'\{ values \("([\d.]+)"\)', body)
-        setup = re.search(r'timing_type : setup_rising;\s*rise_constraint '
-                          r'\(scalar\) \{ values \("([\d.]+)"\)', body)
-        hold = re.search(r'timing_type : hold_rising;\s*rise_constraint '
-                         r'\(scalar\) \{ values \("([\d.]+)"\)', body)
-        out[m.group(1)] = {"tcq": float(tcq.group(1)),
-                           "setup": float(setup.group(1)) if setup else None,
-                           "hold": float(hold.group(1)) if hold else None}
+        setup = re.search(r"timing_type : setup_rising;(.*?)\n      \}",
+                          body, re.S)
+        hold = re.search(r"timing_type : hold_rising;(.*?)\n      \}", body,
+                         re.S)
+        row = {"setup": value(setup.group(1), "rise_constraint")
+               if setup else None,
+               "hold": value(hold.group(1), "rise_constraint")
+               if hold else None}
+        for pin in OUTPUTS:
+            arc = re.search(r"pin \(" + pin + r"\) \{.*?timing_type : "
+                            r"rising_edge;(.*?)\n      \}", body, re.S)
+            row[pin] = {k: value(arc.group(1), k)
+                        for k in ("cell_rise", "cell_fall")}
+        out[m.group(1)] = row
     return out
 
 

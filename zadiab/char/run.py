@@ -144,7 +144,7 @@ def to_json(r: analyze.CellResult) -> dict:
         "e_eval": r.e_eval.tolist(), "e_cx": r.e_cx.tolist(),
         "e_all": r.e_all.tolist(),
         "p_cut": r.p_cut.tolist(), "p_all": r.p_all.tolist(),
-        "tcq": r.tcq, "trise": r.trise, "cin": r.cin, "cclk": r.cclk,
+        "arcs": r.arcs, "cin": r.cin, "cclk": r.cclk,
         "ned": r.ned, "nsd": r.nsd,
         "by_transition": {f"{k[0]} {k[1]}": v for k, v in
                           r.by_transition().items()},

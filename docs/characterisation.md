@@ -15,9 +15,11 @@ typed by hand from a simulation.
 typical and the slow corner (10 MHz, one ngspice session per corner, in
 parallel): the function in every cycle, the outputs against the committed
 Verilog model driven by Icarus with the same vectors
-(`zadiab/char/equiv.py`), the clock-to-output arc against the committed
-table; and the damaged copies (crossed rails of AND2, exchanged inputs of
-MUX2, a cut latch gate, a halved table entry), which must fail.
+(`zadiab/char/equiv.py`), each output pin's clock-to-output arcs
+(cell_rise, cell_fall) against the committed table; and the damaged copies
+(crossed rails of AND2, exchanged inputs of MUX2, a cut latch gate, a halved
+table entry, one delay for both edges of the 2N-2N2P AND2), which must
+fail.
 
 ## Clocking
 
@@ -186,11 +188,14 @@ and the net that differ; `reports/coupling.csv` and `reports/security.md`
 list, per pair, the worst net and how many are off.
 
 Checks per cycle: the output levels in the middle of the hold phase
-(function), energy drawn from each clock (`zadiab/metrics.py`), peak
-current, clock-to-output (VPC at VDD/2 to the rising output at VDD/2) and
-the input pins' charge.  The hold check (test only) adds a 5 fF kick onto
-both outputs late in the hold phase, when Eval and the inputs are down and
-only the cross-coupled latch holds the low output.
+(value and function), energy drawn from each clock (`zadiab/metrics.py`),
+peak current, clock-to-output and transition of the output that rises
+(each output pin's cell_rise and, from its complement, cell_fall:
+Definitions) and the input pins' charge.  The hold check (test only) adds a
+5 fF kick onto both outputs late in the hold phase, when Eval and the inputs
+are down and only the cross-coupled latch holds the low output; the low
+output must be back below 0.2 VDD at the end of the hold quarter
+(`analyze.HOLD_LOW`).
 
 ## Definitions
 
@@ -248,8 +253,9 @@ characterisation's figures are first rounded into
 precision is set) and the Liberty files are generated from that table
 alone: `tests/test_liberty.py` regenerates them and compares every line with
 the committed files (a copy with any one delay halved fails), and
-`tests/test_char.py` re-simulates every cell's clock-to-output arc at typ
-and slow and compares it with the table (10 %).  A cell is a flip-flop clocked by the rising edge
+`tests/test_char.py` re-simulates every cell's clock-to-output arcs at typ
+and slow and compares each output pin's cell_rise and cell_fall with the
+table (10 %).  A cell is a flip-flop clocked by the rising edge
 of VPC (VPC, DISCHG, EVAL and CX are all clock pins of its phase); `next_state`
 is the cell's function of its true inputs, Y is `IQ` and Y_N `IQN`.  At the
 nominal 10 MHz:
@@ -257,9 +263,17 @@ nominal 10 MHz:
 * setup and hold of every data pin against VPC rising: T/8 each (the inputs
   must be valid over the whole evaluate quarter, and VPC crosses VDD/2 in
   its middle);
-* VPC rising to Y/Y_N: the measured clock-to-output and output transition
-  (one figure for both edges: the outputs are a dual-rail pair, one rises
-  while the other stays low);
+* VPC rising to Y and to Y_N, each output pin with its own timing group
+  (`rising_edge`): cell_rise and rise_transition over the cycles whose value
+  of the pin is 1, cell_fall and fall_transition over those whose value is
+  0, which its complement's rise shows (the logical fall of a dual-rail
+  output: Definitions).  A pin's cell_rise is its complement's cell_fall
+  (the same cycles); they differ between edges where the rails do (the
+  2N-2N2P AND2: series pull-down on Y_N, parallel on Y).  An edge a pin
+  never makes (the tie's Y never falls) has no table.  In
+  `views/zadiab_char.json` a cell's row holds `cin`, `cclk`, `energy` and
+  `arcs` = {Y, Y_N: {cell_rise, rise_transition, cell_fall,
+  fall_transition (ns), rise_power, fall_power (pJ)}};
 * pin capacitance: measured input charge over VDD; clock pins: the charge
   each clock delivers while it rises, over VDD (`analyze.py` reads each
   pulse's rise from `CX_PULSE` and `DISCHG_PULSE`);
@@ -267,8 +281,12 @@ nominal 10 MHz:
   `min_pulse_width_high`, and the four clock pins' waveforms (from
   `zadiab/char/clocks.py`) in the library's header comment: Liberty has no
   attribute for one clock pin's edges against another's;
-* internal power on VPC rising: the mean energy per cycle from the cell's
-  three clocks (energy unit pJ = 1 V x 1 pF).
+* internal power of each output pin on VPC rising (`related_pin` VPC):
+  rise_power and fall_power, the mean energy per cycle from the cell's own
+  clocks over the cycles whose value of the pin is 1 and 0 (Definitions;
+  energy unit pJ = 1 V x 1 pF).  Each is the whole cell's energy of such a
+  cycle, and in every cycle one pin rises while the other (logically)
+  falls: a power tool that adds both pins' events counts a cycle twice.
 
 OpenSTA times a pipeline with one clock per phase, a quarter period apart
 (`zadiab/openroad/sta_chain.tcl`, `tests/data/chain4.v`).
@@ -276,9 +294,11 @@ OpenSTA times a pipeline with one clock per phase, a quarter period apart
 ## Verilog
 
 `zadiab/verilog.py`: per cell, at the rising edge of VPC the inputs are
-sampled; after the Liberty's clock-to-output, Y = f and Y_N = !f (x when an
-input pair is not complementary); at the falling edge both return to 0 (the
-null token of a recovered stage).  The `specify` block carries the same
-delays and the setup/hold checks, so the Verilog and Liberty views have the
-same one-phase latency.  The block flow checks a netlist's function on these
+sampled; Y = f and Y_N = !f (x when an input pair is not complementary),
+each output pin after the Liberty's arc for its value (Y's cell_rise when Y
+is 1, its cell_fall when Y is 0; Y_N's likewise); at the falling edge both
+return to 0 (the null token of a recovered stage), each its cell_rise
+later.  The `specify` block carries the same delays (rise, fall) per pin
+and the setup/hold checks, so the Verilog and Liberty views have the same
+one-phase latency.  The block flow checks a netlist's function on these
 views in Icarus Verilog (`zadiab/block/logic.py`, `make block REFERENCE=`).
