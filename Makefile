@@ -11,7 +11,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all venv build views char security mismatch datasheets drc lvs qa gallery test report docs clean block demo shuttle buildtime shortfalls release tools kitxor
+.PHONY: all venv build views char security mismatch datasheets drc lvs qa gallery test report docs clean block demo shuttle buildtime shortfalls release tools kitxor verification
 all: build
 
 $(STAMP): requirements.txt
@@ -82,6 +82,16 @@ tools:
 # (reports/balancing.csv)
 security: char reports/balancing.csv
 	$(PY) -m zadiab.char.security
+
+# reports/verification.md and verification.csv: the committed Liberty views
+# and reports/security.csv against an independent bench (zadiab/verify/:
+# its own decks, stimulus and measurements), every cell with logic at typ
+# and slow, three at fast; then reports/shortfalls.md, which lists what
+# does not agree
+verification: $(LIB_STAMP)
+	$(PY) -m zadiab.char.pex
+	$(PY) -m zadiab.verify
+	$(PY) -m zadiab.shortfalls
 
 # reports/balancing.csv: every balanced CSSAL cell with and without its
 # balancing devices (sized schematics), redone when a netlist, the template

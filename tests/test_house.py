@@ -5,6 +5,8 @@ files the repository never holds are ignored by git."""
 import re
 from pathlib import Path
 
+import pytest
+
 from zadiab.char import bench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,3 +64,35 @@ def test_a_wall_clock_limit_is_found():
     assert _wall_clock_limits('subprocess.run(["magic"], timeout=600)') == \
         ["timeout=600"]
     assert _wall_clock_limits("ex.map(f, jobs)") == []
+
+
+#: An import of the characterisation: absolute or relative (``..char``).
+_CHAR_IMPORT = re.compile(r"^\s*(?:from\s+(?:zadiab\.char\b|\.\.char\b|"
+                          r"\.\.\s+import\s+(?:[\w\s,()]*\b)?char\b)|"
+                          r"import\s+zadiab\.char\b)", re.M)
+
+
+def _char_imports(text: str) -> list:
+    return [m.group(0).strip() for m in _CHAR_IMPORT.finditer(text)]
+
+
+def test_the_verification_bench_imports_nothing_of_the_characterisation():
+    # zadiab/verify checks the characterisation: written apart from it
+    found = {}
+    files = sorted((ROOT / "zadiab" / "verify").rglob("*.py"))
+    assert len(files) >= 5
+    for p in files:
+        hits = _char_imports(p.read_text())
+        if hits:
+            found[str(p.relative_to(ROOT))] = hits
+    assert found == {}
+
+
+@pytest.mark.parametrize("line", [
+    "from zadiab.char import bench", "from ..char.clocks import CX_PULSE",
+    "import zadiab.char.bench as b", "from .. import arch, char",
+    "    from zadiab.char.liberty import lib_path"])
+def test_an_import_of_the_characterisation_is_found(line):
+    assert _char_imports(f"import numpy\n{line}\n") != []
+    assert _char_imports("from ..arch import PHASES\nfrom . import deck\n"
+                         "from .. import cdl, functions\n") == []

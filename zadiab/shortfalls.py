@@ -240,8 +240,37 @@ def block_loops() -> list:
              "not give", "zadiab/block/logic.py")]
 
 
+def verification(reports: Path = REPORTS) -> list:
+    """Entries of the committed views and security report that the
+    independent bench does not confirm (reports/verification.csv, made by
+    ``make verification``): one row per entry and corner, naming the
+    cells."""
+    from .verify.compare import FAIL
+    from .verify.report import entry_kind
+    where = "reports/verification.csv"
+    target = ("committed value within the tolerance of the independent "
+              "bench (docs/specification.md)")
+    rows = _rows(reports / "verification.csv")
+    if not rows:
+        return [("Independent verification of the views", target,
+                 "not run", where)]
+    bad = {}
+    for r in rows:
+        if r["verdict"] == FAIL:
+            key = (entry_kind(r["entry"]), r["corner"])
+            bad.setdefault(key, []).append(r)
+    out = []
+    for (kind, corner), rs in sorted(bad.items()):
+        out.append((f"Independent check of {kind} ({corner})", target,
+                    "; ".join(f"`{r['cell']}` {r['entry']} {r['committed']}"
+                              f" / {r['independent'] or '-'}" for r in rs),
+                    where))
+    return out
+
+
 FIGURES = (cssal_security, schematic_balance, syal_security, coupling,
-           build_time, setup_hold, sbox, mismatch, block_loops)
+           build_time, setup_hold, sbox, mismatch, block_loops,
+           verification)
 
 
 def rows() -> list:

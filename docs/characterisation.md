@@ -9,6 +9,7 @@ typed by hand from a simulation.
 | `make views` | `views/zadiab.lef`, `views/zadiab_char.json`, `views/zadiab_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`, `views/zadiab_<style>.v` | after `char` |
 | `make security` | `reports/security.md`, `reports/security.csv`, `reports/coupling.csv` | about 1 min after `char` |
 | `make datasheets` | `build/datasheets/<cell>.html` (+ PNG) | a few minutes |
+| `make verification` | the committed Liberty views and `reports/security.csv` against the independent bench (`zadiab/verify/`, below): `reports/verification.md`, `reports/verification.csv`, then `reports/shortfalls.md` | see "Independent verification" |
 | `make shortfalls` | `reports/shortfalls.md` from the committed measurements | seconds |
 
 `make test` simulates every cell with logic on its extracted netlist at the
@@ -237,6 +238,37 @@ fractions of the corner's VDD.
   clock's source delivers while it rises (VPC and EVAL: the evaluate
   quarter; DISCHG and CX: their pulses' rising ramps, `clocks.DISCHG_PULSE`,
   `clocks.CX_PULSE`), over VDD.
+
+## Independent verification
+
+`zadiab/verify/` measures every figure of the Definitions again, written
+from this page alone and importing nothing of `zadiab/char/`
+(`tests/test_house.py` checks): the same bench (CUT on phase 1, drivers on
+phase 0, two loads on phase 2, extracted, the documented corners, 10 MHz)
+with its own parts.
+
+* `stimulus.py`: the four clocks as breakpoints in fractions of T (the
+  Clocking table's times), the ideal phase-3-shaped data, and the vectors:
+  an Eulerian circuit of all ordered pairs of input vectors (Hierholzer's
+  algorithm, successors taken from the highest vector down), not the de
+  Bruijn sequence; cycle 0 holds its start, which is also its end.
+* `deck.py`: one circuit file per cell, one ngspice session per corner for
+  all its cells (its own folder under `build/verify/`), each run written as
+  a binary rawfile; `raw.py` reads it.
+* `measure.py`: every figure of the Definitions from the raw waveforms;
+  the energy integrates v x i in numpy, exact for v and i linear between
+  the simulator's time points (no energy meter).
+* `compare.py`: parses the committed Liberty files (`liberty.py`; per output
+  pin its `rising_edge` timing and its own `internal_power`, else the VPC
+  pin's) and `reports/security.csv` and compares every entry within
+  `TOLERANCES` (`docs/specification.md`); `report.py` writes
+  `reports/verification.md` and `.csv`.  An entry that fails is a row of
+  `reports/shortfalls.md`.
+
+Every cell with logic at typ and slow, and INV x1 (CSSAL), AND2 (2N-2N2P)
+and XOR2 (CSSAL) at fast: `make verification`, and `tests/test_verify.py`
+once per test session, which asserts that every failing comparison is a
+listed shortfall and that damaged copies of the committed files fail.
 
 ## Liberty
 

@@ -16,6 +16,16 @@ compares every value with its code).  A limit not yet met is a row of
 | SyAL NED below ECRL's | 4 x | `zadiab.shortfalls: SYAL_NED_FACTOR` | extracted, the same bench, typ 1 and 10 MHz and slow 10 MHz (`reports/security.csv`) |
 | twin coupling, absolute | 0.05 fF | `zadiab.char.coupling: TOL_F * 1e15` | every twin pair's capacitance to every other net, extracted (`reports/coupling.csv`) |
 | twin coupling, relative | 5 % | `zadiab.char.coupling: TOL_REL * 100` | as above: the larger of the two terms is the limit |
+| verification: delays | 10 % | `zadiab.verify.compare: TOLERANCES["delay"][0] * 100` | every Liberty `cell_rise` and `cell_fall` of Y and Y_N against the independent bench (`zadiab/verify/`, `reports/verification.csv`), of the bench's figure |
+| verification: transitions | 10 % | `zadiab.verify.compare: TOLERANCES["transition"][0] * 100` | every `rise_transition` and `fall_transition`, as above |
+| verification: internal power | 10 % | `zadiab.verify.compare: TOLERANCES["internal_power"][0] * 100` | every `rise_power` and `fall_power`, as above |
+| verification: pin capacitances | 10 % | `zadiab.verify.compare: TOLERANCES["capacitance"][0] * 100` | every input rail's and clock pin's `capacitance`, as above |
+| verification: energies | 10 % | `zadiab.verify.compare: TOLERANCES["energy"][0] * 100` | `mean_e_fj`, `min_e_fj`, `max_e_fj` of `reports/security.csv` (10 MHz), as above; the committed min <= mean <= max besides |
+| verification: peak VPC current | 10 % | `zadiab.verify.compare: TOLERANCES["peak"][0] * 100` | `peak_vpc_ua`, as above |
+| verification: NED, relative | 25 % | `zadiab.verify.compare: TOLERANCES["ned"][0] * 100` | `ned`, as above; passes within either NED term |
+| verification: NED, absolute | 0.003 | `zadiab.verify.compare: TOLERANCES["ned"][1]` | as above |
+| verification: NSD, relative | 25 % | `zadiab.verify.compare: TOLERANCES["nsd"][0] * 100` | `nsd`, as above; passes within either NSD term |
+| verification: NSD, absolute | 0.001 | `zadiab.verify.compare: TOLERANCES["nsd"][1]` | as above |
 
 ## Twin coupling
 
