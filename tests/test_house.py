@@ -1,7 +1,9 @@
 """House rules the checks rely on: every ngspice run is one thread
 (OMP_NUM_THREADS=1) with the kit's PDK, every module that starts ngspice
-takes its environment from the one place that sets it, and the generated
-files the repository never holds are ignored by git."""
+takes its environment from the one place that sets it (the
+characterisation's, or the independent bench's own), the generated files
+the repository never holds are ignored by git, and the independent bench
+(zadiab/verify) imports nothing of the characterisation."""
 import re
 from pathlib import Path
 

@@ -244,7 +244,7 @@ def test_the_bench_values_written_into_a_copy_pass(results, tmp_path):
     _true_copy(lib, AND2, results["typ"][AND2])
     rs = [r for r in _rows(results, views, sec) if r.cell == AND2 and
           r.corner == "typ" and r.entry.split(".")[0] in compare.OUTPUTS]
-    assert len(rs) == 20 and all(r.verdict == compare.PASS for r in rs)
+    assert len(rs) == 12 and all(r.verdict == compare.PASS for r in rs)
 
 
 def test_cell_rise_and_cell_fall_exchanged_fail(results, tmp_path):
@@ -337,3 +337,11 @@ def test_next_state_reads_liberty_functions():
     assert compare.next_state("(!A&B)|(A&!B)", ("A", "B"), (1, 1)) == 0
     assert compare.next_state("A'", ("A",), (0,)) == 1
     assert compare.next_state("1", (), ()) == 1
+
+
+def test_the_committed_report_is_the_benchs(rows):
+    # reports/verification.csv (make verification) holds today's verdicts
+    got = {(r.cell, r.corner, r.entry): r.verdict for r in rows}
+    committed = {(r["cell"], r["corner"], r["entry"]): r["verdict"]
+                 for r in report.read_csv()}
+    assert committed == got

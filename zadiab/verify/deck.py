@@ -24,8 +24,11 @@ from . import stimulus as st
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
-#: Largest time step as a fraction of T: a CX ramp (T/64) gets 16 steps.
-STEPS = 1000
+#: Largest time step as a fraction of T: a CX ramp (T/64) gets 9 steps.
+#: Against T/3000 the energies differ by under 2 %, NED by 0.001 (CSSAL
+#: AND2, typ), well inside the comparison's tolerances; T/1000 costs 25 %
+#: more time.
+STEPS = 600
 #: Integration methods in the order tried: a bench whose run stops short is
 #: run again with the next (trapezoidal first: Gear's step collapses on
 #: ECRL's first VPC edge; Gear where the trapezoidal rule rings).

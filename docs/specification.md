@@ -27,6 +27,23 @@ compares every value with its code).  A limit not yet met is a row of
 | verification: NSD, relative | 25 % | `zadiab.verify.compare: TOLERANCES["nsd"][0] * 100` | `nsd`, as above; passes within either NSD term |
 | verification: NSD, absolute | 0.001 | `zadiab.verify.compare: TOLERANCES["nsd"][1]` | as above |
 
+## Independent verification
+
+Every entry of the committed Liberty views and every security figure of
+`reports/security.csv` must agree with the independent bench
+(`zadiab/verify/`, `docs/characterisation.md`, "Independent
+verification") within the rows above: the difference at most the relative
+term times the bench's figure, or the absolute term where one is given
+(NED and NSD: 0.004 against 0.006 is not a 50 % error), whichever is
+larger; the committed min, mean and max energy also in that order.  Tight
+enough that a value off by a factor of 2, a rise given for a fall, Y's
+figure given for Y_N's on a cell whose rails differ (2N-2N2P AND2) and a
+min given for a max all fail (`tests/test_verify.py`, damaged copies);
+loose enough for what two benches with different stimulus orders and
+energy integrations legitimately differ by (about 1 % on the energies,
+under 5 % on the smallest pin capacitances).  An entry that does not
+agree is a row of `reports/shortfalls.md`.
+
 ## Twin coupling
 
 Twins are the nets that stand in for each other when the data change:
