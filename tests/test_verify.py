@@ -110,20 +110,31 @@ def _verdict(rows, cell, corner, entry):
     return got[0]
 
 
-def _set_lib(path, cell, pin, attr, value, table=True):
+def _set_lib(path, cell, pin, attr, value):
     """A Liberty copy with one value of a cell's pin replaced."""
+    _set_many(path, cell, {(pin, attr): value})
+
+
+def _set_many(path, cell, values):
+    """A Liberty copy with values {(pin, attr): value} of a cell replaced
+    (one reading of the file)."""
     lib, text = liberty.read(path)
-    g = lib.one("cell", cell).one("pin", pin)
-    if attr in compare.TIMING:
-        g = next(t for t in g.find("timing")
-                 if t.value("timing_type") == "rising_edge")
-        _, s, e = liberty.scalar(g, attr)
-    elif attr in compare.POWER:
-        _, s, e = liberty.scalar(compare._power(lib.one("cell", cell), pin),
-                                 attr)
-    else:
-        _, s, e = g.attrs[attr]
-    path.write_text(text[:s] + f"{value:.7f}" + text[e:])
+    g = lib.one("cell", cell)
+    spans = []
+    for (pin, attr), value in values.items():
+        p = g.one("pin", pin)
+        if attr in compare.TIMING:
+            t = next(t for t in p.find("timing")
+                     if t.value("timing_type") == "rising_edge")
+            _, s, e = liberty.scalar(t, attr)
+        elif attr in compare.POWER:
+            _, s, e = liberty.scalar(compare._power(g, pin), attr)
+        else:
+            _, s, e = p.attrs[attr]
+        spans.append((s, e, f"{value:.7f}"))
+    for s, e, v in sorted(spans, reverse=True):
+        text = text[:s] + v + text[e:]
+    path.write_text(text)
 
 
 def _set_csv(path, cell, corner, column, value):
@@ -139,12 +150,12 @@ def _set_csv(path, cell, corner, column, value):
         w.writerows(table)
 
 
-#: (entry, where it lives, kind of tolerance) of one passing entry a type
-LIB_ENTRIES = [("Y", "cell_rise", "delay"),
-               ("Y", "rise_transition", "transition"),
-               ("Y", "rise_power", "internal_power"),
-               ("A", "capacitance", "capacitance"),
-               ("VPC", "capacitance", "capacitance")]
+#: (pin, entry, kind of tolerance): every entry type of the Liberty
+LIB_ENTRIES = [(pin, attr, kind) for pin in ("Y", "Y_N") for attr, kind in
+               list(compare.TIMING.items()) +
+               [(p, "internal_power") for p in compare.POWER]] + \
+    [(pin, "capacitance", "capacitance") for pin in
+     ("A", "A_N") + compare.CLOCKS]
 CSV_ENTRIES = [("mean_e_fj", "energy"), ("min_e_fj", "energy"),
                ("max_e_fj", "energy"), ("ned", "ned"), ("nsd", "nsd"),
                ("peak_vpc_ua", "peak")]
@@ -162,17 +173,21 @@ def _past(kind, x, sign, factor):
                          ids=[f"{p}.{a}" for p, a, _ in LIB_ENTRIES])
 def test_a_liberty_value_just_past_its_tolerance_fails(
         results, tmp_path, pin, attr, kind, sign):
+    # on a copy whose INV holds the bench's own per-pin figures (today's
+    # views share one arc and one internal power between Y and Y_N)
     views, sec = _copies(tmp_path)
     lib = views / report.LIBS["typ"]
+    typ = {"typ": results["typ"]}
+    _true_copy(lib, INV, results["typ"][INV])
     entry = f"{pin}.{attr}"
-    base = _verdict(_rows(results, views, sec), INV, "typ", entry)
+    base = _verdict(_rows(typ, views, sec), INV, "typ", entry)
     assert base.verdict == compare.PASS
     x = base.independent
     _set_lib(lib, INV, pin, attr, _past(kind, x, sign, 0.9))
-    assert _verdict(_rows(results, views, sec), INV, "typ",
+    assert _verdict(_rows(typ, views, sec), INV, "typ",
                     entry).verdict == compare.PASS
     _set_lib(lib, INV, pin, attr, _past(kind, x, sign, 1.1))
-    assert _verdict(_rows(results, views, sec), INV, "typ",
+    assert _verdict(_rows(typ, views, sec), INV, "typ",
                     entry).verdict == compare.FAIL
 
 
@@ -233,9 +248,10 @@ def _true_copy(path, cell, rec):
                     '        fall_power (scalar) { values ("0"); }\n'
                     '      }\n' + text[at:])
     path.write_text(text)
-    for pin in compare.OUTPUTS:
-        for attr in list(compare.TIMING) + list(compare.POWER):
-            _set_lib(path, cell, pin, attr, rec["pins"][pin][attr])
+    _set_many(path, cell, {(pin, attr): rec["pins"][pin][attr]
+                           for pin in compare.OUTPUTS
+                           for attr in list(compare.TIMING) +
+                           list(compare.POWER)})
 
 
 def test_the_bench_values_written_into_a_copy_pass(results, tmp_path):
@@ -266,9 +282,10 @@ def test_y_and_y_n_senses_exchanged_fail(results, tmp_path):
     lib = views / report.LIBS["typ"]
     rec = results["typ"][AND2]
     _true_copy(lib, AND2, rec)
-    for pin, other in (("Y", "Y_N"), ("Y_N", "Y")):
-        for attr in list(compare.TIMING) + list(compare.POWER):
-            _set_lib(lib, AND2, pin, attr, rec["pins"][other][attr])
+    _set_many(lib, AND2, {(pin, attr): rec["pins"][other][attr]
+                          for pin, other in (("Y", "Y_N"), ("Y_N", "Y"))
+                          for attr in list(compare.TIMING) +
+                          list(compare.POWER)})
     rs = [r for r in _rows(results, views, sec) if r.cell == AND2 and
           r.corner == "typ" and r.verdict == compare.FAIL]
     assert {"Y.rise_power", "Y_N.rise_power", "Y.cell_rise",

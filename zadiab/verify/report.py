@@ -16,13 +16,23 @@ from pathlib import Path
 
 from ..library import ROOT
 from . import compare, run
+from . import stimulus as st
 
 REPORTS = ROOT / "reports"
 CSV = REPORTS / "verification.csv"
 MD = REPORTS / "verification.md"
 VIEWS = ROOT / "views"
-LIBS = {"typ": "zadiab_typ_3p30V_25C.lib", "slow": "zadiab_slow_3p00V_125C.lib",
-        "fast": "zadiab_fast_3p60V_m40C.lib"}
+
+
+def lib_file(corner: st.Corner) -> str:
+    """The committed Liberty file of a corner, named by its conditions:
+    zadiab_<corner>_<V>V_<T>C.lib, a decimal point as p, a minus as m."""
+    v = f"{corner.vdd:.2f}".replace(".", "p")
+    t = f"{corner.temp:g}".replace("-", "m")
+    return f"zadiab_{corner.name}_{v}V_{t}C.lib"
+
+
+LIBS = {k: lib_file(c) for k, c in st.CORNERS.items()}
 FIELDS = ("cell", "corner", "entry", "committed", "independent", "ratio",
           "verdict", "source")
 

@@ -9,7 +9,7 @@ typed by hand from a simulation.
 | `make views` | `views/zadiab.lef`, `views/zadiab_char.json`, `views/zadiab_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`, `views/zadiab_<style>.v` | after `char` |
 | `make security` | `reports/security.md`, `reports/security.csv`, `reports/coupling.csv` | about 1 min after `char` |
 | `make datasheets` | `build/datasheets/<cell>.html` (+ PNG) | a few minutes |
-| `make verification` | the committed Liberty views and `reports/security.csv` against the independent bench (`zadiab/verify/`, below): `reports/verification.md`, `reports/verification.csv`, then `reports/shortfalls.md` | see "Independent verification" |
+| `make verification` | the committed Liberty views and `reports/security.csv` against the independent bench (`zadiab/verify/`, below): `reports/verification.md`, `reports/verification.csv`, then `reports/shortfalls.md` | 494 s on 2 cores (`taskset -c 6,7`) |
 | `make shortfalls` | `reports/shortfalls.md` from the committed measurements | seconds |
 
 `make test` simulates every cell with logic on its extracted netlist at the
@@ -268,7 +268,10 @@ with its own parts.
 Every cell with logic at typ and slow, and INV x1 (CSSAL), AND2 (2N-2N2P)
 and XOR2 (CSSAL) at fast: `make verification`, and `tests/test_verify.py`
 once per test session, which asserts that every failing comparison is a
-listed shortfall and that damaged copies of the committed files fail.
+listed shortfall and that damaged copies of the committed files fail.  The
+bench takes 494 s on 2 cores (the typ and slow sessions side by side, then
+fast; at most T/600 a time step); `tests/test_verify.py` as a whole, the
+library build and extraction in its fixture included, 9.4 min.
 
 ## Liberty
 
