@@ -88,3 +88,25 @@ def test_syal_just_past_its_factor_below_ecrl_is_not_listed(tmp_path):
     f = shortfalls.SYAL_NED_FACTOR
     _styles(tmp_path, 0.8 / (f + 0.01))         # 4.01 x below ECRL
     assert shortfalls.syal_security(tmp_path) == []
+
+
+def _verification(path, verdict):
+    (path / "verification.csv").write_text(
+        "cell,corner,entry,committed,independent,ratio,verdict,source\n"
+        "zadiab_cssal_invbuf_x1,typ,Y.cell_rise,3.2,3.19,1.0031,pass,x.lib\n"
+        f"zadiab_cssal_invbuf_x1,slow,Y_N.fall_power,0,0.11,0,{verdict},"
+        "x.lib\n")
+
+
+def test_a_failing_verification_entry_is_listed(tmp_path):
+    assert len(shortfalls.verification(tmp_path)) == 1      # not run
+    _verification(tmp_path, "fail")
+    got = shortfalls.verification(tmp_path)
+    assert [r[0] for r in got] == \
+        ["Independent check of Y_N fall_power (slow)"]
+    assert "`zadiab_cssal_invbuf_x1` Y_N.fall_power 0 / 0.11" in got[0][2]
+
+
+def test_verification_entries_that_agree_are_not_listed(tmp_path):
+    _verification(tmp_path, "pass")
+    assert shortfalls.verification(tmp_path) == []
