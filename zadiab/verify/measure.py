@@ -19,6 +19,8 @@ from . import stimulus as st
 
 #: Output levels (fractions of VDD) of a valid value in the hold quarter.
 HIGH, LOW = 0.9, 0.1
+#: Where a transition starts and ends (fractions of VDD).
+SLEW = (0.1, 0.9)
 
 
 class MeasureError(ValueError):
@@ -138,8 +140,8 @@ def figures(w: dict, cell: str, corner: st.Corner, inputs: tuple,
             a, b = j * T + k * q, j * T + k * q + 2 * q
             t0 = rise_time(t, vpc, vdd / 2, a, b)
             t50 = rise_time(t, wave, vdd / 2, a, b)
-            t10 = rise_time(t, wave, LOW * vdd, a, b)
-            t90 = rise_time(t, wave, HIGH * vdd, a, b)
+            t10 = rise_time(t, wave, SLEW[0] * vdd, a, b)
+            t90 = rise_time(t, wave, SLEW[1] * vdd, a, b)
             out.append((None if None in (t0, t50) else t50 - t0,
                         None if None in (t10, t90) else t90 - t10))
         rises[name] = out
