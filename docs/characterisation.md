@@ -271,7 +271,8 @@ once per test session, which asserts that every failing comparison is a
 listed shortfall and that damaged copies of the committed files fail.  The
 bench takes 494 s on 2 cores (the typ and slow sessions side by side, then
 fast; at most T/600 a time step); `tests/test_verify.py` as a whole, the
-library build and extraction in its fixture included, 9.4 min.
+library build and extraction in its fixture included, about 10 min
+(its fixture 593 s).
 
 ## Liberty
 
