@@ -24,9 +24,9 @@ cell's phase; their timing is zadiab.char.clocks').  At the nominal power-clock 
   phase of latency;
 * pin capacitances: measured input charge over VDD;
 * internal power of each output pin on VPC rising: rise_power and
-  fall_power, the mean energy per cycle drawn from the cell's own clocks
-  (VPC, DISCHG, EVAL and CX together) over the cycles whose value of the
-  pin is 1 and 0;
+  fall_power, half the mean energy per cycle drawn from the cell's own
+  clocks (VPC, DISCHG, EVAL and CX together) over the cycles whose value of
+  the pin is 1 and 0 (each cycle is an event on both pins of the pair);
 * the DISCHG and CX pulses: their width (at VDD/2) as the pins'
   ``min_pulse_width_high``, and the waveforms of all four clock pins, from
   ``zadiab.char.clocks``, in the library's header comment (Liberty has no
@@ -63,8 +63,11 @@ ARC_KEYS = {"cell_rise": ("cell_rise", 1e9, "time"),
             "rise_transition": ("rise_transition", 1e9, "time"),
             "cell_fall": ("cell_fall", 1e9, "time"),
             "fall_transition": ("fall_transition", 1e9, "time"),
-            "rise_power": ("rise_energy", 1e12, "energy"),
-            "fall_power": ("fall_energy", 1e12, "energy")}
+            # half the cycle's energy on each pin: every cycle is one
+            # event on each pin of the pair (docs/characterisation.md,
+            # Definitions), so a tool adding both pins counts it once
+            "rise_power": ("rise_energy", 0.5e12, "energy"),
+            "fall_power": ("fall_energy", 0.5e12, "energy")}
 OUTPUTS = ("Y", "Y_N")
 
 

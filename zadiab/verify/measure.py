@@ -157,8 +157,9 @@ def figures(w: dict, cell: str, corner: st.Corner, inputs: tuple,
             "rise_transition": _mean(rises[name][i][1] for i in ones),
             "cell_fall": _mean(rises[comp[name]][i][0] for i in zeros),
             "fall_transition": _mean(rises[comp[name]][i][1] for i in zeros),
-            "rise_power": _mean(f.energy[i] for i in ones),
-            "fall_power": _mean(f.energy[i] for i in zeros)}
+            # each cycle is an event on both pins: half its energy a pin
+            "rise_power": _half(_mean(f.energy[i] for i in ones)),
+            "fall_power": _half(_mean(f.energy[i] for i in zeros))}
     # input rails: charge into the pin over the driver's evaluate quarter
     # of the cycles in which the rail rises
     for i, a in enumerate(inputs):
@@ -180,6 +181,10 @@ def figures(w: dict, cell: str, corner: st.Corner, inputs: tuple,
               for j in counted]
         f.cclk[kind] = float(np.mean(qs)) / vdd
     return f
+
+
+def _half(x):
+    return None if x is None else x / 2
 
 
 def _mean(xs):

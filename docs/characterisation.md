@@ -231,8 +231,10 @@ fractions of the corner's VDD.
   (energy given back counts negative).  **mean / min / max energy**: over
   the counted cycles; **NED** = (max - min) / max; **NSD** = standard
   deviation (population) / mean.  **rise_power / fall_power of Z** (the
-  Liberty's internal power on VPC rising): the mean energy of the cycles
-  whose value of Z is 1 / is 0.  **energy** (a cell's one figure in the
+  Liberty's internal power of pin Z on VPC rising): half the mean energy of
+  the cycles whose value of Z is 1 / is 0 - every cycle is one event on
+  each pin of the pair (Z takes its value, its complement the other), so a
+  tool that adds both pins' events counts the cycle's energy once.  **energy** (a cell's one figure in the
   table): the mean over all counted cycles.
 * **Peak current**: the largest |current| of the CUT's VPC source within
   each counted cycle; the report gives the largest over the cycles.
