@@ -174,14 +174,14 @@ The same bench on the sized schematics (`build/cdl`, no parasitics): the cell, i
 | `zadiab_cssal_and3_x1` | 0.074 / 0.028 / 208.6 | 0.018 / 0.007 / 58.0 | 0.005 / 0.002 / 57.8 |
 | `zadiab_cssal_invbuf_nocx_x1` | 0.050 / 0.025 / 45.4 | 0.000 / 0.000 / 18.4 | 0.000 / 0.000 / 18.4 |
 | `zadiab_cssal_invbuf_nocx_x2` | 0.062 / 0.027 / 65.7 | 0.000 / 0.000 / 29.2 | 0.000 / 0.000 / 29.3 |
-| `zadiab_cssal_invbuf_x1` | 0.011 / 0.006 / 49.2 | 0.000 / 0.000 / 19.2 | 0.000 / 0.000 / 19.1 |
+| `zadiab_cssal_invbuf_x1` | 0.013 / 0.006 / 49.1 | 0.000 / 0.000 / 19.2 | 0.000 / 0.000 / 19.1 |
 | `zadiab_cssal_invbuf_x2` | 0.013 / 0.006 / 80.6 | 0.001 / 0.000 / 31.1 | 0.000 / 0.000 / 31.1 |
 | `zadiab_cssal_maj3_x1` | 0.130 / 0.043 / 197.0 | 0.014 / 0.005 / 57.4 | 0.006 / 0.002 / 57.2 |
 | `zadiab_cssal_mux2_x1` | 0.093 / 0.029 / 111.0 | 0.007 / 0.003 / 36.3 | 0.002 / 0.000 / 36.3 |
 | `zadiab_cssal_or2_x1` | 0.035 / 0.012 / 110.1 | 0.002 / 0.001 / 39.3 | 0.001 / 0.001 / 39.3 |
 | `zadiab_cssal_xor2_x1` | 0.040 / 0.018 / 98.6 | 0.000 / 0.000 / 38.0 | 0.000 / 0.000 / 38.0 |
 | `zadiab_cssal_xor2_x2` | 0.022 / 0.009 / 199.7 | 0.008 / 0.003 / 67.6 | 0.008 / 0.003 / 67.6 |
-| `zadiab_cssal_xor3_x1` | 0.074 / 0.028 / 202.7 | 0.002 / 0.000 / 55.6 | 0.002 / 0.000 / 55.6 |
+| `zadiab_cssal_xor3_x1` | 0.075 / 0.028 / 203.3 | 0.002 / 0.000 / 55.6 | 0.002 / 0.000 / 55.6 |
 | `zadiab_ecrl_invbuf_x1` | 0.860 / 0.747 / 29.0 | 0.824 / 0.701 / 11.9 | 0.837 / 0.719 / 11.7 |
 | `zadiab_row_buf_x1` | 0.011 / 0.006 / 49.2 | 0.000 / 0.000 / 19.2 | 0.000 / 0.000 / 19.1 |
 | `zadiab_row_buf_x4` | 0.018 / 0.009 / 136.6 | 0.000 / 0.000 / 54.9 | 0.000 / 0.000 / 55.0 |
@@ -252,7 +252,7 @@ Static CMOS at 1.2 V (`mos_tt` core devices, 25 C), ideal input edges at each cy
 | xor2 | sg13g2_xor2_1 | 5.79 | -4.05 / 18.33 | 1.221 | 1.250 | 0.036 |
 | xor3 | sg13g2_xor2_1 + sg13g2_xor2_1 | 14.29 | -3.99 / 39.13 | 1.102 | 0.800 | 0.079 |
 
-Characterising 21 cells at 3 corners (typ, slow, fast), 2 frequencies and 3 benches a cell (extracted, schematic, ideal) took 1539.8 s wall clock (one ngspice session per corner and bench, sessions in parallel).
+Characterising 21 cells at 3 corners (typ, slow, fast), 2 frequencies and 3 benches a cell (extracted, schematic, ideal) took 1318.7 s wall clock (one ngspice session per corner and bench, sessions in parallel).
 
 ## Twin coupling (extracted)
 

@@ -34,27 +34,3 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 | Setup and hold in the Liberty | swept per pin and corner | every constraint is T/8 = 12.5000 ns (the clocking's, not measured) | views/*.lib |
 | PRESENT S-box in 2N-2N2P and CSSAL | placed, routed, signed off and measured | not started | zadiab/pipeline.py |
 | Function check of a block with a feedback loop | simulated like a loop-free block | refused with the loop named: its state needs a first value that the cells' Verilog views do not give | zadiab/block/logic.py |
-| Independent check of Y cell_fall (fast) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y.cell_fall 0.3399 / 0.283172 | reports/verification.csv |
-| Independent check of Y cell_fall (slow) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y.cell_fall 1.3824 / 1.1633 | reports/verification.csv |
-| Independent check of Y cell_fall (typ) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y.cell_fall 0.7934 / 0.644945 | reports/verification.csv |
-| Independent check of Y cell_rise (fast) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y.cell_rise 0.3399 / 0.509757 | reports/verification.csv |
-| Independent check of Y cell_rise (slow) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y.cell_rise 1.3824 / 2.04096 | reports/verification.csv |
-| Independent check of Y cell_rise (typ) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y.cell_rise 0.7934 / 1.23885 | reports/verification.csv |
-| Independent check of Y fall_power (fast) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y.fall_power 0 / 0.0228589; `zadiab_cssal_invbuf_x1` Y.fall_power 0 / 0.051555; `zadiab_cssal_xor2_x1` Y.fall_power 0 / 0.10045 | reports/verification.csv |
-| Independent check of Y fall_power (slow) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y.fall_power 0 / 0.0182576; `zadiab_2n2n2p_invbuf_x1` Y.fall_power 0 / 0.0259876; `zadiab_2n2n2p_xor2_x1` Y.fall_power 0 / 0.0383694; `zadiab_cssal_and2_x1` Y.fall_power 0 / 0.112104; `zadiab_cssal_and2_x2` Y.fall_power 0 / 0.179489; `zadiab_cssal_and3_x1` Y.fall_power 0 / 0.183676; `zadiab_cssal_invbuf_nocx_x1` Y.fall_power 0 / 0.0431133; `zadiab_cssal_invbuf_nocx_x2` Y.fall_power 0 / 0.0649414; `zadiab_cssal_invbuf_x1` Y.fall_power 0 / 0.0483555; `zadiab_cssal_invbuf_x2` Y.fall_power 0 / 0.0786293; `zadiab_cssal_maj3_x1` Y.fall_power 0 / 0.177952; `zadiab_cssal_mux2_x1` Y.fall_power 0 / 0.103302; `zadiab_cssal_or2_x1` Y.fall_power 0 / 0.105755; `zadiab_cssal_xor2_x1` Y.fall_power 0 / 0.0922235; `zadiab_cssal_xor2_x2` Y.fall_power 0 / 0.178333; `zadiab_cssal_xor3_x1` Y.fall_power 0 / 0.18639; `zadiab_ecrl_invbuf_x1` Y.fall_power 0 / 0.0233409; `zadiab_row_buf_x1` Y.fall_power 0 / 0.0483555; `zadiab_row_buf_x4` Y.fall_power 0 / 0.129674; `zadiab_syal_invbuf_x1` Y.fall_power 0 / 0.0255345 | reports/verification.csv |
-| Independent check of Y fall_power (typ) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y.fall_power 0 / 0.0209074; `zadiab_2n2n2p_invbuf_x1` Y.fall_power 0 / 0.0315975; `zadiab_2n2n2p_xor2_x1` Y.fall_power 0 / 0.0416749; `zadiab_cssal_and2_x1` Y.fall_power 0 / 0.118037; `zadiab_cssal_and2_x2` Y.fall_power 0 / 0.190176; `zadiab_cssal_and3_x1` Y.fall_power 0 / 0.196673; `zadiab_cssal_invbuf_nocx_x1` Y.fall_power 0 / 0.0445424; `zadiab_cssal_invbuf_nocx_x2` Y.fall_power 0 / 0.0675515; `zadiab_cssal_invbuf_x1` Y.fall_power 0 / 0.0499942; `zadiab_cssal_invbuf_x2` Y.fall_power 0 / 0.0812025; `zadiab_cssal_maj3_x1` Y.fall_power 0 / 0.189207; `zadiab_cssal_mux2_x1` Y.fall_power 0 / 0.109948; `zadiab_cssal_or2_x1` Y.fall_power 0 / 0.11127; `zadiab_cssal_xor2_x1` Y.fall_power 0 / 0.0968667; `zadiab_cssal_xor2_x2` Y.fall_power 0 / 0.190264; `zadiab_cssal_xor3_x1` Y.fall_power 0 / 0.196125; `zadiab_ecrl_invbuf_x1` Y.fall_power 0 / 0.0286383; `zadiab_row_buf_x1` Y.fall_power 0 / 0.0499942; `zadiab_row_buf_x4` Y.fall_power 0 / 0.135493; `zadiab_syal_invbuf_x1` Y.fall_power 0 / 0.0282018 | reports/verification.csv |
-| Independent check of Y rise_power (fast) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y.rise_power 0.0317 / 0.0601836 | reports/verification.csv |
-| Independent check of Y rise_power (slow) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y.rise_power 0.0247 / 0.0453599 | reports/verification.csv |
-| Independent check of Y rise_power (typ) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y.rise_power 0.0293 / 0.0562623 | reports/verification.csv |
-| Independent check of Y_N cell_fall (fast) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y_N.cell_fall 0.3399 / 0.509757 | reports/verification.csv |
-| Independent check of Y_N cell_fall (slow) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y_N.cell_fall 1.3824 / 2.04096 | reports/verification.csv |
-| Independent check of Y_N cell_fall (typ) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y_N.cell_fall 0.7934 / 1.23885 | reports/verification.csv |
-| Independent check of Y_N cell_rise (fast) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y_N.cell_rise 0.3399 / 0.283172 | reports/verification.csv |
-| Independent check of Y_N cell_rise (slow) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y_N.cell_rise 1.3824 / 1.1633 | reports/verification.csv |
-| Independent check of Y_N cell_rise (typ) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y_N.cell_rise 0.7934 / 0.644945 | reports/verification.csv |
-| Independent check of Y_N fall_power (fast) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y_N.fall_power 0 / 0.0601836; `zadiab_cssal_invbuf_x1` Y_N.fall_power 0 / 0.0510051; `zadiab_cssal_xor2_x1` Y_N.fall_power 0 / 0.100776 | reports/verification.csv |
-| Independent check of Y_N fall_power (slow) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y_N.fall_power 0 / 0.0453599; `zadiab_2n2n2p_invbuf_x1` Y_N.fall_power 0 / 0.0273319; `zadiab_2n2n2p_xor2_x1` Y_N.fall_power 0 / 0.04208; `zadiab_cssal_and2_x1` Y_N.fall_power 0 / 0.107179; `zadiab_cssal_and2_x2` Y_N.fall_power 0 / 0.190131; `zadiab_cssal_and3_x1` Y_N.fall_power 0 / 0.188885; `zadiab_cssal_invbuf_nocx_x1` Y_N.fall_power 0 / 0.0456327; `zadiab_cssal_invbuf_nocx_x2` Y_N.fall_power 0 / 0.0613233; `zadiab_cssal_invbuf_x1` Y_N.fall_power 0 / 0.0479653; `zadiab_cssal_invbuf_x2` Y_N.fall_power 0 / 0.0780039; `zadiab_cssal_maj3_x1` Y_N.fall_power 0 / 0.176766; `zadiab_cssal_mux2_x1` Y_N.fall_power 0 / 0.0989444; `zadiab_cssal_or2_x1` Y_N.fall_power 0 / 0.102362; `zadiab_cssal_xor2_x1` Y_N.fall_power 0 / 0.0925434; `zadiab_cssal_xor2_x2` Y_N.fall_power 0 / 0.179466; `zadiab_cssal_xor3_x1` Y_N.fall_power 0 / 0.184946; `zadiab_ecrl_invbuf_x1` Y_N.fall_power 0 / 0.0225406; `zadiab_row_buf_x1` Y_N.fall_power 0 / 0.0479653; `zadiab_row_buf_x4` Y_N.fall_power 0 / 0.131556; `zadiab_row_tie_x1` Y_N.fall_power 0 / 0.0565872; `zadiab_syal_invbuf_x1` Y_N.fall_power 0 / 0.026849 | reports/verification.csv |
-| Independent check of Y_N fall_power (typ) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y_N.fall_power 0 / 0.0562623; `zadiab_2n2n2p_invbuf_x1` Y_N.fall_power 0 / 0.0335275; `zadiab_2n2n2p_xor2_x1` Y_N.fall_power 0 / 0.04601; `zadiab_cssal_and2_x1` Y_N.fall_power 0 / 0.112156; `zadiab_cssal_and2_x2` Y_N.fall_power 0 / 0.202814; `zadiab_cssal_and3_x1` Y_N.fall_power 0 / 0.199578; `zadiab_cssal_invbuf_nocx_x1` Y_N.fall_power 0 / 0.0469975; `zadiab_cssal_invbuf_nocx_x2` Y_N.fall_power 0 / 0.0639295; `zadiab_cssal_invbuf_x1` Y_N.fall_power 0 / 0.049558; `zadiab_cssal_invbuf_x2` Y_N.fall_power 0 / 0.0811228; `zadiab_cssal_maj3_x1` Y_N.fall_power 0 / 0.18694; `zadiab_cssal_mux2_x1` Y_N.fall_power 0 / 0.105575; `zadiab_cssal_or2_x1` Y_N.fall_power 0 / 0.108354; `zadiab_cssal_xor2_x1` Y_N.fall_power 0 / 0.0971888; `zadiab_cssal_xor2_x2` Y_N.fall_power 0 / 0.191415; `zadiab_cssal_xor3_x1` Y_N.fall_power 0 / 0.194831; `zadiab_ecrl_invbuf_x1` Y_N.fall_power 0 / 0.0276895; `zadiab_row_buf_x1` Y_N.fall_power 0 / 0.049558; `zadiab_row_buf_x4` Y_N.fall_power 0 / 0.137568; `zadiab_row_tie_x1` Y_N.fall_power 0 / 0.0570816; `zadiab_syal_invbuf_x1` Y_N.fall_power 0 / 0.0297979 | reports/verification.csv |
-| Independent check of Y_N rise_power (fast) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y_N.rise_power 0.0317 / 0.0228589 | reports/verification.csv |
-| Independent check of Y_N rise_power (slow) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y_N.rise_power 0.0247 / 0.0182576 | reports/verification.csv |
-| Independent check of Y_N rise_power (typ) | committed value within the tolerance of the independent bench (docs/specification.md) | `zadiab_2n2n2p_and2_x1` Y_N.rise_power 0.0293 / 0.0209074 | reports/verification.csv |

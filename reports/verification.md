@@ -4,38 +4,13 @@ The committed Liberty views (`views/zadiab_*.lib`) and `reports/security.csv` ag
 
 | corner | cells | entries | pass | fail | undefined |
 | --- | --- | --- | --- | --- | --- |
-| typ | 21 | 574 | 521 | 47 | 6 |
-| slow | 21 | 574 | 521 | 47 | 6 |
-| fast | 3 | 61 | 49 | 12 | 0 |
+| typ | 21 | 574 | 568 | 0 | 6 |
+| slow | 21 | 574 | 568 | 0 | 6 |
+| fast | 3 | 61 | 61 | 0 | 0 |
 
 ## Entries that fail
 
-| entry | corner | cells | committed / independent (range) |
-| --- | --- | --- | --- |
-| Y cell_fall | fast | 1: `zadiab_2n2n2p_and2_x1` | 1.2 .. 1.2 |
-| Y cell_fall | slow | 1: `zadiab_2n2n2p_and2_x1` | 1.19 .. 1.19 |
-| Y cell_fall | typ | 1: `zadiab_2n2n2p_and2_x1` | 1.23 .. 1.23 |
-| Y cell_rise | fast | 1: `zadiab_2n2n2p_and2_x1` | 0.667 .. 0.667 |
-| Y cell_rise | slow | 1: `zadiab_2n2n2p_and2_x1` | 0.677 .. 0.677 |
-| Y cell_rise | typ | 1: `zadiab_2n2n2p_and2_x1` | 0.64 .. 0.64 |
-| Y fall_power | fast | 3: `zadiab_2n2n2p_and2_x1`, `zadiab_cssal_invbuf_x1`, `zadiab_cssal_xor2_x1` | 0 .. 0 |
-| Y fall_power | slow | 20: `zadiab_2n2n2p_and2_x1`, `zadiab_2n2n2p_invbuf_x1`, `zadiab_2n2n2p_xor2_x1`, `zadiab_cssal_and2_x1`, `zadiab_cssal_and2_x2`, `zadiab_cssal_and3_x1`, `zadiab_cssal_invbuf_nocx_x1`, `zadiab_cssal_invbuf_nocx_x2`, `zadiab_cssal_invbuf_x1`, `zadiab_cssal_invbuf_x2`, `zadiab_cssal_maj3_x1`, `zadiab_cssal_mux2_x1`, `zadiab_cssal_or2_x1`, `zadiab_cssal_xor2_x1`, `zadiab_cssal_xor2_x2`, `zadiab_cssal_xor3_x1`, `zadiab_ecrl_invbuf_x1`, `zadiab_row_buf_x1`, `zadiab_row_buf_x4`, `zadiab_syal_invbuf_x1` | 0 .. 0 |
-| Y fall_power | typ | 20: `zadiab_2n2n2p_and2_x1`, `zadiab_2n2n2p_invbuf_x1`, `zadiab_2n2n2p_xor2_x1`, `zadiab_cssal_and2_x1`, `zadiab_cssal_and2_x2`, `zadiab_cssal_and3_x1`, `zadiab_cssal_invbuf_nocx_x1`, `zadiab_cssal_invbuf_nocx_x2`, `zadiab_cssal_invbuf_x1`, `zadiab_cssal_invbuf_x2`, `zadiab_cssal_maj3_x1`, `zadiab_cssal_mux2_x1`, `zadiab_cssal_or2_x1`, `zadiab_cssal_xor2_x1`, `zadiab_cssal_xor2_x2`, `zadiab_cssal_xor3_x1`, `zadiab_ecrl_invbuf_x1`, `zadiab_row_buf_x1`, `zadiab_row_buf_x4`, `zadiab_syal_invbuf_x1` | 0 .. 0 |
-| Y rise_power | fast | 1: `zadiab_2n2n2p_and2_x1` | 0.527 .. 0.527 |
-| Y rise_power | slow | 1: `zadiab_2n2n2p_and2_x1` | 0.545 .. 0.545 |
-| Y rise_power | typ | 1: `zadiab_2n2n2p_and2_x1` | 0.521 .. 0.521 |
-| Y_N cell_fall | fast | 1: `zadiab_2n2n2p_and2_x1` | 0.667 .. 0.667 |
-| Y_N cell_fall | slow | 1: `zadiab_2n2n2p_and2_x1` | 0.677 .. 0.677 |
-| Y_N cell_fall | typ | 1: `zadiab_2n2n2p_and2_x1` | 0.64 .. 0.64 |
-| Y_N cell_rise | fast | 1: `zadiab_2n2n2p_and2_x1` | 1.2 .. 1.2 |
-| Y_N cell_rise | slow | 1: `zadiab_2n2n2p_and2_x1` | 1.19 .. 1.19 |
-| Y_N cell_rise | typ | 1: `zadiab_2n2n2p_and2_x1` | 1.23 .. 1.23 |
-| Y_N fall_power | fast | 3: `zadiab_2n2n2p_and2_x1`, `zadiab_cssal_invbuf_x1`, `zadiab_cssal_xor2_x1` | 0 .. 0 |
-| Y_N fall_power | slow | 21: `zadiab_2n2n2p_and2_x1`, `zadiab_2n2n2p_invbuf_x1`, `zadiab_2n2n2p_xor2_x1`, `zadiab_cssal_and2_x1`, `zadiab_cssal_and2_x2`, `zadiab_cssal_and3_x1`, `zadiab_cssal_invbuf_nocx_x1`, `zadiab_cssal_invbuf_nocx_x2`, `zadiab_cssal_invbuf_x1`, `zadiab_cssal_invbuf_x2`, `zadiab_cssal_maj3_x1`, `zadiab_cssal_mux2_x1`, `zadiab_cssal_or2_x1`, `zadiab_cssal_xor2_x1`, `zadiab_cssal_xor2_x2`, `zadiab_cssal_xor3_x1`, `zadiab_ecrl_invbuf_x1`, `zadiab_row_buf_x1`, `zadiab_row_buf_x4`, `zadiab_row_tie_x1`, `zadiab_syal_invbuf_x1` | 0 .. 0 |
-| Y_N fall_power | typ | 21: `zadiab_2n2n2p_and2_x1`, `zadiab_2n2n2p_invbuf_x1`, `zadiab_2n2n2p_xor2_x1`, `zadiab_cssal_and2_x1`, `zadiab_cssal_and2_x2`, `zadiab_cssal_and3_x1`, `zadiab_cssal_invbuf_nocx_x1`, `zadiab_cssal_invbuf_nocx_x2`, `zadiab_cssal_invbuf_x1`, `zadiab_cssal_invbuf_x2`, `zadiab_cssal_maj3_x1`, `zadiab_cssal_mux2_x1`, `zadiab_cssal_or2_x1`, `zadiab_cssal_xor2_x1`, `zadiab_cssal_xor2_x2`, `zadiab_cssal_xor3_x1`, `zadiab_ecrl_invbuf_x1`, `zadiab_row_buf_x1`, `zadiab_row_buf_x4`, `zadiab_row_tie_x1`, `zadiab_syal_invbuf_x1` | 0 .. 0 |
-| Y_N rise_power | fast | 1: `zadiab_2n2n2p_and2_x1` | 1.39 .. 1.39 |
-| Y_N rise_power | slow | 1: `zadiab_2n2n2p_and2_x1` | 1.35 .. 1.35 |
-| Y_N rise_power | typ | 1: `zadiab_2n2n2p_and2_x1` | 1.4 .. 1.4 |
+None.
 
 Undefined (no cycle the definition counts, e.g. the tie's output never 0): `zadiab_row_tie_x1` Y.cell_fall, `zadiab_row_tie_x1` Y.fall_power, `zadiab_row_tie_x1` Y.fall_transition, `zadiab_row_tie_x1` Y_N.cell_rise, `zadiab_row_tie_x1` Y_N.rise_power, `zadiab_row_tie_x1` Y_N.rise_transition.
 
