@@ -44,3 +44,50 @@ def test_crossed_input_rails_fail_the_fa_check(results):
     # crossing a flips the sum in every vector
     assert {f[0] for f in bad.fails if f[1] == "s"} == set(sim.vectors())
     assert any(f[1] == "co" for f in bad.fails)
+
+
+def _levels(vdd, change=None):
+    """Synthetic waveforms sampled at each checked vector's hold: every
+    output right, at VDD and 0, except ``change`` = (vector, output, true
+    rail's level, complement's level) in units of VDD."""
+    import numpy as np
+    T, q = 1e-7, 1e-7 / sim.clocks.PHASES
+    vecs = sim.vectors()
+    t = np.array([j * T + sim.SAMPLE_Q * q for j in range(1, len(vecs) + 1)])
+    probes = [f"v(x.{r})" for r in sim._outs()] + ["v(x.vpc0)"]
+    cols = {"v(x.vpc0)": np.full(len(t), vdd)}
+    for o, fn in sim.OUTPUTS.items():
+        tr, cr = (f"v(x.{r})" for r in sim._rails(f"{o}_q"))
+        cols[tr] = np.array([vdd * fn(*v) for v in vecs], dtype=float)
+        cols[cr] = vdd - cols[tr]
+        if change and change[1] == o:
+            j = vecs.index(change[0])
+            cols[tr][j], cols[cr][j] = change[2] * vdd, change[3] * vdd
+    res = sim.Result("x", vecs)
+    sim.check(res, t, cols, probes, T, vdd)
+    return res
+
+
+def test_right_levels_pass_the_fa_check():
+    assert _levels(1.2).fails == []
+
+
+@pytest.mark.parametrize("out", sorted(sim.OUTPUTS))
+def test_one_wrong_vector_alone_fails_the_fa_check(out):
+    vec = (1, 0, 1)
+    hi = sim.OUTPUTS[out](*vec)
+    res = _levels(1.2, (vec, out, 1 - hi, hi))       # its rails exchanged
+    assert [f[:2] for f in res.fails] == [(vec, out)]
+    assert len(res.levels) == 8
+
+
+@pytest.mark.parametrize("rail,level,fails", [
+    ("high", sim.HIGH - 0.01, True), ("high", sim.HIGH + 0.01, False),
+    ("low", sim.LOW + 0.01, True), ("low", sim.LOW - 0.01, False)],
+    ids=["high-0.89", "high-0.91", "low-0.11", "low-0.09"])
+def test_one_level_just_past_its_limit_alone_fails_the_fa_check(
+        rail, level, fails):
+    vec = (0, 1, 1)                                  # s 0, co 1
+    hi, lo = (level, 0.0) if rail == "high" else (1.0, level)
+    res = _levels(1.2, (vec, "co", hi, lo))
+    assert [f[:2] for f in res.fails] == ([(vec, "co")] if fails else [])

@@ -25,8 +25,6 @@ FREQ = 10e6
 #: every cell with logic (the row cells without devices have none)
 CELLS = [p.stem for p in netlist_paths()
          if cdl.read(p).function in functions.FUNCTIONS]
-#: Largest deviation of a re-simulated arc from the committed table.
-ARC_TOL = 0.10
 
 
 def _session(args):
@@ -119,39 +117,18 @@ def test_exchanged_inputs_of_an_asymmetric_cell_disagree_with_the_model(
                          r.outputs) != []
 
 
-def arc_errors(table: dict, results: dict, corner: str) -> list:
-    """Output pins' arcs (cell_rise, cell_fall) whose re-simulated delay is
-    more than ARC_TOL from the committed table's, or present in only one of
-    the two: [(cell, pin, arc, table ns, simulated ns)]."""
-    out = []
-    for cell, row in table[corner].items():
-        r = results.get(cell)
-        if r is None:
-            continue
-        for pin in ("Y", "Y_N"):
-            for arc in ("cell_rise", "cell_fall"):
-                want = row["arcs"][pin][arc]
-                sim = r.arcs[pin][arc]
-                sim = None if sim is None else round(sim * 1e9, 4)
-                if (want is None) != (sim is None) or (
-                        want is not None and
-                        abs(sim - want) > ARC_TOL * want):
-                    out.append((cell, pin, arc, want, sim))
-    return out
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_arc_resimulates_within_10_percent_of_the_table(sessions,
                                                               corner):
     table = json.loads(liberty.TABLE.read_text())
     assert set(CELLS) <= set(table[corner]), "cells missing from the table"
-    assert arc_errors(table, sessions[corner], corner) == []
+    assert liberty.arc_errors(table, sessions[corner], corner) == []
 
 
 def test_a_halved_table_entry_fails_the_arc_check(sessions):
     table = json.loads(liberty.TABLE.read_text())
     table["slow"]["zadiab_cssal_mux2_x1"]["arcs"]["Y_N"]["cell_fall"] /= 2
-    bad = arc_errors(table, sessions["slow"], "slow")
+    bad = liberty.arc_errors(table, sessions["slow"], "slow")
     assert [b[:3] for b in bad] == [("zadiab_cssal_mux2_x1", "Y_N",
                                      "cell_fall")]
 
@@ -163,9 +140,45 @@ def test_one_arc_for_both_edges_fails_the_arc_check(sessions):
     table = json.loads(liberty.TABLE.read_text())
     arc = table["typ"]["zadiab_2n2n2p_and2_x1"]["arcs"]["Y"]
     arc["cell_fall"] = arc["cell_rise"]
-    bad = arc_errors(table, sessions["typ"], "typ")
+    bad = liberty.arc_errors(table, sessions["typ"], "typ")
     assert [b[:3] for b in bad] == [("zadiab_2n2n2p_and2_x1", "Y",
                                      "cell_fall")]
+
+
+def _arc_tables(cells=("c_a", "c_b"), corners=("typ", "slow")):
+    """A synthetic table and re-simulated arcs that agree exactly: every
+    arc 2.0 ns (table) and 2.0e-9 s (simulated)."""
+    from types import SimpleNamespace
+    arcs = {p: {a: 2.0 for a in ("cell_rise", "cell_fall")}
+            for p in liberty.OUTPUTS}
+    table = {c: {cell: {"arcs": json.loads(json.dumps(arcs))}
+                 for cell in cells} for c in corners}
+    sims = {c: {cell: SimpleNamespace(arcs={p: {a: v * 1e-9 for a, v in
+                                               d.items()}
+                                            for p, d in arcs.items()})
+                for cell in cells} for c in corners}
+    return table, sims
+
+
+@pytest.mark.parametrize("factor,fails", [
+    (1 - 1.1 * liberty.ARC_TOL, True), (1 + 1.1 * liberty.ARC_TOL, True),
+    (1 - 0.9 * liberty.ARC_TOL, False), (1 + 0.9 * liberty.ARC_TOL, False)],
+    ids=["0.89x", "1.11x", "0.91x", "1.09x"])
+def test_one_arc_just_past_the_arc_tolerance_fails(factor, fails):
+    table, sims = _arc_tables()
+    sims["typ"]["c_b"].arcs["Y_N"]["cell_rise"] *= factor
+    assert liberty.arc_errors(table, sims["typ"], "typ") == (
+        [("c_b", "Y_N", "cell_rise", 2.0, round(2.0 * factor, 4))]
+        if fails else [])
+
+
+def test_one_corner_of_one_cell_off_fails_there_alone():
+    table, sims = _arc_tables()
+    sims["slow"]["c_a"].arcs["Y"]["cell_fall"] *= 1 + 1.1 * liberty.ARC_TOL
+    assert liberty.arc_errors(table, sims["typ"], "typ") == []
+    assert [b[:3] for b in liberty.arc_errors(table, sims["slow"],
+                                              "slow")] == \
+        [("c_a", "Y", "cell_fall")]
 
 
 def test_latch_holds_against_a_kick(results):

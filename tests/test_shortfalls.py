@@ -4,6 +4,8 @@ meets its target leaves the list, one that misses it enters it (damaged
 copies of the measurement files)."""
 import csv
 
+import pytest
+
 from zadiab import shortfalls
 
 
@@ -110,3 +112,86 @@ def test_a_failing_verification_entry_is_listed(tmp_path):
 def test_verification_entries_that_agree_are_not_listed(tmp_path):
     _verification(tmp_path, "pass")
     assert shortfalls.verification(tmp_path) == []
+
+
+# Probes just past each limit: every other cell and point well inside, so
+# the one value past its limit is the only row.
+CELLS3 = ("zadiab_cssal_a_x1", "zadiab_cssal_b_x1", "zadiab_cssal_c_x1")
+
+
+def _points(path, cell, corner, f, column, value):
+    rows = [{"cell": c, "style": "cssal", "corner": k, "frequency_mhz": m,
+             "ned": 0.01, "nsd": 0.001, "ideal_ned": 0.005}
+            for c in CELLS3 for k, m in shortfalls.NED_MAX]
+    for r in rows:
+        if (r["cell"], r["corner"], r["frequency_mhz"]) == (cell, corner, f):
+            r[column] = value
+    with open(path / "security.csv", "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=list(rows[0]))
+        w.writeheader()
+        w.writerows(rows)
+
+
+def _past(limit, factor):
+    """A value ``factor`` steps of 0.5 % of the limit from it: 0.0201
+    against 0.02 for +1, 0.0199 for -1."""
+    return limit * (1 + factor * 0.005)
+
+
+@pytest.mark.parametrize("point,column,table", [
+    (("typ", "10"), "ned", shortfalls.NED_MAX),
+    (("typ", "1"), "ned", shortfalls.NED_MAX),
+    (("slow", "10"), "ned", shortfalls.NED_MAX),
+    (("typ", "10"), "nsd", shortfalls.NSD_MAX),
+    (("typ", "1"), "nsd", shortfalls.NSD_MAX)],
+    ids=["ned-typ10", "ned-typ1", "ned-slow10", "nsd-typ10", "nsd-typ1"])
+def test_one_cell_just_past_one_security_limit_alone_is_listed(
+        tmp_path, point, column, table):
+    limit = table[point]
+    cell = CELLS3[1]
+    _points(tmp_path, cell, *point, column, _past(limit, -1))
+    assert shortfalls.cssal_security(tmp_path) == []
+    _points(tmp_path, cell, *point, column, _past(limit, 1))
+    got = shortfalls.cssal_security(tmp_path)
+    assert [r[0] for r in got] == [f"NED/NSD of `{cell}`"]
+    want = f"{column.upper()} {_past(limit, 1):.3f} ({point[0]}, " \
+        f"{point[1]} MHz)"
+    assert got[0][2].split(" - ")[0] == want
+
+
+def test_the_slow_corner_holds_its_own_looser_ned_limit(tmp_path):
+    # 0.0201 at slow 10 MHz is inside slow's 0.03: the typ limit is not
+    # applied there
+    _points(tmp_path, CELLS3[0], "slow", "10", "ned",
+            _past(shortfalls.NED_MAX[("typ", "10")], 1))
+    assert shortfalls.cssal_security(tmp_path) == []
+
+
+def test_one_cell_just_past_the_schematic_ned_limit_alone_is_listed(
+        tmp_path):
+    lim = shortfalls.SCH_IDEAL_NED_MAX
+    _points(tmp_path, CELLS3[2], *shortfalls.SCH_IDEAL_AT, "ideal_ned",
+            _past(lim, -1))
+    assert shortfalls.schematic_balance(tmp_path) == []
+    _points(tmp_path, CELLS3[2], *shortfalls.SCH_IDEAL_AT, "ideal_ned",
+            _past(lim, 1))
+    got = shortfalls.schematic_balance(tmp_path)
+    assert [(r[0], r[2]) for r in got] == [
+        (f"Schematic NED of `{CELLS3[2]}`", f"NED {_past(lim, 1):.4f}")]
+
+
+@pytest.mark.parametrize("point", shortfalls.SYAL_POINTS,
+                         ids=[f"{c}{f}" for c, f in shortfalls.SYAL_POINTS])
+def test_syal_just_under_its_factor_at_one_point_alone_is_listed(
+        tmp_path, point):
+    f = shortfalls.SYAL_NED_FACTOR
+    _styles(tmp_path, 0.8 / (f + 0.01))
+    text = (tmp_path / "security.csv").read_text().splitlines()
+    # at this point alone SyAL's NED 3.99 x below ECRL's
+    near = f"{shortfalls.SYAL},syal,{point[0]},{point[1]},"
+    text = [line if not line.startswith(near) else
+            near + f"{0.8 / (f - 0.01)},0.01" for line in text]
+    (tmp_path / "security.csv").write_text("\n".join(text) + "\n")
+    got = shortfalls.syal_security(tmp_path)
+    assert len(got) == 1 and got[0][2] == \
+        f"{0.8 / (f - 0.01):.3f} against 0.800 ({point[0]}, {point[1]} MHz)"

@@ -268,9 +268,49 @@ def verification(reports: Path = REPORTS) -> list:
     return out
 
 
+GATES = ROOT / "docs" / "gates.md"
+#: the limit column of a gate whose limit the specification does not state
+NO_LIMIT = "no limit stated"
+
+
+def gate_rows(text: str) -> list:
+    """docs/gates.md's table: [{gate, limit, module, probes: [file::test]}]
+    (the probe column comma-separated, empty where none is listed)."""
+    out = []
+    for line in text.splitlines():
+        t = [c.strip() for c in line.strip().strip("|").split("|")]
+        if not line.startswith("|") or len(t) != 4 or t[0] in ("gate", "") \
+                or set(t[0]) <= set("- "):
+            continue
+        out.append({"gate": t[0], "limit": t[1], "module": t[2].strip("`"),
+                    "probes": [p.strip().strip("`") for p in
+                               t[3].split(",") if p.strip()]})
+    return out
+
+
+def gate_probes(doc: Path = GATES) -> list:
+    """Gates (docs/gates.md) without a named test that plants a case just
+    past their limit, and gates whose limit is not stated."""
+    if not doc.exists():
+        return [("Gate table", "every gate with its limit and probes",
+                 "missing", "docs/gates.md")]
+    out = []
+    for g in gate_rows(doc.read_text()):
+        if g["limit"] == NO_LIMIT:
+            out.append((f"Gate without a stated limit: {g['gate']}",
+                        "a limit in docs/specification.md", NO_LIMIT,
+                        f"docs/gates.md ({g['module']})"))
+        elif not g["probes"]:
+            out.append((f"Gate without a probe just past its limit: "
+                        f"{g['gate']}", "a named test with a planted case "
+                        "just past the limit, each side and term",
+                        "no probe listed", f"docs/gates.md ({g['module']})"))
+    return out
+
+
 FIGURES = (cssal_security, schematic_balance, syal_security, coupling,
            build_time, setup_hold, sbox, mismatch, block_loops,
-           verification)
+           verification, gate_probes)
 
 
 def rows() -> list:

@@ -155,6 +155,23 @@ def densities(run_dir: Path) -> dict:
     return out
 
 
+_LIMIT = re.compile(r"(Min|Max) = ([\d.]+)%")
+
+
+def density_failures(dens: dict) -> list:
+    """Layers whose density lies outside the deck's own limits (as its
+    report states them, densities()): [(layer, density %, limit)].  The
+    deck's rule counts are the verdict; this reads the same figures, so a
+    limit the deck reported but did not flag is seen too."""
+    out = []
+    for layer, (d, lim) in dens.items():
+        for kind, v in _LIMIT.findall(lim):
+            v = float(v)
+            if (kind == "Min" and d < v) or (kind == "Max" and d > v):
+                out.append((layer, d, f"{kind} = {v:.2f}%"))
+    return out
+
+
 def build(block_dir: Path, log=print) -> tuple:
     """Assemble, seal, fill; returns (die, boxes) and leaves the result in
     OUT/TOP.gds."""
@@ -233,11 +250,13 @@ def main(argv=None) -> int:
         print(f"  density {k:10s} {d:6.2f} %  {lim}")
     for r, n in sorted(counts.items()):
         print(f"  {r:24s} {n:5d}")
+    for layer, d, lim in density_failures(dens):
+        print(f"  density {layer} {d:.2f} % outside {lim}")
     total = sum(counts.values())
     print(f"kit DRC: {'clean' if not total else f'{total} violations'} "
           f"({seconds:.0f} s)")
     REPORT.write_text(report(die, boxes, fill, counts, dens, seconds))
-    return 1 if total else 0
+    return 1 if total or density_failures(dens) else 0
 
 
 if __name__ == "__main__":

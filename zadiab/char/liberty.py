@@ -69,6 +69,30 @@ ARC_KEYS = {"cell_rise": ("cell_rise", 1e9, "time"),
             "rise_power": ("rise_energy", 0.5e12, "energy"),
             "fall_power": ("fall_energy", 0.5e12, "energy")}
 OUTPUTS = ("Y", "Y_N")
+#: Largest deviation of a re-simulated arc (tests/test_char.py) from the
+#: committed table, of the table's figure (docs/specification.md).
+ARC_TOL = 0.10
+
+
+def arc_errors(table: dict, results: dict, corner: str) -> list:
+    """Output pins' arcs (cell_rise, cell_fall) whose re-simulated delay is
+    more than ARC_TOL from the committed table's, or present in only one of
+    the two: [(cell, pin, arc, table ns, simulated ns)]."""
+    out = []
+    for cell, row in table[corner].items():
+        r = results.get(cell)
+        if r is None:
+            continue
+        for pin in OUTPUTS:
+            for arc in ("cell_rise", "cell_fall"):
+                want = row["arcs"][pin][arc]
+                sim = r.arcs[pin][arc]
+                sim = None if sim is None else round(sim * 1e9, 4)
+                if (want is None) != (sim is None) or (
+                        want is not None and
+                        abs(sim - want) > ARC_TOL * want):
+                    out.append((cell, pin, arc, want, sim))
+    return out
 
 
 def lib_name(corner: str) -> str:

@@ -117,7 +117,8 @@ tools` names any program the checks need that is missing (a missing one
 fails the tests, never skips them).
 
 The limits the library is held to, each with its code home:
-`docs/specification.md`.  The cells and why they are built the way they are: `docs/library.md`; the row
+`docs/specification.md`; every gate, where it is checked and the tests
+that probe it just past its limit: `docs/gates.md`.  The cells and why they are built the way they are: `docs/library.md`; the row
 architecture: `docs/architecture.md`; the measured state of every cell:
 `reports/cells.md`.
 

@@ -3,7 +3,8 @@
 The limits the library is held to, each stated once here with the one place
 in the code that holds it (`tests/test_spec.py` reads this table and
 compares every value with its code).  A limit not yet met is a row of
-`reports/shortfalls.md`; none is waived.
+`reports/shortfalls.md`; none is waived.  Where each limit is checked
+and which tests probe it just past its limit: `docs/gates.md`.
 
 | limit | value | code | what it bounds |
 | --- | --- | --- | --- |
@@ -16,6 +17,7 @@ compares every value with its code).  A limit not yet met is a row of
 | SyAL NED below ECRL's | 4 x | `zadiab.shortfalls: SYAL_NED_FACTOR` | extracted, the same bench, typ 1 and 10 MHz and slow 10 MHz (`reports/security.csv`) |
 | twin coupling, absolute | 0.05 fF | `zadiab.char.coupling: TOL_F * 1e15` | every twin pair's capacitance to every other net, extracted (`reports/coupling.csv`) |
 | twin coupling, relative | 5 % | `zadiab.char.coupling: TOL_REL * 100` | as above: the larger of the two terms is the limit |
+| re-simulated arcs against the table | 10 % | `zadiab.char.liberty: ARC_TOL * 100` | every `cell_rise` and `cell_fall` of Y and Y_N re-simulated on the extracted cell (`tests/test_char.py`) against the committed table (`views/zadiab_char.json`), of the table's figure |
 | verification: delays | 10 % | `zadiab.verify.compare: TOLERANCES["delay"][0] * 100` | every Liberty `cell_rise` and `cell_fall` of Y and Y_N against the independent bench (`zadiab/verify/`, `reports/verification.csv`), of the bench's figure |
 | verification: transitions | 10 % | `zadiab.verify.compare: TOLERANCES["transition"][0] * 100` | every `rise_transition` and `fall_transition`, as above |
 | verification: internal power | 10 % | `zadiab.verify.compare: TOLERANCES["internal_power"][0] * 100` | every `rise_power` and `fall_power`, as above |

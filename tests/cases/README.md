@@ -141,3 +141,12 @@ attributes) and `assign_port.v` (ports renamed by `assign`).
 `tests/test_block_erc.py` makes each damaged copy from one of them by the
 edits its table `DAMAGED` names, and states every error it must give, with
 its line.
+
+## `shuttle/` - the kit density deck's report
+
+`density_report.txt`: the density lines of the kit's DRC log of `make
+shuttle` (`zadiab_shuttle_zadiab_shuttle_density.log`; logs are not
+committed, the test writes it back under that name) (every layer's density and the deck's own
+limits, as `zadiab.block.shuttle.densities` reads them; the log's time
+stamps dropped).  `tests/test_shuttle.py` moves one layer's density just
+past each of its limits.
