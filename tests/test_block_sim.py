@@ -2,7 +2,9 @@
 on the session's library (conftest's fa_block; its DRC and LVS are
 test_block's), the merged GDS extracted whole with Magic, all eight input
 vectors simulated on four-phase clocks, and a damaged bench (a and a_n
-crossed at the block) that must fail the same check."""
+crossed at the block) that must fail the same check.  The check itself on
+synthetic levels (no simulation): one vector's output wrong, or one rail
+just past 0.9 or 0.1 VDD, fails that vector alone."""
 import pytest
 
 from zadiab.block import sim

@@ -6,7 +6,9 @@ clock-to-output arcs, cell_rise and cell_fall, are within 10 % of the
 committed characterisation table the Liberty is made of.  Damaged copies fail: AND2 with input A's rails crossed (the function
 check), MUX2 with its inputs A and B exchanged (the Verilog comparison: an
 asymmetric cell), INV/BUF with one latch gate cut (the hold check), and a
-table entry halved (the arc check)."""
+table entry halved (the arc check); on synthetic arcs, one arc of one cell
+at one corner 0.89x or 1.11x the table's fails there alone, 0.91x and
+1.09x pass."""
 import json
 from concurrent.futures import ProcessPoolExecutor
 

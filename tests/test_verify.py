@@ -362,3 +362,27 @@ def test_the_committed_report_is_the_benchs(rows):
     committed = {(r["cell"], r["corner"], r["entry"]): r["verdict"]
                  for r in report.read_csv()}
     assert committed == got
+
+
+def _term_cases():
+    """(kind, term, bench figure): for each tolerance and each of its
+    terms, a figure where that term is the larger one."""
+    out = []
+    for kind, (rel, ab) in compare.TOLERANCES.items():
+        if ab:
+            out.append((kind, "absolute", 0.5 * ab / rel))  # rel x < ab
+            out.append((kind, "relative", 2.0 * ab / rel))  # rel x > ab
+        else:
+            out.append((kind, "relative", 3.7))
+    return out
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])
+@pytest.mark.parametrize("kind,term,x", _term_cases(),
+                         ids=[f"{k}-{t}" for k, t, _ in _term_cases()])
+def test_each_tolerance_term_just_past_fails(kind, term, x, sign):
+    rel, ab = compare.TOLERANCES[kind]
+    # the term the case is about is the one that sets the tolerance
+    assert (rel * x > ab) == (term == "relative")
+    assert compare.within(kind, _past(kind, x, sign, 0.99), x)
+    assert not compare.within(kind, _past(kind, x, sign, 1.01), x)

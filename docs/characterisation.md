@@ -293,7 +293,8 @@ alone: `tests/test_liberty.py` regenerates them and compares every line with
 the committed files (a copy with any one delay halved fails), and
 `tests/test_char.py` re-simulates every cell's clock-to-output arcs at typ
 and slow and compares each output pin's cell_rise and cell_fall with the
-table (10 %).  A cell is a flip-flop clocked by the rising edge
+table (`zadiab.char.liberty.arc_errors`, within `ARC_TOL`:
+`docs/specification.md`).  A cell is a flip-flop clocked by the rising edge
 of VPC (VPC, DISCHG, EVAL and CX are all clock pins of its phase); `next_state`
 is the cell's function of its true inputs, Y is `IQ` and Y_N `IQN`.  At the
 nominal 10 MHz:

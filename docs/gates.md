@@ -28,16 +28,16 @@ there shows what is not yet probed.  Probes are comma-separated, each
 | twin coupling, absolute | 0.05 fF | `zadiab/char/coupling.py` | `tests/test_coupling.py::test_limit_on_each_side_and_each_term`, `tests/test_coupling.py::test_one_pair_off_while_every_other_passes`, `tests/test_coupling.py::test_an_unshared_diffusion_fails_on_its_junction` |
 | twin coupling, relative | 5 % | `zadiab/char/coupling.py` | `tests/test_coupling.py::test_limit_on_each_side_and_each_term` |
 | re-simulated arcs against the table | 10 % | `zadiab/char/liberty.py` | `tests/test_char.py::test_one_arc_just_past_the_arc_tolerance_fails`, `tests/test_char.py::test_one_corner_of_one_cell_off_fails_there_alone`, `tests/test_char.py::test_a_halved_table_entry_fails_the_arc_check`, `tests/test_char.py::test_one_arc_for_both_edges_fails_the_arc_check` |
-| verification: delays | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_liberty_value_just_past_its_tolerance_fails`, `tests/test_verify.py::test_only_the_slow_corner_of_one_cell_off_fails_there_alone` |
-| verification: transitions | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_liberty_value_just_past_its_tolerance_fails` |
-| verification: internal power | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_liberty_value_just_past_its_tolerance_fails` |
-| verification: pin capacitances | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_liberty_value_just_past_its_tolerance_fails` |
-| verification: energies | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails`, `tests/test_verify.py::test_min_and_max_energy_exchanged_fail` |
-| verification: peak VPC current | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails` |
-| verification: NED, relative | 25 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails` |
-| verification: NED, absolute | 0.003 | `zadiab/verify/compare.py` | `tests/test_verify.py::test_ned_within_its_absolute_tolerance_passes` |
-| verification: NSD, relative | 25 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails` |
-| verification: NSD, absolute | 0.001 | `zadiab/verify/compare.py` | `tests/test_verify.py::test_ned_within_its_absolute_tolerance_passes` |
+| verification: delays | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_liberty_value_just_past_its_tolerance_fails`, `tests/test_verify.py::test_only_the_slow_corner_of_one_cell_off_fails_there_alone`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
+| verification: transitions | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_liberty_value_just_past_its_tolerance_fails`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
+| verification: internal power | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_liberty_value_just_past_its_tolerance_fails`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
+| verification: pin capacitances | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_liberty_value_just_past_its_tolerance_fails`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
+| verification: energies | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails`, `tests/test_verify.py::test_min_and_max_energy_exchanged_fail`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
+| verification: peak VPC current | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
+| verification: NED, relative | 25 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
+| verification: NED, absolute | 0.003 | `zadiab/verify/compare.py` | `tests/test_verify.py::test_ned_within_its_absolute_tolerance_passes`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
+| verification: NSD, relative | 25 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
+| verification: NSD, absolute | 0.001 | `zadiab/verify/compare.py` | `tests/test_verify.py::test_ned_within_its_absolute_tolerance_passes`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
 | committed Liberty regenerated from the table | exact | `zadiab/char/liberty.py` | `tests/test_liberty.py::test_a_halved_delay_fails_the_regeneration_check`, `tests/test_liberty.py::test_one_figure_for_both_edges_fails_the_arc_check` |
 | cell function after extraction | true rail > 0.9 VDD, complement < 0.1 VDD | `zadiab/char/analyze.py` | `tests/test_char.py::test_crossed_input_rails_fail_the_function_check` |
 | extracted cell against its Verilog model | every cycle equal | `zadiab/char/equiv.py` | `tests/test_char.py::test_exchanged_inputs_of_an_asymmetric_cell_disagree_with_the_model` |
