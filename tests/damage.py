@@ -37,18 +37,32 @@ def ring_contacts_removed(geo):
     return g
 
 
-def ring_gap(geo):
-    """One segment of the ptap ring cut open (0.5 um gap in its Activ)."""
+def ring_gap(geo, lo=None, gap=0.5, prefix="dmg_ringgap"):
+    """One segment of a ring cut open: a ``gap`` um gap in the Activ of the
+    segment from ``lo`` (the top ptap segment unless told)."""
     a = arch()
-    g = renamed(geo, "dmg_ringgap")
-    y0 = a.ptap_top_lo
+    g = renamed(geo, prefix)
+    y0 = a.ptap_top_lo if lo is None else lo
     seg = next(r for r in g.shapes["Activ"] if abs(r.y0 - y0) < 1e-6 and
                r.x1 - r.x0 > g.width)
     g.shapes["Activ"].remove(seg)
     mid = g.width / 2 - 0.24       # off the axis: any gap must be caught
-    g.shapes["Activ"] += [R(seg.x0, seg.y0, mid - 0.25, seg.y1),
-                          R(mid + 0.25, seg.y0, seg.x1, seg.y1)]
+    x0 = _snap(mid - gap / 2)
+    g.shapes["Activ"] += [R(seg.x0, seg.y0, x0, seg.y1),
+                          R(round(x0 + gap, 6), seg.y0, seg.x1, seg.y1)]
     return g
+
+
+def ntap_gap_one_step(geo):
+    """The bottom ntap ring segment cut open by one grid step (ring.p)."""
+    from zadiab.rules import rules
+    return ring_gap(geo, arch().ntap_bot_lo, rules().grid, "dmg_ntapgap1")
+
+
+def ptap_gap_one_step(geo):
+    """The top ptap ring segment cut open by one grid step (ring.n)."""
+    from zadiab.rules import rules
+    return ring_gap(geo, None, rules().grid, "dmg_ptapgap1")
 
 
 def asymmetric(geo):
@@ -89,13 +103,74 @@ def ring_moved_in(geo):
     return g
 
 
-def ring_thick(geo):
-    """The top ptap segment drawn 0.1 um wider than the architecture's."""
+def ring_thick(geo, by=0.1, prefix="dmg_ringthick"):
+    """The top ptap segment drawn ``by`` um wider than the architecture's
+    (on its outer side, away from the gates)."""
     a = arch()
-    g = renamed(geo, "dmg_ringthick")
+    g = renamed(geo, prefix)
     seg = next(r for r in g.shapes["Activ"] if abs(r.y0 - a.ptap_top_lo)
                < 1e-6 and r.x1 - r.x0 > g.width)
-    g.shapes["Activ"].append(R(seg.x0, seg.y1, seg.x1, seg.y1 + 0.1))
+    g.shapes["Activ"].append(R(seg.x0, seg.y1, seg.x1,
+                               round(seg.y1 + by, 6)))
+    return g
+
+
+def ring_wide_one_step(geo):
+    """The top ptap segment one grid step wider than ``ring_w``."""
+    from zadiab.rules import rules
+    return ring_thick(geo, rules().grid, "dmg_ringwide1")
+
+
+def ring_thin_one_step(geo):
+    """The bottom ptap segment one grid step thinner than ``ring_w`` (its
+    outer edge moved in: the gates keep their distance)."""
+    from zadiab.rules import rules
+    g = renamed(geo, "dmg_ringthin1")
+    seg = _bottom_ptap(g)
+    g.shapes["Activ"].remove(seg)
+    g.shapes["Activ"].append(R(seg.x0, round(seg.y0 + rules().grid, 6),
+                               seg.x1, seg.y1))
+    return g
+
+
+def _bottom_ptap(g):
+    return next(r for r in g.shapes["Activ"] if r.y0 < 0 and
+                r.x1 - r.x0 > g.width)
+
+
+def _snap(v):
+    from zadiab.rules import rules
+    grid = rules().grid
+    return round(round(v / grid) * grid, 6)
+
+
+def _region(rects):
+    import klayout.db as kdb
+    reg = kdb.Region()
+    for r in rects:
+        reg.insert(kdb.DBox(r.x0, r.y0, r.x1, r.y1).to_itype(0.001))
+    return reg.merged()
+
+
+def ring_gate_one_step(geo):
+    """A tab of the bottom ptap segment (``ring_w`` wide, so the ring stays
+    ``ring_w`` wide everywhere) under the leftmost NMOS gate nearest it,
+    reaching one grid step closer to that gate than ``ring_gate``; every
+    other gate keeps its distance."""
+    from zadiab.rules import rules
+    a, r = arch(), rules()
+    g = renamed(geo, "dmg_ringgate1")
+    gates = (_region(g.shapes["Activ"]) & _region(g.shapes["GatPoly"])) - \
+        _region(g.shapes["pSD"])
+    boxes = [p.bbox() for p in gates.each()]
+    low = min(b.bottom for b in boxes)
+    gate = min((b for b in boxes if b.bottom == low), key=lambda b: b.left)
+    seg = _bottom_ptap(g)
+    cx = _snap((gate.left + gate.right) / 2000)
+    top = round(gate.bottom / 1000 - a.ring_gate + r.grid, 6)
+    assert top > seg.y1, "the gate is farther than ring_gate + a grid step"
+    g.shapes["Activ"].append(R(round(cx - a.ring_w / 2, 6), seg.y1,
+                               round(cx + a.ring_w / 2, 6), top))
     return g
 
 
@@ -185,17 +260,56 @@ def labels_swapped(geo, a, b):
     return g
 
 
-def input_on_quiet_track(geo, net="A"):
+def input_on_quiet_track(geo, net="A", run=1.7, prefix="dmg_quiet"):
     """An input's pin drawn on into a run along the quiet track beside the
-    DISCHG rail (a Metal2 jog down from the pin, then 1.5 um along)."""
+    DISCHG rail (a Metal2 jog down from the pin, then along it): ``run`` um
+    of Metal2 on the track in all, the jog included."""
     from zadiab.arch import QUIET_TRACKS, TRACK
     from zadiab.rules import rules
-    g = renamed(geo, "dmg_quiet")
+    g = renamed(geo, prefix)
     hw = rules().m2_w / 2
     pin = geo.pins[net][1]
     y = min(QUIET_TRACKS) * TRACK
-    g.shapes["Metal2"] += [R(pin.x0, y - hw, pin.x0 + 2 * hw, pin.y1),
-                           R(pin.x0 - 1.5, y - hw, pin.x0 + 2 * hw, y + hw)]
+    x1 = round(pin.x0 + 2 * hw, 6)
+    g.shapes["Metal2"] += [R(pin.x0, y - hw, x1, pin.y1),
+                           R(round(x1 - run, 6), y - hw, x1, y + hw)]
+    return g
+
+
+def quiet_run_one_step(geo, net="A"):
+    """An input's run on the quiet track one grid step longer than the via
+    pad the QA deck allows (``area_run`` of the minimum Metal2 area)."""
+    from zadiab.rules import area_run, rules
+    r = rules()
+    return input_on_quiet_track(geo, net, round(
+        area_run(r.m2_area, r.m2_w) + r.grid, 6), "dmg_quiet1")
+
+
+def gate_wide_one_step(geo):
+    """The leftmost GatPoly (true half) one grid step longer (in x): its
+    gate no longer mirrors the complement's."""
+    from zadiab.rules import rules
+    g = renamed(geo, "dmg_symgate1")
+    polys = g.shapes["GatPoly"]
+    i = min(range(len(polys)), key=lambda k: (polys[k].x0, polys[k].y0))
+    p = polys[i]
+    polys[i] = R(p.x0, p.y0, round(p.x1 + rules().grid, 6), p.y1)
+    return g
+
+
+def activ_long_one_step(geo):
+    """The device Activ reaching furthest left (true half, no ring) one
+    grid step longer at that end, where no gate is: the halves' Activ differ
+    by a grid-step sliver, the gates not."""
+    from zadiab.rules import rules
+    g = renamed(geo, "dmg_symactiv1")
+    act = g.shapes["Activ"]
+    dev = [k for k, r in enumerate(act) if r.x1 <= g.width / 2 and any(
+        q.x0 < r.x1 and r.x0 < q.x1 and q.y0 < r.y1 and r.y0 < q.y1
+        for q in g.shapes["GatPoly"])]
+    i = min(dev, key=lambda k: act[k].x0)
+    p = act[i]
+    act[i] = R(round(p.x0 - rules().grid, 6), p.y0, p.x1, p.y1)
     return g
 
 

@@ -7,11 +7,13 @@ internal data.  Rules:
 * ``ring.n`` / ``ring.p``  - closure: every NMOS gate lies inside the hole of
   one closed ptap ring (Activ + pSD outside NWell); every PMOS gate inside
   the hole of one closed ntap ring (Activ in NWell, no pSD), itself in NWell.
-* ``ring.width``           - every ring is exactly ``ring_w`` wide.
+* ``ring.width``           - every ring is exactly ``ring_w`` wide (one grid
+  step thinner or wider fails).
 * ``ring.gate``            - no gate closer than ``ring_gate`` to its ring.
 * ``sym.gate`` / ``sym.activ`` / ``sym.metal1`` - the true (left) and
   complement (right) halves are mirror images about the cell's axis: the
-  mirrored left half XOR the right half is empty once shrunk by one grid step.
+  mirrored layer XOR the layer is empty (the mirror is exact in database
+  units, so a piece one grid step off fails).
 * ``gate.rect``            - every GatPoly shape and every gate is a rectangle.
 * ``track.clock``          - VPC, DISCHG, EVAL and CX each have a Metal2 rail
   of their own from edge to edge of the cell on their architecture tracks
@@ -21,7 +23,8 @@ internal data.  Rules:
 * ``track.quiet``          - no input (a labelled net that is not a clock,
   a supply or an output) runs in Metal2 along a quiet track, the tracks
   beside the clock rails (zadiab.arch.QUIET_TRACKS): only a via pad (grown
-  to the minimum Metal2 area) or a jog across it.
+  to the minimum Metal2 area, ``area_run``) or a jog across it; a run one
+  grid step longer than the pad fails.
 
 ``python -m zadiab.qa [cells]`` checks the built cells (make qa).
 """
@@ -116,7 +119,9 @@ def check(gds: Path | str, cell: str | None = None) -> list:
         if gg.is_empty():
             continue
         thin = ring.width_check(um(a.ring_w))
-        wide = ring.sized(-um(a.ring_w / 2 + r.grid))
+        # a ring of exactly ring_w shrinks to nothing; a grid step more
+        # leaves a sliver
+        wide = ring.sized(-um(a.ring_w / 2))
         if not thin.is_empty() or not wide.is_empty():
             out.append(("ring.width", f"ring not {a.ring_w} um wide"))
     for ring, gg in ((ptap, ngates), (ntap, pgates)):
@@ -134,7 +139,7 @@ def check(gds: Path | str, cell: str | None = None) -> list:
     for rule, layer in (("sym.gate", gates), ("sym.activ", activ),
                         ("sym.metal1", m1)):
         inside = layer & clip
-        diff = (inside.transformed(mirror) ^ inside).sized(-um(r.grid))
+        diff = inside.transformed(mirror) ^ inside
         if not diff.is_empty():
             out.append((rule, f"halves differ by {diff.area() * dbu * dbu:.3f}"
                         " um2"))
@@ -211,9 +216,9 @@ def check(gds: Path | str, cell: str | None = None) -> list:
             y = um(k * TRACK)
             band = kdb.Region(kdb.Box(box.left, y - hw, box.right, y + hw))
             for p in (piece & band).each():
-                if p.bbox().width() > pad + um(r.grid):
+                if p.bbox().width() > pad:
                     out.append(("track.quiet", f"input {name} runs "
-                                f"{p.bbox().width() * dbu:.2f} um along "
+                                f"{p.bbox().width() * dbu:.3f} um along "
                                 f"quiet track {k}"))
     return out
 
