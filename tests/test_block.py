@@ -2,15 +2,18 @@
 adder placed and routed by OpenROAD, kit DRC 0 and kit LVS match (read
 from the kit's report and log); damaged copies of a block fail the kit's
 LVS and DRC; the feedthroughs stay where the floorplan fixed them (one
-moved a site fails); bad netlists stop with file:line; the floorplan keeps
-every row to one phase."""
+moved a site fails); every cell sits on a row site (one moved half a
+site or one grid step fails) and the router leaves no violation (one
+planted in its report fails the verdict); bad netlists stop with
+file:line; the floorplan keeps every row to one phase."""
 import re
 
 import pytest
 
 from zadiab import drc, lvs
 from zadiab.arch import SITE_W
-from zadiab.block import floorplan, netlist
+from zadiab import rows
+from zadiab.block import floorplan, netlist, pnr
 from zadiab.library import ROOT
 
 
@@ -23,7 +26,7 @@ def _components(def_path):
 def test_block_is_clean_in_kit_drc_and_lvs(fixture, request):
     d, res = request.getfixturevalue(fixture)
     assert res["ok"], res
-    assert res["router_violations"] == 0
+    assert pnr.routed(res), res
     assert res["kit_drc"] == {}, res["kit_drc"]
     assert res["kit_lvs"] == "match", res
 
@@ -85,6 +88,43 @@ def test_a_moved_feedthrough_fails_the_placement_check(every_cell_block):
                 f"{y} ) {o} ;" for dx in (0, site))
     assert old in text
     assert not _feedthroughs_as_planned(plan, text.replace(old, new))
+
+
+def test_block_cells_sit_on_the_row_sites(fa_block):
+    """Every component of the routed DEF on a site of one of its ROWs; the
+    same DEF with one component half a site, or one grid step, to the right
+    fails for that component alone."""
+    from zadiab.rules import rules
+    d, res = fa_block
+    text = (d / "pnr" / f"{res['design']}.def").read_text()
+    assert rows.def_off_site(text) == []
+    m = re.search(r"^(\s*- (\S+) zadiab_cssal_\w+ [^;]*?\+ PLACED \( )(\d+)"
+                  r"( \d+ \))", text, re.M)
+    name, x = m.group(2), int(m.group(3))
+    for dx in (round(SITE_W * 1000) // 2, round(rules().grid * 1000)):
+        bad = text.replace(m.group(0), f"{m.group(1)}{x + dx}{m.group(4)}", 1)
+        assert rows.def_off_site(bad) == [name], dx
+
+
+def _report(tmp_path, n):
+    """A detailed router's report with n violations (its format)."""
+    rpt = tmp_path / "drc.rpt"
+    rpt.write_text("".join(
+        f"violation type: Short\n\tsrcs: net{k} net{k + 1}\n\tbbox = "
+        f"( 1.2, 3.4 ) - ( 1.4, 3.6 ) on Layer Metal2\n" for k in range(n)))
+    return rpt
+
+
+def test_router_violation_count_and_verdict(tmp_path):
+    """One violation in the router's report (just past none) fails the P&R
+    verdict; none passes; no report at all fails."""
+    assert pnr.router_violations(_report(tmp_path, 0)) == 0
+    assert pnr.routed({"ok": True, "router_violations": 0})
+    assert pnr.router_violations(_report(tmp_path, 1)) == 1
+    assert not pnr.routed({"ok": True, "router_violations": 1})
+    assert pnr.router_violations(tmp_path / "none.rpt") is None
+    assert not pnr.routed({"ok": True, "router_violations": None})
+    assert not pnr.routed({"ok": False, "router_violations": 0})
 
 
 def test_a_miswired_block_fails_lvs(every_cell_block, tmp_path):

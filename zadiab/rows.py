@@ -31,3 +31,34 @@ def place(lef: Path, netlist: Path, top: str, run_dir: Path) -> dict:
                              m.group(4))
     ok = p.returncode == 0 and "PLACEMENT_OK" in log and "[ERROR" not in log
     return {"ok": ok, "log": log, "insts": insts}
+
+
+def off_site(insts: dict) -> list:
+    """Names of the instances ({name: (x_um, y_um, orient)}, as place()
+    returns them) not on the zadiab site grid: x a whole number of sites
+    and y a whole number of rows from the origin (where place_rows.tcl puts
+    its core)."""
+    from .arch import arch
+    a = arch()
+    sw, h = round(a.site_w * 1000), round(a.height * 1000)
+    return sorted(n for n, (x, y, _) in insts.items()
+                  if round(x * 1000) % sw or round(y * 1000) % h)
+
+
+def def_off_site(text: str) -> list:
+    """Names of the COMPONENTS of a DEF not on a site of one of its ROWs: y
+    that of the row, x a whole number of STEPs from the row's origin and
+    within its DO count."""
+    rows = [tuple(map(int, m)) for m in re.findall(
+        r"^\s*ROW \S+ \S+ (-?\d+) (-?\d+) \S+ DO (\d+) BY 1 STEP (\d+) 0 ;",
+        text, re.M)]
+    comps = text.split("\nCOMPONENTS", 1)[-1].split("END COMPONENTS", 1)[0]
+    bad = []
+    for name, x, y in re.findall(r"^\s*- (\S+) \S+ [^;]*?\+ (?:PLACED|"
+                                 r"FIXED) \( (-?\d+) (-?\d+) \)", comps,
+                                 re.M):
+        x, y = int(x), int(y)
+        if not any(y == ry and (x - rx) % st == 0 and 0 <= (x - rx) // st < n
+                   for rx, ry, n, st in rows):
+            bad.append(name)
+    return bad

@@ -288,9 +288,21 @@ def run(p: Plan, nl: Netlist, netlist_v: Path, lef: Path, run_dir: Path,
         rc = proc.wait()
     dt = time.perf_counter() - t0
     text = logf.read_text()
-    rpt = run_dir / "drc.rpt"
-    viol = len(re.findall(r"violation type", rpt.read_text())) \
-        if rpt.exists() else None
+    viol = router_violations(run_dir / "drc.rpt")
     ok = rc == 0 and "PNR_OK" in text and out_def.exists()
     return {"ok": ok, "seconds": round(dt, 1), "steps": steps,
             "router_violations": viol, "log": str(logf)}
+
+
+def router_violations(rpt: Path) -> int | None:
+    """Violations the detailed router left, counted in its report
+    (detailed_route -output_drc); None when there is no report."""
+    if not rpt.exists():
+        return None
+    return len(re.findall(r"violation type", rpt.read_text()))
+
+
+def routed(res: dict) -> bool:
+    """The P&R verdict on a run()'s (or the block flow's) result: OpenROAD
+    finished and its router left no violation (an unknown count fails)."""
+    return bool(res.get("ok")) and res.get("router_violations") == 0
