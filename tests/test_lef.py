@@ -205,7 +205,7 @@ def test_one_rail_one_step_off_its_track_fails_lef_check(built, pin):
 @pytest.mark.parametrize("macro, pin, layer, move", [
     (AND2, "VSS", "Metal1", _step(dy0=-GRID)),
     ("zadiab_row_feedthrough_x1", "VSS", "Metal3", _step(dx0=-GRID)),
-])
+], ids=["Metal1", "Metal3"])
 def test_a_pin_one_step_past_its_metal_fails_the_truth_test(
         built, macro, pin, layer, move):
     """One pin rectangle grown by one grid step past its metal (the VSS
