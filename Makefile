@@ -60,7 +60,9 @@ views: char
 	$(PY) -m zadiab.char.liberty
 	$(PY) -m zadiab.verilog --from-liberty
 
-# reports/build.csv: the whole library generated on 2 processes, timed
+# reports/build.csv: the whole library generated, its search steps counted
+# (the limit: the same for any number of processes) and, for information,
+# timed on 2 processes
 buildtime: $(STAMP)
 	$(PY) -m zadiab.library --jobs 2 --out build/buildtime --timing-csv reports/build.csv
 

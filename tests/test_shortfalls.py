@@ -4,6 +4,8 @@ meets its target leaves the list, one that misses it enters it (damaged
 copies of the measurement files)."""
 import csv
 
+import pytest
+
 from zadiab import shortfalls
 
 
@@ -39,15 +41,42 @@ def test_cells_that_meet_the_target_are_not_listed(tmp_path):
     assert shortfalls.cssal_security(tmp_path) == []
 
 
-def test_a_slow_build_is_listed(tmp_path):
-    (tmp_path / "build.csv").write_text(
-        "cells,processes,cores,total_wall_s,synthesis_cpu_s,slowest\n"
-        "28,2,8,36.0,70.0,x 9.0 s\n")
-    assert len(shortfalls.build_time(tmp_path)) == 1
-    (tmp_path / "build.csv").write_text(
+_BUILD_HEAD = ("cells,search_steps,most_steps,processes,cores,total_wall_s,"
+               "synthesis_cpu_s,slowest\n")
+
+
+def _build(path, steps, wall=30.0):
+    (path / "build.csv").write_text(
+        _BUILD_HEAD + f"28,{steps},x {steps // 2},2,8,{wall},58.0,x 9.0 s\n")
+
+
+def test_a_build_one_step_over_the_limit_is_listed(tmp_path):
+    _build(tmp_path, shortfalls.BUILD_MAX_STEPS + 1)
+    got = shortfalls.build_steps(tmp_path)
+    assert len(got) == 1
+    assert f"{shortfalls.BUILD_MAX_STEPS + 1} steps" in got[0][2]
+
+
+def test_a_build_at_the_limit_is_not_listed(tmp_path):
+    # however long it took: the wall time is information only
+    _build(tmp_path, shortfalls.BUILD_MAX_STEPS, wall=1000.0)
+    assert shortfalls.build_steps(tmp_path) == []
+
+
+def test_a_build_without_the_step_count_is_not_measured(tmp_path):
+    assert shortfalls.build_steps(tmp_path)[0][2] == "not measured"
+    (tmp_path / "build.csv").write_text(        # the wall-time-only CSV
         "cells,processes,cores,total_wall_s,synthesis_cpu_s,slowest\n"
         "28,2,8,30.0,58.0,x 9.0 s\n")
-    assert shortfalls.build_time(tmp_path) == []
+    got = shortfalls.build_steps(tmp_path)
+    assert len(got) == 1 and got[0][2] == "not measured"
+
+
+def test_a_step_count_that_is_not_a_count_names_the_line(tmp_path):
+    (tmp_path / "build.csv").write_text(
+        _BUILD_HEAD + "28,12.5k,x 9,2,8,30.0,58.0,x 9.0 s\n")
+    with pytest.raises(ValueError, match=r"build\.csv:2: search_steps"):
+        shortfalls.build_steps(tmp_path)
 
 
 def test_a_short_monte_carlo_run_is_listed(tmp_path):

@@ -9,7 +9,7 @@ import pytest
 
 DOC = Path(__file__).resolve().parent.parent / "docs" / "specification.md"
 ROW = re.compile(r"^\| (?P<name>[^|]+?) \| (?P<value>[0-9.]+)(?: ?(?:fF|%|"
-                 r"x|ns|s))? \| `(?P<mod>[\w.]+): (?P<expr>[^`]+)` \|")
+                 r"x|ns|steps|s))? \| `(?P<mod>[\w.]+): (?P<expr>[^`]+)` \|")
 
 
 def rows(text: str) -> list:
@@ -32,7 +32,9 @@ def test_every_limit_is_the_codes():
 
 
 @pytest.mark.parametrize("old,new", [("| 0.02 |", "| 0.021 |"),
-                                     ("| 0.05 fF |", "| 0.049 fF |")])
+                                     ("| 0.05 fF |", "| 0.049 fF |"),
+                                     ("| 1315000 steps |",
+                                      "| 1315001 steps |")])
 def test_a_value_off_fails(old, new):
     text = DOC.read_text()
     assert old in text

@@ -12,16 +12,63 @@ CELL = "zadiab_cssal_invbuf_x1"
 
 
 def test_two_runs_give_identical_gds(tmp_path):
-    """Byte-identical GDS from two processes with different hash seeds."""
-    outs = []
+    """Byte-identical GDS, and the same search-step count (the build's
+    limit, reports/build.csv), from two processes with different hash
+    seeds."""
+    outs, steps = [], []
     for seed in ("1", "2"):
         d = tmp_path / seed
         env = dict(os.environ, PYTHONHASHSEED=seed)
-        subprocess.run([sys.executable, "-m", "zadiab.library", CELL,
-                        "--out", str(d)], cwd=ROOT, env=env, check=True,
-                       capture_output=True)
+        steps.append(subprocess.run(
+            [sys.executable, "-c", "import sys; from pathlib import Path; "
+             "from zadiab import library; print(library.build([sys.argv[1]], "
+             "out=Path(sys.argv[2]), quiet=True)[0].geo.steps)", CELL,
+             str(d)], cwd=ROOT, env=env, check=True, capture_output=True,
+            text=True).stdout.strip())
         outs.append((d / "gds" / f"{CELL}.gds").read_bytes())
     assert outs[0] == outs[1]
+    assert int(steps[0]) > 0 and steps[0] == steps[1]
+
+
+def _counted(monkeypatch, name, forget=False):
+    """Synthesise one cell, recording the steps of every routing tried;
+    with ``forget``, failures reach the synthesiser without their steps
+    (as the router's minimum-area failure once did)."""
+    from zadiab import cdl, synth, template
+    from zadiab.library import netlist_paths
+    from zadiab.synth import RouteError
+    tries, build = [], synth.build
+
+    def counting(*a, **k):
+        try:
+            geo = build(*a, **k)
+        except RouteError as e:
+            tries.append(("failed", e.steps))
+            if forget:
+                raise RouteError(str(e)) from None
+            raise
+        tries.append(("routed", geo.routed.steps))
+        return geo
+    monkeypatch.setattr(synth, "build", counting)
+    c = cdl.read(netlist_paths([name])[0])
+    return synth.synthesize(c, template.load()), tries
+
+
+def test_step_count_includes_every_failed_try(monkeypatch):
+    """ECRL cannot route its twins mirrored: the placements and levels it
+    fails at are counted with the one that routes, each once."""
+    geo, tries = _counted(monkeypatch, "zadiab_ecrl_invbuf_x1")
+    assert [k for k, _ in tries].count("failed") > 0
+    assert tries[-1][0] == "routed" and geo.routed.level < 3
+    assert geo.steps == sum(n for _, n in tries)
+    assert geo.steps > geo.routed.steps > 0
+
+
+def test_failures_that_lose_their_steps_fall_short(monkeypatch):
+    """Damaged copy: failures raised without their steps leave the count
+    short of the steps the tries spent."""
+    geo, tries = _counted(monkeypatch, "zadiab_ecrl_invbuf_x1", forget=True)
+    assert geo.steps == tries[-1][1] < sum(n for _, n in tries)
 
 
 def test_cells_sit_on_the_site_grid(built):

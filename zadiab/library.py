@@ -133,6 +133,7 @@ def build(only=None, out: Path = BUILD, tpl_path=None, quiet=False,
             indent=1, sort_keys=True) + "\n")
         _atomic_write(out / "timing.json", json.dumps({
             "cells": {b.name: round(b.seconds, 2) for b in built},
+            "search_steps": {b.name: b.geo.steps for b in built},
             "synthesis_wall_s": round(wall, 1), "total_wall_s":
             round(total, 1), "processes": jobs}, indent=1) + "\n")
     if not quiet:
@@ -173,11 +174,18 @@ def _progress(i, n, b, quiet):
 
 
 def _timing_row(path: Path, out: Path, built: list) -> None:
-    """reports/build.csv: the measured build (read by zadiab.shortfalls)."""
+    """reports/build.csv: the measured build (read by zadiab.shortfalls).
+    The router's search steps summed over the library are the measure (the
+    same on any machine and for any number of processes); the times are
+    information only."""
     import csv
     t = json.loads((out / "timing.json").read_text())
     slow = max(built, key=lambda b: b.seconds)
-    row = {"cells": len(built), "processes": t["processes"],
+    most = max(built, key=lambda b: (b.geo.steps, b.name))
+    row = {"cells": len(built),
+           "search_steps": sum(b.geo.steps for b in built),
+           "most_steps": f"{most.name} {most.geo.steps}",
+           "processes": t["processes"],
            "cores": cores(), "total_wall_s": t["total_wall_s"],
            "synthesis_cpu_s": round(sum(b.seconds for b in built), 1),
            "slowest": f"{slow.name} {slow.seconds:.1f} s"}
@@ -207,8 +215,8 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=None,
                     help="processes (default: one per core)")
     ap.add_argument("--timing-csv", type=Path, default=None,
-                    help="append the build's wall time to this CSV "
-                    "(reports/build.csv)")
+                    help="write the build's search steps (and, for "
+                    "information, its times) to this CSV (reports/build.csv)")
     args = ap.parse_args(argv)
     try:
         built = build(args.cells or None, out=args.out, jobs=args.jobs,

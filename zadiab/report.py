@@ -101,8 +101,10 @@ def render(build_dir: Path = BUILD) -> str:
         import csv
         with open(bt, newline="") as f:
             r = list(csv.DictReader(f))[-1]
+        steps = (f"{r['search_steps']} router search steps in all (most: "
+                 f"{r['most_steps']}); " if r.get("search_steps") else "")
         tline += (f"\nOn {r['processes']} processes pinned to {r['cores']} "
-                  f"cores (`make buildtime`, `reports/build.csv`): "
+                  f"cores (`make buildtime`, `reports/build.csv`): {steps}"
                   f"{r['total_wall_s']} s wall clock for {r['cells']} cells, "
                   f"{r['synthesis_cpu_s']} s of synthesis in all; slowest "
                   f"{r['slowest']}.\n")

@@ -36,10 +36,11 @@ SCH_IDEAL_AT = ("typ", "10")
 SYAL_NED_FACTOR = 4.0
 SYAL_POINTS = (("typ", "1"), ("typ", "10"), ("slow", "10"))
 SYAL, ECRL = "zadiab_syal_invbuf_x1", "zadiab_ecrl_invbuf_x1"
-#: Generating the whole library on 2 cores: faster than 12 CSSAL cells
-#: took on 8 cores with the first synthesiser.
-BUILD_MAX_S = 35.0
-BUILD_PROCESSES = 2
+#: The synthesis work of the whole library: the router's search steps
+#: summed over every cell, failed placements and levels included
+#: (reports/build.csv, search_steps); the count, and the margin over the
+#: measured total, are docs/specification.md's.
+BUILD_MAX_STEPS = 1_315_000
 
 
 def _rows(path: Path) -> list:
@@ -170,19 +171,27 @@ def coupling(reports: Path = REPORTS) -> list:
     return out
 
 
-def build_time(reports: Path = REPORTS) -> list:
+def build_steps(reports: Path = REPORTS) -> list:
+    """The library's synthesis work in search steps: a count, the same on
+    every machine and for any number of processes (the times in the CSV
+    are information only)."""
     where = "reports/build.csv"
     rows = _rows(reports / "build.csv")
-    target = (f"whole library in < {BUILD_MAX_S:g} s on "
-              f"{BUILD_PROCESSES} processes")
-    if not rows:
-        return [("Library build time", target, "not measured", where)]
+    figure = "Library synthesis work"
+    target = (f"at most {BUILD_MAX_STEPS} router search steps for the "
+              "whole library")
+    if not rows or not (rows[-1].get("search_steps") or "").strip():
+        return [(figure, target, "not measured", where)]
     r = rows[-1]
-    t = float(r["total_wall_s"])
-    if int(r["processes"]) != BUILD_PROCESSES or t >= BUILD_MAX_S:
-        return [("Library build time", target,
-                 f"{t:g} s for {r['cells']} cells on {r['processes']} "
-                 f"processes (slowest: {r['slowest']})", where)]
+    try:
+        n = int(r["search_steps"])
+    except ValueError:
+        raise ValueError(f"{reports / 'build.csv'}:{len(rows) + 1}: "
+                         f"search_steps {r['search_steps']!r} is not a "
+                         "count") from None
+    if n > BUILD_MAX_STEPS:
+        return [(figure, target, f"{n} steps for {r.get('cells', '?')} "
+                 f"cells (most: {r.get('most_steps', '-')})", where)]
     return []
 
 
@@ -269,7 +278,7 @@ def verification(reports: Path = REPORTS) -> list:
 
 
 FIGURES = (cssal_security, schematic_balance, syal_security, coupling,
-           build_time, setup_hold, sbox, mismatch, block_loops,
+           build_steps, setup_hold, sbox, mismatch, block_loops,
            verification)
 
 

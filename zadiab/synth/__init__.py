@@ -80,6 +80,7 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
     cands = placements(cell, fingers)
     tried, fixed = [], []
     budget = {"wide": UNIT_STEPS, "narrow": UNIT_STEPS, False: MIRROR_STEPS}
+    spent = 0                # every try's steps, failed ones included
     # Every net with a twin as its mirror image, as far as it goes (level
     # 3: the couplings that tell the data apart come in equal pairs); else
     # Y and Y_N as mirror images (what the clocks see of one they see of
@@ -111,15 +112,19 @@ def synthesize(cell: cdl.Cell, tpl: template.Template,
                 continue         # fails here as it did at another level
             ns, ps = tried[i]
             try:
-                return build(cell.name, ns, ps, cell.ports, clock,
-                             pair_outputs=pair, inputs=inputs,
-                             fixed_cache=fixed[i], clocks_first=cf,
-                             step_limit=budget[key] if pair > 1 else None,
-                             units=units, **opts)
+                geo = build(cell.name, ns, ps, cell.ports, clock,
+                            pair_outputs=pair, inputs=inputs,
+                            fixed_cache=fixed[i], clocks_first=cf,
+                            step_limit=budget[key] if pair > 1 else None,
+                            units=units, **opts)
             except RouteError as e:
                 last = e
+                spent += e.steps
                 if pair > 1:
                     budget[key] -= e.steps
+                continue
+            geo.steps = spent + geo.routed.steps
+            return geo
     raise SynthError(f"{cell.path}: no placement of {cell.name} routes "
                      f"({last})")
 

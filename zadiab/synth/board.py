@@ -73,6 +73,8 @@ class Routed:
     level: int = 0
     #: the pairs crossed the axis in crossing units, every twin mirrored
     units: bool = False
+    #: search steps the router that drew this spent (zadiab.synth.search)
+    steps: int = 0
 
     @property
     def m1(self):

@@ -41,6 +41,9 @@ class CellGeometry:
     #: net -> further layers that are part of its LEF pin (a feedthrough's
     #: Metal3 bars); the pin's main layer is always part of it
     pin_layers: dict = field(default_factory=dict)
+    #: search steps the synthesis of the cell spent in all, the routings
+    #: of its failed placements and levels included (zadiab.synth)
+    steps: int = 0
 
 
 class LayoutError(RuntimeError):

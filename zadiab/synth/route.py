@@ -262,6 +262,7 @@ class CellRouter(Search, Mirror, Pins):
                     if len(connectivity(self.out.shapes, n)) != 1:
                         raise RouteError(f"net {n} left in pieces (router "
                                          "defect)", self.steps)
+                self.out.steps = self.steps
                 return self.out
             if self._fixed_part:
                 break       # routed before the order is read: no order helps
@@ -407,7 +408,7 @@ class CellRouter(Search, Mirror, Pins):
                     if layer == "m2" and self._drop_dangling_pad(net, isl):
                         continue
                     raise RouteError(f"{layer} island of net {net} is below "
-                                     "the minimum area")
+                                     "the minimum area", self.steps)
 
     def _drop_dangling_pad(self, net, isl) -> bool:
         """A lone Via1 pad on a net with one terminal (the mirror of a real

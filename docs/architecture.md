@@ -271,7 +271,10 @@ a cell before it falls to level 1, so that a cell that cannot route
 mirrored does not spend the library's build time failing (ECRL's INV, whose
 Y/Y_N pair routes as mirror images in none of its placements, runs out of
 them after 5 000 steps and routes at level 0; every other cell routes at
-level 3).
+level 3).  The steps a cell's synthesis spends in all, every failed
+placement and level included, are its work (`CellGeometry.steps`); summed
+over the library they are the build's limit (`docs/specification.md`,
+Library synthesis work).
 
 The two axis crossings of a pair are the part that cannot be mirrored, and
 much of what is left of a cell's data dependence comes from where they run

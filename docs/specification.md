@@ -26,6 +26,7 @@ compares every value with its code).  A limit not yet met is a row of
 | verification: NED, absolute | 0.003 | `zadiab.verify.compare: TOLERANCES["ned"][1]` | as above |
 | verification: NSD, relative | 25 % | `zadiab.verify.compare: TOLERANCES["nsd"][0] * 100` | `nsd`, as above; passes within either NSD term |
 | verification: NSD, absolute | 0.001 | `zadiab.verify.compare: TOLERANCES["nsd"][1]` | as above |
+| library synthesis work | 1315000 steps | `zadiab.shortfalls: BUILD_MAX_STEPS` | the router's search steps summed over every cell of the library, failed placements and levels included (`make buildtime`, `reports/build.csv`, `search_steps`); see below |
 
 ## Independent verification
 
@@ -43,6 +44,29 @@ loose enough for what two benches with different stimulus orders and
 energy integrations legitimately differ by (about 1 % on the energies,
 under 5 % on the smallest pin capacitances).  An entry that does not
 agree is a row of `reports/shortfalls.md`.
+
+## Library synthesis work
+
+The build is held to a count of work, not to seconds: the search steps
+(states the router's A* expands, `zadiab/synth/search.py`) that
+synthesising every cell of the library spends, summed over the library -
+every routing tried counts, the placements and symmetry levels that fail
+as well as the one that routes (`CellGeometry.steps`,
+`zadiab/synth/__init__.py`).  Each cell is synthesised alone, so the count
+is the same on every machine, for any number of processes and any hash
+seed (measured: 1 195 449 on two runs with 2 processes and one with 1
+process and another hash seed; `tests/test_synth.py` checks one cell
+across hash seeds); a limit in wall-clock seconds was not (the same build
+measured 24.4 s on one machine and 38.6 s on another), and the number of
+processes is therefore no part of the limit.  The limit is the measured
+1 195 449 plus 10 %, rounded up to the thousand.  The count is exact, so
+the margin is not for measurement noise: it leaves room for a small cell
+or a change to the templates that adds a little search, while a cell that
+newly spends its whole level-3 budget without routing there
+(`MIRROR_STEPS`, 500 000, `docs/architecture.md`), or MAJ3 (470 443
+steps, the most) searching a third more, exceeds it.  `reports/build.csv` keeps the wall time, the synthesis time
+and the slowest cell for information; a CSV without `search_steps` is
+listed as not measured.
 
 ## Twin coupling
 

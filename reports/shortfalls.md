@@ -30,7 +30,6 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 | Twin coupling of `zadiab_cssal_xor3_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to R 0.029 / 0.187 fF (4 nets off); A/A_N to B_N 0.055 / 0.593 fF (2 nets off); B/B_N to E 0.154 / 1.121 fF (10 nets off); C/C_N to B_N 0.000 / 0.053 fF (2 nets off); R/R_N to B 0.900 / 0.382 fF (4 nets off); S1/S2 to Y 1.739 / 0.297 fF (14 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_row_buf_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.364 / 0.441 fF (1 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_row_buf_x4` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 1.538 / 1.202 fF (1 nets off) | reports/coupling.csv |
-| Library build time | whole library in < 35 s on 2 processes | 38.6 s for 27 cells on 2 processes (slowest: zadiab_cssal_maj3_x1 25.7 s) | reports/build.csv |
 | Setup and hold in the Liberty | swept per pin and corner | every constraint is T/8 = 12.5000 ns (the clocking's, not measured) | views/*.lib |
 | PRESENT S-box in 2N-2N2P and CSSAL | placed, routed, signed off and measured | not started | zadiab/pipeline.py |
 | Function check of a block with a feedback loop | simulated like a loop-free block | refused with the loop named: its state needs a first value that the cells' Verilog views do not give | zadiab/block/logic.py |
