@@ -46,23 +46,23 @@ there shows what is not yet probed.  Probes are comma-separated, each
 | cell netlist computes its function | every vector | `zadiab/functions.py` | `tests/test_functions.py::test_and2_with_a_rails_swapped_fails` |
 | netlist balance (falling gates, pull-downs per pattern) | equal in every pattern | `zadiab/balance.py` | `tests/test_balance.py::test_one_falling_gate_more_in_one_pattern_fails`, `tests/test_balance.py::test_one_falling_gate_fewer_in_one_pattern_fails`, `tests/test_balance.py::test_one_pulldown_more_in_some_patterns_fails`, `tests/test_balance.py::test_one_pulldown_fewer_in_some_patterns_fails` |
 | Monte Carlo samples per cell | >= `SAMPLES` | `zadiab/shortfalls.py` | `tests/test_shortfalls.py::test_a_short_monte_carlo_run_is_listed` |
-| library build time | < `BUILD_MAX_S` on `BUILD_PROCESSES` processes | `zadiab/shortfalls.py` |  |
-| QA ring.n (closed ptap ring round every NMOS gate) | closed | `zadiab/qa.py` | `tests/test_qa.py::test_damaged_copy_fails` |
-| QA ring.p (closed ntap ring round every PMOS gate) | closed | `zadiab/qa.py` |  |
-| QA ring.width | exactly ring_w | `zadiab/qa.py` |  |
-| QA ring.gate | >= ring_gate from the ring | `zadiab/qa.py` |  |
-| QA sym.gate | mirror halves alike | `zadiab/qa.py` |  |
-| QA sym.activ | mirror halves alike | `zadiab/qa.py` |  |
+| library synthesis work | <= 1315000 steps (`BUILD_MAX_STEPS`) | `zadiab/shortfalls.py` | `tests/test_shortfalls.py::test_a_build_one_step_over_the_limit_is_listed`, `tests/test_shortfalls.py::test_a_build_at_the_limit_is_not_listed`, `tests/test_shortfalls.py::test_a_build_without_the_step_count_is_not_measured`, `tests/test_synth.py::test_failures_that_lose_their_steps_fall_short` |
+| QA ring.n (closed ptap ring round every NMOS gate) | closed | `zadiab/qa.py` | `tests/test_qa.py::test_damaged_copy_fails`, `tests/test_qa.py::test_ptap_ring_open_by_one_step_fails_ring_n` |
+| QA ring.p (closed ntap ring round every PMOS gate) | closed | `zadiab/qa.py` | `tests/test_qa.py::test_ntap_ring_open_by_one_step_fails_ring_p` |
+| QA ring.width | exactly ring_w | `zadiab/qa.py` | `tests/test_qa.py::test_ring_one_step_thin_fails_ring_width`, `tests/test_qa.py::test_ring_one_step_wide_fails_ring_width` |
+| QA ring.gate | >= ring_gate from the ring | `zadiab/qa.py` | `tests/test_qa.py::test_ring_one_step_too_close_to_one_gate_fails_ring_gate` |
+| QA sym.gate | mirror halves alike | `zadiab/qa.py` | `tests/test_qa.py::test_one_gate_one_step_long_fails_sym_gate` |
+| QA sym.activ | mirror halves alike | `zadiab/qa.py` | `tests/test_qa.py::test_one_activ_one_step_long_fails_sym_activ` |
 | QA sym.metal1 | mirror halves alike | `zadiab/qa.py` | `tests/test_qa.py::test_damaged_copy_fails` |
 | QA gate.rect | rectangles | `zadiab/qa.py` | `tests/test_qa.py::test_damaged_copy_fails` |
 | QA track.clock | each clock rail edge to edge on its tracks | `zadiab/qa.py` | `tests/test_qa.py::test_damaged_copy_fails` |
 | QA rail.net | VSS and VNW only | `zadiab/qa.py` | `tests/test_qa.py::test_damaged_copy_fails` |
-| QA track.quiet | no input along a quiet track | `zadiab/qa.py` | `tests/test_qa.py::test_damaged_copy_fails` |
+| QA track.quiet | no input along a quiet track | `zadiab/qa.py` | `tests/test_qa.py::test_damaged_copy_fails`, `tests/test_qa.py::test_input_run_one_step_long_fails_track_quiet` |
 | LEF site size | the architecture's site | `zadiab/lef.py` |  |
-| LEF macros on the site grid | whole sites | `zadiab/lef.py` |  |
-| LEF power pins on their rails, no other pin on a rail | on the rail | `zadiab/lef.py` | `tests/test_lef.py::test_dischg_on_vss_rail_fails_lef_check` |
-| LEF clock rails | a Metal2 rail on its tracks | `zadiab/lef.py` |  |
-| LEF against the GDS | every shape and pin | `zadiab/lef.py` | `tests/test_lef.py::test_a_hidden_shape_fails_the_truth_test`, `tests/test_lef.py::test_a_pin_moved_off_its_shape_fails_the_truth_test` |
+| LEF macros on the site grid | whole sites | `zadiab/lef.py` | `tests/test_lef.py::test_a_cell_off_the_site_grid_fails_the_placement_check` |
+| LEF power pins on their rails, no other pin on a rail | on the rail | `zadiab/lef.py` | `tests/test_lef.py::test_dischg_on_vss_rail_fails_lef_check`, `tests/test_lef.py::test_one_rail_on_the_vss_rail_fails_lef_check` |
+| LEF clock rails | a Metal2 rail on its tracks | `zadiab/lef.py` | `tests/test_lef.py::test_one_rail_one_step_off_its_track_fails_lef_check`, `tests/test_lef.py::test_one_rail_on_the_vss_rail_fails_lef_check` |
+| LEF against the GDS | every shape and pin | `zadiab/lef.py` | `tests/test_lef.py::test_a_hidden_shape_fails_the_truth_test`, `tests/test_lef.py::test_a_pin_moved_off_its_shape_fails_the_truth_test`, `tests/test_lef.py::test_a_pin_one_step_past_its_metal_fails_the_truth_test`, `tests/test_lef.py::test_a_pin_moved_one_step_fails_the_truth_test` |
 | kit DRC of every cell | clean | `zadiab/drc.py` | `tests/test_drc.py::test_nwell_damage_fails_nw_e1`, `tests/test_drc.py::test_ring_without_contacts_fails_latchup`, `tests/test_drc.py::test_metal1_space_cut_below_the_rule_fails` |
 | kit LVS of every cell | match | `zadiab/lvs.py` | `tests/test_lvs.py::test_a_fill_that_shorts_two_rails_fails`, `tests/test_lvs.py::test_wrong_w_in_cdl_fails`, `tests/test_lvs.py::test_swapped_input_labels_fail`, `tests/test_lvs.py::test_swapped_inputs_of_an_asymmetric_cell_fail`, `tests/test_lvs.py::test_the_only_contact_of_a_drain_removed_fails`, `tests/test_lvs.py::test_an_inner_node_cut_fails` |
 | no copy of a kit cell | none | `zadiab/kitxor.py` | `tests/test_kitxor.py::test_rotated_copy_found` |
@@ -70,8 +70,8 @@ there shows what is not yet probed.  Probes are comma-separated, each
 | block function check | every vector, both rails | `zadiab/block/logic.py` | `tests/test_block_logic.py::test_a_swapped_cell_fails_the_reference`, `tests/test_block_logic.py::test_swapped_output_rails_fail_the_reference`, `tests/test_block_logic.py::test_a_broken_pair_fails_the_consistency_check`, `tests/test_block_logic.py::test_both_rails_high_is_caught`, `tests/test_block_logic.py::test_an_unbalanced_path_fails`, `tests/test_block_logic.py::test_a_cell_on_the_wrong_phase_fails` |
 | block kit DRC | clean | `zadiab/drc.py` | `tests/test_block.py::test_a_damaged_block_fails_drc` |
 | block kit LVS | match | `zadiab/lvs.py` | `tests/test_block.py::test_a_miswired_block_fails_lvs` |
-| block router violations | 0 | `zadiab/block/pnr.py` |  |
-| block cells on the site grid | whole sites | `zadiab/block/flow.py` |  |
+| block router violations | 0 | `zadiab/block/pnr.py` | `tests/test_block.py::test_router_violation_count_and_verdict` |
+| block cells on the site grid | whole sites | `zadiab/block/flow.py` | `tests/test_block.py::test_block_cells_sit_on_the_row_sites` |
 | feedthrough columns where the floorplan put them | in place | `zadiab/block/floorplan.py` | `tests/test_block.py::test_a_moved_feedthrough_fails_the_placement_check` |
 | routed FA after extraction | true rail > 0.9 VDD, complement < 0.1 VDD, every vector | `zadiab/block/sim.py` | `tests/test_block_sim.py::test_one_wrong_vector_alone_fails_the_fa_check`, `tests/test_block_sim.py::test_one_level_just_past_its_limit_alone_fails_the_fa_check`, `tests/test_block_sim.py::test_crossed_input_rails_fail_the_fa_check` |
 | gallery covers every row cell beside every cell | all pairs | `zadiab/gallery.py` | `tests/test_gallery.py::test_a_plan_short_of_a_row_fails_the_coverage_check` |
