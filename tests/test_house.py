@@ -24,7 +24,8 @@ def test_every_ngspice_run_takes_that_environment():
     runs = 0
     for p in sorted((ROOT / "zadiab").rglob("*.py")):
         text = p.read_text()
-        for m in re.finditer(r"subprocess\.run\(\s*\[\s*\"ngspice\"", text):
+        for m in re.finditer(r"(?:subprocess|tools)\.run\(\s*\[\s*\"ngspice\"",
+                             text):
             call = text[m.start():text.index(")", text.index("]", m.end()))]
             assert "env=bench.environment(" in call or \
                 "env=environment(" in call, f"{p}: ngspice without " \
@@ -98,3 +99,47 @@ def test_an_import_of_the_characterisation_is_found(line):
     assert _char_imports(f"import numpy\n{line}\n") != []
     assert _char_imports("from ..arch import PHASES\nfrom . import deck\n"
                          "from .. import cdl, functions\n") == []
+
+
+def _def_body(text: str) -> str:
+    """A DEF without the lines that may carry a date or a version."""
+    return "\n".join(x for x in text.splitlines()
+                     if not x.startswith(("#", "VERSION")))
+
+
+def test_place_and_route_is_repeatable(built, tmp_path):
+    # OpenROAD on one thread with one seed (arch.OPENROAD_SEED): one
+    # netlist, one DEF
+    from zadiab.block import flow
+    out, _ = built
+    defs = []
+    for k in (1, 2):
+        res = flow.run(ROOT / "tests" / "cases" / "block" / "good.v",
+                       out=tmp_path / f"run{k}", build_dir=out,
+                       checks=False, log=lambda *a: None)
+        assert res["ok"], res
+        defs.append(_def_body((tmp_path / f"run{k}" / "t.def").read_text()))
+    assert defs[0] == defs[1]
+    # the damaged copy: one component moved a site is a different DEF
+    moved = re.sub(r"(\+ PLACED \( )(\d+)", lambda m: m.group(1) +
+                   str(int(m.group(2)) + 480), defs[1], count=1)
+    assert moved != defs[0]
+
+
+def test_the_openroad_seed_reaches_the_router():
+    from zadiab.arch import OPENROAD_SEED
+    tcl = (ROOT / "zadiab" / "block" / "pnr.tcl").read_text()
+    assert "grt::set_seed $::env(SEED)" in tcl
+    src = (ROOT / "zadiab" / "block" / "pnr.py").read_text()
+    assert "SEED=str(OPENROAD_SEED)" in src
+    assert isinstance(OPENROAD_SEED, int)
+
+
+def test_every_openroad_call_is_one_thread():
+    calls = 0
+    for p in sorted((ROOT / "zadiab").rglob("*.py")):
+        text = p.read_text()
+        for m in re.finditer(r"\[\s*\"openroad\"([^\]]*)\]", text):
+            assert '"-threads", "1"' in m.group(1), f"{p}: {m.group(0)}"
+            calls += 1
+    assert calls >= 2

@@ -146,6 +146,10 @@ TAP_REACH_MARGIN = 0.3
 #: Minimum length of a signal pin on its Metal2 track (two routing pitches,
 #: so a router can drop a Via2 on it from two Metal3 tracks).
 PIN_MIN_LEN = 2 * TRACK
+#: The seed of every OpenROAD step with a random element (global routing's
+#: rip-up; placement and detailed routing have none on one thread): with
+#: one thread, one netlist gives one DEF.  0 is the global router's own.
+OPENROAD_SEED = 0
 
 
 def straps() -> list:

@@ -10,15 +10,18 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
+
+from . import tools
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 RUN_DRC = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
 #: A Python with klayout, pandas and docopt, which the kit's scripts need.
 KIT_PYTHON = os.environ.get("ZADIAB_KIT_PYTHON", "/opt/eda/bin/python")
+#: How a missing KIT_PYTHON is named
+KIT_PYTHON_IS = "the kit's Python, $ZADIAB_KIT_PYTHON, runs its DRC and LVS"
 
 
 #: How often a run is repeated when KLayout crashes (segfault) in it.
@@ -86,8 +89,8 @@ def run(gds: Path | str, topcell: str, run_dir: Path | str,
         if run_dir.exists():
             shutil.rmtree(run_dir)
         run_dir.mkdir(parents=True)
-        p = subprocess.run(cmd + [f"--density_thr={threads}"],
-                           capture_output=True, text=True)
+        p = tools.run(cmd + [f"--density_thr={threads}"], KIT_PYTHON_IS,
+                      capture_output=True, text=True)
         (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
         # KLayout 0.30.8 now and then dies of a segfault after a deck has
         # finished; that is the tool failing, not the layout: run again

@@ -7,11 +7,11 @@ from its log: a match needs the deck's own "Netlists match" line (or the
 from __future__ import annotations
 
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .drc import KIT, KIT_PYTHON
+from . import tools
+from .drc import KIT, KIT_PYTHON, KIT_PYTHON_IS
 
 RUN_LVS = KIT / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
 
@@ -59,7 +59,7 @@ def run(gds: Path | str, cdl: Path | str, cell: str,
     cmd = [KIT_PYTHON, str(RUN_LVS), f"--layout={Path(gds).resolve()}",
            f"--netlist={Path(cdl).resolve()}", f"--topcell={cell}",
            f"--run_dir={run_dir.resolve()}", f"--run_mode={mode}"]
-    p = subprocess.run(cmd, capture_output=True, text=True)
+    p = tools.run(cmd, KIT_PYTHON_IS, capture_output=True, text=True)
     log = run_dir / "run_lvs.out"
     log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:

@@ -4,9 +4,9 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
+from . import tools
 from .drc import KIT
 
 TECH_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
@@ -20,9 +20,9 @@ def place(lef: Path, netlist: Path, top: str, run_dir: Path) -> dict:
     env = dict(os.environ, TECH_LEF=str(TECH_LEF), ZADIAB_LEF=str(lef),
                NETLIST=str(netlist), TOP=top)
     # one thread: the placement is the same on every machine and load
-    p = subprocess.run(["openroad", "-no_init", "-threads", "1", "-exit",
-                        str(TCL)], cwd=run_dir, env=env, capture_output=True,
-                       text=True)
+    p = tools.run(["openroad", "-no_init", "-threads", "1", "-exit",
+                   str(TCL)], cwd=run_dir, env=env, capture_output=True,
+                  text=True)
     log = p.stdout + p.stderr
     (run_dir / "openroad.log").write_text(log)
     insts = {}

@@ -1,13 +1,16 @@
 """The programs the project runs, and which of them this machine lacks.
 
 A check that needs a missing program must fail, naming it, never skip
-(tests/test_tools.py; the other tests call these programs directly and fail
-on their own when one is missing).
+(tests/test_tools.py).  Every call of one of these programs goes through
+run() / popen(), so a missing one stops with a message naming it, never a
+bare FileNotFoundError.
 """
 from __future__ import annotations
 
 import os
 import shutil
+import subprocess
+from pathlib import Path
 
 #: program -> what it is needed for
 REQUIRED = {
@@ -21,11 +24,73 @@ REQUIRED = {
 }
 
 
+class ToolMissing(RuntimeError):
+    """A program the project runs is not installed where it is looked for."""
+
+
+def require(name: str, env: dict | None = None,
+            what: str | None = None) -> str:
+    """The full path of program ``name`` (a bare name looked up on the PATH
+    of ``env``, default os.environ; or a path); raises ToolMissing naming
+    it and what it is (``what``, else its REQUIRED entry)."""
+    path = (env if env is not None else os.environ).get("PATH", "")
+    found = shutil.which(name, path=path) if os.sep not in name else \
+        (name if os.access(name, os.X_OK) and Path(name).is_file() else None)
+    if found is None:
+        why = what or REQUIRED.get(Path(name).name)
+        where = "not on PATH" if os.sep not in name else "not found"
+        raise ToolMissing(f"{name} is {where}" + (f" ({why})" if why else ""))
+    return found
+
+
+def run(cmd: list, what: str | None = None,
+        **kw) -> subprocess.CompletedProcess:
+    """subprocess.run of cmd after require(cmd[0])."""
+    cmd = [str(c) for c in cmd]
+    cmd[0] = require(cmd[0], kw.get("env"), what)
+    return subprocess.run(cmd, **kw)
+
+
+def popen(cmd: list, what: str | None = None, **kw) -> subprocess.Popen:
+    """subprocess.Popen of cmd after require(cmd[0])."""
+    cmd = [str(c) for c in cmd]
+    cmd[0] = require(cmd[0], kw.get("env"), what)
+    return subprocess.Popen(cmd, **kw)
+
+
+def home(var: str, default: str) -> Path:
+    """The folder named by environment variable ``var`` (else default);
+    raises ToolMissing naming the variable and the folder if it is
+    absent."""
+    p = Path(os.environ.get(var, default))
+    if not p.is_dir():
+        raise ToolMissing(f"${var} folder {p} does not exist")
+    return p
+
+
 def missing(path: str | None = None) -> dict:
     """The required programs not found on ``path`` (default: $PATH)."""
     path = os.environ.get("PATH", "") if path is None else path
     return {t: why for t, why in REQUIRED.items()
             if shutil.which(t, path=path) is None}
+
+
+def ngspice_errors(text: str, lines: int = 8) -> str:
+    """The first error lines of an ngspice log, each with the indented lines
+    after it (where ngspice names the deck line: "line no. N from file
+    ...")."""
+    out, inside = [], False
+    for line in text.splitlines():
+        if "error" in line.lower():
+            inside = True
+            out.append(line.strip())
+        elif inside and line[:1].isspace() and line.strip():
+            out.append(line.strip())
+        else:
+            inside = False
+        if len(out) >= lines:
+            break
+    return "\n".join(out)
 
 
 def main() -> int:

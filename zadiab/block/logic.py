@@ -52,9 +52,9 @@ import csv
 import itertools
 import random
 import re
-import subprocess
 from pathlib import Path
 
+from .. import tools
 from ..arch import CLOCK_NETS, PHASES
 from ..char import clocks
 from ..char.liberty import NOMINAL_FREQ
@@ -578,14 +578,14 @@ def check(nl, out: Path, reference=None, views=None) -> dict:
     if ref and ref["kind"] == "verilog":
         srcs.append(str(Path(ref["path"]).resolve()))
     sim = out / "sim.vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-s", TB_TOP, "-o", str(sim),
-                        *srcs], capture_output=True, text=True)
+    r = tools.run(["iverilog", "-g2012", "-s", TB_TOP, "-o", str(sim),
+                   *srcs], capture_output=True, text=True)
     (out / "iverilog.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
         res["first"] = [f"iverilog failed: {r.stderr.strip()[:2000]}"]
         return res
-    r = subprocess.run(["vvp", "-n", str(sim)], capture_output=True,
-                       text=True, cwd=out)
+    r = tools.run(["vvp", "-n", str(sim)], capture_output=True,
+                  text=True, cwd=out)
     (out / "vvp.log").write_text(r.stdout + r.stderr)
     lines = [x for x in r.stdout.splitlines() if x.startswith("ZF ")]
     end = [x for x in lines if x.startswith("ZF END")]

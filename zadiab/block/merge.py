@@ -7,23 +7,29 @@ cells' sized subcircuits below it; never from the layout.
 """
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
+from .. import tools
 from .netlist import Netlist
 
-PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / \
-    "platforms" / "ihp-sg13g2"
+#: The OpenROAD flow scripts' folder: KLayout's layer map for the DEF
+FLOW_HOME = ("FLOW_HOME", "/opt/orfs/flow")
+
+
+def platform() -> Path:
+    """The flow's IHP SG13G2 platform folder (its .lyt and .map)."""
+    return tools.home(*FLOW_HOME) / "platforms" / "ihp-sg13g2"
 
 
 def gds(top: str, def_path: Path, lefs: list, gds_dir: Path,
         out: Path) -> None:
     import klayout.db as kdb
     tech = kdb.Technology()
-    tech.load(str(PLATFORM / "sg13g2.lyt"))
+    plat = platform()
+    tech.load(str(plat / "sg13g2.lyt"))
     opt = tech.load_layout_options
     cfg = opt.lefdef_config
-    cfg.map_file = str(PLATFORM / "sg13g2.map")
+    cfg.map_file = str(plat / "sg13g2.map")
     cfg.lef_files = [str(Path(x).resolve()) for x in lefs]
     cfg.read_lef_with_def = False
     ly = kdb.Layout()

@@ -18,8 +18,9 @@ import subprocess
 import time
 from pathlib import Path
 
-from ..arch import (CLOCK_NETS, ENDCAP_SITES, SITE_W, TRACK, arch,
+from ..arch import (CLOCK_NETS, OPENROAD_SEED, ENDCAP_SITES, SITE_W, TRACK, arch,
                     feedthrough_sites)
+from .. import tools
 from ..rules import rules
 from .floorplan import Plan, strap_rects
 from .netlist import Netlist
@@ -263,17 +264,17 @@ def run(p: Plan, nl: Netlist, netlist_v: Path, lef: Path, run_dir: Path,
     env = dict(os.environ, TECH_LEF=str(tech_lef or TECH_LEF),
                ZADIAB_LEF=str(lef), NETLIST=str(netlist_v), TOP=nl.top,
                PLAN_TCL=str(plan_path), OUT_DEF=str(out_def),
-               FILLERS=" ".join(FILLERS))
+               FILLERS=" ".join(FILLERS), SEED=str(OPENROAD_SEED))
     if liberty:
         env["LIBERTY"] = " ".join(str(x) for x in liberty)
     t0 = time.perf_counter()
     logf = run_dir / "openroad.log"
     steps, last = {}, None
     with open(logf, "w") as fh:
-        proc = subprocess.Popen(["openroad", "-no_init", "-threads", "1",
-                                 "-exit", str(TCL)], cwd=run_dir, env=env,
-                                stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True)
+        proc = tools.popen(["openroad", "-no_init", "-threads", "1",
+                            "-exit", str(TCL)], cwd=run_dir, env=env,
+                           stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, text=True)
         for line in proc.stdout:
             fh.write(line)
             m = re.match(r"ZADIAB_STEP (\w+) (\d+)", line)

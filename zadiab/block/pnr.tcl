@@ -2,7 +2,8 @@
 # Inputs from the environment: TECH_LEF, ZADIAB_LEF, LIBERTY (optional,
 # space separated), NETLIST, TOP, PLAN_TCL (written by zadiab.block.pnr:
 # die, core, rows and their phases, end-caps, feedthrough columns, straps),
-# OUT_DEF, FILLERS.
+# OUT_DEF, FILLERS, SEED (of every step with a random element: the same
+# netlist gives the same DEF).
 #
 # Flow: floorplan on the zadiab SITE; the plan (fixed end-caps and
 # feedthroughs, one fence region per phase, the supplies and every
@@ -14,6 +15,7 @@ proc stamp {what} {
     puts "ZADIAB_STEP $what [clock milliseconds]"
 }
 stamp start
+grt::set_seed $::env(SEED)
 read_lef $::env(TECH_LEF)
 read_lef $::env(ZADIAB_LEF)
 if {[info exists ::env(LIBERTY)]} {
@@ -27,6 +29,8 @@ initialize_floorplan -site zadiab_hv -die_area $die_area \
 zadiab_tracks
 zadiab_plan
 stamp floorplan
+# (no seed here: place_pins is deterministic, its -random_seed obsolete
+# and skips the pins)
 place_pins -hor_layers Metal3 -ver_layers Metal4 \
     -exclude top:* -exclude bottom:*
 # RePlAce can diverge on a phase region that holds one or two cells: the
@@ -48,6 +52,8 @@ global_route
 stamp global_route
 if {[info exists ::env(SAVE_ODB)]} { write_db $::env(SAVE_ODB) }
 set iters [expr {[info exists ::env(DROUTE_ITERS)] ? $::env(DROUTE_ITERS) : 20}]
+# detailed_route is deterministic on one thread: its -or_seed would turn
+# on a shuffled net order, so it is left unset
 detailed_route -output_drc drc.rpt -droute_end_iter $iters -verbose 1
 stamp detailed_route
 write_def $::env(OUT_DEF)

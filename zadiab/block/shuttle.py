@@ -17,13 +17,12 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 import time
 from collections import Counter
 from pathlib import Path
 
-from .. import drc
+from .. import drc, tools
 from ..library import BUILD, ROOT
 from ..pipeline import DESIGNS
 
@@ -118,7 +117,7 @@ def klayout(script: Path, args: dict, infile: Path | None, log: Path) -> None:
         cmd += ["-rd", f"{k}={v}"]
     if infile:
         cmd.append(str(infile))
-    p = subprocess.run(cmd, capture_output=True, text=True, env=env)
+    p = tools.run(cmd, capture_output=True, text=True, env=env)
     log.write_text(p.stdout + p.stderr)
     if p.returncode:
         raise RuntimeError(f"{script.name} failed (exit {p.returncode}); "

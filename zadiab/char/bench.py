@@ -33,6 +33,7 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import tools
 from ..drc import KIT
 from . import clocks
 from .pex import ports
@@ -304,17 +305,16 @@ def environment() -> dict:
 
 def run(deck_text: str, run_dir: Path, name: str) -> Path:
     """Run a session deck in run_dir (ngspice -b); returns the log path."""
-    import subprocess
     prepare(run_dir)
     (run_dir / f"{name}.sp").write_text(deck_text)
-    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
-                       env=environment(),
-                       capture_output=True, text=True)
+    p = tools.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
+                  env=environment(), capture_output=True, text=True)
     log = run_dir / f"{name}.log"
     log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         raise RuntimeError(f"ngspice failed in session {name} (exit "
-                           f"{p.returncode}); see {log}")
+                           f"{p.returncode}); see {log}:\n"
+                           + tools.ngspice_errors(p.stdout + p.stderr))
     return log
 
 

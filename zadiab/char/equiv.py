@@ -13,13 +13,12 @@ not against a second copy of the function.
 from __future__ import annotations
 
 import json
-import shutil
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from .. import cdl, functions, verilog
+from .. import cdl, functions, tools, verilog
 from ..library import BUILD, netlist_paths
 
 #: Period of the Icarus clocking (ns); only the order of events matters, so
@@ -32,11 +31,10 @@ class EquivError(RuntimeError):
 
 
 def _tool(name: str) -> str:
-    path = shutil.which(name)
-    if not path:
-        raise EquivError(f"{name} is not installed (needed to simulate the "
-                         "Verilog views)")
-    return path
+    try:
+        return tools.require(name)
+    except tools.ToolMissing as e:
+        raise EquivError(f"{e} (needed to simulate the Verilog views)")
 
 
 def testbench(cell: cdl.Cell, vectors: list) -> str:

@@ -16,6 +16,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .. import tools
 from ..drc import KIT
 
 MAGICRC = KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
@@ -40,9 +41,9 @@ def extract(gds: Path, cells: list, out: Path) -> dict:
                   f"ext2spice -o {c}.spice"]
     lines.append("quit -noprompt")
     (work / "extract.tcl").write_text("\n".join(lines) + "\n")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
-                        str(MAGICRC), "extract.tcl"], cwd=work,
-                       capture_output=True, text=True)
+    p = tools.run(["magic", "-dnull", "-noconsole", "-rcfile",
+                   str(MAGICRC), "extract.tcl"], cwd=work,
+                  capture_output=True, text=True)
     (work / "magic.log").write_text(p.stdout + p.stderr)
     res = {}
     for c in cells:

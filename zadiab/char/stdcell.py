@@ -8,12 +8,11 @@ cell's output sees (its measured load).  Energy per cycle is taken from the
 """
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from .. import metrics
+from .. import metrics, tools
 from ..drc import KIT
 from . import analyze, bench
 
@@ -85,13 +84,14 @@ def simulate(functions_cload: dict, freq: float, cycles: int,
     bench.prepare(run_dir)
     (run_dir / "stdcell.sp").write_text("\n".join(lines) + "\n")
     # bench.environment: OMP_NUM_THREADS=1, one thread a run
-    pr = subprocess.run(["ngspice", "-b", "stdcell.sp"], cwd=run_dir,
-                        env=bench.environment(), capture_output=True,
-                        text=True)
+    pr = tools.run(["ngspice", "-b", "stdcell.sp"], cwd=run_dir,
+                   env=bench.environment(), capture_output=True,
+                   text=True)
     (run_dir / "stdcell.log").write_text(pr.stdout + pr.stderr)
     if pr.returncode != 0:
         raise RuntimeError(f"ngspice failed on the stdcell benches; see "
-                           f"{run_dir / 'stdcell.log'}")
+                           f"{run_dir / 'stdcell.log'}:\n"
+                           + tools.ngspice_errors(pr.stdout + pr.stderr))
     t, cols = analyze.load(run_dir / "stdcell.data")
     out = {}
     for fn, (probe, vecs) in probes.items():

@@ -15,10 +15,10 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import tools
 from ..arch import CLOCK_NETS, PHASES
 from . import stimulus as st
 
@@ -192,8 +192,8 @@ def run_session(folder: Path, name: str, jobs: list) -> Path:
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     deck = folder / f"{name}.sp"
     deck.write_text(session_deck(jobs))
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                       env=environment(), capture_output=True, text=True)
+    p = tools.run(["ngspice", "-b", deck.name], cwd=folder,
+                  env=environment(), capture_output=True, text=True)
     log = folder / f"{name}.log"
     # a run that stops short is found in its rawfile (and run again with
     # the next method), so the exit status is only logged

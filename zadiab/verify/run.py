@@ -9,7 +9,7 @@ import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import cdl, functions
+from .. import cdl, functions, tools
 from ..library import BUILD, netlist_paths
 from . import deck, measure, raw
 from . import stimulus as st
@@ -65,7 +65,8 @@ def corner_run(corner: str, cells: list, netlists: dict, out: Path) -> dict:
         todo = left
     if todo:
         raise deck.DeckError(f"{corner}: no method ran {', '.join(todo)} to "
-                             f"the end; see {log}")
+                             f"the end; see {log}:\n"
+                             + tools.ngspice_errors(log.read_text()))
     (Path(out) / f"{corner}.json").write_text(json.dumps(res, indent=1))
     return res
 
