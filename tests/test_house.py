@@ -143,3 +143,69 @@ def test_every_openroad_call_is_one_thread():
             assert '"-threads", "1"' in m.group(1), f"{p}: {m.group(0)}"
             calls += 1
     assert calls >= 2
+
+
+def test_parallel_sessions_each_have_their_own_folder(tmp_path):
+    # every session copies the kit's .spiceinit into its folder: two in one
+    # folder would rewrite it under each other (a corner or kind named
+    # twice runs once)
+    from zadiab.char import run
+    work = run.jobs(["typ", "slow", "typ"], ["c"], [10e6], {},
+                    ["extracted", "schematic", "extracted"], tmp_path)
+    dirs = [run.session_dir(j) for j in work]
+    assert len(dirs) == 4 and len(set(dirs)) == len(dirs)
+    # the damaged copy: a list with a repeated job shares a folder
+    assert len(set(run.session_dir(j) for j in work + work[:1])) < \
+        len(work) + 1
+
+
+def _fake_corner_job(fail):
+    def job(args):
+        corner = args[0]
+        if corner == fail:
+            raise RuntimeError(f"ngspice failed in {corner}")
+        return corner, {"extracted": {f"{corner}_10MHz": {
+            "zadiab_cssal_inv_x1": {"new": True}}}}, 0.0
+    return job
+
+
+def _characterise(monkeypatch, out, fail):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from zadiab.char import run
+    # the sessions in this process, where the patched job is seen
+    monkeypatch.setattr(run, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(run, "netlists", lambda cells, kinds: {})
+    monkeypatch.setattr(run, "_corner_job", _fake_corner_job(fail))
+    return run.characterise(["zadiab_cssal_inv_x1"], corners=("typ", "slow"),
+                            freqs=[10e6], out=out, kinds=("extracted",))
+
+
+def _old_results(out):
+    out.mkdir()
+    old = {}
+    for corner in ("typ", "slow"):
+        p = out / f"{corner}_10MHz.json"
+        p.write_text('{"zadiab_cssal_inv_x1": {"old": true}}')
+        old[p] = p.read_text()
+    return old
+
+
+def test_a_failed_corner_leaves_the_previous_results(tmp_path, monkeypatch):
+    out = tmp_path / "char"
+    old = _old_results(out)
+    with pytest.raises(RuntimeError, match="ngspice failed in slow"):
+        _characterise(monkeypatch, out, fail="slow")
+    assert {p: p.read_text() for p in old} == old
+    assert sorted(p.name for p in out.glob("*.json*")) == \
+        ["slow_10MHz.json", "typ_10MHz.json"]
+
+
+def test_a_whole_characterisation_replaces_them(tmp_path, monkeypatch):
+    # the same run without the failing corner writes every corner
+    out = tmp_path / "char"
+    old = _old_results(out)
+    _characterise(monkeypatch, out, fail=None)
+    for p in old:
+        assert '"new": true' in p.read_text()
+    assert not list(out.glob("*.tmp"))

@@ -114,7 +114,9 @@ def _job(args):
 
 def study(names, kinds, corners, freqs, out: Path = OUT, workers: int = 3):
     nets = run.netlists(CELLS, kinds)
-    work = [(n, kinds, c, freqs, nets, out) for n in names for c in corners]
+    # one run folder a worker (out/<name>/run/<corner>): each named once
+    work = [(n, kinds, c, freqs, nets, out) for n in dict.fromkeys(names)
+            for c in dict.fromkeys(corners)]
     for n in names:
         (out / n).mkdir(parents=True, exist_ok=True)
     with ProcessPoolExecutor(min(workers, len(work))) as ex:

@@ -112,7 +112,8 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--samples", type=int, default=SAMPLES)
     args = ap.parse_args(argv)
-    cells = args.cells or list(CELLS)
+    # a cell named twice runs once: one run folder a worker
+    cells = list(dict.fromkeys(args.cells or CELLS))
     pexd = pex.extract(BUILD / "gds" / f"{LIB_TOP}.gds",
                        sorted(set(cells) | {bench.DRIVER}), BUILD / "pex")
     t0 = time.perf_counter()

@@ -158,8 +158,7 @@ def _corner_job(args):
     t0 = time.perf_counter()
     benches = [make_bench(c, k) for k in kinds for c in cells]
     res = corner_session(corner, benches, freqs, nets.get("extracted"),
-                         run_dir / corner / "_".join(kinds),
-                         sch=nets.get("schematic"))
+                         session_dir(args), sch=nets.get("schematic"))
     kind = {b.key: kind_of(b) for b in benches}
     out = {}
     for name, rr in res.items():
@@ -167,6 +166,20 @@ def _corner_job(args):
             out.setdefault(kind[key], {}).setdefault(name, {})[r.cell] = \
                 to_json(r)
     return corner, out, time.perf_counter() - t0
+
+
+def jobs(corners, cells, freqs, nets, kinds, run_dir: Path) -> list:
+    """One session per corner and kind of bench, side by side, each in its
+    own folder (run_dir/<corner>/<kind>: every session copies the kit's
+    .spiceinit into its folder); a corner or kind named twice runs once."""
+    return [(c, cells, freqs, nets, [k], run_dir)
+            for c in dict.fromkeys(corners) for k in dict.fromkeys(kinds)]
+
+
+def session_dir(job: tuple) -> Path:
+    """The run folder of one of jobs()' sessions."""
+    corner, *_, kinds, run_dir = job
+    return run_dir / corner / "_".join(kinds)
 
 
 def netlists(cells, kinds, build: Path = BUILD) -> dict:
@@ -195,9 +208,8 @@ def characterise(cells=None, corners=("typ", "slow"), freqs=FREQS,
     out.mkdir(parents=True, exist_ok=True)
     t0 = time.perf_counter()
     results = {}
-    # one session per corner and kind of bench, side by side
-    work = [(c, cells, freqs, nets, [k], out / "run") for c in corners
-            for k in kinds]
+    work = jobs(corners, cells, freqs, nets, kinds, out / "run")
+    done = {}
     with ProcessPoolExecutor(len(work)) as ex:
         for (corner, *_, kk, _), (_, res, dt) in zip(
                 work, ex.map(_corner_job, work)):
@@ -205,16 +217,28 @@ def characterise(cells=None, corners=("typ", "slow"), freqs=FREQS,
                   f"on the {kk[0]} bench in one ngspice session, "
                   f"{dt:.0f} s", flush=True)
             for kind, rk in res.items():
-                d = char_dir(kind, out)
-                d.mkdir(parents=True, exist_ok=True)
                 for name, rr in rk.items():
-                    path = d / f"{name}.json"
-                    if (some or set(kinds) != set(BENCHES)) and \
-                            path.exists():
-                        # some cells again: the others' results stay
-                        rr = {**json.loads(path.read_text()), **rr}
-                    path.write_text(json.dumps(rr, indent=1))
-                    results.setdefault(kind, {})[name] = rr
+                    done[char_dir(kind, out) / f"{name}.json"] = (kind, name,
+                                                                  rr)
+    # written only once every corner has succeeded: a corner that fails
+    # leaves the previous results whole, never a mix of old and new
+    staged = []
+    try:
+        for path, (kind, name, rr) in done.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            if (some or set(kinds) != set(BENCHES)) and path.exists():
+                # some cells again: the others' results stay
+                rr = {**json.loads(path.read_text()), **rr}
+            tmp = path.with_suffix(".json.tmp")
+            staged.append((tmp, path))
+            tmp.write_text(json.dumps(rr, indent=1))
+            results.setdefault(kind, {})[name] = rr
+    except BaseException:
+        for tmp, _ in staged:
+            tmp.unlink(missing_ok=True)
+        raise
+    for tmp, path in staged:
+        tmp.replace(path)
     wall = time.perf_counter() - t0
     if not some and set(kinds) == set(BENCHES):
         # the stamp of a whole characterisation (make char)
