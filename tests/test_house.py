@@ -3,7 +3,12 @@
 takes its environment from the one place that sets it (the
 characterisation's, or the independent bench's own), the generated files
 the repository never holds are ignored by git, and the independent bench
-(zadiab/verify) imports nothing of the characterisation."""
+(zadiab/verify) imports nothing of the characterisation.  OpenROAD runs on
+one thread with one seed (two runs of a netlist give one DEF); parallel
+sessions each have their own folder; a characterisation with a failed
+corner leaves the previous results whole; project files name documents by
+title and section, never provenance; the block flow writes nothing into
+the source tree.  Each check has a planted case that must fail it."""
 import re
 from pathlib import Path
 
@@ -209,3 +214,88 @@ def test_a_whole_characterisation_replaces_them(tmp_path, monkeypatch):
     for p in old:
         assert '"new": true' in p.read_text()
     assert not list(out.glob("*.tmp"))
+
+
+#: What project files never say: documents are named by title and
+#: section, never by issue or part number, and nobody's work is attributed.
+_PROVENANCE = re.compile(r"\bissues?\b|\bpart\s+[0-9]|\bmission\b|"
+                         r"\bseed papers?\b|\bseed sec\.|\(the seed\b|"
+                         r"\bthe seed's (?:figure|published)|"
+                         r"\bseed circuits?\b|"
+                         r"\bfor review\b|\breviewers?\b|\bhelpers?\b", re.I)
+_WORDED = ("zadiab", "netlists", "docs", "tests", ".ci", "templates")
+
+
+def _provenance(text: str) -> list:
+    return [m.group(0) for m in _PROVENANCE.finditer(text)]
+
+
+def test_project_files_name_documents_not_provenance():
+    files = [p for d in _WORDED if (ROOT / d).exists()
+             for p in (ROOT / d).rglob("*") if p.is_file()]
+    files += [ROOT / "README.md", ROOT / "Makefile"]
+    found = {}
+    for p in sorted(files):
+        if p.name == "test_house.py" or "__pycache__" in p.parts or \
+                p.suffix in (".gds", ".pyc"):
+            continue
+        try:
+            hits = _provenance(p.read_text())
+        except UnicodeDecodeError:
+            continue
+        if hits:
+            found[str(p.relative_to(ROOT))] = hits
+    assert found == {}
+
+
+@pytest.mark.parametrize("planted", [
+    "# see issue 8", "as part 5 asks", "the mission asks for",
+    "the second seed paper", "ECRL (seed sec. 4.1)", "(the seed, sec. 4)",
+    "The seed's figures", "a table for review", "the reviewer's note",
+    "a helper wrote it"])
+def test_provenance_is_found(planted):
+    assert _provenance(f"x = 1\n{planted}\n") != []
+    assert _provenance("the paper's sec. 4.2, Fig. 5; a part of the cell; "
+                       "the seed of every OpenROAD step") == []
+
+
+#: Folders of the repository that runs may write into (or that are no part
+#: of it).
+_WRITABLE = {"build", ".venv", ".git", ".pytest_cache", "__pycache__"}
+
+
+def _tree(root: Path) -> set:
+    """Every file under root, outside the writable folders."""
+    import os
+    found = set()
+    for d, dirs, files in os.walk(root):
+        dirs[:] = [x for x in dirs if x not in _WRITABLE]
+        found |= {str(Path(d, f).relative_to(root)) for f in files}
+    return found
+
+
+def test_the_block_flow_writes_nothing_into_the_source_tree(built):
+    from zadiab.block import erc, flow, netlist
+    from zadiab.library import BUILD
+    # its default output is under build/
+    assert BUILD == ROOT / "build"
+    assert flow.run.__defaults__[2] == BUILD
+    out, _ = built
+    before = _tree(ROOT)
+    src = ROOT / "tests" / "cases" / "block" / "good.v"
+    pins = netlist.lef_pins((out / "lef" / "zadiab.lef").read_text())
+    erc.check(netlist.read(src, None, pins=pins), pins)
+    res = flow.run(src, build_dir=out, checks=False, log=lambda *a: None)
+    assert res["ok"], res
+    assert (out / "blocks" / "t" / "t.def").exists()
+    assert _tree(ROOT) - before == set()
+
+
+def test_a_file_written_into_the_tree_is_found(tmp_path):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "x.def").write_text("")
+    before = _tree(tmp_path)
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "t.def").write_text("")
+    (tmp_path / "build" / "y.def").write_text("")
+    assert _tree(tmp_path) - before == {"netlists/t.def"}

@@ -4,7 +4,7 @@
 * SyAL is the ECRL stage with BR transistors added, which "operate when the
 * power clock and both inverter inputs are low" so as "to provide equal
 * discharge paths for both on and off transistors ... for all cases of
-* input combinations".  The seed's figure is missing; our reading follows
+* input combinations".  The paper's figure is missing; our reading follows
 * what the BR pair has to do.  ECRL's recovery stops where its PMOS cuts
 * off: the high output keeps about |Vtp| (0.85 V on the extracted cell,
 * typ) and the low one floats (at -0.4 V once its input has fallen).

@@ -93,7 +93,7 @@ class _Check:
         self.loops()
         self.unused()
 
-    # ---------------------------------------------------------- helpers
+    # ------------------------------------------- shared by the checks
     def err(self, line: int, msg: str) -> None:
         self.found.append((line, msg))
 

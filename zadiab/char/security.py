@@ -257,12 +257,12 @@ def render(char_dir: Path = BUILD / "char", freq: float = 10e6,
     # what balancing costs (reports/balancing.csv, zadiab.char.balcost)
     from . import balcost
     out += balcost.markdown()
-    out += ["", "## The seed's published figures, for comparison", "",
+    out += ["", "## Lavanya & Karpagam's published figures, for comparison", "",
             f"Lavanya & Karpagam, Tables 2 and 3: HSPICE, 0.18 um, 1.8 V, "
             f"{SEED_FREQ / 1e6:g} MHz; average power turned into energy per "
             "cycle (P / f).  A different process, voltage, load and bench: "
             "compared, not matched.", "",
-            "| seed circuit | published E/cycle (fJ) | zadiab cell | zadiab "
+            "| their circuit | published E/cycle (fJ) | zadiab cell | zadiab "
             f"E/cycle at {freq / 1e6:g} MHz (fJ) |", "| --- | --- | --- | --- |"]
     for name, p in SEED.items():
         cell = OURS_FOR_SEED.get(name)

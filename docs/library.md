@@ -1,7 +1,8 @@
 # The zadiab library
 
 Every cell is a charge-sharing symmetric adiabatic logic (CSSAL) stage after
-Lavanya & Karpagam (the seed, sec. 4.4 and 6) and Choi et al.: dual-rail
+Lavanya & Karpagam ("Analysis of DPA Resistant Adiabatic Logic Style in
+Low Power Adder Circuits", sec. 4.4 and 6) and Choi et al.: dual-rail
 inputs and outputs, a power clock `VPC`, and the three control signals
 `DISCHG`, `EVAL` and `CX` (`docs/characterisation.md` has their timing).
 One stage:
@@ -24,7 +25,7 @@ when it is 0.  `zadiab/functions.py` checks every netlist as switches.
 
 ## Input networks
 
-The seed's figures of the gate structures did not survive the PDF
+Lavanya & Karpagam's figures of the gate structures did not survive the PDF
 extraction, so the networks are ours, chosen for what CSSAL wants: the same
 capacitance switched for every input pattern.
 
@@ -205,15 +206,15 @@ mirrored pairs).
 Drawn by the same synthesiser into the same rows (all four clock rails pass
 through; ECRL and 2N-2N2P use `VPC` only, SyAL `VPC` and `DISCHG` for its
 bridge, and the rest pass unconnected), for the style comparison a DPA test
-structure needs (`reports/security.md`).  They are drawn as the seed
-describes them, not balanced: their data dependence is what the comparison
+structure needs (`reports/security.md`).  They are drawn as Lavanya &
+Karpagam describe them, not balanced: their data dependence is what the comparison
 measures (`zadiab.balance` requires balance of CSSAL and the row cells
 only).
 
 | cell | devices | what they are |
 | --- | --- | --- |
-| `zadiab_ecrl_invbuf_x1` | MP1/MP2 `recovery`, MN1/MN2 `input` | ECRL (seed sec. 4.1): cross-coupled PMOS to `VPC` and one pull-down per output; no latch |
-| `zadiab_2n2n2p_invbuf_x1` | as ECRL, + MN3/MN4 `latch` | 2N-2N2P (seed sec. 4.2): the cross-coupled NMOS ("2N") hold the low output while the inputs fall |
+| `zadiab_ecrl_invbuf_x1` | MP1/MP2 `recovery`, MN1/MN2 `input` | ECRL (Lavanya & Karpagam sec. 4.1): cross-coupled PMOS to `VPC` and one pull-down per output; no latch |
+| `zadiab_2n2n2p_invbuf_x1` | as ECRL, + MN3/MN4 `latch` | 2N-2N2P (Lavanya & Karpagam sec. 4.2): the cross-coupled NMOS ("2N") hold the low output while the inputs fall |
 | `zadiab_2n2n2p_and2_x1` | 2P, 2N latch, four `input`, two `dummy` | Y_N's pull-down is A and B in series (node M), Y's is A_N and B_N in parallel.  The series half has one VSS terminal, the parallel half two, so two off dummies (MD1 beside Y_N, MD2 on a dead end opposite MN1) keep the halves mirror images; M is charged for one pattern only (A=1, B=0), the 2N-2N2P imbalance the comparison shows |
 | `zadiab_2n2n2p_xor2_x1` | 2P, 2N latch, eight `input` | each output pulled low by two series pairs (A,B / A_N,B_N for Y; A,B_N / A_N,B for Y_N): the halves are the same network |
 | `zadiab_syal_invbuf_x1` | ECRL + MBR1/MBR2 `bridge` (NMOS, gate `DISCHG`) | SyAL (Lavanya & Karpagam, "Analysis of DPA Resistant Adiabatic Logic Style in Low Power Adder Circuits", sec. 4.3): BR transistors that "operate when the power clock and both inverter inputs are low" and give "equal discharge paths for both on and off transistors".  The paper's figure is missing; our reading: two NMOS in series between Y and Y_N (node BR), gated by `DISCHG`, the rail of the row that is high while `VPC` and the inputs are low (unlike ECRL and 2N-2N2P, SyAL uses it).  In the wait they join the outputs: the two share the \|Vtp\| residue the recovery left on the high one, and once the new input rises both are emptied through the bridge and the one input transistor that is on, so every evaluation starts from the same state whatever the data (ECRL's high output keeps its residue into the next cycle: a repeat costs less than a toggle).  It needs only that `DISCHG` is high for a while before `VPC` passes \|Vtp\|, not where in the wait its pulse lies.  A bridge of PMOS gated by `VPC` cannot conduct between outputs at or below \|Vtp\| and leaves the cell electrically ECRL (`tests/cases/zadiab_syalvpc_invbuf_x1.cdl`).  Specification: NED at least 4 times below ECRL's on the same bench, typ 1 and 10 MHz and slow 10 MHz (`zadiab/shortfalls.py`; `tests/test_styles.py` simulates it at typ 10 MHz) |

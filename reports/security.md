@@ -360,11 +360,11 @@ Each cell with balancing branches and dummies, simulated with and without them (
 | `zadiab_cssal_maj3_x1` | 23 -> 37 | 28.15 -> 53.52 | +90% | 0.4353 -> 0.0099 |
 | `zadiab_cssal_or2_x1` | 14 -> 19 | 23.63 -> 37.67 | +59% | 0.4483 -> 0.0044 |
 
-## The seed's published figures, for comparison
+## Lavanya & Karpagam's published figures, for comparison
 
 Lavanya & Karpagam, Tables 2 and 3: HSPICE, 0.18 um, 1.8 V, 12.5 MHz; average power turned into energy per cycle (P / f).  A different process, voltage, load and bench: compared, not matched.
 
-| seed circuit | published E/cycle (fJ) | zadiab cell | zadiab E/cycle at 10 MHz (fJ) |
+| their circuit | published E/cycle (fJ) | zadiab cell | zadiab E/cycle at 10 MHz (fJ) |
 | --- | --- | --- | --- |
 | CSSAL inverter (with Cx) | 284 | `zadiab_cssal_invbuf_x1` | 48.5 |
 | CSSAL inverter without Cx | 976 | `zadiab_cssal_invbuf_nocx_x1` | 44.9 |
