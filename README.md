@@ -114,7 +114,10 @@ shortfalls` from the committed measurements and printed by CI at the end of
 every run; `make release` refuses while it holds a row.  `make buildtime`
 measures the library build on 2 processes (`reports/build.csv`); `make
 tools` names any program the checks need that is missing (a missing one
-fails the tests, never skips them).
+fails the tests, never skips them); every call of one goes through
+`zadiab/tools.py`, so a run without it stops naming it (and a failed
+ngspice run quotes ngspice's own error lines, the deck's line number
+among them).
 
 The limits the library is held to, each with its code home:
 `docs/specification.md`.  The cells and why they are built the way they are: `docs/library.md`; the row

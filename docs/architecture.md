@@ -125,7 +125,9 @@ them; end-caps close every row, a feedthrough column (one per 150 um of
 row) carries the straps (Metal4, VSS/VNW/VPC two tracks wide, the others
 one), each strap has a block pin at the die's top edge, fill closes the
 gaps, and signals route on Metal3..Metal5 over tracks on the cells' own
-0.48 um grid.
+0.48 um grid.  OpenROAD runs on one thread, its global router seeded with
+`OPENROAD_SEED` (`zadiab/arch.py`): a netlist gives the same DEF every
+time (`tests/test_house.py`).
 
 Before the rows are planned, the flow checks the netlist's electrical
 rules (`zadiab/block/erc.py`): the kit's LVS compares the layout with a
