@@ -115,7 +115,10 @@ every run; `make release` refuses while it holds a row.  `make buildtime`
 counts the router's search steps of the library build, its limit, and
 times it on 2 processes for information (`reports/build.csv`); `make
 tools` names any program the checks need that is missing (a missing one
-fails the tests, never skips them).
+fails the tests, never skips them); every call of one goes through
+`zadiab/tools.py`, so a run without it stops naming it (and a failed
+ngspice run quotes ngspice's own error lines, the deck's line number
+among them).
 
 The limits the library is held to, each with its code home:
 `docs/specification.md`; every gate, where it is checked and the tests
