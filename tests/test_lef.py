@@ -130,8 +130,11 @@ def test_a_pin_moved_off_its_shape_fails_the_truth_test(built):
 
 
 def test_dischg_on_vss_rail_fails_lvs(built, tmp_path):
+    import copy
     out, cells = built
-    geo = next(b.geo for b in cells if b.name == "zadiab_cssal_and2_x1")
+    # a copy: the session's cells are shared with every other test
+    geo = copy.deepcopy(next(b.geo for b in cells
+                             if b.name == "zadiab_cssal_and2_x1"))
     rail = geo.pins["VSS"][1]
     geo.pins["DISCHG"] = ("Metal1", R(rail.x0 + 1, rail.y0, rail.x0 + 2,
                                        rail.y1))
