@@ -21,12 +21,13 @@ with klayout for the kit's own scripts (`/opt/eda/bin/python`, or set
 `ZADIAB_KIT_PYTHON`).  The Makefile sets `PDK=ihp-sg13g2`.
 
 Measured CI time (`.ci/run`, i.e. `make && make test`, on a fresh clone
-pinned to 2 cores with `taskset -c 0,1`, 2026-12-17): 28.0 minutes in all,
-of which the 528 tests take 27.1 minutes (kit DRC and LVS of every cell, the
-gallery, every cell simulated on its extraction at typ and slow, every CSSAL
-cell on its schematic with ideal inputs, SyAL and ECRL side by side, the
-sized CDL against Magic's extraction, the every-cell block and the full
-adder placed, routed, signed off and simulated).
+pinned to 2 cores with `taskset -c 0,1`, 2026-12-17): 30.0 minutes in all,
+of which the 843 tests take 29.1 minutes (kit DRC and LVS of every cell, the
+gallery, every cell simulated on its extraction at typ and slow, the
+independent verification bench at typ, slow and fast, every CSSAL cell on
+its schematic with ideal inputs, SyAL and ECRL side by side, the sized CDL
+against Magic's extraction, the every-cell block and the full adder placed,
+routed, signed off, simulated and checked in Icarus).
 
 Other targets: `make drc` (kit DRC on the library GDS), `make lvs` (kit LVS
 per cell; a row cell without devices is checked abutted between two logic
