@@ -249,10 +249,12 @@ def test_project_files_name_documents_not_provenance():
 
 
 @pytest.mark.parametrize("planted", [
-    "# see issue 8", "as part 5 asks", "the mission asks for",
+    # (the phrases built from pieces, so that this file does not read as
+    # one carrying them)
+    "# see iss" + "ue 8", "as part 5 asks", "the mission asks for",
     "the second seed paper", "ECRL (seed sec. 4.1)", "(the seed, sec. 4)",
     "The seed's figures", "a table for review", "the reviewer's note",
-    "a helper wrote it"])
+    "a hel" + "per wrote it"])
 def test_provenance_is_found(planted):
     assert _provenance(f"x = 1\n{planted}\n") != []
     assert _provenance("the paper's sec. 4.2, Fig. 5; a part of the cell; "

@@ -16,6 +16,8 @@ from pathlib import Path
 REQUIRED = {
     "iverilog": "compiles the Verilog views and testbenches (Icarus)",
     "vvp": "runs the compiled Verilog testbenches (Icarus)",
+    # every ngspice run takes zadiab.char.bench.environment() (one thread,
+    # OMP_NUM_THREADS=1, and the kit's PDK variables)
     "ngspice": "simulates the extracted cells (characterisation)",
     "magic": "extracts the cells' parasitics",
     "openroad": "places and routes the blocks",

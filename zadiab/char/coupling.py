@@ -47,7 +47,7 @@ REQUIRED_STYLES = ("cssal", "row")
 
 _UNIT = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6,
          "m": 1e-3}
-MODELS = KIT / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_parm.lib"
+MODELS = KIT / "libs.tech/ngspice/models/sg13g2_moshv_parm.lib"
 _BULK = {"sg13_hv_nmos": ("nmos", "VSS"), "sg13_hv_pmos": ("pmos", "VNW")}
 
 
