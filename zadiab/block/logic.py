@@ -137,6 +137,14 @@ def view_pins(paths=None) -> dict:
     return cells
 
 
+def physical_phases(nl) -> list:
+    """The physical phase of each of nl.phases (zadiab.block.erc), or its
+    place in the order of the VPC nets' names where the netlist leaves it
+    unknown."""
+    return [k if n is None else n
+            for k, n in enumerate(phase_numbers(nl))]
+
+
 def schedule(nl, outputs_of: dict) -> dict:
     """Every cell's and input's time in phases (see the module docstring):
     a cell is one phase later than each of its data inputs, and its time
@@ -171,9 +179,8 @@ def schedule(nl, outputs_of: dict) -> dict:
             driver[n] = (i, pin)
     # the physical phases (zadiab.block.erc); the order of the VPC nets'
     # names where a netlist leaves them unknown
-    num = phase_numbers(nl)
-    phase = {i.name: num[nl.phase_of(i)] if num[nl.phase_of(i)] is not None
-             else nl.phase_of(i) for i in nl.insts}
+    num = physical_phases(nl)
+    phase = {i.name: num[nl.phase_of(i)] for i in nl.insts}
     used = {n for i in nl.insts for n in i.conns.values()}
     inputs = [p for p in nl.ports if nl.directions.get(p) == "input"
               and p not in nl.clock_nets and p in used]
@@ -430,9 +437,9 @@ def testbench(nl, sched: dict, ins: list, outs: list, vecs: list,
          TIMESCALE, f"module {TB_TOP};"]
     clk = [net for ph in nl.phases for net in ph.values()]
     L.append("  reg " + ", ".join(clk) + ";")
-    num = phase_numbers(nl)
+    num = physical_phases(nl)
     for k, ph in enumerate(nl.phases):
-        k = k if num[k] is None else num[k]      # the physical phase
+        k = num[k]
         for kind in CLOCK_NETS:
             r, h = clock_edges(kind, k, T)
             L.append(_clock(ph[kind], r, h, T))
