@@ -25,8 +25,14 @@ BUF = "zadiab_row_buf_x1"
 BUF_X4 = "zadiab_row_buf_x4"
 #: A balancing buffer with this many readers or more is the x4 one.
 FANOUT_X4 = 4
+#: Each style's balancing buffer and its strong version (None: the style
+#: has one drive): CSSAL's are the row's; a 2N-2N2P design stays 2N-2N2P.
+BUFFERS = {"cssal": (BUF, BUF_X4), "2n2n2p": ("zadiab_2n2n2p_invbuf_x1",
+                                              None)}
 #: Clock port prefixes of a phase, by cell pin.
 CLOCK_PORTS = {"VPC": "vpc", "DISCHG": "dis", "EVAL": "ev", "CX": "cx"}
+#: How the netlist's first line names each style.
+STYLE_NAMES = {"cssal": "CSSAL", "2n2n2p": "2N-2N2P"}
 #: cell -> its true input pins, in order
 PINS = {"invbuf": ("A",), "buf": ("A",), "and2": ("A", "B"), "or2": ("A", "B"),
         "xor2": ("A", "B"), "and3": ("A", "B", "C"), "maj3": ("A", "B", "C"),
@@ -47,6 +53,13 @@ class Design:
     inputs: list
     outputs: list
     gates: list = field(default_factory=list)
+    style: str = "cssal"
+    #: output -> the signal it is ('~s': the other rail of s), where an
+    #: output is not a gate's own
+    alias: dict = field(default_factory=dict)
+
+    def signal(self, out: str) -> str:
+        return self.alias.get(out, out)
 
     def add(self, cell, out, *ins, drive=1):
         self.gates.append(Gate(cell, out, tuple(ins), drive))
@@ -73,8 +86,12 @@ def levels(d: Design) -> dict:
 
 def verilog(d: Design) -> tuple:
     """(Verilog text, statistics): the pipelined netlist of a design."""
+    if d.style not in BUFFERS:
+        raise ValueError(f"{d.name}: no pipeline buffers for style "
+                         f"{d.style!r} (styles: {', '.join(BUFFERS)})")
+    buf, buf_x4 = BUFFERS[d.style]
     lv = levels(d)
-    last = max(lv[o] for o in d.outputs)
+    last = max(lv[_base(d.signal(o))] for o in d.outputs)
     insts, wires = [], set()
     delayed = {}        # (signal, level) -> name of the delayed signal
 
@@ -88,7 +105,7 @@ def verilog(d: Design) -> tuple:
             key = (base, L)
             if key not in delayed:
                 nm = f"{base}_d{L}"
-                insts.append((BUF, f"ub_{nm}", L, [delayed.get((base, L - 1),
+                insts.append((buf, f"ub_{nm}", L, [delayed.get((base, L - 1),
                                                               base)], nm))
                 delayed[key] = nm
                 wires.add(nm)
@@ -98,10 +115,12 @@ def verilog(d: Design) -> tuple:
     for g in d.gates:
         L = lv[g.out]
         ins = [at(i, L - 1) for i in g.ins]
-        cell = f"zadiab_cssal_{g.cell}_x{g.drive}"
+        cell = f"zadiab_{d.style}_{g.cell}_x{g.drive}"
         insts.append((cell, f"u_{g.out}", L, ins, g.out))
         wires.add(g.out)
-    outs = {o: at(o, last) for o in d.outputs}
+    outs = {o: at(d.signal(o), last) for o in d.outputs}
+    if len({_base(s) for s in outs.values()}) < len(outs):
+        raise ValueError(f"{d.name}: two outputs are one signal")
     # the last stage drives the output ports directly: rename its nets
     rename = {}
     for o, sig in outs.items():
@@ -129,12 +148,15 @@ def verilog(d: Design) -> tuple:
             readers[_base(sig)] = readers.get(_base(sig), 0) + 1
     for o in outs.values():
         readers[_base(o)] = readers.get(_base(o), 0) + 1
-    insts = [(BUF_X4 if c == BUF and readers.get(out, 0) >= FANOUT_X4
-              else c, n, L, ins, out) for c, n, L, ins, out in insts]
+    insts = [(buf_x4 if buf_x4 and c == buf and readers.get(out, 0) >=
+              FANOUT_X4 else c, n, L, ins, out)
+             for c, n, L, ins, out in insts]
     used = sorted({(L - 1) % PHASES for _, _, L, _, _ in insts})
     clk = [f"{k}{p}" for p in used for k in CLOCK_PORTS.values()]
-    lines = [f"// {d.name}: pipelined CSSAL netlist by zadiab.pipeline; "
-             f"{last} stages, outputs valid {last} phases after the inputs.",
+    lines = [f"// {d.name}: pipelined {STYLE_NAMES[d.style]} netlist by "
+             "zadiab.pipeline; "
+             f"{last} stages, outputs valid {last} phases after the "
+             "inputs.",
              f"module {d.name} ({', '.join(ports + clk)});"]
     # the inputs stand for the outputs of the phase before the first stage
     lines.append(f"  (* phase = {PHASES - 1} *) input " + ", ".join(
@@ -158,7 +180,9 @@ def verilog(d: Design) -> tuple:
     lines.append("endmodule")
     stats = {"stages": last, "cells": len(insts),
              "buffers": sum(1 for i in insts if i[1].startswith("ub_")),
-             "phases": used}
+             "phases": used, "by_cell": {c: sum(1 for i in insts if i[0] == c)
+                                         for c in sorted({i[0] for i in
+                                                          insts})}}
     return "\n".join(lines) + "\n", stats
 
 
@@ -230,8 +254,15 @@ def _or(d, sigs, name):
     return name
 
 
+def _sbox(style: str):
+    from . import sbox
+    return lambda: sbox.design(style)
+
+
 DESIGNS = {"zadiab_fa": full_adder, "zadiab_rca4": ripple_carry,
-           "zadiab_cla4": carry_lookahead}
+           "zadiab_cla4": carry_lookahead,
+           "zadiab_sbox_cssal": _sbox("cssal"),
+           "zadiab_sbox_2n2n2p": _sbox("2n2n2p")}
 
 
 def reference(d: Design) -> str:
@@ -261,9 +292,16 @@ def write(name: str, out: Path) -> tuple:
     (<name>.v, <name>_ref.v, statistics)."""
     d = DESIGNS[name]()
     text, st = verilog(d)
-    src, ref = out / f"{name}.v", out / f"{name}_ref.v"
+    src = out / f"{name}.v"
     src.write_text(text)
-    ref.write_text(reference(d))
+    if name.startswith("zadiab_sbox_"):
+        # the S-box's reference: its table over every ordered pair of values
+        from . import sbox
+        ref = out / f"{name}_ref.csv"
+        ref.write_text(sbox.truth_table(d))
+    else:
+        ref = out / f"{name}_ref.v"
+        ref.write_text(reference(d))
     return src, ref, st
 
 
