@@ -263,16 +263,18 @@ def circuit(b: Bench, pex: dict, corner: Corner, T: float, fanout: int,
             "\n.end\n")
 
 
-def session(jobs: list, run_dir: Path, name: str, seeds=None) -> str:
+def session(jobs: list, run_dir: Path, name: str, seeds=None,
+            steps: int = STEPS_PER_PERIOD) -> str:
     """One ngspice session that loads each bench in turn (``source``),
     simulates it and writes its waveforms.  jobs: (circuit file, T,
     cycles, data file, probe vectors).  seeds: a random seed per job, set
     before its circuit is read (the mismatch models draw their devices'
-    deviations when the circuit is read: zadiab.char.mismatch)."""
+    deviations when the circuit is read: zadiab.char.mismatch).  steps:
+    the largest time step is T / steps."""
     lines = [f"* zadiab characterisation session {name}", ".control",
              "set wr_singlescale", "set wr_vecnames"]
     for i, (cir, T, cycles, data, vecs) in enumerate(jobs):
-        tmax = T / STEPS_PER_PERIOD
+        tmax = T / steps
         if seeds is not None:
             lines.append(f"setseed {seeds[i]}")
         lines += [f"source {cir}",
