@@ -1,5 +1,6 @@
 """House rules the checks rely on: every ngspice run is one thread
-(OMP_NUM_THREADS=1) with the kit's PDK, every module that starts ngspice
+(OMP_NUM_THREADS=1 and ngspice's own num_threads, counted in a real run)
+with the kit's PDK, every module that starts ngspice
 takes its environment from the one place that sets it (the
 characterisation's, or the independent bench's own), the generated files
 the repository never holds are ignored by git, and the independent bench
@@ -10,10 +11,13 @@ corner leaves the previous results whole; project files name documents by
 title and section, never provenance; the block flow writes nothing into
 the source tree.  Each check has a planted case that must fail it."""
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
+from zadiab import tools
 from zadiab.char import bench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +27,53 @@ def test_ngspice_environment_is_one_thread_and_the_kit():
     env = bench.environment()
     assert env["OMP_NUM_THREADS"] == "1"
     assert env["PDK"] == "ihp-sg13g2"
+
+
+#: A bench long enough to watch: an inverter of the kit's 3.3 V devices
+#: (PSP, an OSDI model, loaded in ngspice's OpenMP loop) for 2000 steps.
+_THREAD_DECK = """* threads of one ngspice run
+.lib cornerMOShv.lib mos_tt
+X1 y a 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+X2 y a v v sg13_hv_pmos w=2u l=0.45u ng=1
+Vv v 0 3.3
+Va a 0 pulse(0 3.3 0 1n 1n 5n 10n)
+.control
+tran 5p 10n
+quit
+.endc
+.end
+"""
+
+
+def _threads_of_a_run(folder: Path) -> int:
+    """The most threads the ngspice process of a run in ``folder`` shows
+    (its /proc status, read until it ends)."""
+    (folder / "t.sp").write_text(_THREAD_DECK)
+    p = tools.popen(["ngspice", "-b", "t.sp"], cwd=folder,
+                    env=bench.environment(), stdout=subprocess.DEVNULL,
+                    stderr=subprocess.DEVNULL)
+    most = 0
+    status = Path(f"/proc/{p.pid}/status")
+    while p.poll() is None:
+        try:
+            text = status.read_text()
+        except (FileNotFoundError, ProcessLookupError):
+            break
+        m = re.search(r"^Threads:\s+(\d+)", text, re.M)
+        if m:
+            most = max(most, int(m.group(1)))
+    assert p.wait() == 0
+    return most
+
+
+def test_an_ngspice_run_is_one_thread(tmp_path):
+    bench.prepare(tmp_path / "run")
+    assert _threads_of_a_run(tmp_path / "run") == 1
+    # the planted case: the kit's .spiceinit alone, OMP_NUM_THREADS=1 set
+    # all the same, runs ngspice's own two threads
+    (tmp_path / "kit").mkdir()
+    shutil.copy(bench.SPICEINIT, tmp_path / "kit" / ".spiceinit")
+    assert _threads_of_a_run(tmp_path / "kit") == 2
 
 
 def test_every_ngspice_run_takes_that_environment():

@@ -60,6 +60,26 @@ def popen(cmd: list, what: str | None = None, **kw) -> subprocess.Popen:
     return subprocess.Popen(cmd, **kw)
 
 
+#: The line that makes an ngspice run one thread.  An ngspice built with
+#: OpenMP sets its own thread count (2, in its spinit) over
+#: OMP_NUM_THREADS; only its ``num_threads`` variable, read from the
+#: .spiceinit beside the deck, brings it to one (tests/test_house.py counts
+#: the threads of a real run).
+NGSPICE_ONE_THREAD = "set num_threads=1"
+
+
+def spiceinit(kit_init: Path, folder: Path) -> Path:
+    """Write ``folder``/.spiceinit: the kit's (``kit_init``: its model paths
+    and OSDI models) and one thread a run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / ".spiceinit"
+    out.write_text(Path(kit_init).read_text().rstrip("\n") +
+                   "\n\n* one thread a run: parallelism comes from sessions, "
+                   f"each in its own folder\n{NGSPICE_ONE_THREAD}\n")
+    return out
+
+
 def home(var: str, default: str) -> Path:
     """The folder named by environment variable ``var`` (else default);
     raises ToolMissing naming the variable and the folder if it is

@@ -29,7 +29,6 @@ from __future__ import annotations
 
 import itertools
 import os
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -287,9 +286,9 @@ def session(jobs: list, run_dir: Path, name: str, seeds=None) -> str:
 
 
 def prepare(run_dir: Path) -> None:
-    """ngspice reads the kit's .spiceinit from the working directory."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, run_dir / ".spiceinit")
+    """ngspice reads the kit's .spiceinit from the working directory (with
+    one thread a run added: tools.spiceinit)."""
+    tools.spiceinit(SPICEINIT, run_dir)
 
 
 def environment() -> dict:

@@ -14,7 +14,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -187,9 +186,8 @@ def session_deck(jobs: list) -> str:
 
 def run_session(folder: Path, name: str, jobs: list) -> Path:
     """Write and run one session in ``folder`` (the kit's .spiceinit beside
-    it); returns its log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    it, one thread a run); returns its log."""
+    tools.spiceinit(SPICEINIT, folder)
     deck = folder / f"{name}.sp"
     deck.write_text(session_deck(jobs))
     p = tools.run(["ngspice", "-b", deck.name], cwd=folder,

@@ -12,6 +12,13 @@ typed by hand from a simulation.
 | `make verification` | the committed Liberty views and `reports/security.csv` against the independent bench (`zadiab/verify/`, below): `reports/verification.md`, `reports/verification.csv`, then `reports/shortfalls.md` | 494 s on 2 cores (`taskset -c 6,7`) |
 | `make shortfalls` | `reports/shortfalls.md` from the committed measurements | seconds |
 
+Every ngspice session runs on one thread, in a folder of its own: the
+environment sets `OMP_NUM_THREADS=1`, and the `.spiceinit` written beside
+each deck (the kit's, `zadiab.tools.spiceinit`) adds `set num_threads=1`,
+since an ngspice built with OpenMP otherwise starts two threads of its own
+whatever the environment says (`tests/test_house.py` counts a real run's
+threads).  Parallelism comes from several sessions side by side.
+
 `make test` simulates every cell with logic on its extracted netlist at the
 typical and the slow corner (10 MHz, one ngspice session per corner, in
 parallel): the function in every cycle, the outputs against the committed
