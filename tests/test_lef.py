@@ -2,8 +2,9 @@
 and true to the GDS (every Metal1..Metal3 shape of a cell is in a pin or an
 obstruction, and nothing else is); a Dischg pin moved onto the VSS rail
 fails both the LEF check and LVS; a LEF that drops a shape fails the
-truth test; probes one grid step past each of these limits fail them, and a
-cell placed off the site grid fails the placement check."""
+truth test; probes one grid step past each of these limits fail them (the
+SITE one step wider, narrower, taller or shorter among them), and a cell
+placed off the site grid fails the placement check."""
 from pathlib import Path
 
 import pytest
@@ -236,3 +237,26 @@ def test_a_pin_moved_one_step_fails_the_truth_test(built):
     sliver = round((r.x1 - r.x0) * GRID, 4)
     assert sorted(msgs) == [("Metal2", "LEF shape without metal", sliver),
                             ("Metal2", "metal outside the LEF", sliver)], msgs
+
+
+@pytest.mark.parametrize("dw, dh", [(GRID, 0), (-GRID, 0), (0, GRID),
+                                    (0, -GRID)],
+                         ids=["wide", "narrow", "tall", "short"])
+def test_a_site_one_step_off_its_size_fails_lef_check(built, dw, dh):
+    """The SITE one grid step wider, narrower, taller or shorter than the
+    architecture's, every macro left as it is: the SITE alone fails."""
+    out, _ = built
+    text = (out / "lef" / "zadiab.lef").read_text()
+    a = arch()
+    site = lef.site()
+    assert text.count(site) == 1
+    wrong = site.replace(f"SIZE {lef._f(a.site_w)} BY {lef._f(a.height)}",
+                         f"SIZE {lef._f(a.site_w + dw)} BY "
+                         f"{lef._f(a.height + dh)}")
+    assert wrong != site
+    bad = lef.check(text.replace(site, wrong))
+    assert bad == [("SITE", f"{lef.SITE_NAME} missing or not {a.site_w} x "
+                    f"{a.height}")], bad
+    # and a LEF without the SITE
+    assert ("SITE", f"{lef.SITE_NAME} missing or not {a.site_w} x "
+            f"{a.height}") in lef.check(text.replace(site, ""))

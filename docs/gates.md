@@ -58,7 +58,7 @@ there shows what is not yet probed.  Probes are comma-separated, each
 | QA track.clock | each clock rail edge to edge on its tracks | `zadiab/qa.py` | `tests/test_qa.py::test_damaged_copy_fails` |
 | QA rail.net | VSS and VNW only | `zadiab/qa.py` | `tests/test_qa.py::test_damaged_copy_fails` |
 | QA track.quiet | no input along a quiet track | `zadiab/qa.py` | `tests/test_qa.py::test_damaged_copy_fails`, `tests/test_qa.py::test_input_run_one_step_long_fails_track_quiet` |
-| LEF site size | the architecture's site | `zadiab/lef.py` |  |
+| LEF site size | the architecture's site | `zadiab/lef.py` | `tests/test_lef.py::test_a_site_one_step_off_its_size_fails_lef_check` |
 | LEF macros on the site grid | whole sites | `zadiab/lef.py` | `tests/test_lef.py::test_a_cell_off_the_site_grid_fails_the_placement_check` |
 | LEF power pins on their rails, no other pin on a rail | on the rail | `zadiab/lef.py` | `tests/test_lef.py::test_dischg_on_vss_rail_fails_lef_check`, `tests/test_lef.py::test_one_rail_on_the_vss_rail_fails_lef_check` |
 | LEF clock rails | a Metal2 rail on its tracks | `zadiab/lef.py` | `tests/test_lef.py::test_one_rail_one_step_off_its_track_fails_lef_check`, `tests/test_lef.py::test_one_rail_on_the_vss_rail_fails_lef_check` |
