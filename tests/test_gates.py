@@ -118,10 +118,15 @@ def _rows(text):
 
 
 def test_a_gate_without_a_stated_limit_is_a_shortfall():
-    got = [r for r in _rows(_doc()) if r[0].startswith("Gate without a "
-                                                       "stated limit")]
-    assert [r[0] for r in got] == ["Gate without a stated limit: VPC rail "
-                                   "IR drop"]
+    def unstated(text):
+        return [r[0] for r in _rows(text)
+                if r[0].startswith("Gate without a stated limit")]
+    assert unstated(_doc()) == []
+    old = "| VPC rail IR drop | <= 1 % of VDD |"
+    assert old in _doc()
+    assert unstated(_doc().replace(old, "| VPC rail IR drop | "
+                                   f"{shortfalls.NO_LIMIT} |")) == \
+        ["Gate without a stated limit: VPC rail IR drop"]
 
 
 def test_a_specification_value_off_in_the_table_fails():

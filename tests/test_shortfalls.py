@@ -222,3 +222,40 @@ def test_syal_just_under_its_factor_at_one_point_alone_is_listed(
     got = shortfalls.syal_security(tmp_path)
     assert len(got) == 1 and got[0][2] == \
         f"{0.8 / (f - 0.01):.3f} against 0.800 ({point[0]}, {point[1]} MHz)"
+
+
+def _drop_limit_mv():
+    from zadiab.char.bench import CORNERS
+    return shortfalls.RAIL_DROP_MAX * CORNERS["typ"].vdd * 1e3
+
+
+def _budget(drop_mv):
+    return {"drop_mv": drop_mv, "drop_rail_mv": drop_mv / 2,
+            "drop_via_mv": drop_mv / 2, "cell": "zadiab_x", "n": 10.0}
+
+
+def test_a_rail_drop_just_past_its_limit_is_listed():
+    rows = shortfalls.rail_drop(_budget(_drop_limit_mv() * 1.001))
+    assert [r[0] for r in rows] == ["VPC rail IR drop"]
+    assert "33 mV" in rows[0][1]
+
+
+def test_a_rail_drop_at_its_limit_is_not_listed():
+    assert shortfalls.rail_drop(_budget(_drop_limit_mv())) == []
+    assert shortfalls.rail_drop(_budget(_drop_limit_mv() * 0.999)) == []
+
+
+def test_the_budget_row_just_past_the_drop_limit_is_listed(monkeypatch):
+    """The real budget (the committed peak currents, the kit's resistances)
+    is within the limit; every cell's peak current scaled so that the drop
+    lands just past it makes it a row, and just under it not."""
+    from zadiab import docs
+    drop = docs.rail_budget()["drop_mv"]
+    assert 0 < drop <= _drop_limit_mv()
+    assert shortfalls.rail_drop() == []
+    cols = docs._security_columns()
+    for k, listed in ((1.001, True), (0.999, False)):
+        scale = k * _drop_limit_mv() / drop
+        monkeypatch.setattr(docs, "_security_columns", lambda: {
+            c: (e, i * scale) for c, (e, i) in cols.items()})
+        assert bool(shortfalls.rail_drop()) is listed

@@ -226,7 +226,10 @@ def rail_budget() -> dict:
 
 
 def rails_md() -> str:
+    from .char.bench import CORNERS
+    from .shortfalls import RAIL_DROP_MAX
     b = rail_budget()
+    vdd = CORNERS["typ"].vdd
     return (
         f"| figure | value |\n| --- | --- |\n"
         f"| budget row | {b['span']:.0f} um of row between two feedthrough "
@@ -241,7 +244,8 @@ def rails_md() -> str:
         "Via3 cuts in the feedthrough |\n"
         f"| IR drop (worst, mid-row) | {b['drop_mv']:.2f} mV "
         f"({b['drop_rail_mv']:.2f} rail + {b['drop_via_mv']:.2f} vias) of "
-        "3.3 V |\n"
+        f"{vdd:g} V; the limit {RAIL_DROP_MAX * 100:g} %, "
+        f"{RAIL_DROP_MAX * vdd * 1e3:.0f} mV (docs/specification.md) |\n"
         f"| energy lost in rail and vias | at most {b['e_rail_fj']:.2f} fJ a "
         f"cycle at 10 MHz, {100 * b['share']:.2f} % of the row's cells' "
         f"{b['e_cells_fj']:.0f} fJ |\n")

@@ -41,6 +41,9 @@ SYAL, ECRL = "zadiab_syal_invbuf_x1", "zadiab_ecrl_invbuf_x1"
 #: (reports/build.csv, search_steps); the count, and the margin over the
 #: measured total, are docs/specification.md's.
 BUILD_MAX_STEPS = 1_315_000
+#: The VPC rail's worst IR drop in the budget row (zadiab.docs.rail_budget),
+#: as a share of the typical corner's supply (docs/specification.md).
+RAIL_DROP_MAX = 0.01
 
 
 def _rows(path: Path) -> list:
@@ -249,6 +252,26 @@ def block_loops() -> list:
              "not give", "zadiab/block/logic.py")]
 
 
+def rail_drop(budget: dict | None = None) -> list:
+    """The VPC rail's worst IR drop (``budget``: zadiab.docs.rail_budget(),
+    from the committed peak currents and the kit's resistances) against
+    RAIL_DROP_MAX of the typical supply."""
+    from .char.bench import CORNERS
+    if budget is None:
+        from .docs import rail_budget
+        budget = rail_budget()
+    vdd = CORNERS["typ"].vdd
+    limit = RAIL_DROP_MAX * vdd * 1e3
+    if budget["drop_mv"] <= limit:
+        return []
+    return [("VPC rail IR drop", f"<= {RAIL_DROP_MAX * 100:g} % of {vdd:g} V"
+             f" ({limit:.0f} mV), worst in the budget row",
+             f"{budget['drop_mv']:.2f} mV ({budget['drop_rail_mv']:.2f} rail "
+             f"+ {budget['drop_via_mv']:.2f} vias), `{budget['cell']}` "
+             f"{budget['n']:.1f} cells", "docs/architecture.md "
+             "(zadiab.docs.rail_budget)")]
+
+
 def verification(reports: Path = REPORTS) -> list:
     """Entries of the committed views and security report that the
     independent bench does not confirm (reports/verification.csv, made by
@@ -319,7 +342,7 @@ def gate_probes(doc: Path = GATES) -> list:
 
 FIGURES = (cssal_security, schematic_balance, syal_security, coupling,
            build_steps, setup_hold, sbox, mismatch, block_loops,
-           verification, gate_probes)
+           verification, rail_drop, gate_probes)
 
 
 def rows() -> list:

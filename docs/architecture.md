@@ -193,7 +193,7 @@ the kit's technology LEF (sheet and via resistance) and the architecture:
 | VPC rail | Metal2, 0.68 um wide, 0.103 ohm/sq (kit LEF): 22.7 ohm over the row |
 | peak VPC current | 10.9 uA a cell (typical, 10 MHz, reports/security.md), 0.487 mA for the row, all cells peaking together (one phase) |
 | feed | both ends, each through 5.33 ohm of Via2 and Via3 cuts in the feedthrough |
-| IR drop (worst, mid-row) | 2.68 mV (1.38 rail + 1.30 vias) of 3.3 V |
+| IR drop (worst, mid-row) | 2.68 mV (1.38 rail + 1.30 vias) of 3.3 V; the limit 1 %, 33 mV (docs/specification.md) |
 | energy lost in rail and vias | at most 53.99 fJ a cycle at 10 MHz, 4.32 % of the row's cells' 1250 fJ |
 <!-- END GENERATED -->
 

@@ -78,4 +78,4 @@ there shows what is not yet probed.  Probes are comma-separated, each
 | gallery kit DRC | clean | `zadiab/gallery.py` | `tests/test_gallery.py::test_feedthrough_with_vias_on_the_row_edge_fails_when_staggered` |
 | shuttle density per layer | the kit deck's Min and Max of each layer | `zadiab/block/shuttle.py` | `tests/test_shuttle.py::test_one_layer_just_past_one_limit_fails_alone` |
 | shuttle kit DRC (full deck) | clean | `zadiab/block/shuttle.py` |  |
-| VPC rail IR drop | no limit stated | `zadiab/docs.py` |  |
+| VPC rail IR drop | <= 1 % of VDD | `zadiab/shortfalls.py` | `tests/test_shortfalls.py::test_a_rail_drop_just_past_its_limit_is_listed`, `tests/test_shortfalls.py::test_a_rail_drop_at_its_limit_is_not_listed`, `tests/test_shortfalls.py::test_the_budget_row_just_past_the_drop_limit_is_listed` |

@@ -29,6 +29,7 @@ and which tests probe it just past its limit: `docs/gates.md`.
 | verification: NSD, relative | 25 % | `zadiab.verify.compare: TOLERANCES["nsd"][0] * 100` | `nsd`, as above; passes within either NSD term |
 | verification: NSD, absolute | 0.001 | `zadiab.verify.compare: TOLERANCES["nsd"][1]` | as above |
 | library synthesis work | 1315000 steps | `zadiab.shortfalls: BUILD_MAX_STEPS` | the router's search steps summed over every cell of the library, failed placements and levels included (`make buildtime`, `reports/build.csv`, `search_steps`); see below |
+| VPC rail IR drop | 1 % | `zadiab.shortfalls: RAIL_DROP_MAX * 100` | of the typical corner's 3.3 V: the worst drop along a Metal2 VPC rail in the budget row (`docs/architecture.md`, The VPC rail), every cell of the row at its committed peak current at once (`zadiab.docs.rail_budget`); see below |
 
 ## Independent verification
 
@@ -69,6 +70,20 @@ newly spends its whole level-3 budget without routing there
 steps, the most) searching a third more, exceeds it.  `reports/build.csv` keeps the wall time, the synthesis time
 and the slowest cell for information; a CSV without `search_steps` is
 listed as not measured.
+
+## VPC rail IR drop
+
+The power clock reaches a cell through its row's Metal2 VPC rail, fed at
+each end through a feedthrough column's Via2 and Via3 cuts: what the rail
+and the cuts drop, the cell's outputs lose in swing.  The function check
+asks a true rail to reach 0.9 VDD; the rail may take a tenth of that
+margin, 1 % of VDD (33 mV at the typical corner's 3.3 V).  It is stated for
+the budget row (150 um of row between two feedthrough columns, packed with
+the cell that draws the most VPC current per um, every cell peaking at
+once), from the committed peak currents (`reports/security.md`) and the
+kit's sheet and via resistances; a drop above it is a row of
+`reports/shortfalls.md` (`zadiab.shortfalls.rail_drop`).  The energy lost
+in the rail is reported beside it for information.
 
 ## Twin coupling
 
