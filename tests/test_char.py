@@ -6,7 +6,8 @@ clock-to-output arcs, cell_rise and cell_fall, are within 10 % of the
 committed characterisation table the Liberty is made of.  Damaged copies fail: AND2 with input A's rails crossed (the function
 check), MUX2 with its inputs A and B exchanged (the Verilog comparison: an
 asymmetric cell), INV/BUF with one latch gate cut (the hold check), and a
-table entry halved (the arc check); on synthetic arcs, one arc of one cell
+table entry halved (the arc check); the same three damages at the slow
+corner alone fail there while the typical corner passes; on synthetic arcs, one arc of one cell
 at one corner 0.89x or 1.11x the table's fails there alone, 0.91x and
 1.09x pass."""
 import json
@@ -40,6 +41,28 @@ def _function(b):
     return functions.FUNCTIONS[name.split("_")[2]][1]
 
 
+#: The tag of the benches damaged at the slow corner alone: at the typical
+#: corner the same benches are whole.
+SLOW_ONLY = "slowdmg"
+
+
+def _slow_only_damage(corner: str) -> list:
+    """At the slow corner: AND2 with input A's rails crossed, MUX2 with A
+    and B exchanged, INV/BUF with a latch gate cut; at the typical corner
+    the same benches undamaged (one corner fails while the other passes)."""
+    slow = corner == "slow"
+    out = [run.make_bench("zadiab_cssal_and2_x1",
+                          swap=("A",) if slow else ()),
+           run.make_bench("zadiab_cssal_mux2_x1",
+                          exchange=(("A", "B"),) if slow else ()),
+           run.make_bench(CELL, aggressor=5e-15)]
+    if slow:
+        out[2].cell = CUT
+    for b in out:
+        b.tag = SLOW_ONLY
+    return out
+
+
 @pytest.fixture(scope="module")
 def sessions(built, tmp_path_factory):
     """corner -> {bench key: CellResult}, and the extracted netlists."""
@@ -64,6 +87,7 @@ def sessions(built, tmp_path_factory):
             hold_ok.tag, hold_cut.tag = "hold", "holdcut"
             swapped.tag, exchanged.tag = "swapA", "exchAB"
             items += [hold_ok, hold_cut, swapped, exchanged]
+        items += _slow_only_damage(corner)
         work.append((corner, items, pexd, d / "run"))
     res = {}
     with ProcessPoolExecutor(len(work)) as ex:
@@ -193,6 +217,21 @@ def test_cut_latch_gate_fails_the_hold_check(results):
 
 def test_crossed_input_rails_fail_the_function_check(results):
     assert results["swapA:zadiab_cssal_and2_x1"].fails != []
+
+
+def test_each_damage_at_the_slow_corner_alone_fails_there(sessions):
+    """The function, hold and Verilog-model checks each fail at the slow
+    corner, where the bench is damaged, and pass at the typical corner on
+    the same bench undamaged."""
+    and2, mux2 = (f"{SLOW_ONLY}:zadiab_cssal_{c}_x1" for c in ("and2",
+                                                              "mux2"))
+    typ, slow = sessions["typ"], sessions["slow"]
+    assert typ[and2].fails == [] and slow[and2].fails != []
+    model = equiv._cell("zadiab_cssal_mux2_x1")
+    assert equiv.compare(model, typ[mux2].vectors, typ[mux2].outputs) == []
+    assert equiv.compare(model, slow[mux2].vectors, slow[mux2].outputs) != []
+    assert typ[f"{SLOW_ONLY}:{CELL}"].hold == []
+    assert slow[f"{SLOW_ONLY}:{CUT}"].hold != []
 
 
 def _all_benches():

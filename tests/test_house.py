@@ -352,3 +352,45 @@ def test_a_file_written_into_the_tree_is_found(tmp_path):
     (tmp_path / "netlists" / "t.def").write_text("")
     (tmp_path / "build" / "y.def").write_text("")
     assert _tree(tmp_path) - before == {"netlists/t.def"}
+
+
+CI_RUN = ROOT / ".ci" / "run"
+
+
+def _ci_copy(tmp_path, limit_s, make_body):
+    """.ci/run with its limit set to ``limit_s``, in a tree of its own whose
+    ``make`` is a stub running ``make_body``; returns (exit status, out)."""
+    text = CI_RUN.read_text()
+    assert text.count("LIMIT_S=3600\n") == 1
+    (tmp_path / ".ci").mkdir(parents=True)
+    (tmp_path / ".ci" / "run").write_text(text.replace(
+        "LIMIT_S=3600\n", f"LIMIT_S={limit_s}\n"))
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "shortfalls.md").write_text("# Shortfalls\n")
+    stub = tmp_path / "bin" / "make"
+    stub.parent.mkdir()
+    stub.write_text(f"#!/bin/sh\n{make_body}\n")
+    stub.chmod(0o755)
+    env = dict(__import__("os").environ,
+               PATH=f"{stub.parent}:/usr/bin:/bin")
+    p = subprocess.run(["bash", str(tmp_path / ".ci" / "run")], env=env,
+                       capture_output=True, text=True)
+    return p.returncode, p.stdout
+
+
+def test_ci_holds_its_sixty_minutes(tmp_path):
+    # the README's limit: 60 minutes on 2 cores
+    assert "LIMIT_S=3600\n" in CI_RUN.read_text()
+    assert "60 minutes" in (ROOT / "README.md").read_text()
+    rc, out = _ci_copy(tmp_path / "ok", 30, "exit 0")
+    assert rc == 0 and "# Shortfalls" in out, out
+
+
+def test_ci_past_its_limit_fails(tmp_path):
+    # passing tests that take longer than the limit (a stub make of 3 s
+    # against a limit of 1 s) fail CI
+    rc, out = _ci_copy(tmp_path / "slow", 1, "sleep 3")
+    assert rc == 1 and "longer than its 1 s" in out, out
+    # and failing tests fail it within the limit
+    rc, out = _ci_copy(tmp_path / "red", 30, "exit 2")
+    assert rc != 0 and "longer" not in out, out

@@ -2,8 +2,8 @@
 a non-complementary pair, with and without -gspecify; the specify paths
 alone delay the outputs; each output pin's delay is its own, per edge; a
 four-phase pipeline passes a stream of tokens through in one period; a
-damaged AND2 (rails of A swapped) fails; the committed views/zadiab_cssal.v
-is current."""
+damaged AND2 (rails of A swapped) fails; the committed views of every style
+(views/zadiab_<style>.v) are current, and one delay off in one is stale."""
 import itertools
 import re
 import shutil
@@ -253,8 +253,25 @@ def test_pipeline_four_phases(tmp_path, specify):
     assert len({y for _, y in want}) == 2          # both values streamed
 
 
-@pytest.mark.parametrize("style", ["cssal", "row"])
+#: every style of the library: a folder of netlists each
+STYLES = sorted(p.name for p in (ROOT / "netlists").iterdir() if p.is_dir())
+
+
+@pytest.mark.parametrize("style", STYLES)
 def test_views_verilog_is_current(style):
     path = ROOT / "views" / f"zadiab_{style}.v"
     assert path.read_text() == verilog.from_liberty(style), \
         f"{path.name} is stale: run make views"
+
+
+@pytest.mark.parametrize("style", STYLES)
+def test_a_view_with_one_delay_off_is_stale(style):
+    """One cell's cell_rise in the committed view one picosecond off no
+    longer matches its regeneration."""
+    text = (ROOT / "views" / f"zadiab_{style}.v").read_text()
+    m = re.search(r"parameter real y_rise = (\d+\.(\d+));", text)
+    assert m, "no delay parameter"
+    off = f"{float(m.group(1)) + 0.001:.{len(m.group(2))}f}"
+    damaged = text[:m.start(1)] + off + text[m.end(1):]
+    assert damaged != text
+    assert damaged != verilog.from_liberty(style)

@@ -20,7 +20,8 @@ Needs the IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`) and a Python
 with klayout for the kit's own scripts (`/opt/eda/bin/python`, or set
 `ZADIAB_KIT_PYTHON`).  The Makefile sets `PDK=ihp-sg13g2`.
 
-Measured CI time (`.ci/run`, i.e. `make && make test`, on a fresh clone
+CI (`.ci/run`) has 2 cores and 60 minutes: a run that takes longer fails,
+whatever its tests say.  Measured CI time (`.ci/run`, i.e. `make && make test`, on a fresh clone
 pinned to 2 cores with `taskset -c 0,1`, 2026-12-17): 30.0 minutes in all,
 of which the 843 tests take 29.1 minutes (kit DRC and LVS of every cell, the
 gallery, every cell simulated on its extraction at typ and slow, the

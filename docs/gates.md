@@ -39,9 +39,10 @@ there shows what is not yet probed.  Probes are comma-separated, each
 | verification: NSD, relative | 25 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
 | verification: NSD, absolute | 0.001 | `zadiab/verify/compare.py` | `tests/test_verify.py::test_ned_within_its_absolute_tolerance_passes`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
 | committed Liberty regenerated from the table | exact | `zadiab/char/liberty.py` | `tests/test_liberty.py::test_a_halved_delay_fails_the_regeneration_check`, `tests/test_liberty.py::test_one_figure_for_both_edges_fails_the_arc_check` |
-| cell function after extraction | true rail > 0.9 VDD, complement < 0.1 VDD | `zadiab/char/analyze.py` | `tests/test_char.py::test_crossed_input_rails_fail_the_function_check` |
-| extracted cell against its Verilog model | every cycle equal | `zadiab/char/equiv.py` | `tests/test_char.py::test_exchanged_inputs_of_an_asymmetric_cell_disagree_with_the_model` |
-| latch hold against a kick | held | `zadiab/char/analyze.py` | `tests/test_char.py::test_cut_latch_gate_fails_the_hold_check` |
+| committed Verilog views regenerated from the Liberty, every style | exact | `zadiab/verilog.py` | `tests/test_verilog.py::test_a_view_with_one_delay_off_is_stale` |
+| cell function after extraction | true rail > 0.9 VDD, complement < 0.1 VDD | `zadiab/char/analyze.py` | `tests/test_char.py::test_crossed_input_rails_fail_the_function_check`, `tests/test_char.py::test_each_damage_at_the_slow_corner_alone_fails_there` |
+| extracted cell against its Verilog model | every cycle equal | `zadiab/char/equiv.py` | `tests/test_char.py::test_exchanged_inputs_of_an_asymmetric_cell_disagree_with_the_model`, `tests/test_char.py::test_each_damage_at_the_slow_corner_alone_fails_there` |
+| latch hold against a kick | held | `zadiab/char/analyze.py` | `tests/test_char.py::test_cut_latch_gate_fails_the_hold_check`, `tests/test_char.py::test_each_damage_at_the_slow_corner_alone_fails_there` |
 | every bench makes every ordered pair of vectors | all pairs | `zadiab/char/bench.py` | `tests/test_char.py::test_a_sequence_without_its_closing_pair_fails_the_pair_check` |
 | cell netlist computes its function | every vector | `zadiab/functions.py` | `tests/test_functions.py::test_and2_with_a_rails_swapped_fails` |
 | netlist balance (falling gates, pull-downs per pattern) | equal in every pattern | `zadiab/balance.py` | `tests/test_balance.py::test_one_falling_gate_more_in_one_pattern_fails`, `tests/test_balance.py::test_one_falling_gate_fewer_in_one_pattern_fails`, `tests/test_balance.py::test_one_pulldown_more_in_some_patterns_fails`, `tests/test_balance.py::test_one_pulldown_fewer_in_some_patterns_fails` |
@@ -79,3 +80,4 @@ there shows what is not yet probed.  Probes are comma-separated, each
 | shuttle density per layer | the kit deck's Min and Max of each layer | `zadiab/block/shuttle.py` | `tests/test_shuttle.py::test_one_layer_just_past_one_limit_fails_alone` |
 | shuttle kit DRC (full deck) | clean | `zadiab/block/shuttle.py` |  |
 | VPC rail IR drop | <= 1 % of VDD | `zadiab/shortfalls.py` | `tests/test_shortfalls.py::test_a_rail_drop_just_past_its_limit_is_listed`, `tests/test_shortfalls.py::test_a_rail_drop_at_its_limit_is_not_listed`, `tests/test_shortfalls.py::test_the_budget_row_just_past_the_drop_limit_is_listed` |
+| CI on 2 cores | 60 minutes | `.ci/run` | `tests/test_house.py::test_ci_past_its_limit_fails` |
