@@ -11,7 +11,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all venv build views char security mismatch datasheets drc lvs qa gallery test report docs clean block demo shuttle buildtime shortfalls release tools kitxor verification
+.PHONY: all venv build views char security mismatch datasheets drc lvs qa gallery test report docs clean block demo shuttle buildtime shortfalls release tools kitxor verification sbox
 all: build
 
 $(STAMP): requirements.txt
@@ -145,6 +145,14 @@ demo: $(DEMO_STAMP)
 # the kit's full DRC deck (density included), reports/shuttle.md
 shuttle: $(DEMO_STAMP)
 	$(PY) -m zadiab.block.shuttle
+
+# reports/sbox.md and sbox.csv: the routed S-boxes of make demo extracted
+# whole and simulated through every ordered pair of values at typ and slow
+# (about an hour of ngspice on 5 processes: SBOX_JOBS)
+SBOX_JOBS ?= 2
+sbox: $(DEMO_STAMP)
+	$(PY) -m zadiab.block.sboxsim --jobs $(SBOX_JOBS)
+	$(PY) -m zadiab.shortfalls
 
 # zadiab's own QA deck (rings, symmetry, straight gates, tracks, rails)
 qa: build

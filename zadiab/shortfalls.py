@@ -214,13 +214,26 @@ def setup_hold(views: Path = ROOT / "views") -> list:
     return []
 
 
-def sbox(netlists: Path = ROOT / "netlists") -> list:
-    from .pipeline import DESIGNS
-    if not any("present" in d or "sbox" in d for d in DESIGNS):
-        return [("PRESENT S-box in 2N-2N2P and CSSAL", "placed, "
-                 "routed, signed off and measured", "not started",
-                 "zadiab/pipeline.py")]
-    return []
+def sbox(reports: Path = REPORTS) -> list:
+    """The S-box test structures (reports/sbox.csv, make sbox): each style
+    at each corner through every ordered pair of values after extraction,
+    its damaged bench failing."""
+    from .block import sboxsim
+    rows = sboxsim.read_csv(reports / "sbox.csv")
+    out = []
+    for style in sboxsim.DESIGNS:
+        for corner in sboxsim.CORNERS:
+            r = next((r for r in rows if r["style"] == style and
+                      r["corner"] == corner), None)
+            if r is not None and sboxsim.passed(r):
+                continue
+            got = "not measured" if r is None else (
+                f"{r['failures']} wrong outputs over {r['transitions']} "
+                f"transitions; damaged bench {r['damaged_failures']} wrong")
+            out.append((f"S-box `{sboxsim.DESIGNS[style]}` after extraction, "
+                        f"{corner}", "S[p xor k] for all 256 transitions, the "
+                        "damaged bench failing", got, "reports/sbox.csv"))
+    return out
 
 
 def mismatch(reports: Path = REPORTS) -> list:

@@ -13,8 +13,8 @@ a run's warm-up vector is the one before its first, so every ordered pair
 is still made in some run.  The first run of each style and corner also
 simulates the damaged bench (one input's rails crossed at the block), which
 must fail.  The report also counts each structure's gates, buffers, stages
-and transistors, against the transistor cost of the same gates in the
-2N-2N2P paper's Table 1.
+and transistors, against the transistor cost of the same gates in
+Table 1 of the paper that evaluates 2N-2N2P as a DPA countermeasure.
 """
 from __future__ import annotations
 
@@ -39,9 +39,8 @@ DESIGNS = {s: f"zadiab_sbox_{s}" for s in sbox.STYLES}
 CORNERS = ("typ", "slow")
 #: Runs the sequence is cut into (per style and corner).
 CHUNKS = 8
-#: Transistor cost of a cell, N + P (Table 1 of the 2N-2N2P paper, "Charge
-#: recovery logic as a DPA countermeasure", sec. 3.1), for the gates that
-#: table lists.
+#: Transistor cost of a cell, N + P, for the gates it lists: Table 1 (sec.
+#: 3.1) of the paper that evaluates 2N-2N2P as a DPA countermeasure.
 PAPER_COST = {"2N-2N2P": {"invbuf": 4 + 2, "and2": 6 + 2, "xor2": 10 + 2},
               "SABL": {"invbuf": 8 + 6, "and2": 12 + 6, "xor2": 12 + 6},
               "TDPL": {"invbuf": 9 + 7, "and2": 11 + 7, "xor2": 13 + 7}}
@@ -202,9 +201,10 @@ def report(rows: list) -> str:
               "Gates of the decomposition, the pipeline's balancing "
               "buffers, stages (one a phase), and transistors: every device "
               "of every cell's netlist (dummies included).  Beside them, "
-              "the transistor cost (N + P) of the same cells in the 2N-2N2P "
-              "paper's Table 1 (sec. 3.1), for the structure whose every "
-              "cell that table lists.", "",
+              "the transistor cost (N + P) of the same cells in Table 1 (sec. "
+              "3.1) of the paper that evaluates 2N-2N2P as a DPA "
+              "countermeasure, for the structure whose every cell that "
+              "table lists.", "",
               "| design | cells | buffers | stages | transistors | "
               "2N-2N2P (Table 1) | SABL (Table 1) | TDPL (Table 1) |",
               "| --- | --- | --- | --- | --- | --- | --- | --- |"]

@@ -219,6 +219,49 @@ only).
 | `zadiab_2n2n2p_xor2_x1` | 2P, 2N latch, eight `input` | each output pulled low by two series pairs (A,B / A_N,B_N for Y; A,B_N / A_N,B for Y_N): the halves are the same network |
 | `zadiab_syal_invbuf_x1` | ECRL + MBR1/MBR2 `bridge` (NMOS, gate `DISCHG`) | SyAL (Lavanya & Karpagam, "Analysis of DPA Resistant Adiabatic Logic Style in Low Power Adder Circuits", sec. 4.3): BR transistors that "operate when the power clock and both inverter inputs are low" and give "equal discharge paths for both on and off transistors".  The paper's figure is missing; our reading: two NMOS in series between Y and Y_N (node BR), gated by `DISCHG`, the rail of the row that is high while `VPC` and the inputs are low (unlike ECRL and 2N-2N2P, SyAL uses it).  In the wait they join the outputs: the two share the \|Vtp\| residue the recovery left on the high one, and once the new input rises both are emptied through the bridge and the one input transistor that is on, so every evaluation starts from the same state whatever the data (ECRL's high output keeps its residue into the next cycle: a repeat costs less than a toggle).  It needs only that `DISCHG` is high for a while before `VPC` passes \|Vtp\|, not where in the wait its pulse lies.  A bridge of PMOS gated by `VPC` cannot conduct between outputs at or below \|Vtp\| and leaves the cell electrically ECRL (`tests/cases/zadiab_syalvpc_invbuf_x1.cdl`).  Specification: NED at least 4 times below ECRL's on the same bench, typ 1 and 10 MHz and slow 10 MHz (`zadiab/shortfalls.py`; `tests/test_styles.py` simulates it at typ 10 MHz) |
 
+## The S-box: the DPA test structure
+
+The structure a DPA lab attacks is PRESENT's 4-bit S-box behind a key
+addition: y = S[p xor k] from a plaintext nibble p and a key nibble k, all
+three dual-rail block pins (the paper that evaluates 2N-2N2P as a DPA
+countermeasure studies this S-box, sec. 3.3 and its appendix).  It
+is built once in CSSAL and once in 2N-2N2P, generated from the S-box's table
+by `zadiab/sbox.py` (no netlist is typed):
+
+1. each output bit's algebraic normal form, by the Moebius transform of its
+   column of the table: an XOR of monomials (ANDs of the bits of p xor k)
+   and perhaps the constant 1;
+2. every monomial of degree two or more built once and shared: with AND3
+   where the style has it (CSSAL: one stage), else as an AND2 of the
+   largest monomial already built and the bit it lacks (2N-2N2P has INV/BUF,
+   AND2 and XOR2 only);
+3. the outputs' XORs sharing their common pairs greedily: the pair of terms
+   the most outputs hold, the earliest-ready pair first (Paar's
+   cancellation-free heuristic), with XOR3 in CSSAL where an output's three
+   earliest terms are its own;
+4. the constant 1 and every complement for free: an output that is the
+   complement of a signal is that signal's other rail.
+
+`zadiab.pipeline` then puts each gate on the stage after its latest input
+(one power-clock phase a stage) and balances every path with the style's
+buffers (CSSAL: the row's `zadiab_row_buf`; 2N-2N2P: its own INV/BUF, so
+that the structure is 2N-2N2P throughout).  `sbox.check` evaluates the
+network for all 256 (p, k) against the table; the block flow checks the
+netlist in Icarus and the routed layout after extraction
+(`reports/sbox.md`).
+
+| design | key XORs | S-box gates | buffers | stages | transistors | same cells, the paper's Table 1 (2N-2N2P / SABL / TDPL) |
+| --- | --- | --- | --- | --- | --- | --- |
+| `zadiab_sbox_cssal` | 4 XOR2 | 5 AND2, 3 AND3, 6 XOR2, 4 XOR3 | 19 | 6 | 650 | - (Table 1 has no AND3, XOR3 or CSSAL) |
+| `zadiab_sbox_2n2n2p` | 4 XOR2 | 8 AND2, 14 XOR2 | 22 | 7 | 428 | 412 / 776 / 856 |
+
+Transistors are every device of every cell's netlist.  Our 2N-2N2P S-box
+costs 16 more than that paper's Table 1 (sec. 3.1) gives for the same cells:
+the two off dummies of each of its eight AND2s, which keep the cell's halves
+mirror images.  The CSSAL S-box needs a stage fewer (AND3 and XOR3) but its
+cells are larger (the discharge and evaluate devices, the equalising Cx and
+the balancing dummies of every CSSAL cell).
+
 ## Names
 
 `zadiab_<style>_<function>[_nocx]_x<drive>`, style `cssal`, `2n2n2p`,
