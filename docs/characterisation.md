@@ -328,11 +328,12 @@ nominal 10 MHz:
   `zadiab/char/clocks.py`) in the library's header comment: Liberty has no
   attribute for one clock pin's edges against another's;
 * internal power of each output pin on VPC rising (`related_pin` VPC):
-  rise_power and fall_power, the mean energy per cycle from the cell's own
-  clocks over the cycles whose value of the pin is 1 and 0 (Definitions;
-  energy unit pJ = 1 V x 1 pF).  Each is the whole cell's energy of such a
-  cycle, and in every cycle one pin rises while the other (logically)
-  falls: a power tool that adds both pins' events counts a cycle twice.
+  rise_power and fall_power, half the mean energy per cycle from the
+  cell's own clocks over the cycles whose value of the pin is 1 and 0
+  (Definitions; energy unit pJ = 1 V x 1 pF).  In every cycle one pin
+  rises while the other (logically) falls, so a power tool that adds both
+  pins' events counts each cycle's energy once; a tool that reads one pin
+  alone sees half.
 
 OpenSTA times a pipeline with one clock per phase, a quarter period apart
 (`zadiab/openroad/sta_chain.tcl`, `tests/data/chain4.v`).
