@@ -38,15 +38,44 @@ def _block(built, tmp_path_factory, name, text, checks=True,
     return d / name, res
 
 
+def _demonstrator(built, tmp_path_factory, name):
+    """A demonstrator adder (zadiab.pipeline) through the block flow, kit
+    DRC and LVS included, its function against its arithmetic, in a run
+    folder of its own: (directory, result)."""
+    from zadiab import pipeline
+    d = pipeline.DESIGNS[name]()
+    text, _ = pipeline.verilog(d)
+    return _block(built, tmp_path_factory, name, text,
+                  reference=pipeline.reference(d))
+
+
 @pytest.fixture(scope="session")
 def fa_block(built, tmp_path_factory):
-    """The pipelined full adder through the block flow, kit DRC and LVS
-    included, its function against its arithmetic: (directory, result)."""
+    """The pipelined full adder (see _demonstrator)."""
+    return _demonstrator(built, tmp_path_factory, "zadiab_fa")
+
+
+@pytest.fixture(scope="session")
+def rca4_block(built, tmp_path_factory):
+    """The pipelined 4-bit ripple-carry adder (see _demonstrator)."""
+    return _demonstrator(built, tmp_path_factory, "zadiab_rca4")
+
+
+@pytest.fixture(scope="session")
+def cla4_block(built, tmp_path_factory):
+    """The pipelined 4-bit carry-lookahead adder (see _demonstrator)."""
+    return _demonstrator(built, tmp_path_factory, "zadiab_cla4")
+
+
+@pytest.fixture(scope="session")
+def demonstrators(fa_block, rca4_block, cla4_block):
+    """Every demonstrator of zadiab.pipeline.DESIGNS, routed once by the
+    fixtures above: name -> (directory, result)."""
     from zadiab import pipeline
-    d = pipeline.DESIGNS["zadiab_fa"]()
-    text, _ = pipeline.verilog(d)
-    return _block(built, tmp_path_factory, "zadiab_fa", text,
-                  reference=pipeline.reference(d))
+    got = {r["design"]: (d, r) for d, r in (fa_block, rca4_block,
+                                            cla4_block)}
+    assert list(got) == list(pipeline.DESIGNS), list(got)
+    return got
 
 
 @pytest.fixture(scope="session")

@@ -1,6 +1,8 @@
-"""The block flow: a block with every cell of the library and the full
-adder placed and routed by OpenROAD, kit DRC 0 and kit LVS match (read
-from the kit's report and log); damaged copies of a block fail the kit's
+"""The block flow: a block with every cell of the library and the
+demonstrator adders (full adder, 4-bit ripple-carry and carry-lookahead)
+placed and routed by OpenROAD, router violations 0, kit DRC 0 and kit LVS
+match (read from the kit's report and log), the adders' function check
+passing against their arithmetic; damaged copies of a block fail the kit's
 LVS and DRC; the feedthroughs stay where the floorplan fixed them (one
 moved a site fails); every cell sits on a row site (one moved half a
 site or one grid step fails) and the router leaves no violation (one
@@ -10,10 +12,10 @@ import re
 
 import pytest
 
-from zadiab import drc, lvs
+from zadiab import drc, lvs, pipeline
 from zadiab.arch import SITE_W
 from zadiab import rows
-from zadiab.block import floorplan, netlist, pnr
+from zadiab.block import floorplan, logic, netlist, pnr
 from zadiab.library import ROOT
 
 
@@ -22,13 +24,39 @@ def _components(def_path):
                           re.M))
 
 
-@pytest.mark.parametrize("fixture", ["every_cell_block", "fa_block"])
+@pytest.mark.parametrize("fixture", ["every_cell_block", "fa_block",
+                                     "rca4_block", "cla4_block"])
 def test_block_is_clean_in_kit_drc_and_lvs(fixture, request):
     d, res = request.getfixturevalue(fixture)
     assert res["ok"], res
     assert pnr.routed(res), res
     assert res["kit_drc"] == {}, res["kit_drc"]
-    assert res["kit_lvs"] == "match", res
+    # the kit's own report and log, read again
+    dbs = sorted((d / "drc").glob("*.lyrdb"))
+    assert dbs and all(drc.read_lyrdb(f) == {} for f in dbs), dbs
+    match, summary = lvs.verdict((d / "lvs" / "run_lvs.out").read_text())
+    assert match and res["kit_lvs"] == "match", (summary, res)
+
+
+#: vectors of the function check: every input combination of the full
+#: adder, the flow's random vectors for the 4-bit adders
+VECTORS = {"zadiab_fa": 8, "zadiab_rca4": logic.RANDOM_VECTORS,
+           "zadiab_cla4": logic.RANDOM_VECTORS}
+
+
+@pytest.mark.parametrize("design", list(pipeline.DESIGNS))
+def test_demonstrator_adds_in_the_function_check(design, demonstrators):
+    """The flow's function check (zadiab.block.logic) on the routed
+    demonstrator: against its arithmetic, every vector right, both rails
+    of every pair complementary, at the latency its stages give."""
+    d, res = demonstrators[design]
+    f = res["function_check"]
+    assert res["function"] == "pass", f
+    assert f["against"].startswith("reference "), f
+    assert f["vectors"] == VECTORS[design] and f["failures"] == 0, f
+    stages = pipeline.verilog(pipeline.DESIGNS[design]())[1]["stages"]
+    assert set(f["latency"].values()) == {stages}, f
+    assert "ZF END" in (d / "function" / "vvp.log").read_text()
 
 
 def test_every_cell_is_in_the_block(built, every_cell_block):
