@@ -4,14 +4,18 @@ full DRC deck, density rules included.
 
     python -m zadiab.block.shuttle [BLOCK_DIR]          (make shuttle)
 
-BLOCK_DIR (build/demo) holds <block>/<block>.gds for every demonstrator.
+BLOCK_DIR (build/demo) holds <block>/<block>.gds for every demonstrator;
+build() takes each block's GDS by name, so the tests place the blocks their
+own fixtures routed.
 The kit's scripts run where they lie, in KLayout batch mode: sealring.py
 (the seal ring PCell; its inside, EdgeSeal.holes, is the only place the
 fill macros draw) and filler.py (sg13g2_filler_ActGatP, _Metal and
 _TopMetal).  ORFS fills this platform with OpenROAD's density_fill and
 fill.json instead: metal only, no Activ/GatPoly, which the deck's global
-minima need.  Writes build/shuttle/zadiab_shuttle.gds, the DRC run in
-build/shuttle/drc and reports/shuttle.md; exits 1 on any violation.
+minima need.  full_deck() is the verdict: the deck's rule counts and its
+density report (densities(), density_failures()).  Writes
+build/shuttle/zadiab_shuttle.gds, the DRC run in build/shuttle/drc and
+reports/shuttle.md; exits 1 on any violation.
 """
 from __future__ import annotations
 
@@ -66,16 +70,22 @@ def _snap(x: float) -> float:
     return -(-x // GRID) * GRID
 
 
-def assemble(block_dir: Path, out: Path) -> tuple:
-    """The blocks in a row, bottoms aligned, on a die of EDGE margin; writes
-    out and returns (die (w, h), {block: (x0, y0, x1, y1)}) in um."""
+def blocks_in(block_dir: Path) -> dict:
+    """block -> its GDS, for every demonstrator, as make demo lays them."""
+    return {n: Path(block_dir) / n / f"{n}.gds" for n in DESIGNS}
+
+
+def assemble(blocks: dict, out: Path) -> tuple:
+    """The blocks (name -> GDS whose one top cell is name) in a row, bottoms
+    aligned, on a die of EDGE margin; writes out and returns (die (w, h),
+    {block: (x0, y0, x1, y1)}) in um."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(TOP)
     boxes, x = {}, EDGE
-    for name in DESIGNS:
-        g = block_dir / name / f"{name}.gds"
+    for name, g in blocks.items():
+        g = Path(g)
         if not g.exists():
             raise RuntimeError(f"{g} missing: run make demo first")
         src = kdb.Layout()
@@ -111,7 +121,7 @@ def klayout(script: Path, args: dict, infile: Path | None, log: Path) -> None:
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(drc.KIT.parent),
                KLAYOUT_PATH=str(KLAYOUT_DIR),
                # the kit's PCells are Python: keep their caches out of it
-               PYTHONPYCACHEPREFIX=str(OUT / "pycache"))
+               PYTHONPYCACHEPREFIX=str(log.parent / "pycache"))
     cmd = ["klayout", "-n", "sg13g2", "-zz", "-r", str(script)]
     for k, v in args.items():
         cmd += ["-rd", f"{k}={v}"]
@@ -171,12 +181,28 @@ def density_failures(dens: dict) -> list:
     return out
 
 
-def build(block_dir: Path, log=print) -> tuple:
-    """Assemble, seal, fill; returns (die, boxes) and leaves the result in
-    OUT/TOP.gds."""
-    work = OUT / "work"
+def full_deck(gds: Path, top: str, run_dir: Path) -> dict:
+    """The kit's full DRC deck, density included, on a die: {"counts":
+    violations per rule, "densities": the deck's density report
+    (densities()), "density_failures", "seconds", "verdict": "clean" or
+    "not clean"}, all read from the deck's own report and logs."""
+    t = time.perf_counter()
+    items = drc.run(gds, top, run_dir, density=True)
+    seconds = time.perf_counter() - t
+    counts = Counter(it[0] for it in items)
+    dens = densities(run_dir)
+    fails = density_failures(dens)
+    return {"counts": counts, "items": items, "densities": dens,
+            "density_failures": fails, "seconds": seconds,
+            "verdict": "not clean" if counts or fails else "clean"}
+
+
+def build(blocks: dict, out: Path = OUT, log=print) -> tuple:
+    """Assemble the blocks (name -> GDS), seal, fill; returns (die, boxes)
+    and leaves the result in out/TOP.gds."""
+    work = out / "work"
     work.mkdir(parents=True, exist_ok=True)
-    die, boxes = assemble(block_dir, work / "assembled.gds")
+    die, boxes = assemble(blocks, work / "assembled.gds")
     log(f"{TOP}: {len(boxes)} blocks, die {die[0]:.0f} x {die[1]:.0f} um")
     # the PCell's w is its Y extent and sealring.py hands it `width`
     klayout(SCRIPTS / "sealring.py",
@@ -196,7 +222,7 @@ def build(block_dir: Path, log=print) -> tuple:
     if (round(bb.width(), 3), round(bb.height(), 3)) != die:
         raise RuntimeError(f"sealed die is {bb}, not {die}")
     # written again: the kit scripts' output carries timestamps
-    _write(ly, OUT / f"{TOP}.gds")
+    _write(ly, out / f"{TOP}.gds")
     return die, boxes
 
 
@@ -235,27 +261,24 @@ def report(die, boxes, fill, counts, dens, seconds) -> str:
 def main(argv=None) -> int:
     argv = argv if argv is not None else sys.argv[1:]
     block_dir = Path(argv[0]) if argv else BLOCK_DIR
-    die, boxes = build(block_dir)
+    die, boxes = build(blocks_in(block_dir))
     fill = fill_drawn(OUT / f"{TOP}.gds")
     for k, (n, a) in fill.items():
         print(f"  fill {k:10s} {n:7d} shapes {a:10.0f} um2")
     print("kit DRC (full deck, density included) ...", flush=True)
-    t = time.perf_counter()
-    items = drc.run(OUT / f"{TOP}.gds", TOP, OUT / "drc", density=True)
-    seconds = time.perf_counter() - t
-    counts = Counter(it[0] for it in items)
-    dens = densities(OUT / "drc")
+    v = full_deck(OUT / f"{TOP}.gds", TOP, OUT / "drc")
+    counts, dens = v["counts"], v["densities"]
     for k, (d, lim) in dens.items():
         print(f"  density {k:10s} {d:6.2f} %  {lim}")
     for r, n in sorted(counts.items()):
         print(f"  {r:24s} {n:5d}")
-    for layer, d, lim in density_failures(dens):
+    for layer, d, lim in v["density_failures"]:
         print(f"  density {layer} {d:.2f} % outside {lim}")
     total = sum(counts.values())
     print(f"kit DRC: {'clean' if not total else f'{total} violations'} "
-          f"({seconds:.0f} s)")
-    REPORT.write_text(report(die, boxes, fill, counts, dens, seconds))
-    return 1 if total or density_failures(dens) else 0
+          f"({v['seconds']:.0f} s)")
+    REPORT.write_text(report(die, boxes, fill, counts, dens, v["seconds"]))
+    return 0 if v["verdict"] == "clean" else 1
 
 
 if __name__ == "__main__":

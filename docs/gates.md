@@ -77,5 +77,5 @@ there shows what is not yet probed.  Probes are comma-separated, each
 | gallery covers every row cell beside every cell | all pairs | `zadiab/gallery.py` | `tests/test_gallery.py::test_a_plan_short_of_a_row_fails_the_coverage_check` |
 | gallery kit DRC | clean | `zadiab/gallery.py` | `tests/test_gallery.py::test_feedthrough_with_vias_on_the_row_edge_fails_when_staggered` |
 | shuttle density per layer | the kit deck's Min and Max of each layer | `zadiab/block/shuttle.py` | `tests/test_shuttle.py::test_one_layer_just_past_one_limit_fails_alone` |
-| shuttle kit DRC (full deck) | clean | `zadiab/block/shuttle.py` |  |
+| shuttle kit DRC (full deck) | clean | `zadiab/block/shuttle.py` | `tests/test_shuttle.py::test_a_metal1_wire_one_step_narrow_fails_the_full_deck` |
 | VPC rail IR drop | no limit stated | `zadiab/docs.py` |  |

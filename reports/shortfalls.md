@@ -34,5 +34,4 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 | PRESENT S-box in 2N-2N2P and CSSAL | placed, routed, signed off and measured | not started | zadiab/pipeline.py |
 | Function check of a block with a feedback loop | simulated like a loop-free block | refused with the loop named: its state needs a first value that the cells' Verilog views do not give | zadiab/block/logic.py |
 | Gate without a probe just past its limit: LEF site size | a named test with a planted case just past the limit, each side and term | no probe listed | docs/gates.md (zadiab/lef.py) |
-| Gate without a probe just past its limit: shuttle kit DRC (full deck) | a named test with a planted case just past the limit, each side and term | no probe listed | docs/gates.md (zadiab/block/shuttle.py) |
 | Gate without a stated limit: VPC rail IR drop | a limit in docs/specification.md | no limit stated | docs/gates.md (zadiab/docs.py) |
