@@ -27,7 +27,12 @@ gallery, every cell simulated on its extraction at typ and slow, the
 independent verification bench at typ, slow and fast, every CSSAL cell on
 its schematic with ideal inputs, SyAL and ECRL side by side, the sized CDL
 against Magic's extraction, the every-cell block and the full adder placed,
-routed, signed off, simulated and checked in Icarus).
+routed, signed off, simulated and checked in Icarus).  Added since, and
+timed in two runs of their test files on the same 2 cores: the 4-bit RCA
+and CLA placed, routed and signed off (1.0-1.3 and 1.9-2.0 minutes), the
+shuttle die built from the three adders, filled and run through the kit's
+full deck (2.0-2.3 minutes) and that deck's probe (0.3 minutes): 5.4-5.6
+minutes more.
 
 Other targets: `make drc` (kit DRC on the library GDS), `make lvs` (kit LVS
 per cell; a row cell without devices is checked abutted between two logic
@@ -89,7 +94,9 @@ arithmetic, `zadiab.pipeline.reference`) into `build/demo/` and
 `reports/demo.md`; `make shuttle` puts them on a die inside the kit's seal
 ring, draws the kit's metal and active fill and runs the kit's full DRC
 deck, density included (`reports/shuttle.md`).  `make demo` is redone only
-when the library or the block flow changes.
+when the library or the block flow changes.  `make test` signs off the same
+adders and die on the library it builds (`tests/test_block.py`,
+`tests/test_shuttle.py`): each adder routed once, in its own run folder.
 
 Characterisation: `make char` (Magic extraction, one ngspice session per
 corner - typ, slow, fast - every cell at 1 and 10 MHz), `make views`
