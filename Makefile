@@ -106,8 +106,10 @@ reports/balancing.csv: $(LIB_STAMP) $(wildcard zadiab/char/*.py)
 mismatch: $(CHAR_STAMP)
 	$(PY) -m zadiab.char.mismatch
 
-# one-page datasheets (HTML + PNG) in build/datasheets
-datasheets: char
+# one-page datasheets (HTML + PNG) in build/datasheets: the committed views'
+# and reports' figures (each page checked against them before it is
+# written), and a frequency sweep and current traces simulated on the build
+datasheets: $(LIB_STAMP)
 	$(PY) -m zadiab.char.datasheet
 
 # abutment gallery: every cell beside and above others (row cells beside

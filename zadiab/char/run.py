@@ -71,12 +71,14 @@ def fname(corner, freq):
 
 
 def corner_session(corner: str, benches: list, freqs, pexd: dict,
-                   run_dir: Path, function=None, sch: dict = None) -> dict:
+                   run_dir: Path, function=None, sch: dict = None,
+                   on_data=None) -> dict:
     """Simulate every bench at every frequency in one ngspice session;
     returns {freq name: {bench key: CellResult}}.  ``function`` gives a
     bench's Boolean function (default: its cell's).  pexd: cell ->
     extracted netlist; sch: cell -> schematic subcircuit (for the benches
-    whose view is the schematic)."""
+    whose view is the schematic).  on_data(f, bench, t, cols) sees each
+    bench's waveforms before they are deleted (the datasheets' traces)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     c = bench.CORNERS[corner]
 
@@ -130,6 +132,8 @@ def corner_session(corner: str, benches: list, freqs, pexd: dict,
         r = analyze.analyse(t, cols, b, c, 1 / f, fn)
         if b.aggressor:
             r.hold = analyze.hold_fails(t, cols, b, c, 1 / f, fn)
+        if on_data:
+            on_data(f, b, t, cols)
         out.setdefault(fname(corner, f), {})[b.key] = r
         data.unlink()          # waveforms are large; rebuilt on demand
     return out
