@@ -101,7 +101,11 @@ the schematic with ideal inputs, the styles side by side, twin coupling,
 what balancing costs), `make mismatch`
 (`reports/mismatch.md` and `.csv`: NED of INV and AND2 over 20 Monte Carlo
 samples of the kit's mismatch models), `make datasheets`
-(`build/datasheets/<cell>.html`).  `make char` is redone only when the
+(`build/datasheets/<cell>.html`: the figures of the committed Liberty
+typ/slow/fast, `reports/security.csv` and `reports/cells.md`, every page
+read back and checked against them before it is written, and an energy
+sweep over the power-clock frequency simulated for it;
+`docs/characterisation.md`, Datasheets).  `make char` is redone only when the
 library or the benches change.  `make test` simulates every cell at typ
 and slow on its extracted netlist and compares it with the committed views.
 `make verification` checks every Liberty entry and every security figure
@@ -148,7 +152,7 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | `zadiab/char/` | characterisation: `pex` (Magic), `schematic` (the sized CDL as ngspice subcircuits), `clocks` (four phases, CX and DISCHG pulses), `clockstudy` (candidate pulses compared), `bench` (ngspice decks: extracted, schematic, ideal inputs), `analyze`, `run`, `coupling` (twin nets alike to every net, on the extraction), `balcost` (what balancing costs), `liberty`, `security`, `stdcell` (context), `mismatch` (Monte Carlo), `datasheet` |
 | `zadiab/metrics.py`, `tests/cases/` | energy/peak per cycle, NED, NSD; hand-worked traces |
 | `zadiab/verilog.py` | behavioural Verilog with `specify` (timing from the Liberty) |
-| `views/` | committed views: LEF, Liberty (typ, slow), Verilog |
+| `views/` | committed views: LEF, characterisation table, Liberty (typ, slow, fast), Verilog; `make datasheets` turns them and `reports/security.csv` into a page per cell in `build/datasheets/`, each figure checked against them |
 | `zadiab/drc.py`, `zadiab/lvs.py` | the kit's DRC and LVS, with verdicts read from their reports |
 | `build/` | everything generated (GDS, sized CDL, LEF, check runs); never committed |
 

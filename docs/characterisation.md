@@ -8,7 +8,7 @@ typed by hand from a simulation.
 | `make char` | Magic extraction of every cell, one ngspice session per corner (typ, slow, fast) and bench, in parallel, every cell at 1 and 10 MHz on three benches (extracted, sized schematic, schematic with ideal inputs); `build/char/<corner>_<f>MHz.json`, `build/char/schematic/`, `build/char/ideal/` | see `build/char/timing.json` |
 | `make views` | `views/zadiab.lef`, `views/zadiab_char.json`, `views/zadiab_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`, `views/zadiab_<style>.v` | after `char` |
 | `make security` | `reports/security.md`, `reports/security.csv`, `reports/coupling.csv` | about 1 min after `char` |
-| `make datasheets` | `build/datasheets/<cell>.html` (+ PNG) | a few minutes |
+| `make datasheets` | `build/datasheets/<cell>.html` (+ PNG): the committed views' and reports' figures, each page checked against them (Datasheets, below), and a frequency sweep simulated for the page | 6.0 min on 3 cores (`taskset -c 0,1,2`) |
 | `make verification` | the committed Liberty views and `reports/security.csv` against the independent bench (`zadiab/verify/`, below): `reports/verification.md`, `reports/verification.csv`, then `reports/shortfalls.md` | 494 s on 2 cores (`taskset -c 6,7`) |
 | `make shortfalls` | `reports/shortfalls.md` from the committed measurements | seconds |
 
@@ -341,3 +341,37 @@ later.  The `specify` block carries the same delays (rise, fall) per pin
 and the setup/hold checks, so the Verilog and Liberty views have the same
 one-phase latency.  The block flow checks a netlist's function on these
 views in Icarus Verilog (`zadiab/block/logic.py`, `make block REFERENCE=`).
+
+## Datasheets
+
+`zadiab/char/datasheet.py` (`make datasheets`): one page a cell with logic,
+`build/datasheets/<cell>.html`, with its layout.  Every figure on it is a
+committed one, so a page says what the Liberty and the reports say: pin
+capacitances (fF) and VPC-to-output `cell_rise` and `rise_transition` of
+Y and Y_N (ns) at typ, slow and fast, each row naming its Liberty file and
+operating conditions; area; devices and transistors drawn
+(`reports/cells.md`); mean, least and most energy per cycle, peak VPC
+current, NED and NSD at 1 and 10 MHz for each corner
+(`reports/security.csv`, as written there).  The style line names the
+cell's style (CSSAL with Cx, CSSAL without Cx, 2N-2N2P, ECRL, SyAL, row
+cell), the function table is the Liberty's `next_state`, and a clock pin
+the style leaves unconnected is marked so.
+
+The pages are written from `views/zadiab_char.json`, and
+`zadiab.char.datasheet.check` reads each one back and compares every
+figure with what its row and column claim in the committed Liberty files
+(read as Liberty), `reports/security.csv` and `reports/cells.md`: equal at
+the page's printed precision (fF to 0.01, ns to 0.0001, the CSV's digits),
+no committed figure missing and no figure the check does not know.  A page
+that fails is not written and `make datasheets` fails; the probes are in
+`docs/gates.md`.
+
+Two pictures are simulated for the page and are not committed figures:
+energy per cycle against the power-clock frequency (0.5 to 50 MHz) and the
+VPC current in each of input A's four transitions at 10 MHz (typ, extracted
+netlists, fan-out 2, all inputs together 0, 0, 1, 1, 0).  Each cell is one
+ngspice session in its own folder, `build/datasheets/run/<cell>/`, with the
+characterisation's environment (one thread).  For a one-input cell these
+are the characterisation's four transitions on the same bench, so its 1 and
+10 MHz points are `reports/security.csv`'s typical mean energies
+(`tests/test_datasheet.py` checks this for the ECRL INV/BUF).
