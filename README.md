@@ -28,7 +28,12 @@ gallery, every cell simulated on its extraction at typ and slow, the
 independent verification bench at typ, slow and fast, every CSSAL cell on
 its schematic with ideal inputs, SyAL and ECRL side by side, the sized CDL
 against Magic's extraction, the every-cell block and the full adder placed,
-routed, signed off, simulated and checked in Icarus).
+routed, signed off, simulated and checked in Icarus).  Added since, and
+timed in two runs of their test files on the same 2 cores: the 4-bit RCA
+and CLA placed, routed and signed off (1.0-1.3 and 1.9-2.0 minutes), the
+shuttle die built from the three adders, filled and run through the kit's
+full deck (2.0-2.3 minutes) and that deck's probe (0.3 minutes): 5.4-5.6
+minutes more.
 
 Other targets: `make drc` (kit DRC on the library GDS), `make lvs` (kit LVS
 per cell; a row cell without devices is checked abutted between two logic
@@ -90,7 +95,9 @@ arithmetic, `zadiab.pipeline.reference`) into `build/demo/` and
 `reports/demo.md`; `make shuttle` puts them on a die inside the kit's seal
 ring, draws the kit's metal and active fill and runs the kit's full DRC
 deck, density included (`reports/shuttle.md`).  `make demo` is redone only
-when the library or the block flow changes.
+when the library or the block flow changes.  `make test` signs off the same
+adders and die on the library it builds (`tests/test_block.py`,
+`tests/test_shuttle.py`): each adder routed once, in its own run folder.
 
 Characterisation: `make char` (Magic extraction, one ngspice session per
 corner - typ, slow, fast - every cell at 1 and 10 MHz), `make views`
@@ -102,7 +109,11 @@ the schematic with ideal inputs, the styles side by side, twin coupling,
 what balancing costs), `make mismatch`
 (`reports/mismatch.md` and `.csv`: NED of INV and AND2 over 20 Monte Carlo
 samples of the kit's mismatch models), `make datasheets`
-(`build/datasheets/<cell>.html`).  `make char` is redone only when the
+(`build/datasheets/<cell>.html`: the figures of the committed Liberty
+typ/slow/fast, `reports/security.csv` and `reports/cells.md`, every page
+read back and checked against them before it is written, and an energy
+sweep over the power-clock frequency simulated for it;
+`docs/characterisation.md`, Datasheets).  `make char` is redone only when the
 library or the benches change.  `make test` simulates every cell at typ
 and slow on its extracted netlist and compares it with the committed views.
 `make verification` checks every Liberty entry and every security figure
@@ -149,7 +160,7 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | `zadiab/char/` | characterisation: `pex` (Magic), `schematic` (the sized CDL as ngspice subcircuits), `clocks` (four phases, CX and DISCHG pulses), `clockstudy` (candidate pulses compared), `bench` (ngspice decks: extracted, schematic, ideal inputs), `analyze`, `run`, `coupling` (twin nets alike to every net, on the extraction), `balcost` (what balancing costs), `liberty`, `security`, `stdcell` (context), `mismatch` (Monte Carlo), `datasheet` |
 | `zadiab/metrics.py`, `tests/cases/` | energy/peak per cycle, NED, NSD; hand-worked traces |
 | `zadiab/verilog.py` | behavioural Verilog with `specify` (timing from the Liberty) |
-| `views/` | committed views: LEF, Liberty (typ, slow), Verilog |
+| `views/` | committed views: LEF, characterisation table, Liberty (typ, slow, fast), Verilog; `make datasheets` turns them and `reports/security.csv` into a page per cell in `build/datasheets/`, each figure checked against them |
 | `zadiab/drc.py`, `zadiab/lvs.py` | the kit's DRC and LVS, with verdicts read from their reports |
 | `build/` | everything generated (GDS, sized CDL, LEF, check runs); never committed |
 
