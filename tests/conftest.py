@@ -23,13 +23,13 @@ def built(tmp_path_factory):
 
 
 def _block(built, tmp_path_factory, name, text, checks=True,
-           reference=None):
+           reference=None, reference_path=None):
     from zadiab.block import flow
     out, _ = built
     d = tmp_path_factory.mktemp(name)
     src = d / f"{name}.v"
     src.write_text(text)
-    ref = None
+    ref = reference_path
     if reference:
         ref = d / f"{name}_ref.v"
         ref.write_text(reference)
@@ -39,14 +39,15 @@ def _block(built, tmp_path_factory, name, text, checks=True,
 
 
 def _demonstrator(built, tmp_path_factory, name):
-    """A demonstrator adder (zadiab.pipeline) through the block flow, kit
-    DRC and LVS included, its function against its arithmetic, in a run
-    folder of its own: (directory, result)."""
+    """A demonstrator (zadiab.pipeline: an adder, or an S-box) through the
+    block flow, kit DRC and LVS included, its function against its
+    arithmetic or its table, in a run folder of its own: (directory,
+    result)."""
     from zadiab import pipeline
-    d = pipeline.DESIGNS[name]()
-    text, _ = pipeline.verilog(d)
-    return _block(built, tmp_path_factory, name, text,
-                  reference=pipeline.reference(d))
+    refs = tmp_path_factory.mktemp(f"{name}_ref")
+    src, ref, _ = pipeline.write(name, refs)
+    return _block(built, tmp_path_factory, name, src.read_text(),
+                  reference_path=ref)
 
 
 @pytest.fixture(scope="session")
@@ -68,13 +69,24 @@ def cla4_block(built, tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def demonstrators(fa_block, rca4_block, cla4_block):
-    """Every demonstrator of zadiab.pipeline.DESIGNS, routed once by the
-    fixtures above: name -> (directory, result)."""
-    from zadiab import pipeline
+def sbox_cssal_block(built, tmp_path_factory):
+    """The CSSAL S-box test structure (see _demonstrator)."""
+    return _demonstrator(built, tmp_path_factory, "zadiab_sbox_cssal")
+
+
+#: the demonstrators make test routes (make demo routes every one of
+#: zadiab.pipeline.DESIGNS)
+CI_DEMONSTRATORS = ("zadiab_fa", "zadiab_rca4", "zadiab_cla4",
+                    "zadiab_sbox_cssal")
+
+
+@pytest.fixture(scope="session")
+def demonstrators(fa_block, rca4_block, cla4_block, sbox_cssal_block):
+    """The demonstrators make test routes, once, by the fixtures above:
+    name -> (directory, result)."""
     got = {r["design"]: (d, r) for d, r in (fa_block, rca4_block,
-                                            cla4_block)}
-    assert list(got) == list(pipeline.DESIGNS), list(got)
+                                            cla4_block, sbox_cssal_block)}
+    assert tuple(got) == CI_DEMONSTRATORS, list(got)
     return got
 
 

@@ -1,8 +1,9 @@
-"""The block flow: a block with every cell of the library and the
+"""The block flow: a block with every cell of the library, the
 demonstrator adders (full adder, 4-bit ripple-carry and carry-lookahead)
-placed and routed by OpenROAD, router violations 0, kit DRC 0 and kit LVS
-match (read from the kit's report and log), the adders' function check
-passing against their arithmetic; damaged copies of a block fail the kit's
+and the CSSAL S-box test structure placed and routed by OpenROAD, router
+violations 0, kit DRC 0 and kit LVS match (read from the kit's report and
+log), the function check passing against the adders' arithmetic and the
+S-box's table; damaged copies of a block fail the kit's
 LVS and DRC; the feedthroughs stay where the floorplan fixed them (one
 moved a site fails); every cell sits on a row site (one moved half a
 site or one grid step fails) and the router leaves no violation (one
@@ -18,6 +19,8 @@ from zadiab import rows
 from zadiab.block import floorplan, logic, netlist, pnr
 from zadiab.library import ROOT
 
+from conftest import CI_DEMONSTRATORS
+
 
 def _components(def_path):
     return set(re.findall(r"^\s*- \S+ (zadiab_\w+)", def_path.read_text(),
@@ -25,7 +28,8 @@ def _components(def_path):
 
 
 @pytest.mark.parametrize("fixture", ["every_cell_block", "fa_block",
-                                     "rca4_block", "cla4_block"])
+                                     "rca4_block", "cla4_block",
+                                     "sbox_cssal_block"])
 def test_block_is_clean_in_kit_drc_and_lvs(fixture, request):
     d, res = request.getfixturevalue(fixture)
     assert res["ok"], res
@@ -39,20 +43,23 @@ def test_block_is_clean_in_kit_drc_and_lvs(fixture, request):
 
 
 #: vectors of the function check: every input combination of the full
-#: adder, the flow's random vectors for the 4-bit adders
+#: adder, the flow's random vectors for the 4-bit adders, the S-box's
+#: sequence (every ordered pair of the values of p xor k, and the first)
 VECTORS = {"zadiab_fa": 8, "zadiab_rca4": logic.RANDOM_VECTORS,
-           "zadiab_cla4": logic.RANDOM_VECTORS}
+           "zadiab_cla4": logic.RANDOM_VECTORS, "zadiab_sbox_cssal": 257}
 
 
-@pytest.mark.parametrize("design", list(pipeline.DESIGNS))
+@pytest.mark.parametrize("design", CI_DEMONSTRATORS)
 def test_demonstrator_adds_in_the_function_check(design, demonstrators):
     """The flow's function check (zadiab.block.logic) on the routed
-    demonstrator: against its arithmetic, every vector right, both rails
-    of every pair complementary, at the latency its stages give."""
+    demonstrator: against its arithmetic (adders) or its table (S-box),
+    every vector right, both rails of every pair complementary, at the
+    latency its stages give."""
     d, res = demonstrators[design]
     f = res["function_check"]
     assert res["function"] == "pass", f
-    assert f["against"].startswith("reference "), f
+    assert f["against"].startswith(
+        "truth table " if design in pipeline.SBOXES else "reference "), f
     assert f["vectors"] == VECTORS[design] and f["failures"] == 0, f
     stages = pipeline.verilog(pipeline.DESIGNS[design]())[1]["stages"]
     assert set(f["latency"].values()) == {stages}, f

@@ -51,12 +51,13 @@ def _table(tmp_path, wrong=None):
     return p
 
 
-@pytest.mark.parametrize("name", list(pipeline.DESIGNS))
+@pytest.mark.parametrize("name", list(pipeline.ADDERS))
 def test_demo_adders_pass_against_their_arithmetic(name, tmp_path):
+    # (the S-boxes: tests/test_sbox.py)
     src, ref, st = pipeline.write(name, tmp_path)
     res = _check(netlist.read(src, name), tmp_path, ref)
     assert res["verdict"] == "pass", res
-    n_in = len(pipeline.DESIGNS[name]().inputs)
+    n_in = len(pipeline.ADDERS[name]().inputs)
     assert res["vectors"] == (2 ** n_in if n_in <= logic.EXHAUSTIVE_INPUTS
                               else logic.RANDOM_VECTORS)
     # the latency counted from the netlist is the generator's stage count

@@ -4,7 +4,9 @@ test_block's), the merged GDS extracted whole with Magic, all eight input
 vectors simulated on four-phase clocks, and a damaged bench (a and a_n
 crossed at the block) that must fail the same check.  The check itself on
 synthetic levels (no simulation): one vector's output wrong, or one rail
-just past 0.9 or 0.1 VDD, fails that vector alone."""
+just past 0.9 or 0.1 VDD, fails that vector alone.  The routed CSSAL S-box
+(conftest's sbox_cssal_block) likewise through the first vectors of its
+sequence at typ, and its damaged bench (p0's rails crossed) fails."""
 import pytest
 
 from zadiab.block import sim
@@ -93,3 +95,43 @@ def test_one_level_just_past_its_limit_alone_fails_the_fa_check(
     hi, lo = (level, 0.0) if rail == "high" else (1.0, level)
     res = _levels(1.2, (vec, "co", hi, lo))
     assert [f[:2] for f in res.fails] == ([(vec, "co")] if fails else [])
+
+
+#: the S-box's vectors simulated in make test (make sbox runs all 257 at
+#: typ and slow, both styles: reports/sbox.md)
+SBOX_VECTORS = 4
+
+
+@pytest.fixture(scope="module")
+def sbox_results(built, sbox_cssal_block, tmp_path_factory):
+    """conftest's routed CSSAL S-box (signed off in test_block), extracted
+    whole and simulated at typ through the first SBOX_VECTORS vectors of
+    its sequence, with the damaged bench (p0's rails crossed)."""
+    out, _ = built
+    d, res = sbox_cssal_block
+    assert res["ok"], res
+    top = res["design"]
+    spec = sim.SPECS[top]()
+    return spec, sim.simulate(d / f"{top}.gds", top,
+                              tmp_path_factory.mktemp("sbox_sim"),
+                              out / "gds" / f"{LIB_TOP}.gds", spec=spec,
+                              vectors=spec.vectors[:SBOX_VECTORS])
+
+
+def test_the_routed_sbox_works_after_extraction(sbox_results):
+    spec, res = sbox_results
+    ok = res["ok"]
+    assert ok.fails == [] and len(ok.levels) == SBOX_VECTORS
+    vdd = bench.CORNERS[sim.CORNER].vdd
+    for v, row in zip(ok.vectors, ok.levels):
+        for o, fn in spec.outputs.items():
+            hi, lo = row[o] if fn(*v) else row[o][::-1]
+            assert hi > sim.HIGH * vdd and lo < sim.LOW * vdd, (v, o, row)
+
+
+def test_crossed_input_rails_fail_the_sbox_check(sbox_results):
+    spec, res = sbox_results
+    bad = res[sim.DAMAGED_PREFIX + spec.damage[0]]
+    assert bad.fails, "the damaged S-box bench passed"
+    # crossing p0 turns x0 over: some vector's outputs must change
+    assert {f[0] for f in bad.fails} <= set(spec.vectors[:SBOX_VECTORS])

@@ -1,5 +1,6 @@
 """The shuttle die: the session's demonstrator blocks (conftest's
-fa_block, rca4_block, cla4_block: routed and signed off once) in the kit's
+fa_block, rca4_block, cla4_block and sbox_cssal_block: routed and signed
+off once; make shuttle adds the 2N-2N2P S-box) in the kit's
 seal ring, filled by the kit's scripts, clean in the kit's full DRC deck
 with every layer's density inside the limits its report states.  The
 full deck's verdict (zadiab.block.shuttle.full_deck) on a small die with
@@ -13,7 +14,8 @@ from pathlib import Path
 import pytest
 
 from zadiab.block import shuttle
-from zadiab.pipeline import DESIGNS
+
+from conftest import CI_DEMONSTRATORS
 
 CASE = Path(__file__).resolve().parent / "cases" / "shuttle" / \
     "density_report.txt"
@@ -72,7 +74,7 @@ def die(demonstrators, tmp_path_factory):
 
 
 def test_the_die_holds_every_demonstrator_in_the_kit_fill(die):
-    assert list(die["boxes"]) == list(DESIGNS)
+    assert list(die["boxes"]) == list(CI_DEMONSTRATORS)
     w, h = die["die"]
     for x0, y0, x1, y1 in die["boxes"].values():
         assert shuttle.EDGE <= x0 < x1 <= w - shuttle.EDGE, die["boxes"]

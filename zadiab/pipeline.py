@@ -259,10 +259,13 @@ def _sbox(style: str):
     return lambda: sbox.design(style)
 
 
-DESIGNS = {"zadiab_fa": full_adder, "zadiab_rca4": ripple_carry,
-           "zadiab_cla4": carry_lookahead,
-           "zadiab_sbox_cssal": _sbox("cssal"),
-           "zadiab_sbox_2n2n2p": _sbox("2n2n2p")}
+#: the demonstrators: the adders, checked against their arithmetic, and
+#: the S-box test structures, against their table
+ADDERS = {"zadiab_fa": full_adder, "zadiab_rca4": ripple_carry,
+          "zadiab_cla4": carry_lookahead}
+SBOXES = {"zadiab_sbox_cssal": _sbox("cssal"),
+          "zadiab_sbox_2n2n2p": _sbox("2n2n2p")}
+DESIGNS = {**ADDERS, **SBOXES}
 
 
 def reference(d: Design) -> str:
@@ -294,7 +297,7 @@ def write(name: str, out: Path) -> tuple:
     text, st = verilog(d)
     src = out / f"{name}.v"
     src.write_text(text)
-    if name.startswith("zadiab_sbox_"):
+    if name in SBOXES:
         # the S-box's reference: its table over every ordered pair of values
         from . import sbox
         ref = out / f"{name}_ref.csv"

@@ -75,6 +75,9 @@ there shows what is not yet probed.  Probes are comma-separated, each
 | block router violations | 0 | `zadiab/block/pnr.py` | `tests/test_block.py::test_router_violation_count_and_verdict` |
 | block cells on the site grid | whole sites | `zadiab/block/flow.py` | `tests/test_block.py::test_block_cells_sit_on_the_row_sites` |
 | feedthrough columns where the floorplan put them | in place | `zadiab/block/floorplan.py` | `tests/test_block.py::test_a_moved_feedthrough_fails_the_placement_check` |
+| S-box network against its table | S[p xor k] for all 256 (p, k) | `zadiab/sbox.py` | `tests/test_sbox.py::test_one_gate_changed_fails_the_table` |
+| S-box netlist in Icarus over its sequence | every vector, both rails | `zadiab/block/logic.py` | `tests/test_sbox.py::test_one_output_rails_swapped_fails_in_icarus` |
+| S-box after extraction, each style and corner | every ordered pair of values right (true rail > 0.9 VDD, complement < 0.1 VDD), the damaged bench failing | `zadiab/block/sboxsim.py` | `tests/test_sbox.py::test_a_report_row_passes_only_whole`, `tests/test_sbox.py::test_the_committed_report_is_listed_unless_whole`, `tests/test_sbox.py::test_the_runs_make_every_pair_and_one_run_short_does_not`, `tests/test_block_sim.py::test_crossed_input_rails_fail_the_sbox_check` |
 | routed FA after extraction | true rail > 0.9 VDD, complement < 0.1 VDD, every vector | `zadiab/block/sim.py` | `tests/test_block_sim.py::test_one_wrong_vector_alone_fails_the_fa_check`, `tests/test_block_sim.py::test_one_level_just_past_its_limit_alone_fails_the_fa_check`, `tests/test_block_sim.py::test_crossed_input_rails_fail_the_fa_check` |
 | gallery covers every row cell beside every cell | all pairs | `zadiab/gallery.py` | `tests/test_gallery.py::test_a_plan_short_of_a_row_fails_the_coverage_check` |
 | gallery kit DRC | clean | `zadiab/gallery.py` | `tests/test_gallery.py::test_feedthrough_with_vias_on_the_row_edge_fails_when_staggered` |
