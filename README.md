@@ -91,13 +91,20 @@ fails: its state needs a first value the views do not give).  The verdict is `fu
 `result.json` next to `kit_drc` and `kit_lvs`, and a failing check (the
 differing vectors listed) fails `make block`.  `make demo` does the same
 for the demonstrator adders (FA, 4-bit RCA and CLA, each against its
-arithmetic, `zadiab.pipeline.reference`) into `build/demo/` and
-`reports/demo.md`; `make shuttle` puts them on a die inside the kit's seal
+arithmetic, `zadiab.pipeline.reference`) and the DPA test structures, the
+PRESENT S-box behind a key addition in CSSAL and in 2N-2N2P (generated from
+its table: `zadiab/sbox.py`, `docs/library.md`, The S-box; each against the
+table over every ordered pair of its input values) into `build/demo/` and
+`reports/demo.md`; `make sbox` extracts both S-boxes whole and simulates
+them in ngspice through those 256 transitions at typ and slow
+(`reports/sbox.md`); `make shuttle` puts them all on a die inside the kit's seal
 ring, draws the kit's metal and active fill and runs the kit's full DRC
 deck, density included (`reports/shuttle.md`).  `make demo` is redone only
 when the library or the block flow changes.  `make test` signs off the same
-adders and die on the library it builds (`tests/test_block.py`,
-`tests/test_shuttle.py`): each adder routed once, in its own run folder.
+adders, the CSSAL S-box (its first vectors simulated after extraction) and
+a die of them on the library it builds (`tests/test_block.py`,
+`tests/test_block_sim.py`, `tests/test_shuttle.py`): each block routed once,
+in its own run folder.
 
 Characterisation: `make char` (Magic extraction, one ngspice session per
 corner - typ, slow, fast - every cell at 1 and 10 MHz), `make views`
@@ -155,8 +162,9 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | `zadiab/balance.py` | switch-level charge balance of the netlists (`python -m zadiab.balance`) |
 | `zadiab/qa.py` | our QA deck on polygons (klayout.db) |
 | `zadiab/gallery.py`, `zadiab/rows.py` | abutment gallery; OpenROAD rows on our SITE (`zadiab/openroad/place_rows.tcl`) |
-| `zadiab/pipeline.py` | pipelined dual-rail adders (FA, RCA4, CLA4) as structural Verilog |
-| `zadiab/block/` | the block flow: `netlist` (reader, phases, attributes, assign), `erc` (electrical rule check before P&R), `floorplan` (rows per phase, feedthrough columns), `pnr` (+ `pnr.tcl`: OpenROAD with fence regions, straps, fill), `merge` (GDS and CDL), `flow` (`make block`), `logic` (the function check in Icarus), `demo`, `shuttle`, `sim` (the routed FA in ngspice), `allcells` (the every-cell test block) |
+| `zadiab/pipeline.py` | pipelined dual-rail demonstrators (FA, RCA4, CLA4, the S-boxes) as structural Verilog |
+| `zadiab/sbox.py` | the PRESENT S-box behind a key addition as a gate network of a style's cells, generated from its table |
+| `zadiab/block/` | the block flow: `netlist` (reader, phases, attributes, assign), `erc` (electrical rule check before P&R), `floorplan` (rows per phase, feedthrough columns), `pnr` (+ `pnr.tcl`: OpenROAD with fence regions, straps, fill), `merge` (GDS and CDL), `flow` (`make block`), `logic` (the function check in Icarus), `demo`, `shuttle`, `sim` (a routed block in ngspice after extraction), `sboxsim` (`make sbox`), `allcells` (the every-cell test block) |
 | `zadiab/char/` | characterisation: `pex` (Magic), `schematic` (the sized CDL as ngspice subcircuits), `clocks` (four phases, CX and DISCHG pulses), `clockstudy` (candidate pulses compared), `bench` (ngspice decks: extracted, schematic, ideal inputs), `analyze`, `run`, `coupling` (twin nets alike to every net, on the extraction), `balcost` (what balancing costs), `liberty`, `security`, `stdcell` (context), `mismatch` (Monte Carlo), `datasheet` |
 | `zadiab/metrics.py`, `tests/cases/` | energy/peak per cycle, NED, NSD; hand-worked traces |
 | `zadiab/verilog.py` | behavioural Verilog with `specify` (timing from the Liberty) |
