@@ -215,16 +215,22 @@ def bench_text(tag: str, block: Path, top: str, driver: Path, T: float,
 #: on the extracted CSSAL S-box (8700 capacitors), five periods ran 2.0x
 #: faster than with the characterisation's options (reltol=1e-4, no KLU),
 #: every output within 7 mV of them.
-OPTIONS = ".option klu method=gear reltol=1e-3 rshunt=1e12"
+#: A bench whose transient stops short (KLU's "timestep too small" was
+#: seen once, at the start of a damaged S-box bench) runs again in a
+#: session of its own with the characterisation's options and step.
+OPTIONS = (".option klu method=gear reltol=1e-3 rshunt=1e12",
+           ".option method=gear reltol=1e-4 rshunt=1e12")
 #: Its largest time step, T / STEPS: 3x the characterisation's, 1.8x
 #: faster again, every output within 15 mV of the characterisation's
-#: options (the check's margins are 0.1 VDD, 330 mV).
-STEPS = 200
+#: options (the check's margins are 0.1 VDD, 330 mV); the second options'
+#: is the characterisation's.
+STEPS = (200, bench.STEPS_PER_PERIOD)
 
 
-def circuit(text: str, block: Path, driver: Path, corner) -> str:
+def circuit(text: str, block: Path, driver: Path, corner,
+            options: str = OPTIONS[0]) -> str:
     return (f"* zadiab block bench\n.lib cornerMOShv.lib {corner.lib}\n"
-            f".temp {corner.temp}\n{OPTIONS}\n"
+            f".temp {corner.temp}\n{options}\n"
             f".include {Path(block).resolve()}\n"
             f".include {Path(driver).resolve()}\n\n{text}\n.end\n")
 
@@ -284,21 +290,40 @@ def simulate(gds: Path = GDS, top: str = TOP, out: Path = OUT,
         benches[DAMAGED_PREFIX + "_".join(spec.damage)] = spec.damage
     run_dir = out / "run"
     run_dir.mkdir(parents=True, exist_ok=True)
-    jobs, meta = [], []
     n = cycles(spec, len(seq))
-    for tag, swap in benches.items():
-        text, probes = bench_text(tag, block, top, driver, T, c.vdd, seq,
-                                  swap, spec)
-        cir = run_dir / f"{tag}.cir"
-        cir.write_text(circuit(text, block, driver, c))
-        data = run_dir / f"{tag}.data"
-        if data.exists():
-            data.unlink()
-        jobs.append((cir.resolve(), T, n, data.resolve(), probes))
-        meta.append((tag, data, probes))
-    name = f"{top}_sim"
-    bench.run(bench.session(jobs, run_dir, name, steps=STEPS), run_dir,
-              name)
+    texts = {tag: bench_text(tag, block, top, driver, T, c.vdd, seq, swap,
+                             spec) for tag, swap in benches.items()}
+
+    def finished(data):
+        """The transient reached its end (the last line's time)."""
+        if not data.exists():
+            return False
+        with open(data, "rb") as fh:
+            fh.seek(max(0, data.stat().st_size - 4096))
+            last = (fh.read().splitlines() or [b""])[-1].split()
+        try:
+            return float(last[0]) >= n * T * (1 - 1e-6)
+        except (IndexError, ValueError):     # no row written: a header
+            return False
+    todo, meta = list(benches), []
+    for k, (options, steps) in enumerate(zip(OPTIONS, STEPS)):
+        jobs, meta_k = [], []
+        for tag in todo:
+            text, probes = texts[tag]
+            cir = run_dir / f"{tag}.cir"
+            cir.write_text(circuit(text, block, driver, c, options))
+            data = run_dir / f"{tag}.data"
+            if data.exists():
+                data.unlink()
+            jobs.append((cir.resolve(), T, n, data.resolve(), probes))
+            meta_k.append((tag, data, probes))
+        name = f"{top}_sim" + (f"_{k}" if k else "")
+        bench.run(bench.session(jobs, run_dir, name, steps=steps), run_dir,
+                  name)
+        meta = [m for m in meta if m[0] not in todo] + meta_k
+        todo = [tag for tag, data, _ in meta_k if not finished(data)]
+        if not todo:
+            break
     results = {}
     for tag, data, probes in meta:
         if not data.exists():
@@ -307,7 +332,9 @@ def simulate(gds: Path = GDS, top: str = TOP, out: Path = OUT,
         t, cols = load(data)
         if t[-1] < n * T * (1 - 1e-6):
             raise RuntimeError(f"the simulation of {tag} stopped at "
-                               f"{t[-1]:.3e} s; see {run_dir / name}.log")
+                               f"{t[-1]:.3e} s with each of the options "
+                               f"({'; '.join(OPTIONS)}); see "
+                               f"{run_dir / name}.log")
         r = Result(tag, list(vecs))
         check(r, t, cols, probes, T, c.vdd, spec)
         results[tag] = r
