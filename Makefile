@@ -80,16 +80,17 @@ tools:
 	$(PY) -m zadiab.tools
 
 # reports/security.md and security.csv: energy, peak current, NED/NSD per
-# cell, style, corner and frequency; twin coupling; what balancing costs
-# (reports/balancing.csv)
+# cell, style, corner and frequency; reports/transitions.csv: the report's
+# per-input, per-transition energy and peak current; twin coupling; what
+# balancing costs (reports/balancing.csv)
 security: char reports/balancing.csv
 	$(PY) -m zadiab.char.security
 
-# reports/verification.md and verification.csv: the committed Liberty views
-# and reports/security.csv against an independent bench (zadiab/verify/:
-# its own decks, stimulus and measurements), every cell with logic at typ
-# and slow, three at fast; then reports/shortfalls.md, which lists what
-# does not agree
+# reports/verification.md and verification.csv: the committed Liberty views,
+# reports/security.csv and reports/transitions.csv against an independent
+# bench (zadiab/verify/: its own decks, stimulus and measurements), every
+# cell with logic at typ and slow, three at fast; then
+# reports/shortfalls.md, which lists what does not agree
 verification: $(LIB_STAMP)
 	$(PY) -m zadiab.char.pex
 	$(PY) -m zadiab.verify

@@ -60,7 +60,8 @@ def test_every_entry_type_is_compared(rows):
                  "Y rise_power", "Y fall_power", "Y_N rise_power",
                  "Y_N fall_power", "input pin capacitance",
                  "clock pin capacitance", "mean_e_fj", "min_e_fj",
-                 "max_e_fj", "ned", "nsd", "peak_vpc_ua", "energy_order"):
+                 "max_e_fj", "ned", "nsd", "peak_vpc_ua", "energy_order",
+                 "per-transition mean_e_fj", "per-transition peak_vpc_ua"):
         assert want in kinds, want
     fast = {r.cell for r in rows if r.corner == "fast"}
     assert fast == set(run.FAST_CELLS)
@@ -90,12 +91,16 @@ def test_every_failing_comparison_is_a_listed_shortfall(rows):
 # ---- damaged copies of the committed files -------------------------------
 
 def _copies(tmp_path):
+    """Copies of the views, security.csv and transitions.csv (beside it,
+    where the comparison reads it)."""
     views = tmp_path / "views"
     views.mkdir()
     for name in report.LIBS.values():
         shutil.copy(report.VIEWS / name, views / name)
     sec = tmp_path / "security.csv"
     shutil.copy(report.REPORTS / "security.csv", sec)
+    shutil.copy(report.REPORTS / "transitions.csv",
+                tmp_path / "transitions.csv")
     return views, sec
 
 
@@ -323,6 +328,222 @@ def test_only_the_slow_corner_of_one_cell_off_fails_there_alone(
     assert changed == {(INV, "slow", "VPC.capacitance")}
     assert after[(INV, "slow", "VPC.capacitance")] == compare.FAIL
     assert after[(INV, "typ", "VPC.capacitance")] == compare.PASS
+
+
+# ---- per input and transition (reports/transitions.csv) ------------------
+
+TRANS = compare.TRANSITION_NAMES
+
+
+def _set_trans(path, cell, values):
+    """A transitions.csv copy with values {(input, transition, column):
+    value} of a cell (typ, 10 MHz) replaced."""
+    with open(path, newline="") as f:
+        table = list(csv.DictReader(f))
+    hit = set()
+    for r in table:
+        key = (r["input"], r["transition"])
+        if (r["cell"], r["corner"], r["frequency_mhz"]) != (cell, "typ",
+                                                            "10"):
+            continue
+        for (a, tr, column), value in values.items():
+            if key == (a, tr):
+                r[column] = f"{value:.9g}"
+                hit.add((a, tr, column))
+    assert hit == set(values)
+    with open(path, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=list(table[0]))
+        w.writeheader()
+        w.writerows(table)
+
+
+def _committed(path, cell):
+    """(input, transition, column) -> the copy's figure of a cell (typ)."""
+    return {(r["input"], r["transition"], c): float(r[c])
+            for r in compare.read_security(path)
+            if (r["cell"], r["corner"]) == (cell, "typ")
+            for c in compare.TRANSITION_FIGURES}
+
+
+def _verdicts(rows):
+    return {(r.cell, r.corner, r.entry): r.verdict for r in rows}
+
+
+def test_every_input_and_transition_is_compared(results, rows):
+    got = {(r.cell, r.entry) for r in rows if r.corner == "typ" and
+           report.entry_kind(r.entry).startswith("per-transition")}
+    want = {(cell, f"{a}.{tr}.{col}")
+            for cell, rec in results["typ"].items() for a in rec["inputs"]
+            for tr in TRANS for col in compare.TRANSITION_FIGURES}
+    committed = compare.read_security(report.REPORTS / "transitions.csv")
+    assert got == want and len(want) == 2 * len(committed)
+    # only the corner the report holds
+    assert not [r for r in rows if r.corner != "typ" and
+                report.entry_kind(r.entry).startswith("per-transition")]
+
+
+def test_the_committed_transitions_have_no_failure(rows):
+    per = [r for r in rows
+           if report.entry_kind(r.entry).startswith("per-transition")]
+    assert per and [r for r in per if r.verdict != compare.PASS] == []
+
+
+def test_the_bench_counts_each_transitions_cycles(results):
+    # 4**(n-1) cycles per input and transition, every ordered pair once
+    for cell, rec in results["typ"].items():
+        n = len(rec["inputs"])
+        assert {v["cycles"] for v in rec["transitions"].values()} <= \
+            {4 ** (n - 1)}, cell
+
+
+TRANS_ENTRIES = [(a, tr, col, kind) for a, tr in (("A", "0->1"),
+                                                  ("B", "1->1"))
+                 for col, kind in compare.TRANSITION_FIGURES.items()]
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])
+@pytest.mark.parametrize("a,tr,column,kind", TRANS_ENTRIES,
+                         ids=[f"{a}.{t}.{c}" for a, t, c, _ in TRANS_ENTRIES])
+def test_a_per_transition_figure_just_past_its_tolerance_fails_alone(
+        results, tmp_path, a, tr, column, kind, sign):
+    # 1.09 x / 0.91 x the bench's figure passes, 1.11 x / 0.89 x fails,
+    # and nothing else changes
+    views, sec = _copies(tmp_path)
+    trans = tmp_path / "transitions.csv"
+    typ = {"typ": results["typ"]}
+    before = _verdicts(_rows(typ, views, sec))
+    key = (AND2, "typ", f"{a}.{tr}.{column}")
+    assert before[key] == compare.PASS
+    x = results["typ"][AND2]["transitions"][f"{a} {tr}"][column]
+    _set_trans(trans, AND2, {(a, tr, column): _past(kind, x, sign, 0.9)})
+    assert _verdicts(_rows(typ, views, sec)) == before
+    _set_trans(trans, AND2, {(a, tr, column): _past(kind, x, sign, 1.1)})
+    after = _verdicts(_rows(typ, views, sec))
+    assert {k for k in before if before[k] != after[k]} == {key}
+    assert after[key] == compare.FAIL
+
+
+@pytest.mark.parametrize("column", list(compare.TRANSITION_FIGURES))
+def test_a_per_transition_figure_doubled_fails_alone(results, tmp_path,
+                                                     column):
+    views, sec = _copies(tmp_path)
+    trans = tmp_path / "transitions.csv"
+    before = _verdicts(_rows(results, views, sec))
+    c = _committed(trans, INV)[("A", "1->0", column)]
+    _set_trans(trans, INV, {("A", "1->0", column): 2 * c})
+    after = _verdicts(_rows(results, views, sec))
+    key = (INV, "typ", f"A.1->0.{column}")
+    assert {k for k in before if before[k] != after[k]} == {key}
+    assert after[key] == compare.FAIL
+
+
+def _exchanged(results, tmp_path, swap):
+    """The AND2's per-transition rows exchanged in a copy as swap maps
+    (input, transition) to (input, transition); returns the entries that
+    fail and those the bench itself tells apart (its two figures further
+    apart than the tolerance)."""
+    views, sec = _copies(tmp_path)
+    trans = tmp_path / "transitions.csv"
+    c = _committed(trans, AND2)
+    bench = results["typ"][AND2]["transitions"]
+    _set_trans(trans, AND2, {(a, tr, col): c[(*swap[(a, tr)], col)]
+                             for (a, tr) in swap
+                             for col in compare.TRANSITION_FIGURES})
+    failing = {r.entry for r in _rows(results, views, sec)
+               if r.cell == AND2 and r.verdict == compare.FAIL}
+    apart = {f"{a}.{tr}.{col}" for (a, tr), (b, ts) in swap.items()
+             for col, kind in compare.TRANSITION_FIGURES.items()
+             if not compare.within(kind, bench[f"{b} {ts}"][col],
+                                   bench[f"{a} {tr}"][col])}
+    return failing, apart
+
+
+def test_an_inputs_0_to_1_and_1_to_0_exchanged_fail(results, tmp_path):
+    # the 2N-2N2P AND2's A: rising costs more than falling
+    failing, apart = _exchanged(results, tmp_path, {
+        ("A", "0->1"): ("A", "1->0"), ("A", "1->0"): ("A", "0->1")})
+    named = {"A.0->1.mean_e_fj", "A.1->0.mean_e_fj"}
+    assert named <= apart and named <= failing
+    # nothing but the exchanged rows
+    assert failing <= {f"A.{tr}.{col}" for tr in ("0->1", "1->0")
+                       for col in compare.TRANSITION_FIGURES}
+
+
+def test_one_inputs_figures_given_for_anothers_fail(results, tmp_path):
+    failing, apart = _exchanged(results, tmp_path, {
+        (a, tr): (b, tr) for a, b in (("A", "B"), ("B", "A"))
+        for tr in TRANS})
+    named = {"A.0->0.mean_e_fj", "B.0->0.mean_e_fj"}
+    assert named <= apart and named <= failing
+    assert all(e.split(".")[0] in ("A", "B") for e in failing)
+
+
+def md_mismatches(md_text: str, table: list) -> list:
+    """reports/security.md's per-input, per-transition tables against
+    transitions.csv rows: [(cell, input, transition, markdown, csv)] where
+    a figure differs by more than the two roundings (the markdown's one
+    decimal, the CSV's two) allow, or one of the two has no row."""
+    import re
+    md, cell = {}, None
+    part = md_text.split("## Per input and transition", 1)[1]
+    for line in part.splitlines():
+        m = re.match(r"^### `([^`]+)`", line)
+        if m:
+            cell = m.group(1)
+            continue
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if cell and line.startswith("|") and len(cols) == 5 and \
+                cols[0] not in ("input", "---"):
+            for tr, c in zip(TRANS, cols[1:]):
+                m = re.match(r"^([-\d.]+) fJ / ([-\d.]+) uA$", c)
+                if m:
+                    md[(cell, cols[0], tr)] = (float(m.group(1)),
+                                               float(m.group(2)))
+    csvd = {(r["cell"], r["input"], r["transition"]):
+            (float(r["mean_e_fj"]), float(r["peak_vpc_ua"]))
+            for r in table if (r["corner"], r["frequency_mhz"]) ==
+            ("typ", "10")}
+
+    def same(a, b):
+        return a is not None and b is not None and all(
+            abs(x - y) <= 0.05 + 0.005 + 1e-9 for x, y in zip(a, b))
+    return [(k[0], k[1], k[2], md.get(k), csvd.get(k))
+            for k in sorted(set(md) | set(csvd))
+            if not same(md.get(k), csvd.get(k))]
+
+
+def test_transitions_csv_is_security_mds_tables():
+    table = compare.read_security(report.REPORTS / "transitions.csv")
+    md = (report.REPORTS / "security.md").read_text()
+    assert len(table) > 100
+    assert md_mismatches(md, table) == []
+
+
+def test_a_transitions_csv_off_the_markdown_is_found():
+    table = compare.read_security(report.REPORTS / "transitions.csv")
+    md = (report.REPORTS / "security.md").read_text()
+    r = next(r for r in table if (r["cell"], r["input"], r["transition"])
+             == (AND2, "B", "0->0"))
+    r["mean_e_fj"] = f"{float(r['mean_e_fj']) + 0.1:.2f}"
+    assert [m[:3] for m in md_mismatches(md, table)] == [(AND2, "B", "0->0")]
+    # a cell's rows missing
+    short = [r for r in table if r["cell"] != INV]
+    assert {m[0] for m in md_mismatches(md, short)} == {AND2, INV}
+
+
+def test_the_security_report_writes_each_inputs_transitions(tmp_path):
+    from zadiab.char import security
+    rec = {"inputs": ["A"], "by_transition": {
+        "A 0->0": [1e-14, 2e-5, 1], "A 0->1": [2e-14, 3e-5, 1],
+        "A 1->0": [3e-14, 4e-5, 1], "A 1->1": [4e-14, 5e-5, 1]}}
+    (tmp_path / "typ_10MHz.json").write_text(
+        __import__("json").dumps({"zadiab_x_inv_x1": rec}))
+    rows = security.transitions_table(tmp_path)
+    assert [(r["input"], r["transition"], r["mean_e_fj"], r["peak_vpc_ua"])
+            for r in rows] == [("A", "0->0", "10.00", "20.00"),
+                               ("A", "0->1", "20.00", "30.00"),
+                               ("A", "1->0", "30.00", "40.00"),
+                               ("A", "1->1", "40.00", "50.00")]
 
 
 # ---- the bench's own order and the comparison's parts --------------------

@@ -4,7 +4,9 @@ same figures of the sized schematics beside them (the schematic bench,
 build/char/schematic/*.json, and the schematic with ideal inputs,
 build/char/ideal/*.json: netlist and layout told apart), the nearest
 sg13g2_stdcell gates simulated beside them and Lavanya & Karpagam's published
-figures as comparison (never a pass mark).
+figures as comparison (never a pass mark).  reports/security.csv and
+reports/transitions.csv (the per-input, per-transition tables) hold the
+figures machine-readable, for the independent bench (zadiab/verify/).
 
     python -m zadiab.char.security
 """
@@ -23,6 +25,8 @@ from .run import FREQS
 
 OUT = ROOT / "reports" / "security.md"
 CSV = ROOT / "reports" / "security.csv"
+#: The per-input, per-transition figures of security.md, machine-readable.
+TRANSITIONS_CSV = ROOT / "reports" / "transitions.csv"
 FJ, UA = 1e15, 1e6
 TRANS = ("0->0", "0->1", "1->0", "1->1")
 #: Lavanya & Karpagam, Tables 2 and 3: HSPICE, 0.18 um, 1.8 V, 12.5 MHz,
@@ -324,6 +328,30 @@ def table(char_dir: Path = BUILD / "char") -> list:
     return rows
 
 
+def transitions_table(char_dir: Path = BUILD / "char", corner: str = "typ",
+                      freq: float = 10e6) -> list:
+    """The report's per-input, per-transition tables (extracted bench), one
+    row per cell, input and transition: mean energy per cycle (fJ) and
+    peak VPC current (uA) over the cycles in which the input made that
+    transition, and how many cycles those were."""
+    rows = []
+    res = _load(corner, freq, char_dir)
+    for cell in sorted(res):
+        r = res[cell]
+        for name in r["inputs"]:
+            for tr in TRANS:
+                v = r["by_transition"].get(f"{name} {tr}")
+                if v is None:
+                    continue
+                e, p, n = v
+                rows.append({"cell": cell, "corner": corner,
+                             "frequency_mhz": f"{freq / 1e6:g}",
+                             "input": name, "transition": tr,
+                             "mean_e_fj": f"{e * FJ:.2f}",
+                             "peak_vpc_ua": f"{p * UA:.2f}", "cycles": n})
+    return rows
+
+
 def coupling_table(pex_dir: Path = BUILD / "pex") -> list:
     """Per cell and twin pair (zadiab.char.coupling): the other net to
     which the two differ most, their capacitances to it (fF), the limit
@@ -379,8 +407,10 @@ def main() -> int:
     OUT.parent.mkdir(exist_ok=True)
     OUT.write_text(render(std=std))
     write_csv(table())
+    write_csv(transitions_table(), TRANSITIONS_CSV)
     write_csv(coupling_table(), COUPLING_CSV)
-    print(f"wrote {OUT.relative_to(ROOT)}, {CSV.relative_to(ROOT)} and "
+    print(f"wrote {OUT.relative_to(ROOT)}, {CSV.relative_to(ROOT)}, "
+          f"{TRANSITIONS_CSV.relative_to(ROOT)} and "
           f"{COUPLING_CSV.relative_to(ROOT)}")
     return 0
 

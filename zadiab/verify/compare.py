@@ -6,10 +6,13 @@ Every entry the committed Liberty files hold for a cell (its function:
 fall_transition and the internal power rise_power, fall_power; every input
 rail's and clock pin's capacitance) and every security figure of
 reports/security.csv (mean, min and max energy, NED, NSD, peak VPC
-current; 10 MHz) is set beside the bench's own figure.  An entry passes
-when the two differ by at most TOLERANCES' relative part of the bench's
-figure or by its absolute part, whichever is larger; the committed energies
-must also be in order (min <= mean <= max).
+current; 10 MHz) and every per-input, per-transition figure of
+reports/transitions.csv (mean energy and peak VPC current over the cycles
+in which an input made each of its four transitions; typ, 10 MHz) is set
+beside the bench's own figure.  An entry passes when the two differ by at
+most TOLERANCES' relative part of the bench's figure or by its absolute
+part, whichever is larger; the committed energies must also be in order
+(min <= mean <= max).
 
 Internal power: an output pin's own ``internal_power`` group (related to
 VPC) where it has one, else the VPC pin's, which then stands for both
@@ -42,6 +45,12 @@ POWER = ("rise_power", "fall_power")
 SECURITY = {"mean_e_fj": "energy", "min_e_fj": "energy",
             "max_e_fj": "energy", "ned": "ned", "nsd": "nsd",
             "peak_vpc_ua": "peak"}
+#: The columns of reports/transitions.csv compared, and their tolerances.
+TRANSITION_FIGURES = {"mean_e_fj": "energy", "peak_vpc_ua": "peak"}
+#: The corners reports/transitions.csv holds (reports/security.md, "Per
+#: input and transition": typical, 10 MHz).
+TRANSITION_CORNERS = ("typ",)
+TRANSITION_NAMES = ("0->0", "0->1", "1->0", "1->1")
 OUTPUTS = ("Y", "Y_N")
 CLOCKS = ("VPC", "DISCHG", "EVAL", "CX")
 PASS, FAIL, UNDEFINED = "pass", "fail", "undefined"
@@ -198,17 +207,47 @@ def security_rows(corner: str, table: list, results: dict, source: str,
     return rows
 
 
+def transition_rows(corner: str, table: list, results: dict, source: str,
+                    freq_mhz: str = "10", cells=None) -> list:
+    """Per cell, input and transition: the committed mean energy and peak
+    VPC current against the bench's; entries ``<input>.<transition>.
+    <figure>`` (A.0->1.mean_e_fj)."""
+    rows = []
+    by = {(r["cell"], r["corner"], r["frequency_mhz"], r["input"],
+           r["transition"]): r for r in table}
+    for cell in sorted(cells or results):
+        rec = results[cell]
+        for a in rec["inputs"]:
+            for tr in TRANSITION_NAMES:
+                x = rec["transitions"].get(f"{a} {tr}")
+                r = by.get((cell, corner, freq_mhz, a, tr))
+                for name, kind in TRANSITION_FIGURES.items():
+                    c = float(r[name]) if r and r.get(name) not in (
+                        None, "") else None
+                    rows.append(_number(kind, cell, corner,
+                                        f"{a}.{tr}.{name}", c,
+                                        None if x is None else x[name],
+                                        source))
+    return rows
+
+
 def read_security(path: Path) -> list:
     with open(path, newline="") as f:
         return list(csv.DictReader(f))
 
 
 def compare(results: dict, lib_paths: dict, security: Path,
+            transitions: Path = None,
             security_corners=("typ", "slow")) -> list:
     """results: corner -> cell -> record (``measure.record``); lib_paths:
-    corner -> Liberty file.  Every comparison row."""
+    corner -> Liberty file; security, transitions: reports/security.csv and
+    reports/transitions.csv (the latter next to the former unless given).
+    Every comparison row."""
     rows = []
     table = read_security(security)
+    transitions = Path(transitions or Path(security).with_name(
+        "transitions.csv"))
+    trans = read_security(transitions)
     for corner, res in results.items():
         if corner in lib_paths:
             lib, _ = liberty.read(lib_paths[corner])
@@ -216,6 +255,8 @@ def compare(results: dict, lib_paths: dict, security: Path,
                                  .name)
         if corner in security_corners:
             rows += security_rows(corner, table, res, Path(security).name)
+        if corner in TRANSITION_CORNERS:
+            rows += transition_rows(corner, trans, res, transitions.name)
     return rows
 
 

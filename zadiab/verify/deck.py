@@ -27,7 +27,11 @@ SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 #: Largest time step as a fraction of T: a CX ramp (T/64) gets 9 steps.
 #: Against T/3000 the energies differ by under 2 %, NED by 0.001 (CSSAL
 #: AND2, typ), well inside the comparison's tolerances; T/1000 costs 25 %
-#: more time.
+#: more time.  Against the characterisation's energy meters the step puts
+#: 0.2-0.4 fJ on every cycle of the 2N-2N2P and ECRL cells (1.3 fJ on
+#: CSSAL INV x1): on their smallest cycles (4-10 fJ) that is several %.
+#: At T/1200 and T/3000 the 2N-2N2P AND2's 0.41 fJ (its 0->0 cycle)
+#: falls to 0.20 and 0.09 fJ.
 STEPS = 600
 #: Integration methods in the order tried: a bench whose run stops short is
 #: run again with the next (trapezoidal first: Gear's step collapses on

@@ -1,8 +1,10 @@
 """Figures of one bench run, as docs/characterisation.md ("Definitions")
 defines them.
 
-Cycle j is [jT, (j+1)T); cycle 0 warms up.  The CUT sits on phase 1: its
-VPC starts to rise at jT + q (q = T/4).  Every current a source delivers
+Cycle j is [jT, (j+1)T); cycle 0 warms up.  A counted cycle j belongs,
+for every input, to the transition that input makes from cycle j-1's
+vector to cycle j's (0->0, 0->1, 1->0 or 1->1).  The CUT sits on phase 1:
+its VPC starts to rise at jT + q (q = T/4).  Every current a source delivers
 is -i(V) in ngspice's sign; the input pins' 0 V sources read the current
 into the pin directly.  Energies integrate v x i exactly for v and i
 linear between the simulator's time points (each step's integral of the
@@ -21,6 +23,9 @@ from . import stimulus as st
 HIGH, LOW = 0.9, 0.1
 #: Where a transition starts and ends (fractions of VDD).
 SLEW = (0.1, 0.9)
+#: An input's transitions from one cycle's bit to the next's.
+TRANSITIONS = {(0, 0): "0->0", (0, 1): "0->1", (1, 0): "1->0",
+               (1, 1): "1->1"}
 
 
 class MeasureError(ValueError):
@@ -183,6 +188,18 @@ def figures(w: dict, cell: str, corner: st.Corner, inputs: tuple,
     return f
 
 
+def per_transition(f: Figures, inputs: tuple) -> dict:
+    """(input, transition) -> (mean energy J, largest peak A, cycles) over
+    the counted cycles in which the input made that transition."""
+    groups = {}
+    for j in range(1, len(f.vectors)):
+        for i, a in enumerate(inputs):
+            tr = TRANSITIONS[(f.vectors[j - 1][i], f.vectors[j][i])]
+            groups.setdefault((a, tr), []).append(j - 1)
+    return {key: (float(f.energy[ix].mean()), float(f.peak[ix].max()),
+                  len(ix)) for key, ix in groups.items()}
+
+
 def _half(x):
     return None if x is None else x / 2
 
@@ -208,4 +225,12 @@ def record(f: Figures, inputs: tuple) -> dict:
             "energy_fj": [e * 1e15 for e in f.energy],
             "mean_e_fj": f.mean * 1e15, "min_e_fj": f.emin * 1e15,
             "max_e_fj": f.emax * 1e15, "ned": f.ned, "nsd": f.nsd,
-            "peak_vpc_ua": float(f.peak.max()) * 1e6}
+            "peak_vpc_ua": float(f.peak.max()) * 1e6,
+            "peak_ua": [p * 1e6 for p in f.peak],
+            # "<input> <transition>" -> mean energy (fJ), largest peak VPC
+            # current (uA), cycles
+            "transitions": {f"{a} {tr}": {"mean_e_fj": e * 1e15,
+                                          "peak_vpc_ua": p * 1e6,
+                                          "cycles": n}
+                            for (a, tr), (e, p, n) in
+                            sorted(per_transition(f, inputs).items())}}

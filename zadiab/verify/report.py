@@ -68,8 +68,11 @@ def read_csv(path: Path = CSV) -> list:
 
 def entry_kind(entry: str) -> str:
     """An entry's name without its pin (Y.cell_rise -> cell_rise, A_N.
-    capacitance -> input capacitance)."""
+    capacitance -> input capacitance, A.0->1.mean_e_fj -> per-transition
+    mean_e_fj)."""
     pin, _, what = entry.rpartition(".")
+    if pin.endswith(compare.TRANSITION_NAMES):
+        return f"per-transition {what}"
     if what == "capacitance":
         return ("clock pin capacitance" if pin in compare.CLOCKS
                 else "input pin capacitance")
@@ -78,8 +81,10 @@ def entry_kind(entry: str) -> str:
 
 def md_text(rows: list) -> str:
     lines = ["# Independent verification", "",
-             "The committed Liberty views (`views/zadiab_*.lib`) and "
-             "`reports/security.csv` against a bench written apart from the "
+             "The committed Liberty views (`views/zadiab_*.lib`), "
+             "`reports/security.csv` and the per-input, per-transition "
+             "figures of `reports/transitions.csv` (typ) against a bench "
+             "written apart from the "
              "characterisation (`zadiab/verify/`, from "
              "`docs/characterisation.md`, \"Definitions\"): its own clock "
              "waveforms, its own order of input vectors (an Eulerian circuit "
@@ -124,8 +129,11 @@ def md_text(rows: list) -> str:
 
 
 def rows_for(results: dict, views: Path = VIEWS,
-             security: Path = REPORTS / "security.csv") -> list:
-    return compare.compare(results, lib_paths(views), security)
+             security: Path = REPORTS / "security.csv",
+             transitions: Path = None) -> list:
+    """Every comparison; transitions.csv is read beside security.csv
+    unless given."""
+    return compare.compare(results, lib_paths(views), security, transitions)
 
 
 def main(argv=None) -> int:

@@ -95,17 +95,18 @@ Characterisation: `make char` (Magic extraction, one ngspice session per
 corner - typ, slow, fast - every cell at 1 and 10 MHz), `make views`
 (refreshes the committed LEF, characterisation table, Liberty
 typ/slow/fast and Verilog), `make security` (`reports/security.md`,
-`reports/security.csv`, `reports/coupling.csv`, `reports/balancing.csv`:
-energy, peak current, NED/NSD on the extraction, the sized schematic and
-the schematic with ideal inputs, the styles side by side, twin coupling,
-what balancing costs), `make mismatch`
+`reports/security.csv`, `reports/transitions.csv`, `reports/coupling.csv`,
+`reports/balancing.csv`: energy, peak current, NED/NSD on the extraction,
+the sized schematic and the schematic with ideal inputs, the styles side
+by side, each input's energy and peak current per transition, twin
+coupling, what balancing costs), `make mismatch`
 (`reports/mismatch.md` and `.csv`: NED of INV and AND2 over 20 Monte Carlo
 samples of the kit's mismatch models), `make datasheets`
 (`build/datasheets/<cell>.html`).  `make char` is redone only when the
 library or the benches change.  `make test` simulates every cell at typ
 and slow on its extracted netlist and compares it with the committed views.
 `make verification` checks every Liberty entry and every security figure
-with an independent bench (`zadiab/verify/`, written from
+(per input and transition included) with an independent bench (`zadiab/verify/`, written from
 `docs/characterisation.md`, "Definitions", importing nothing of the
 characterisation): `reports/verification.md` and `.csv`; what does not
 agree is a row of `reports/shortfalls.md`.

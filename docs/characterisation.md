@@ -7,9 +7,9 @@ typed by hand from a simulation.
 | --- | --- | --- |
 | `make char` | Magic extraction of every cell, one ngspice session per corner (typ, slow, fast) and bench, in parallel, every cell at 1 and 10 MHz on three benches (extracted, sized schematic, schematic with ideal inputs); `build/char/<corner>_<f>MHz.json`, `build/char/schematic/`, `build/char/ideal/` | see `build/char/timing.json` |
 | `make views` | `views/zadiab.lef`, `views/zadiab_char.json`, `views/zadiab_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`, `views/zadiab_<style>.v` | after `char` |
-| `make security` | `reports/security.md`, `reports/security.csv`, `reports/coupling.csv` | about 1 min after `char` |
+| `make security` | `reports/security.md`, `reports/security.csv`, `reports/transitions.csv` (security.md's per-input, per-transition tables), `reports/coupling.csv` | about 1 min after `char` |
 | `make datasheets` | `build/datasheets/<cell>.html` (+ PNG) | a few minutes |
-| `make verification` | the committed Liberty views and `reports/security.csv` against the independent bench (`zadiab/verify/`, below): `reports/verification.md`, `reports/verification.csv`, then `reports/shortfalls.md` | 494 s on 2 cores (`taskset -c 6,7`) |
+| `make verification` | the committed Liberty views, `reports/security.csv` and `reports/transitions.csv` against the independent bench (`zadiab/verify/`, below): `reports/verification.md`, `reports/verification.csv`, then `reports/shortfalls.md` | 494 s on 2 cores (`taskset -c 6,7`) |
 | `make shortfalls` | `reports/shortfalls.md` from the committed measurements | seconds |
 
 `make test` simulates every cell with logic on its extracted netlist at the
@@ -238,6 +238,15 @@ fractions of the corner's VDD.
   table): the mean over all counted cycles.
 * **Peak current**: the largest |current| of the CUT's VPC source within
   each counted cycle; the report gives the largest over the cycles.
+* **Per input and transition** (`reports/security.md`'s per-input tables,
+  `reports/transitions.csv`): counted cycle j belongs, for each input X, to
+  the transition X makes from cycle j-1's vector to cycle j's (0->0, 0->1,
+  1->0, 1->1; the value cycle j's vector gives X is the one the CUT
+  evaluates in that cycle).  For each input and transition: the mean
+  energy of those cycles and the largest of their peak currents.  Every
+  ordered pair of input vectors is one counted cycle, so each input's
+  transition covers 4^(n-1) cycles of an n-input cell, the same pairs of
+  vectors whatever their order.
 * **Input pin capacitance** of a rail X: over the cycles in which X rises
   (its driver's evaluate quarter, phase 0), the mean charge into the pin
   during that quarter, over VDD.
@@ -264,10 +273,14 @@ with its own parts.
   a binary rawfile; `raw.py` reads it.
 * `measure.py`: every figure of the Definitions from the raw waveforms;
   the energy integrates v x i in numpy, exact for v and i linear between
-  the simulator's time points (no energy meter).
+  the simulator's time points (no energy meter).  The per-input,
+  per-transition figures group the same runs' cycles by its own vector
+  order (no further simulation).
 * `compare.py`: parses the committed Liberty files (`liberty.py`; per output
   pin its `rising_edge` timing and its own `internal_power`, else the VPC
-  pin's) and `reports/security.csv` and compares every entry within
+  pin's), `reports/security.csv` and `reports/transitions.csv` (typ: every
+  cell's mean energy and peak VPC current per input and transition, entries
+  `A.0->1.mean_e_fj`, `A.0->1.peak_vpc_ua`) and compares every entry within
   `TOLERANCES` (`docs/specification.md`); `report.py` writes
   `reports/verification.md` and `.csv`.  An entry that fails is a row of
   `reports/shortfalls.md`.

@@ -34,6 +34,8 @@ there shows what is not yet probed.  Probes are comma-separated, each
 | verification: pin capacitances | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_liberty_value_just_past_its_tolerance_fails`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
 | verification: energies | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails`, `tests/test_verify.py::test_min_and_max_energy_exchanged_fail`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
 | verification: peak VPC current | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
+| verification: per-transition energies | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_per_transition_figure_just_past_its_tolerance_fails_alone`, `tests/test_verify.py::test_a_per_transition_figure_doubled_fails_alone`, `tests/test_verify.py::test_an_inputs_0_to_1_and_1_to_0_exchanged_fail`, `tests/test_verify.py::test_one_inputs_figures_given_for_anothers_fail`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
+| verification: per-transition peak VPC current | 10 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_per_transition_figure_just_past_its_tolerance_fails_alone`, `tests/test_verify.py::test_a_per_transition_figure_doubled_fails_alone`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
 | verification: NED, relative | 25 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
 | verification: NED, absolute | 0.003 | `zadiab/verify/compare.py` | `tests/test_verify.py::test_ned_within_its_absolute_tolerance_passes`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
 | verification: NSD, relative | 25 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |

@@ -24,6 +24,8 @@ and which tests probe it just past its limit: `docs/gates.md`.
 | verification: pin capacitances | 10 % | `zadiab.verify.compare: TOLERANCES["capacitance"][0] * 100` | every input rail's and clock pin's `capacitance`, as above |
 | verification: energies | 10 % | `zadiab.verify.compare: TOLERANCES["energy"][0] * 100` | `mean_e_fj`, `min_e_fj`, `max_e_fj` of `reports/security.csv` (10 MHz), as above; the committed min <= mean <= max besides |
 | verification: peak VPC current | 10 % | `zadiab.verify.compare: TOLERANCES["peak"][0] * 100` | `peak_vpc_ua`, as above |
+| verification: per-transition energies | 10 % | `zadiab.verify.compare: TOLERANCES["energy"][0] * 100` | every `mean_e_fj` of `reports/transitions.csv` (`reports/security.md`'s per-input, per-transition tables: typ, 10 MHz, each cell, input and transition), as above |
+| verification: per-transition peak VPC current | 10 % | `zadiab.verify.compare: TOLERANCES["peak"][0] * 100` | every `peak_vpc_ua` of `reports/transitions.csv`, as above |
 | verification: NED, relative | 25 % | `zadiab.verify.compare: TOLERANCES["ned"][0] * 100` | `ned`, as above; passes within either NED term |
 | verification: NED, absolute | 0.003 | `zadiab.verify.compare: TOLERANCES["ned"][1]` | as above |
 | verification: NSD, relative | 25 % | `zadiab.verify.compare: TOLERANCES["nsd"][0] * 100` | `nsd`, as above; passes within either NSD term |
@@ -32,20 +34,28 @@ and which tests probe it just past its limit: `docs/gates.md`.
 
 ## Independent verification
 
-Every entry of the committed Liberty views and every security figure of
-`reports/security.csv` must agree with the independent bench
+Every entry of the committed Liberty views, every security figure of
+`reports/security.csv` and every per-input, per-transition figure of
+`reports/transitions.csv` must agree with the independent bench
 (`zadiab/verify/`, `docs/characterisation.md`, "Independent
 verification") within the rows above: the difference at most the relative
 term times the bench's figure, or the absolute term where one is given
 (NED and NSD: 0.004 against 0.006 is not a 50 % error), whichever is
 larger; the committed min, mean and max energy also in that order.  Tight
 enough that a value off by a factor of 2, a rise given for a fall, Y's
-figure given for Y_N's on a cell whose rails differ (2N-2N2P AND2) and a
-min given for a max all fail (`tests/test_verify.py`, damaged copies);
+figure given for Y_N's on a cell whose rails differ (2N-2N2P AND2), a
+min given for a max, an input's 0->1 figures given for its 1->0 and one
+input's figures given for another's (2N-2N2P AND2, where they differ by
+more than the tolerance) all fail (`tests/test_verify.py`, damaged copies);
 loose enough for what two benches with different stimulus orders and
 energy integrations legitimately differ by (about 1 % on the energies,
-under 5 % on the smallest pin capacitances).  An entry that does not
-agree is a row of `reports/shortfalls.md`.
+under 5 % on the smallest pin capacitances, up to 9 % on the
+per-transition energies of the smallest cycles: the 2N-2N2P AND2's and
+INV's 0->0 and 1->1, 4-10 fJ, where the independent bench's time step
+adds 0.2-0.4 fJ to every cycle, `zadiab/verify/deck.py`, `STEPS`, and in
+some cycles the vector before the pair, in which the two orders differ,
+up to 0.8 fJ more; the closest, the 2N-2N2P AND2's A 0->0, at 0.910).
+An entry that does not agree is a row of `reports/shortfalls.md`.
 
 ## Library synthesis work
 
