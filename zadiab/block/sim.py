@@ -210,20 +210,18 @@ def bench_text(tag: str, block: Path, top: str, driver: Path, T: float,
 
 
 #: The block bench's solver options: the characterisation's integration
-#: (gear, rshunt: see bench.circuit) with ngspice's default tolerance and
-#: its sparse KLU solver.  A level check needs no energy-grade accuracy:
-#: on the extracted CSSAL S-box (8700 capacitors), five periods ran 2.0x
-#: faster than with the characterisation's options (reltol=1e-4, no KLU),
-#: every output within 7 mV of them.
-#: A bench whose transient stops short (KLU's "timestep too small" was
-#: seen once, at the start of a damaged S-box bench) runs again in a
-#: session of its own with the characterisation's options and step.
-OPTIONS = (".option klu method=gear reltol=1e-3 rshunt=1e12",
+#: (gear, rshunt: see bench.circuit) with ngspice's default tolerance, and
+#: a largest step of T / STEPS.  A level check needs no energy-grade
+#: accuracy: on the extracted CSSAL S-box (8700 capacitors) five periods
+#: ran 1.25x faster at reltol=1e-3 than at the characterisation's 1e-4,
+#: and 2x faster again at T/200 than at its T/600, every output within
+#: 15 mV of the characterisation's options (the check's margin is 0.1 VDD,
+#: 330 mV).  (KLU was 5 % faster still, but stopped some benches at their
+#: start with "timestep too small", depending on the stop time.)  A bench
+#: whose transient stops short runs again in a session of its own with the
+#: characterisation's options and step.
+OPTIONS = (".option method=gear reltol=1e-3 rshunt=1e12",
            ".option method=gear reltol=1e-4 rshunt=1e12")
-#: Its largest time step, T / STEPS: 3x the characterisation's, 1.8x
-#: faster again, every output within 15 mV of the characterisation's
-#: options (the check's margins are 0.1 VDD, 330 mV); the second options'
-#: is the characterisation's.
 STEPS = (200, bench.STEPS_PER_PERIOD)
 
 
