@@ -181,3 +181,18 @@ def test_the_committed_report_is_current():
     assert (ROOT / "reports" / "sbox.md").read_text() == \
         sboxsim.report(rows)
 
+
+
+@pytest.mark.parametrize("style", sbox.STYLES)
+def test_another_table_with_a_degree_four_term_is_built_right(style):
+    # every output a function with x0 x1 x2 x3 in its ANF
+    table = [(x * 7 + (x == 15) * 5 + 3) % 16 for x in range(16)]
+    assert any(15 in sbox.anf(table, b) for b in range(4))
+    d = sbox.design(style, table)
+    assert sbox.check(d, table) == []
+
+
+def test_a_table_with_a_constant_output_is_refused():
+    table = [x & 7 for x in range(16)]          # bit 3 always 0
+    with pytest.raises(ValueError, match="output bit 3 .* constant"):
+        sbox.design("cssal", table)

@@ -94,29 +94,29 @@ def design(style: str = "cssal", table=PRESENT) -> Design:
     var = {1 << i: add("xor2", f"x{i}", f"p{i}", f"k{i}") for i in range(n)}
     forms = {b: anf(table, b) for b in range(n)}
     # the monomials, smallest first, each built once
+
+    def name(m):
+        return "m" + "".join(str(i) for i in range(n) if m >> i & 1)
     prod = dict(var)
     for m in sorted({m for f in forms.values() for m in f if m},
                     key=lambda m: (bin(m).count("1"), m)):
         if m in prod:
             continue
         bits = [1 << i for i in range(n) if m >> i & 1]
-        name = "m" + "".join(str(i) for i in range(n) if m >> i & 1)
         if len(bits) == 3 and "and3" in gates:
-            prod[m] = add("and3", name, *(var[b] for b in bits))
+            prod[m] = add("and3", name(m), *(var[b] for b in bits))
             continue
-        # the largest monomial already built inside m, then the rest
+        # the largest monomial already built inside m, then one bit at a
+        # time (each step a monomial of its own, built once)
         sub = max((s for s in prod if s & m == s and s != m),
                   key=lambda s: (bin(s).count("1"), -level[prod[s]], -s))
-        rest = [var[b] for b in bits if not sub & b]
-        while len(rest) > 1:          # (degree 4 and up without AND3)
-            sub2 = sub | [b for b in bits if not sub & b][0]
-            prod[sub2] = prod.get(sub2) or add(
-                "and2", "m" + "".join(str(i) for i in range(n)
-                                      if sub2 >> i & 1), prod[sub], rest[0])
-            sub, rest = sub2, rest[1:]
-        prod[m] = add("and2", name, prod[sub], rest[0])
+        for b in bits:
+            if not sub & b:
+                if sub | b not in prod:
+                    prod[sub | b] = add("and2", name(sub | b), prod[sub],
+                                        var[b])
+                sub |= b
     terms = {b: [prod[m] for m in f if m] for b, f in forms.items()}
-    inverted = {b: 0 in f for b, f in forms.items()}
     k = itertools.count()
     while any(len(t) > 1 for t in terms.values()):
         pairs = {}
@@ -137,6 +137,9 @@ def design(style: str = "cssal", table=PRESENT) -> Design:
     # each output is its last term's pair of rails, the constant 1 read
     # as the other rail
     for b, f in forms.items():
+        if not terms[b]:
+            raise ValueError(f"output bit {b} of the table is constant: "
+                             "no gate computes it")
         (last,) = terms[b]
         d.alias[f"y{b}"] = ("~" if 0 in f else "") + last
     return d
