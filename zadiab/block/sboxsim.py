@@ -187,7 +187,7 @@ def report(rows: list) -> str:
         f"below 0.1 VDD).  The sequence runs in {CHUNKS} consecutive parts, "
         "each warmed up by the vector before it; the first part also runs "
         "a damaged bench (p0's rails crossed at the block) that must fail.  "
-        "Seconds are ngspice's and Magic's wall time summed over the parts.",
+        "Seconds: the simulations' wall time, summed over the parts.",
         "", "| design | corner | vectors | transitions | wrong outputs | "
         "damaged bench | seconds |", "| --- | --- | --- | --- | --- | --- | "
         "--- |"]
