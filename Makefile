@@ -150,8 +150,9 @@ shuttle: $(DEMO_STAMP)
 	$(PY) -m zadiab.block.shuttle
 
 # reports/sbox.md and sbox.csv: the routed S-boxes of make demo extracted
-# whole and simulated through every ordered pair of values at typ and slow
-# (about an hour of ngspice on 5 processes: SBOX_JOBS)
+# whole and simulated through every ordered pair of values at typ and slow,
+# in 32 runs of one ngspice session each (SBOX_JOBS at once: 57 minutes
+# with 5 on a loaded 8-core machine, 4 hours of ngspice in all)
 SBOX_JOBS ?= 2
 sbox: $(DEMO_STAMP)
 	$(PY) -m zadiab.block.sboxsim --jobs $(SBOX_JOBS)

@@ -21,19 +21,17 @@ with klayout for the kit's own scripts (`/opt/eda/bin/python`, or set
 `ZADIAB_KIT_PYTHON`).  The Makefile sets `PDK=ihp-sg13g2`.
 
 CI (`.ci/run`) has 2 cores and 60 minutes: a run that takes longer fails,
-whatever its tests say.  Measured CI time (`.ci/run`, i.e. `make && make test`, on a fresh clone
-pinned to 2 cores with `taskset -c 0,1`, 2026-12-17): 30.0 minutes in all,
-of which the 843 tests take 29.1 minutes (kit DRC and LVS of every cell, the
-gallery, every cell simulated on its extraction at typ and slow, the
-independent verification bench at typ, slow and fast, every CSSAL cell on
-its schematic with ideal inputs, SyAL and ECRL side by side, the sized CDL
-against Magic's extraction, the every-cell block and the full adder placed,
-routed, signed off, simulated and checked in Icarus).  Added since, and
-timed in two runs of their test files on the same 2 cores: the 4-bit RCA
-and CLA placed, routed and signed off (1.0-1.3 and 1.9-2.0 minutes), the
-shuttle die built from the three adders, filled and run through the kit's
-full deck (2.0-2.3 minutes) and that deck's probe (0.3 minutes): 5.4-5.6
-minutes more.
+whatever its tests say.  Measured CI time (`.ci/run`, i.e. `make && make test`,
+on a fresh clone with an empty `HOME`, pinned to 2 cores with `taskset -c
+0,1`, 2026-12-17): 35.4 minutes in all, of which the 948 tests take 34.3
+minutes (kit DRC and LVS of every cell, the gallery, every cell simulated
+on its extraction at typ and slow, the independent verification bench at
+typ, slow and fast, every CSSAL cell on its schematic with ideal inputs,
+SyAL and ECRL side by side, the sized CDL against Magic's extraction, the
+every-cell block, the full adder, the 4-bit RCA and CLA placed, routed,
+signed off and checked in Icarus, the full adder simulated after
+extraction, the shuttle die through the kit's full deck, the datasheets).
+The CSSAL S-box's P&R, sign-off and extracted simulation were added since.
 
 Other targets: `make drc` (kit DRC on the library GDS), `make lvs` (kit LVS
 per cell; a row cell without devices is checked abutted between two logic

@@ -31,5 +31,4 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 | Twin coupling of `zadiab_row_buf_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.364 / 0.441 fF (1 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_row_buf_x4` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 1.538 / 1.202 fF (1 nets off) | reports/coupling.csv |
 | Setup and hold in the Liberty | swept per pin and corner | every constraint is T/8 = 12.5000 ns (the clocking's, not measured) | views/*.lib |
-| PRESENT S-box in 2N-2N2P and CSSAL | placed, routed, signed off and measured | not started | zadiab/pipeline.py |
 | Function check of a block with a feedback loop | simulated like a loop-free block | refused with the loop named: its state needs a first value that the cells' Verilog views do not give | zadiab/block/logic.py |
