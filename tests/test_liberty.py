@@ -163,3 +163,28 @@ def test_a_halved_delay_fails_the_regeneration_check(regenerated, kind):
     committed[slow] = _halve_one(committed[slow], kind)
     diff = _differences(committed, regenerated)
     assert len(diff) == 1 and diff[0][0] == slow.name and kind in diff[0][2]
+
+
+def test_every_cell_has_its_style_and_function_as_footprint(regenerated):
+    """Cells of one style and function share a footprint, whatever their
+    drive; no two functions or styles do."""
+    for path, text in regenerated.items():
+        cells = dict(re.findall(r'cell \((\w+)\) \{\n.*?\n\s*cell_footprint '
+                                r': "(\w+)";', text))
+        assert cells and set(cells) == set(re.findall(r"cell \((\w+)\)",
+                                                      text)), path
+        for name, fp in cells.items():
+            style, function = name.split("_")[1:3]
+            assert fp.startswith(f"{style}_{function}"), (name, fp)
+        assert cells["zadiab_cssal_and2_x1"] == cells["zadiab_cssal_and2_x2"]
+        assert cells["zadiab_cssal_invbuf_x1"] != \
+            cells["zadiab_cssal_invbuf_nocx_x1"]
+        assert cells["zadiab_cssal_invbuf_x1"] != \
+            cells["zadiab_2n2n2p_invbuf_x1"]
+
+
+@pytest.mark.parametrize("name", ["zadiab_cssal_and2", "nokit_and2_x1",
+                                  "zadiab_cssal_and2_2"])
+def test_a_name_without_style_function_and_drive_has_no_footprint(name):
+    with pytest.raises(ValueError, match=name):
+        liberty.footprint(name)

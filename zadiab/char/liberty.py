@@ -181,12 +181,25 @@ def clocking_comment(T: float) -> list:
     return out
 
 
+def footprint(name: str) -> str:
+    """A cell's footprint: its style and function, the drive left out
+    (zadiab_cssal_and2_x2 -> cssal_and2), so that a tool may swap drives
+    of one function and style, never a function or a style."""
+    parts = name.split("_")
+    if len(parts) < 4 or parts[0] != "zadiab" or not parts[-1].startswith(
+            "x"):
+        raise ValueError(f"{name}: not a zadiab_<style>_<function>_x<drive>"
+                         " name")
+    return "_".join(parts[1:-1])
+
+
 def cell_text(cell, res: dict, area: float, T: float) -> list:
     """One cell from its row of the table (ns, pF, pJ)."""
     setup = hold = T / 8 * 1e9
     pin_dir = cell.pininfo
     out = [f"  cell ({cell.name}) {{",
            f"    area : {_f(area, 3)};",
+           f'    cell_footprint : "{footprint(cell.name)}";',
            '    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }',
            '    pg_pin (VNW) { voltage_name : VNW; pg_type : primary_power; }',
            f'    ff (IQ, IQN) {{ clocked_on : "VPC"; next_state : '

@@ -340,6 +340,10 @@ nominal 10 MHz:
   `min_pulse_width_high`, and the four clock pins' waveforms (from
   `zadiab/char/clocks.py`) in the library's header comment: Liberty has no
   attribute for one clock pin's edges against another's;
+* `cell_footprint`: the cell's style and function without its drive
+  (`cssal_and2` for `zadiab_cssal_and2_x1` and `_x2`), so that a tool may
+  swap the drives of one function and style and nothing else
+  (`zadiab.char.liberty.footprint`);
 * internal power of each output pin on VPC rising (`related_pin` VPC):
   rise_power and fall_power, half the mean energy per cycle from the
   cell's own clocks over the cycles whose value of the pin is 1 and 0
