@@ -259,3 +259,52 @@ def test_the_budget_row_just_past_the_drop_limit_is_listed(monkeypatch):
         monkeypatch.setattr(docs, "_security_columns", lambda: {
             c: (e, i * scale) for c, (e, i) in cols.items()})
         assert bool(shortfalls.rail_drop()) is listed
+
+
+def _views(tmp_path, lib_extra="", lef_extra=""):
+    """A copy of the committed views, each Liberty with ``lib_extra`` added
+    to its first cell and the LEF with ``lef_extra``."""
+    import shutil
+    from zadiab.char.liberty import CORNERS, lib_path
+    from zadiab.library import ROOT
+    d = tmp_path / "views"
+    d.mkdir(parents=True)
+    for c in CORNERS:
+        text = lib_path(c).read_text()
+        i = text.index("    area : ")
+        (d / lib_path(c).name).write_text(text[:i] + lib_extra + text[i:])
+    shutil.copy(ROOT / "views" / "zadiab.lef", d / "zadiab.lef")
+    if lef_extra:
+        (d / "zadiab.lef").write_text((d / "zadiab.lef").read_text() +
+                                      lef_extra)
+    return d
+
+
+ALL_PARTS = ("  lu_table_template (delay_5) { }\n"
+             "    timing_type : falling_edge ;\n"
+             "    max_capacitance : 0.05 ;\n"
+             "    cell_leakage_power : 1e-6 ;\n")
+
+
+def test_each_part_of_the_timing_view_alone_missing_is_listed(tmp_path):
+    lines = ALL_PARTS.splitlines(keepends=True)
+    lef = "      ANTENNAGATEAREA 0.5 LAYER Metal1 ;\n"
+    assert shortfalls.timing_view(_views(tmp_path / "all", "".join(lines),
+                                         lef)) == []
+    for k, (what, *_rest) in enumerate(shortfalls.TIMING_VIEW):
+        if k < len(lines):
+            d = _views(tmp_path / str(k), "".join(lines[:k] + lines[k + 1:]),
+                       lef)
+        else:
+            d = _views(tmp_path / str(k), "".join(lines))
+        assert [r[0] for r in shortfalls.timing_view(d)] == \
+            [f"Timing view: {what}"], what
+
+
+def test_one_corner_without_a_part_is_listed_by_name(tmp_path):
+    from zadiab.char.liberty import lib_path
+    d = _views(tmp_path, ALL_PARTS, "      ANTENNADIFFAREA 1 LAYER Metal1 ;\n")
+    slow = d / lib_path("slow").name
+    slow.write_text(slow.read_text().replace("max_capacitance", "max_cap"))
+    rows = shortfalls.timing_view(d)
+    assert len(rows) == 1 and slow.name in rows[0][2], rows

@@ -214,6 +214,41 @@ def setup_hold(views: Path = ROOT / "views") -> list:
     return []
 
 
+#: What the timing views must carry besides the scalar arcs, each found by
+#: a pattern in every committed Liberty (or the LEF): load-indexed tables,
+#: the output's return to zero with VPC's fall, output load limits and
+#: leakage; antenna areas on the LEF's pins.
+TIMING_VIEW = (
+    ("load-indexed delay, transition and power tables (NLDM)", "lib",
+     r"\blu_table_template\s*\(", "every arc a scalar at the bench's load"),
+    ("the return-to-zero arc (each output's fall with VPC's fall)", "lib",
+     r"timing_type\s*:\s*falling_edge\s*;", "no arc on VPC falling"),
+    ("max_capacitance on every output pin", "lib",
+     r"\bmax_capacitance\s*:", "no output load limit"),
+    ("leakage power of every cell", "lib", r"\bcell_leakage_power\s*:",
+     "no leakage"),
+    ("antenna areas on the LEF's pins", "lef", r"\bANTENNA(?:GATE|DIFF)AREA\b",
+     "no antenna data"),
+)
+
+
+def timing_view(views: Path = ROOT / "views") -> list:
+    """Parts of the timing view (TIMING_VIEW) that a committed Liberty
+    corner (or the LEF) does not carry."""
+    from .char.liberty import CORNERS, lib_path
+    out = []
+    for what, kind, pattern, got in TIMING_VIEW:
+        paths = ([lib_path(c, views) for c in CORNERS] if kind == "lib"
+                 else [Path(views) / "zadiab.lef"])
+        lacking = [p.name for p in paths if not p.exists() or
+                   not re.search(pattern, p.read_text())]
+        if lacking:
+            out.append((f"Timing view: {what}", "in every corner's Liberty"
+                        if kind == "lib" else "in views/zadiab.lef",
+                        f"{got} ({', '.join(lacking)})", "views/"))
+    return out
+
+
 def sbox(reports: Path = REPORTS) -> list:
     """The S-box test structures (reports/sbox.csv, make sbox): each style
     at each corner through every ordered pair of values after extraction,
@@ -354,7 +389,7 @@ def gate_probes(doc: Path = GATES) -> list:
 
 
 FIGURES = (cssal_security, schematic_balance, syal_security, coupling,
-           build_steps, setup_hold, sbox, mismatch, block_loops,
+           build_steps, setup_hold, timing_view, sbox, mismatch, block_loops,
            verification, rail_drop, gate_probes)
 
 

@@ -352,6 +352,12 @@ nominal 10 MHz:
   pins' events counts each cycle's energy once; a tool that reads one pin
   alone sees half.
 
+Not yet in the views, and listed in `reports/shortfalls.md` until they
+are (`zadiab.shortfalls.timing_view`, read from the committed files): the
+load-indexed tables, each output's return to zero with VPC's fall, the
+output load limits (`max_capacitance`), leakage, measured setup and hold,
+and the LEF's antenna areas.
+
 OpenSTA times a pipeline with one clock per phase, a quarter period apart
 (`zadiab/openroad/sta_chain.tcl`, `tests/data/chain4.v`).
 

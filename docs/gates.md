@@ -40,6 +40,7 @@ there shows what is not yet probed.  Probes are comma-separated, each
 | verification: NED, absolute | 0.003 | `zadiab/verify/compare.py` | `tests/test_verify.py::test_ned_within_its_absolute_tolerance_passes`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
 | verification: NSD, relative | 25 % | `zadiab/verify/compare.py` | `tests/test_verify.py::test_a_security_figure_just_past_its_tolerance_fails`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
 | verification: NSD, absolute | 0.001 | `zadiab/verify/compare.py` | `tests/test_verify.py::test_ned_within_its_absolute_tolerance_passes`, `tests/test_verify.py::test_each_tolerance_term_just_past_fails` |
+| the timing view's parts (load tables, return-to-zero arc, max_capacitance, leakage in every corner's Liberty; antenna areas in the LEF) | present | `zadiab/shortfalls.py` | `tests/test_shortfalls.py::test_each_part_of_the_timing_view_alone_missing_is_listed`, `tests/test_shortfalls.py::test_one_corner_without_a_part_is_listed_by_name` |
 | committed Liberty regenerated from the table | exact | `zadiab/char/liberty.py` | `tests/test_liberty.py::test_a_halved_delay_fails_the_regeneration_check`, `tests/test_liberty.py::test_one_figure_for_both_edges_fails_the_arc_check` |
 | committed Verilog views regenerated from the Liberty, every style | exact | `zadiab/verilog.py` | `tests/test_verilog.py::test_a_view_with_one_delay_off_is_stale` |
 | datasheet against the committed views | exact: every figure equal to the committed one (Liberty, `reports/security.csv`, `reports/cells.md`) at the page's printed precision, which is the committed figure's (one step in the last digit off, or rounded further, fails), none missing or unknown; the cell's style line; the Liberty's function | `zadiab/char/datasheet.py` | `tests/test_datasheet.py::test_a_figure_off_by_a_factor_of_two_fails_alone`, `tests/test_datasheet.py::test_y_cell_rise_shown_for_y_n_fails`, `tests/test_datasheet.py::test_another_corners_value_fails`, `tests/test_datasheet.py::test_one_step_in_the_last_printed_digit_fails`, `tests/test_datasheet.py::test_a_missing_corner_or_pin_fails`, `tests/test_datasheet.py::test_a_relabelled_column_fails`, `tests/test_datasheet.py::test_a_figure_where_the_liberty_has_none_fails`, `tests/test_datasheet.py::test_the_old_cssal_style_line_fails_on_another_style`, `tests/test_datasheet.py::test_a_wrong_function_table_fails`, `tests/test_datasheet.py::test_a_page_that_fails_is_not_written` |

@@ -31,4 +31,9 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 | Twin coupling of `zadiab_row_buf_x1` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 0.364 / 0.441 fF (1 nets off) | reports/coupling.csv |
 | Twin coupling of `zadiab_row_buf_x4` | every twin pair within 0.05 fF or 5% to every other net | Y/Y_N to E 1.538 / 1.202 fF (1 nets off) | reports/coupling.csv |
 | Setup and hold in the Liberty | swept per pin and corner | every constraint is T/8 = 12.5000 ns (the clocking's, not measured) | views/*.lib |
+| Timing view: load-indexed delay, transition and power tables (NLDM) | in every corner's Liberty | every arc a scalar at the bench's load (zadiab_typ_3p30V_25C.lib, zadiab_slow_3p00V_125C.lib, zadiab_fast_3p60V_m40C.lib) | views/ |
+| Timing view: the return-to-zero arc (each output's fall with VPC's fall) | in every corner's Liberty | no arc on VPC falling (zadiab_typ_3p30V_25C.lib, zadiab_slow_3p00V_125C.lib, zadiab_fast_3p60V_m40C.lib) | views/ |
+| Timing view: max_capacitance on every output pin | in every corner's Liberty | no output load limit (zadiab_typ_3p30V_25C.lib, zadiab_slow_3p00V_125C.lib, zadiab_fast_3p60V_m40C.lib) | views/ |
+| Timing view: leakage power of every cell | in every corner's Liberty | no leakage (zadiab_typ_3p30V_25C.lib, zadiab_slow_3p00V_125C.lib, zadiab_fast_3p60V_m40C.lib) | views/ |
+| Timing view: antenna areas on the LEF's pins | in views/zadiab.lef | no antenna data (zadiab.lef) | views/ |
 | Function check of a block with a feedback loop | simulated like a loop-free block | refused with the loop named: its state needs a first value that the cells' Verilog views do not give | zadiab/block/logic.py |
