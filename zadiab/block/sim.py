@@ -40,7 +40,7 @@ from pathlib import Path
 import numpy as np
 
 from ..char import bench, clocks, pex, run
-from ..char.analyze import HIGH, LOW, load
+from ..char.analyze import HIGH, LOW, load, reached
 from ..library import BUILD, LIB_TOP
 
 TOP = "zadiab_fa"
@@ -293,16 +293,7 @@ def simulate(gds: Path = GDS, top: str = TOP, out: Path = OUT,
                              spec) for tag, swap in benches.items()}
 
     def finished(data):
-        """The transient reached its end (the last line's time)."""
-        if not data.exists():
-            return False
-        with open(data, "rb") as fh:
-            fh.seek(max(0, data.stat().st_size - 4096))
-            last = (fh.read().splitlines() or [b""])[-1].split()
-        try:
-            return float(last[0]) >= n * T * (1 - 1e-6)
-        except (IndexError, ValueError):     # no row written: a header
-            return False
+        return reached(data, n * T)
     todo, meta = list(benches), []
     for k, (options, steps) in enumerate(zip(OPTIONS, STEPS)):
         jobs, meta_k = [], []

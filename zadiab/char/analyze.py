@@ -27,6 +27,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+from pathlib import Path
+
 import numpy as np
 
 from .. import metrics
@@ -43,6 +45,21 @@ OUTPUTS = ("Y", "Y_N")
 #: The figures of each output pin's arc, s and J.
 ARCS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
         "rise_energy", "fall_energy")
+
+
+def reached(path, t_end: float) -> bool:
+    """Whether the waveforms at ``path`` (wrdata) reach ``t_end``: the
+    transient did not stop short.  Reads only the last line."""
+    path = Path(path)
+    if not path.exists():
+        return False
+    with open(path, "rb") as fh:
+        fh.seek(max(0, path.stat().st_size - 4096))
+        last = (fh.read().splitlines() or [b""])[-1].split()
+    try:
+        return float(last[0]) >= t_end * (1 - 1e-6)
+    except (IndexError, ValueError):     # no row written: the header
+        return False
 
 
 def load(path) -> tuple:

@@ -96,13 +96,7 @@ def corner_session(corner: str, benches: list, freqs, pexd: dict,
                  list(b.probes.values())), (f, b, data, dict(b.probes)))
 
     def complete(f, b, data):
-        """The transient reached its end (its last line's time)."""
-        if not data.exists():
-            return False
-        with open(data, "rb") as fh:
-            fh.seek(max(0, data.stat().st_size - 4096))
-            last = fh.read().splitlines()[-1].split()
-        return float(last[0]) >= len(b.vectors) / f * (1 - 1e-6)
+        return analyze.reached(data, len(b.vectors) / f)
 
     todo = [(f, b) for f in freqs for b in benches]
     meta, log = {}, run_dir / f"{corner}.log"
