@@ -25,7 +25,7 @@ venv: $(STAMP)
 # the library is rebuilt when what draws it changes
 LIB_SRC := $(wildcard netlists/*/*.cdl) templates/devices.toml templates/routing.toml \
 	$(wildcard zadiab/synth/*.py) zadiab/arch.py zadiab/rules.py \
-	zadiab/cdl.py zadiab/template.py zadiab/library.py zadiab/lef.py \
+	zadiab/cdl.py zadiab/template.py zadiab/library.py zadiab/lef.py zadiab/antenna.py \
 	zadiab/char/coupling.py
 LIB_STAMP := build/.library
 # the list of netlists, rewritten only when it changes: a removed netlist

@@ -4,7 +4,13 @@ obstruction, and nothing else is); a Dischg pin moved onto the VSS rail
 fails both the LEF check and LVS; a LEF that drops a shape fails the
 truth test; probes one grid step past each of these limits fail them (the
 SITE one step wider, narrower, taller or shorter among them), and a cell
-placed off the site grid fails the placement check."""
+placed off the site grid fails the placement check.  Every pin but a
+supply carries its net's antenna areas as the cell's layout has them
+(ANTENNAGATEAREA under ANTENNAMODEL OXIDE1, ANTENNADIFFAREA, on the pin's
+layer), and OpenROAD reads the same without a warning; a gate area halved,
+one gate short, a grid square off, outside OXIDE1 or on another layer, a
+diffusion area missing or where the layout has none, and antenna data on a
+supply fail, each alone."""
 from pathlib import Path
 
 import pytest
@@ -260,3 +266,184 @@ def test_a_site_one_step_off_its_size_fails_lef_check(built, dw, dh):
     # and a LEF without the SITE
     assert ("SITE", f"{lef.SITE_NAME} missing or not {a.site_w} x "
             f"{a.height}") in lef.check(text.replace(site, ""))
+
+
+# ---- antenna data: every pin's areas as its cell's layout has them
+
+MAJ3 = "zadiab_cssal_maj3_x1"
+
+
+@pytest.fixture(scope="module")
+def layout_areas(built):
+    """cell -> net -> (gate, diffusion) um2, read from each cell's GDS."""
+    from zadiab import antenna
+    out, cells = built
+    return {b.name: antenna.from_gds(out / "gds" / f"{b.name}.gds", b.name)
+            for b in cells}
+
+
+def _antenna_bad(text, areas):
+    """(macro, pin, message) of every macro of a LEF text whose antenna
+    data do not tell the truth about its layout."""
+    macros = lef.parse(text)["macros"]
+    return sorted((name, pin, msg) for name, m in macros.items()
+                  for pin, msg in lef.antenna_against(m, areas[name]))
+
+
+def _pin_edited(text, macro, pin, edit):
+    """The same LEF with one pin block of one macro passed through
+    ``edit`` (text -> text), which must change it."""
+    head, body = text.split(f"MACRO {macro}\n", 1)
+    body, tail = body.split(f"END {macro}\n", 1)
+    block = body.split(f"  PIN {pin}\n", 1)[1].split(f"  END {pin}\n", 1)[0]
+    new = edit(block)
+    assert new != block
+    return head + f"MACRO {macro}\n" + body.replace(block, new, 1) + \
+        f"END {macro}\n" + tail
+
+
+def _gate_area(text, macro, pin, value):
+    """One pin's ANTENNAGATEAREA written as ``value``."""
+    import re
+    return _pin_edited(text, macro, pin, lambda b: re.sub(
+        r"ANTENNAGATEAREA \S+", f"ANTENNAGATEAREA {value}", b))
+
+
+def test_every_pin_has_its_layouts_antenna_areas(built, layout_areas):
+    """Every pin of every macro: the GDS's areas of its net, on its layer,
+    in the kit's form; inputs gate, outputs gate and diffuse."""
+    out, cells = built
+    text = (out / "lef" / "zadiab.lef").read_text()
+    assert _antenna_bad(text, layout_areas) == []
+    assert all(lef.antenna_against_gds(text, out / "gds" / f"{b.name}.gds",
+                                       b.name) == [] for b in cells)
+    and2 = text.split(f"MACRO {AND2}\n", 1)[1].split(f"END {AND2}\n", 1)[0]
+    a = and2.split("  PIN A\n", 1)[1].split("    PORT", 1)[0]
+    assert a.endswith("    ANTENNAMODEL OXIDE1 ;\n"
+                      "      ANTENNAGATEAREA 0.54 LAYER Metal2 ;\n"), a
+    y = and2.split("  PIN Y\n", 1)[1].split("    PORT", 1)[0]
+    assert "    ANTENNADIFFAREA 1.204 LAYER Metal2 ;\n" in y, y
+    for name, m in lef.parse(text)["macros"].items():
+        for pin in lef.SUPPLIES:
+            assert pin not in m["antenna"], (name, pin)
+        for pin, d in m["dirs"].items():
+            ant = m["antenna"].get(pin, {})
+            if d == "OUTPUT":
+                assert ant["diff"] and ant["gate"]["OXIDE1"], (name, pin)
+            elif d == "INPUT" and pin not in ("VPC", "DISCHG", "EVAL",
+                                               "CX"):
+                assert ant["gate"]["OXIDE1"], (name, pin)
+
+
+def test_openroad_reads_every_pins_antenna_areas(built, layout_areas,
+                                                 tmp_path):
+    """OpenROAD reads the kit's tech LEF and ours without a warning, and
+    its database holds, for every pin but a supply, the layout's gate area
+    (default model, OXIDE1) and diffusion area on the pin's layers."""
+    out, cells = built
+    res = rows.antenna(out / "lef" / "zadiab.lef", tmp_path)
+    assert res["ok"], res["log"][-2000:]
+    assert res["warnings"] == [], res["warnings"]
+    macros = lef.parse((out / "lef" / "zadiab.lef").read_text())["macros"]
+    want = {}
+    for b in cells:
+        for pin, shapes in macros[b.name]["pins"].items():
+            if pin in lef.SUPPLIES:
+                continue
+            g, d = layout_areas[b.name].get(pin, (0.0, 0.0))
+            layers = {lay for lay, _ in shapes}
+            got = {k: {lay: g if k == "GATE" else d for lay in layers}
+                   for k, v in (("GATE", g), ("DIFF", d)) if v > 0}
+            if got:
+                want.setdefault(b.name, {})[pin] = got
+    assert res["pins"] == want
+
+
+def test_a_halved_gate_area_fails_alone(built, layout_areas):
+    """AND2's A with half its gate area: that pin alone fails."""
+    out, _ = built
+    text = (out / "lef" / "zadiab.lef").read_text()
+    assert _antenna_bad(_gate_area(text, AND2, "A", "0.27"), layout_areas) \
+        == [(AND2, "A", "ANTENNAGATEAREA 0.27 LAYER Metal2: the layout has "
+             "0.54 um2")]
+
+
+def test_one_gate_left_out_of_a_pins_sum_fails_alone(built, layout_areas):
+    """MAJ3's A gates three fingers (0.81 um2); the sum of two fails."""
+    out, _ = built
+    text = (out / "lef" / "zadiab.lef").read_text()
+    assert layout_areas[MAJ3]["A"][0] == 0.81
+    assert _antenna_bad(_gate_area(text, MAJ3, "A", "0.54"), layout_areas) \
+        == [(MAJ3, "A", "ANTENNAGATEAREA 0.54 LAYER Metal2: the layout has "
+             "0.81 um2")]
+
+
+@pytest.mark.parametrize("value, fails", [
+    ("0.540025", True), ("0.539975", True),
+    ("0.54001", False), ("0.53999", False)],
+    ids=["square_more", "square_less", "inside_more", "inside_less"])
+def test_a_gate_area_a_grid_square_off_fails(built, layout_areas, value,
+                                             fails):
+    """AND2's A one grid square (0.000025 um2) above or below the layout's
+    area fails; less than half a square off passes."""
+    out, _ = built
+    text = (out / "lef" / "zadiab.lef").read_text()
+    bad = _antenna_bad(_gate_area(text, AND2, "A", value), layout_areas)
+    assert bad == ([(AND2, "A", f"ANTENNAGATEAREA {value} LAYER Metal2: "
+                     "the layout has 0.54 um2")] if fails else []), bad
+
+
+def test_a_pin_with_diffusion_and_no_antennadiffarea_fails(built,
+                                                           layout_areas):
+    out, _ = built
+    text = (out / "lef" / "zadiab.lef").read_text()
+    bad = _pin_edited(text, AND2, "Y", lambda b: b.replace(
+        "    ANTENNADIFFAREA 1.204 LAYER Metal2 ;\n", ""))
+    assert _antenna_bad(bad, layout_areas) == [
+        (AND2, "Y", "no ANTENNADIFFAREA LAYER Metal2: the layout has 1.204 "
+         "um2")]
+
+
+def test_a_diffusion_area_where_the_layout_has_none_fails(built,
+                                                          layout_areas):
+    out, _ = built
+    text = (out / "lef" / "zadiab.lef").read_text()
+    bad = _pin_edited(text, AND2, "A", lambda b: b.replace(
+        "    ANTENNAMODEL", "    ANTENNADIFFAREA 0.27 LAYER Metal2 ;\n"
+        "    ANTENNAMODEL"))
+    assert _antenna_bad(bad, layout_areas) == [
+        (AND2, "A", "ANTENNADIFFAREA 0.27 LAYER Metal2: the layout has "
+         "none")]
+
+
+@pytest.mark.parametrize("edit, msgs", [
+    (lambda b: b.replace("    ANTENNAMODEL OXIDE1 ;\n", ""),
+     ["ANTENNAGATEAREA under ANTENNAMODEL None, not OXIDE1",
+      "no ANTENNAGATEAREA LAYER Metal2: the layout has 0.54 um2"]),
+    (lambda b: b.replace("OXIDE1", "OXIDE2"),
+     ["ANTENNAGATEAREA under ANTENNAMODEL OXIDE2, not OXIDE1",
+      "no ANTENNAGATEAREA LAYER Metal2: the layout has 0.54 um2"]),
+    (lambda b: b.replace("ANTENNAGATEAREA 0.54 LAYER Metal2",
+                         "ANTENNAGATEAREA 0.54 LAYER Metal1"),
+     ["ANTENNAGATEAREA 0.54 LAYER Metal1: the pin is not on Metal1",
+      "no ANTENNAGATEAREA LAYER Metal2: the layout has 0.54 um2"]),
+], ids=["no_model", "oxide2", "metal1"])
+def test_a_gate_area_outside_the_kits_form_fails(built, layout_areas, edit,
+                                                 msgs):
+    """AND2's A with its gate area outside ANTENNAMODEL OXIDE1 (none, or
+    OXIDE2, for which the kit's tech LEF has no rule) or on a layer the
+    pin is not on."""
+    out, _ = built
+    text = (out / "lef" / "zadiab.lef").read_text()
+    bad = _antenna_bad(_pin_edited(text, AND2, "A", edit), layout_areas)
+    assert bad == sorted((AND2, "A", m) for m in msgs), bad
+
+
+def test_antenna_data_on_a_supply_fails(built, layout_areas):
+    out, _ = built
+    text = (out / "lef" / "zadiab.lef").read_text()
+    bad = _pin_edited(text, AND2, "VSS", lambda b: b.replace(
+        "    SHAPE ABUTMENT ;\n", "    SHAPE ABUTMENT ;\n"
+        "    ANTENNADIFFAREA 1.092 LAYER Metal1 ;\n"))
+    assert _antenna_bad(bad, layout_areas) == [
+        (AND2, "VSS", "antenna data on a supply")]

@@ -20,6 +20,14 @@ DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 #: remove_fillers deletes) or CORE WELLTAP (what tapcell steps down rows).
 ROW_CLASS = {"fill": "CORE SPACER", "endcap": "ENDCAP PRE",
              "feedthrough": "CORE FEEDTHRU"}
+#: Pins without antenna data, as in the kit's cells: the supplies are
+#: special nets, tied to the substrate and the well in every cell, that no
+#: antenna check evaluates.
+SUPPLIES = ("VSS", "VNW")
+#: The kit's antenna model: its tech LEF gives its ratios for OXIDE1 alone
+#: (the LEF default) and its antenna DRC deck takes every gate alike, thick
+#: oxide (ThickGateOx) included, so our thick-oxide gates are OXIDE1 too.
+ANTENNA_MODEL = "OXIDE1"
 #: kit layer -> the synthesiser's layer key
 KEY = {"Metal1": "m1", "Metal2": "m2", "Metal3": "m3", "Via1": "v1",
        "Via2": "v2"}
@@ -28,6 +36,11 @@ KEY = {"Metal1": "m1", "Metal2": "m2", "Metal3": "m3", "Via1": "v1",
 def _f(v: float) -> str:
     s = f"{v:.3f}".rstrip("0").rstrip(".")
     return "0" if s == "-0" else s
+
+
+def _area(v: float) -> str:
+    """An area in um2, exact to the database unit (um2 to six places)."""
+    return f"{v:.6f}".rstrip("0").rstrip(".")
 
 
 def _rect(r) -> str:
@@ -116,10 +129,34 @@ def cell_class(name: str) -> str:
     return "CORE"
 
 
-def macro(geo: CellGeometry, pininfo: dict) -> str:
+def antenna_lines(net: str, layers: list, areas: dict) -> list:
+    """A pin's antenna data, in the kit's form: ANTENNADIFFAREA where its
+    net reaches source/drain diffusion, ANTENNAMODEL OXIDE1 and
+    ANTENNAGATEAREA where it reaches gates, each given on every layer of
+    the pin's ports (the layer a router's wire meets the pin on: the kit's
+    Metal1 cells give Metal1, its Metal2-pinned macros Metal2, a pin on
+    both both).  None on a supply."""
+    if net in SUPPLIES:
+        return []
+    gate, diff = areas.get(net, (0.0, 0.0))
+    out = [f"    ANTENNADIFFAREA {_area(diff)} LAYER {lay} ;"
+           for lay in layers if diff > 0]
+    if gate > 0:
+        out.append(f"    ANTENNAMODEL {ANTENNA_MODEL} ;")
+        out += [f"      ANTENNAGATEAREA {_area(gate)} LAYER {lay} ;"
+                for lay in layers]
+    return out
+
+
+def macro(geo: CellGeometry, pininfo: dict, areas: dict | None = None) -> str:
     """One MACRO that tells the truth: each pin is every shape of its net on
     its layer, every other shape of the cell on a routing or cut layer is an
-    obstruction, and nothing else is blocked."""
+    obstruction, and nothing else is blocked; each pin's antenna data are
+    its net's areas in ``areas`` (net -> (gate, diffusion) um2,
+    zadiab.antenna), read from the cell's layout when not given."""
+    if areas is None:
+        from .antenna import from_geometry
+        areas = from_geometry(geo)
     out = [f"MACRO {geo.name}",
            f"  CLASS {cell_class(geo.name)} ;",
            "  ORIGIN 0 0 ;",
@@ -134,6 +171,7 @@ def macro(geo: CellGeometry, pininfo: dict) -> str:
                 f"    USE {use} ;"]
         if net in USE:          # rails: they abut the neighbours' rails
             out.append("    SHAPE ABUTMENT ;")
+        out += antenna_lines(net, [lay for lay, _ in layers], areas)
         out.append("    PORT")
         for layer, rects in layers:
             out.append(f"      LAYER {layer} ;")
@@ -147,22 +185,28 @@ def macro(geo: CellGeometry, pininfo: dict) -> str:
     return "\n".join(out) + "\n"
 
 
-def library(geos: list, pininfos: dict) -> str:
+def library(geos: list, pininfos: dict, areas: dict | None = None) -> str:
+    """The library LEF; ``areas``: cell -> its macro()'s areas (each read
+    from the cell's layout when not given)."""
     head = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
             "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", ""]
-    body = [site()] + [macro(g, pininfos[g.name]) for g in geos]
+    areas = areas or {}
+    body = [site()] + [macro(g, pininfos[g.name], areas.get(g.name))
+                       for g in geos]
     return "\n".join(head) + "\n" + "\n".join(body) + "END LIBRARY\n"
 
 
 def parse(text: str) -> dict:
     """A small LEF reader for our own views: SITEs and MACROs with their
-    SIZE, SITE, pin rectangles and pin directions.  {'sites': {name: (w,
-    h)}, 'macros': {name: {'size': (w, h), 'site': s, 'class': c, 'pins':
-    {pin: [(layer, rect)]}, 'dirs': {pin: INPUT | OUTPUT | INOUT}, 'obs':
-    [(layer, rect)]}}}"""
+    SIZE, SITE, pin rectangles, pin directions and antenna data.  {'sites':
+    {name: (w, h)}, 'macros': {name: {'size': (w, h), 'site': s, 'class': c,
+    'pins': {pin: [(layer, rect)]}, 'dirs': {pin: INPUT | OUTPUT | INOUT},
+    'antenna': {pin: {'diff': {layer: um2}, 'gate': {model: {layer:
+    um2}}}}, 'obs': [(layer, rect)]}}}  A gate area before any ANTENNAMODEL
+    is under the model None."""
     from .synth.route import R
     out = {"sites": {}, "macros": {}}
-    site = macro = pin = layer = None
+    site = macro = pin = layer = model = None
     in_obs = False
     for raw in text.splitlines():
         tok = raw.replace(";", " ").split()
@@ -179,17 +223,27 @@ def parse(text: str) -> dict:
             site = None
         elif k == "MACRO":
             macro = {"size": None, "site": None, "pins": {}, "dirs": {},
-                     "obs": [], "class": None}
+                     "antenna": {}, "obs": [], "class": None}
             out["macros"][tok[1]] = macro
         elif macro is not None and k == "CLASS":
             macro["class"] = " ".join(tok[1:])
         elif macro is not None and k == "SIZE":
             macro["size"] = (float(tok[1]), float(tok[3]))
         elif macro is not None and k == "PIN":
-            pin = tok[1]
+            pin, model = tok[1], None
             macro["pins"][pin] = []
         elif macro is not None and pin and k == "DIRECTION":
             macro["dirs"][pin] = tok[1]
+        elif macro is not None and pin and k == "ANTENNAMODEL":
+            model = tok[1]
+        elif macro is not None and pin and k in ("ANTENNAGATEAREA",
+                                                 "ANTENNADIFFAREA"):
+            ant = macro["antenna"].setdefault(pin, {"diff": {}, "gate": {}})
+            lay = tok[3] if len(tok) > 3 and tok[2] == "LAYER" else None
+            if k == "ANTENNADIFFAREA":
+                ant["diff"][lay] = float(tok[1])
+            else:
+                ant["gate"].setdefault(model, {})[lay] = float(tok[1])
         elif macro is not None and k == "OBS":
             in_obs = True
         elif macro is not None and k == "LAYER":
@@ -304,3 +358,52 @@ def against_gds(lef_text: str, gds, cell: str) -> list:
                    for lay, r in shapes for t, x, y in texts.get(lay, [])):
             out.append((f"PIN {pin}", "not on its net's label", 0.0))
     return out
+
+
+def antenna_against(m: dict, areas: dict) -> list:
+    """Where a parsed MACRO's antenna data (parse()) do not tell the truth
+    about its cell's areas (net -> (gate, diffusion) um2, zadiab.antenna):
+    every pin but a supply whose net reaches gates has ANTENNAMODEL OXIDE1
+    and ANTENNAGATEAREA, and one whose net reaches diffusion
+    ANTENNADIFFAREA, on each layer of its ports and on no other, each equal
+    to the layout's area to the grid (antenna.tolerance); a pin whose net
+    reaches neither, and a supply, has none.  [(pin, message)]."""
+    from .antenna import tolerance
+    tol = tolerance()
+    out = []
+    for pin, shapes in sorted(m["pins"].items()):
+        ant = m["antenna"].get(pin, {"diff": {}, "gate": {}})
+        if pin in SUPPLIES:
+            if ant["diff"] or ant["gate"]:
+                out.append((pin, "antenna data on a supply"))
+            continue
+        layers = sorted({lay for lay, _ in shapes})
+        gate, diff = areas.get(pin, (0.0, 0.0))
+        for model in sorted(set(ant["gate"]) - {ANTENNA_MODEL}, key=str):
+            out.append((pin, f"ANTENNAGATEAREA under ANTENNAMODEL {model}, "
+                        f"not {ANTENNA_MODEL}"))
+        for stmt, have, want in (
+                ("ANTENNAGATEAREA", ant["gate"].get(ANTENNA_MODEL, {}), gate),
+                ("ANTENNADIFFAREA", ant["diff"], diff)):
+            expect = {lay: want for lay in layers} if want > 0 else {}
+            for lay in sorted(set(have) | set(expect), key=str):
+                if lay not in have:
+                    out.append((pin, f"no {stmt} LAYER {lay}: the layout "
+                                f"has {_area(want)} um2"))
+                elif lay not in expect:
+                    out.append((pin, f"{stmt} {_area(have[lay])} LAYER {lay}"
+                                + (f": the pin is not on {lay}" if want > 0
+                                   else ": the layout has none")))
+                elif abs(have[lay] - want) >= tol:
+                    out.append((pin, f"{stmt} {_area(have[lay])} LAYER {lay}"
+                                f": the layout has {_area(want)} um2"))
+    return out
+
+
+def antenna_against_gds(lef_text: str, gds, cell: str) -> list:
+    """antenna_against() of a cell's MACRO and the areas of its GDS."""
+    from .antenna import from_gds
+    m = parse(lef_text)["macros"].get(cell)
+    if m is None:
+        return [("MACRO", f"{cell} missing")]
+    return antenna_against(m, from_gds(gds, cell))

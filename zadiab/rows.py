@@ -1,5 +1,6 @@
 """Rows in OpenROAD: our LEF with the kit's technology LEF, a netlist of our
-cells placed onto the zadiab SITE (detailed_placement, check_placement)."""
+cells placed onto the zadiab SITE (detailed_placement, check_placement),
+and the pins' antenna data as OpenROAD reads them."""
 from __future__ import annotations
 
 import os
@@ -11,6 +12,7 @@ from .drc import KIT
 
 TECH_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 TCL = Path(__file__).resolve().parent / "openroad" / "place_rows.tcl"
+ANTENNA_PY = Path(__file__).resolve().parent / "openroad" / "antenna_pins.py"
 
 
 def place(lef: Path, netlist: Path, top: str, run_dir: Path) -> dict:
@@ -31,6 +33,30 @@ def place(lef: Path, netlist: Path, top: str, run_dir: Path) -> dict:
                              m.group(4))
     ok = p.returncode == 0 and "PLACEMENT_OK" in log and "[ERROR" not in log
     return {"ok": ok, "log": log, "insts": insts}
+
+
+def antenna(lef: Path, run_dir: Path) -> dict:
+    """OpenROAD reads the kit's technology LEF and ``lef``; returns {'ok':
+    bool, 'log': text, 'warnings': [lines], 'pins': {macro: {pin: {kind:
+    {layer: um2}}}}} with kind GATE (the default model, OXIDE1), GATE2
+    (OXIDE2) or DIFF, as its database holds them."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, TECH_LEF=str(TECH_LEF),
+               ZADIAB_LEF=str(Path(lef).resolve()))
+    p = tools.run(["openroad", "-python", "-no_init", "-threads", "1",
+                   "-exit", str(ANTENNA_PY)], cwd=run_dir, env=env,
+                  capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    (run_dir / "openroad.log").write_text(log)
+    pins = {}
+    for m in re.finditer(r"^ANTENNA (\w+) (\S+) (\S+) (\S+) (\S+)$", log,
+                         re.M):
+        kind, macro, pin, layer, a = m.groups()
+        pins.setdefault(macro, {}).setdefault(pin, {}).setdefault(
+            kind, {})[layer] = float(a)
+    ok = p.returncode == 0 and "ANTENNA_OK" in log and "[ERROR" not in log
+    return {"ok": ok, "log": log, "pins": pins,
+            "warnings": [ln for ln in log.splitlines() if "[WARNING" in ln]}
 
 
 def off_site(insts: dict) -> list:

@@ -156,11 +156,11 @@ architecture: `docs/architecture.md`; the measured state of every cell:
 | `zadiab/arch.py` | the row architecture (height, site, rails, rings, tracks); see `docs/architecture.md` |
 | `zadiab/cdl.py`, `zadiab/template.py` | netlist reader / sized-CDL writer, template loader |
 | `zadiab/synth/` | the synthesiser: `place` (mirror-symmetric strips, twins), the in-cell router by job - `route` (state, net order), `board` (shapes and rule checks), `search` (A* path search), `mirror` (twins, mirror copies, axis crossings), `pins` - `layout` (drawing), `choices` (templates/routing.toml) |
-| `zadiab/lef.py` | LEF (SITE and MACROs) and our LEF rules |
+| `zadiab/lef.py`, `zadiab/antenna.py` | LEF (SITE and MACROs) and our LEF rules; the pins' antenna areas read from the layout by net |
 | `zadiab/functions.py` | each cell's Boolean function; switch-level check of the netlists |
 | `zadiab/balance.py` | switch-level charge balance of the netlists (`python -m zadiab.balance`) |
 | `zadiab/qa.py` | our QA deck on polygons (klayout.db) |
-| `zadiab/gallery.py`, `zadiab/rows.py` | abutment gallery; OpenROAD rows on our SITE (`zadiab/openroad/place_rows.tcl`) |
+| `zadiab/gallery.py`, `zadiab/rows.py` | abutment gallery; OpenROAD rows on our SITE (`zadiab/openroad/place_rows.tcl`) and the LEF's antenna data as OpenROAD reads them (`zadiab/openroad/antenna_pins.py`) |
 | `zadiab/pipeline.py` | pipelined dual-rail demonstrators (FA, RCA4, CLA4, the S-boxes) as structural Verilog |
 | `zadiab/sbox.py` | the PRESENT S-box behind a key addition as a gate network of a style's cells, generated from its table |
 | `zadiab/block/` | the block flow: `netlist` (reader, phases, attributes, assign), `erc` (electrical rule check before P&R), `floorplan` (rows per phase, feedthrough columns), `pnr` (+ `pnr.tcl`: OpenROAD with fence regions, straps, fill), `merge` (GDS and CDL), `flow` (`make block`), `logic` (the function check in Icarus), `demo`, `shuttle`, `sim` (a routed block in ngspice after extraction), `sboxsim` (`make sbox`), `allcells` (the every-cell test block) |

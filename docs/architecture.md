@@ -104,6 +104,49 @@ shape of a cell is in a pin or an obstruction, and nothing else is
 its track piece with the net's Metal2 within reach of a via on it, the
 rest of its net is an obstruction.
 
+### Antenna data
+
+Every pin but the supplies carries the antenna areas a router's antenna
+checker (OpenROAD's `check_antennas`) weighs against the metal it adds to
+the pin's net, in the kit's form:
+
+    PIN Y
+      ...
+      ANTENNADIFFAREA 1.204 LAYER Metal2 ;
+      ANTENNAMODEL OXIDE1 ;
+        ANTENNAGATEAREA 0.72 LAYER Metal2 ;
+
+`zadiab/antenna.py` reads them from the cell's layout with KLayout's
+netlist extraction (`klayout.db.LayoutToNetlist`), net by net, the nets
+named by their labels: GatPoly, Cont, Metal1, Via1, Metal2, Via2 and Metal3
+connected as the kit stacks them; the **gate area** is GatPoly over Activ
+on the net's poly, the **diffusion area** the source/drain Activ (Activ
+outside GatPoly, n+ outside NWell and p+ inside it) that the net's Cont
+lands on.  The ptap and ntap rings conduct but count as no junction.  A
+net that reaches gates gets `ANTENNAMODEL OXIDE1` and `ANTENNAGATEAREA`
+(outputs too: the cross-coupled pairs gate them), one that reaches
+diffusion `ANTENNADIFFAREA` (outputs, VPC); the clock rails DISCHG, EVAL
+and CX gate the devices they switch.  Each is given on every layer of the
+pin's ports, the layer a router's wire meets the pin on: the kit's Metal1
+cells name Metal1, its Metal2-pinned macros (the SRAMs) Metal2, so our
+Metal2 pins name Metal2.  The areas are exact to the database unit.
+
+All our devices are thick-oxide (ThickGateOx) and still `OXIDE1`: the kit's
+technology LEF states its antenna ratios for OXIDE1 alone (the LEF
+default; there is no OXIDE2 rule to apply), and its antenna DRC deck takes
+every gate alike, so a thick-oxide gate is checked as any other.  VSS and
+VNW carry none, as the kit's supply pins: special nets tied to the
+substrate and the well in every cell, which no antenna check evaluates.
+
+`tests/test_antenna.py` compares the layout's areas with the sized CDL for
+every pin of every cell (W x L x m of the fingers the net gates, the as/ad
+of the fingers whose source or drain is on it), to the grid: less than
+half a square of the kit's drawing grid apart (every drawn area is a whole
+number of such squares).  `tests/test_lef.py` compares
+the LEF's statements with the layout (`lef.antenna_against`) and with what
+OpenROAD's database holds after reading the kit's tech LEF and ours
+(`rows.antenna`, without a warning).
+
 ### Row cells
 
 Named `zadiab_row_<function>_x<n>`:

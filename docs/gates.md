@@ -67,6 +67,8 @@ there shows what is not yet probed.  Probes are comma-separated, each
 | LEF power pins on their rails, no other pin on a rail | on the rail | `zadiab/lef.py` | `tests/test_lef.py::test_dischg_on_vss_rail_fails_lef_check`, `tests/test_lef.py::test_one_rail_on_the_vss_rail_fails_lef_check` |
 | LEF clock rails | a Metal2 rail on its tracks | `zadiab/lef.py` | `tests/test_lef.py::test_one_rail_one_step_off_its_track_fails_lef_check`, `tests/test_lef.py::test_one_rail_on_the_vss_rail_fails_lef_check` |
 | LEF against the GDS | every shape and pin | `zadiab/lef.py` | `tests/test_lef.py::test_a_hidden_shape_fails_the_truth_test`, `tests/test_lef.py::test_a_pin_moved_off_its_shape_fails_the_truth_test`, `tests/test_lef.py::test_a_pin_one_step_past_its_metal_fails_the_truth_test`, `tests/test_lef.py::test_a_pin_moved_one_step_fails_the_truth_test` |
+| LEF antenna areas against the layout | equal to the layout's by net to the grid (under half a grid square), ANTENNAGATEAREA under ANTENNAMODEL OXIDE1, on each layer of the pin and no other; none where the net reaches no gate or diffusion, none on a supply | `zadiab/lef.py` | `tests/test_lef.py::test_a_halved_gate_area_fails_alone`, `tests/test_lef.py::test_one_gate_left_out_of_a_pins_sum_fails_alone`, `tests/test_lef.py::test_a_gate_area_a_grid_square_off_fails`, `tests/test_lef.py::test_a_pin_with_diffusion_and_no_antennadiffarea_fails`, `tests/test_lef.py::test_a_diffusion_area_where_the_layout_has_none_fails`, `tests/test_lef.py::test_a_gate_area_outside_the_kits_form_fails`, `tests/test_lef.py::test_antenna_data_on_a_supply_fails` |
+| layout antenna areas against the sized CDL | equal to the grid (under half a grid square), gate and diffusion, every pin | `zadiab/antenna.py` | `tests/test_antenna.py::test_a_gate_cut_off_its_net_fails_the_cdl_cross_check`, `tests/test_antenna.py::test_one_finger_one_step_off_in_the_cdl_fails_alone`, `tests/test_antenna.py::test_a_difference_under_half_a_grid_square_passes` |
 | kit DRC of every cell | clean | `zadiab/drc.py` | `tests/test_drc.py::test_nwell_damage_fails_nw_e1`, `tests/test_drc.py::test_ring_without_contacts_fails_latchup`, `tests/test_drc.py::test_metal1_space_cut_below_the_rule_fails` |
 | kit LVS of every cell | match | `zadiab/lvs.py` | `tests/test_lvs.py::test_a_fill_that_shorts_two_rails_fails`, `tests/test_lvs.py::test_wrong_w_in_cdl_fails`, `tests/test_lvs.py::test_swapped_input_labels_fail`, `tests/test_lvs.py::test_swapped_inputs_of_an_asymmetric_cell_fail`, `tests/test_lvs.py::test_the_only_contact_of_a_drain_removed_fails`, `tests/test_lvs.py::test_an_inner_node_cut_fails` |
 | no copy of a kit cell | none | `zadiab/kitxor.py` | `tests/test_kitxor.py::test_rotated_copy_found` |
