@@ -35,5 +35,4 @@ Figures the project has set itself or been asked for and not yet met.  Generated
 | Timing view: the return-to-zero arc (each output's fall with VPC's fall) | in every corner's Liberty | no arc on VPC falling (zadiab_typ_3p30V_25C.lib, zadiab_slow_3p00V_125C.lib, zadiab_fast_3p60V_m40C.lib) | views/ |
 | Timing view: max_capacitance on every output pin | in every corner's Liberty | no output load limit (zadiab_typ_3p30V_25C.lib, zadiab_slow_3p00V_125C.lib, zadiab_fast_3p60V_m40C.lib) | views/ |
 | Timing view: leakage power of every cell | in every corner's Liberty | no leakage (zadiab_typ_3p30V_25C.lib, zadiab_slow_3p00V_125C.lib, zadiab_fast_3p60V_m40C.lib) | views/ |
-| Timing view: antenna areas on the LEF's pins | in views/zadiab.lef | no antenna data (zadiab.lef) | views/ |
 | Function check of a block with a feedback loop | simulated like a loop-free block | refused with the loop named: its state needs a first value that the cells' Verilog views do not give | zadiab/block/logic.py |
