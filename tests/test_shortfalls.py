@@ -261,10 +261,10 @@ def test_the_budget_row_just_past_the_drop_limit_is_listed(monkeypatch):
         assert bool(shortfalls.rail_drop()) is listed
 
 
-def _views(tmp_path, lib_extra="", lef_extra=""):
+def _views(tmp_path, lib_extra="", antenna=True):
     """A copy of the committed views, each Liberty with ``lib_extra`` added
-    to its first cell and the LEF with ``lef_extra``."""
-    import shutil
+    to its first cell, the LEF with its antenna areas (or without)."""
+    import re
     from zadiab.char.liberty import CORNERS, lib_path
     from zadiab.library import ROOT
     d = tmp_path / "views"
@@ -273,10 +273,12 @@ def _views(tmp_path, lib_extra="", lef_extra=""):
         text = lib_path(c).read_text()
         i = text.index("    area : ")
         (d / lib_path(c).name).write_text(text[:i] + lib_extra + text[i:])
-    shutil.copy(ROOT / "views" / "zadiab.lef", d / "zadiab.lef")
-    if lef_extra:
-        (d / "zadiab.lef").write_text((d / "zadiab.lef").read_text() +
-                                      lef_extra)
+    lef = (ROOT / "views" / "zadiab.lef").read_text()
+    assert re.search(r"ANTENNA(?:GATE|DIFF)AREA", lef)
+    if not antenna:
+        lef = re.sub(r"^.*ANTENNA(?:GATE|DIFF)AREA.*\n", "", lef,
+                     flags=re.M)
+    (d / "zadiab.lef").write_text(lef)
     return d
 
 
@@ -288,22 +290,20 @@ ALL_PARTS = ("  lu_table_template (delay_5) { }\n"
 
 def test_each_part_of_the_timing_view_alone_missing_is_listed(tmp_path):
     lines = ALL_PARTS.splitlines(keepends=True)
-    lef = "      ANTENNAGATEAREA 0.5 LAYER Metal1 ;\n"
-    assert shortfalls.timing_view(_views(tmp_path / "all", "".join(lines),
-                                         lef)) == []
+    assert shortfalls.timing_view(_views(tmp_path / "all",
+                                         "".join(lines))) == []
     for k, (what, *_rest) in enumerate(shortfalls.TIMING_VIEW):
         if k < len(lines):
-            d = _views(tmp_path / str(k), "".join(lines[:k] + lines[k + 1:]),
-                       lef)
+            d = _views(tmp_path / str(k), "".join(lines[:k] + lines[k + 1:]))
         else:
-            d = _views(tmp_path / str(k), "".join(lines))
+            d = _views(tmp_path / str(k), "".join(lines), antenna=False)
         assert [r[0] for r in shortfalls.timing_view(d)] == \
             [f"Timing view: {what}"], what
 
 
 def test_one_corner_without_a_part_is_listed_by_name(tmp_path):
     from zadiab.char.liberty import lib_path
-    d = _views(tmp_path, ALL_PARTS, "      ANTENNADIFFAREA 1 LAYER Metal1 ;\n")
+    d = _views(tmp_path, ALL_PARTS)
     slow = d / lib_path("slow").name
     slow.write_text(slow.read_text().replace("max_capacitance", "max_cap"))
     rows = shortfalls.timing_view(d)
