@@ -355,8 +355,8 @@ nominal 10 MHz:
 Not yet in the views, and listed in `reports/shortfalls.md` until they
 are (`zadiab.shortfalls.timing_view`, read from the committed files): the
 load-indexed tables, each output's return to zero with VPC's fall, the
-output load limits (`max_capacitance`), leakage, measured setup and hold,
-and the LEF's antenna areas.
+output load limits (`max_capacitance`), leakage, and measured setup and
+hold.
 
 OpenSTA times a pipeline with one clock per phase, a quarter period apart
 (`zadiab/openroad/sta_chain.tcl`, `tests/data/chain4.v`).
