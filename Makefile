@@ -178,7 +178,7 @@ docs: $(STAMP)
 	$(PY) -m zadiab.docs
 
 test: $(STAMP)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q --durations=15 tests
 
 clean:
 	rm -rf build

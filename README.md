@@ -31,7 +31,10 @@ SyAL and ECRL side by side, the sized CDL against Magic's extraction, the
 every-cell block, the full adder, the 4-bit RCA and CLA placed, routed,
 signed off and checked in Icarus, the full adder simulated after
 extraction, the shuttle die through the kit's full deck, the datasheets).
-The CSSAL S-box's P&R, sign-off and extracted simulation were added since.
+With the CSSAL S-box's P&R, sign-off and extracted simulation and the
+antenna checks added since (1004 tests), a fresh clone took 51.4 minutes,
+the tests 50.3, while a second CI run shared the machine.  `make test`
+prints its 15 slowest tests.
 
 Other targets: `make drc` (kit DRC on the library GDS), `make lvs` (kit LVS
 per cell; a row cell without devices is checked abutted between two logic
